@@ -1,0 +1,39 @@
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+
+CORNER ?= tt
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist lane test slicer-tap ctle-ac plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 with no netlist where HOME has no .xschem folder, and may cut a
+# netlist short when many start at once, so make the folder and check the result
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ || { echo "xschem gave no complete netlist for $*"; exit 1; }
+
+lane: netlist
+	signoff sim signoff/mesorx.toml lane --corner $(CORNER)
+
+slicer-tap: netlist
+	signoff sim signoff/mesorx.toml slicer_tap --corner ss
+
+ctle-ac: netlist
+	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+plots: netlist
+	$(PYTHON) -m mesorx.plots
+
+clean:
+	rm -rf build
