@@ -1,0 +1,103 @@
+ctle ac response against the boost code
+
+.include spice/ctle.spice
+
+vsupply vdd 0 {vdd}
+ibias1 vdd ib1 25u
+ibias2 vdd ib2 25u
+
+* pad source, 50 ohm a side at the pad common mode
+vpadp padp 0 dc {2*vdd/3} ac 0.5
+vpadn padn 0 dc {2*vdd/3} ac -0.5
+rpadp padp inp 50
+rpadn padn inn 50
+
+* bank controls, set for each code in the loop
+vrs0 rs0 0 0
+vrs1 rs1 0 0
+vrs2 rs2 0 0
+vrs3 rs3 0 0
+vcs0 cs0 0 0
+vcs1 cs1 0 0
+vrd0 rd0 0 0
+vrd1 rd1 0 0
+vpeak0 peak0 0 0
+vpeak1 peak1 0 0
+
+xdut inp inn outp outn ib1 ib2 rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 vdd 0 ctle
+
+* estimated wire from stage 2 to the two summers
+cwirep outp 0 30f
+cwiren outn 0 30f
+
+* even and odd summers with the tap off
+ibiaseven vdd ibeven 25u
+ibiasodd vdd ibodd 25u
+xeven outp outn vdd 0 evenp evenn ibeven 0 0 0 0 0 0 vdd 0 dfe_summer
+xodd outp outn vdd 0 oddp oddn ibodd 0 0 0 0 0 0 vdd 0 dfe_summer
+
+* estimated slicer inputs and wire on the summer outputs
+cevenp evenp 0 30f
+cevenn evenn 0 30f
+coddp oddp 0 30f
+coddn oddn 0 30f
+
+.control
+set num_threads=1
+
+* spice/ctle_codes.csv is the source of this table and the lane reads it, so these rows must agree with it
+compose rstable values 0 1 2 3 3 3 6 6 6 6 6 6 6 11 11 11
+compose cstable values 0 0 0 0 0 0 1 1 2 2 2 2 3 3 3 3
+compose rdtable values 0 1 1 1 1 2 0 1 0 1 2 2 3 3 3 3
+compose peaktable values 0 0 1 2 3 2 3 3 3 3 2 3 1 1 2 3
+
+* keep the loop vectors in the const plot, because every ac analysis makes a new current plot
+let boost = vector(16)
+let k = 0
+op
+let supplyvector = v(vdd)
+set supply = "$&supplyvector"
+
+* boost is |H(800 MHz)| over |H(1 MHz)|, differential
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  setplot const
+  let rs = rstable[k]
+  let cs = cstable[k]
+  let rd = rdtable[k]
+  let peak = peaktable[k]
+  alter vrs0 dc = $supply*(rs - 2*floor(rs/2))
+  alter vrs1 dc = $supply*(floor(rs/2) - 2*floor(rs/4))
+  alter vrs2 dc = $supply*(floor(rs/4) - 2*floor(rs/8))
+  alter vrs3 dc = $supply*floor(rs/8)
+  alter vcs0 dc = $supply*(cs - 2*floor(cs/2))
+  alter vcs1 dc = $supply*floor(cs/2)
+  alter vrd0 dc = $supply*(rd - 2*floor(rd/2))
+  alter vrd1 dc = $supply*floor(rd/2)
+  alter vpeak0 dc = $supply*(peak - 2*floor(peak/2))
+  alter vpeak1 dc = $supply*floor(peak/2)
+* three points, because ngspice returns a single point for lin 2
+  ac lin 3 1e6 8e8
+  let response = vdb(outp,outn)
+  let dcgain = response[0]
+  let codeboost = response[2] - response[0]
+  set dcgaintext = "$&dcgain"
+  set boosttext = "$&codeboost"
+  echo "dc_gain_db_c$code = $dcgaintext"
+  echo "boost_db_c$code = $boosttext"
+  setplot const
+  let boost[k] = $boosttext
+  let k = k + 1
+end
+
+setplot const
+let steps = boost[1,15] - boost[0,14]
+let low = boost[0]
+let high = boost[15]
+let largest = vecmax(steps)
+let smallest = vecmin(steps)
+echo "boost_low_db = $&low"
+echo "boost_high_db = $&high"
+echo "boost_step_db = $&largest"
+echo "boost_rise_db = $&smallest"
+.endc
+.end

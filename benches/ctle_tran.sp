@@ -1,0 +1,138 @@
+ctle long runs at the pad, linear range at code 0 and code 15
+
+.include spice/ctle.spice
+
+vsupply vdd 0 {vdd}
+ibias1 vdd ib1 25u
+ibias2 vdd ib2 25u
+
+* pad source, 50 ohm a side, long runs of +-355 mV differential with 50 ps edges
+vpadcm padcm 0 {2*vdd/3}
+vdatap padp padcm dc 0 ac 0.5 pwl(0 0 1n 0 1.05n 0.1775 21n 0.1775 21.05n -0.1775 41n -0.1775)
+vdatan padn padcm dc 0 ac -0.5 pwl(0 0 1n 0 1.05n -0.1775 21n -0.1775 21.05n 0.1775 41n 0.1775)
+rpadp padp inp 50
+rpadn padn inn 50
+
+* bank controls, set for code 0 and code 15 below
+vrs0 rs0 0 0
+vrs1 rs1 0 0
+vrs2 rs2 0 0
+vrs3 rs3 0 0
+vcs0 cs0 0 0
+vcs1 cs1 0 0
+vrd0 rd0 0 0
+vrd1 rd1 0 0
+vpeak0 peak0 0 0
+vpeak1 peak1 0 0
+
+xdut inp inn outp outn ib1 ib2 rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 vdd 0 ctle
+
+* estimated wire from stage 2 to the two summers
+cwirep outp 0 30f
+cwiren outn 0 30f
+
+* even and odd summers with the tap off
+ibiaseven vdd ibeven 25u
+ibiasodd vdd ibodd 25u
+xeven outp outn vdd 0 evenp evenn ibeven 0 0 0 0 0 0 vdd 0 dfe_summer
+xodd outp outn vdd 0 oddp oddn ibodd 0 0 0 0 0 0 vdd 0 dfe_summer
+
+* estimated slicer inputs and wire on the summer outputs
+cevenp evenp 0 30f
+cevenn evenn 0 30f
+coddp oddp 0 30f
+coddn oddn 0 30f
+
+.save v(vdd) v(outp) v(outn) v(xdut.midp) v(xdut.midn)
+.save @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+
+.control
+set num_threads=1
+op
+let supplyvector = v(vdd)
+set supply = "$&supplyvector"
+setplot const
+
+* codes 0 and 15 of spice/ctle_codes.csv, which is the source, so these rows must agree with it
+* keep the loop vectors in the const plot, because every analysis makes a new current plot
+compose rstable values 0 11
+compose cstable values 0 3
+compose rdtable values 0 3
+compose peaktable values 0 3
+let k = 0
+
+foreach code 00 15
+  setplot const
+  let rs = rstable[k]
+  let cs = cstable[k]
+  let rd = rdtable[k]
+  let peak = peaktable[k]
+  let k = k + 1
+  alter vrs0 dc = $supply*(rs - 2*floor(rs/2))
+  alter vrs1 dc = $supply*(floor(rs/2) - 2*floor(rs/4))
+  alter vrs2 dc = $supply*(floor(rs/4) - 2*floor(rs/8))
+  alter vrs3 dc = $supply*floor(rs/8)
+  alter vcs0 dc = $supply*(cs - 2*floor(cs/2))
+  alter vcs1 dc = $supply*floor(cs/2)
+  alter vrd0 dc = $supply*(rd - 2*floor(rd/2))
+  alter vrd1 dc = $supply*floor(rd/2)
+  alter vpeak0 dc = $supply*(peak - 2*floor(peak/2))
+  alter vpeak1 dc = $supply*floor(peak/2)
+
+* three points, because ngspice returns a single point for lin 2
+  ac lin 3 1e6 8e8
+  let response = vdb(outp,outn)
+  let dcgain = response[0]
+  set dcgaintext = "$&dcgain"
+
+  tran 5p 41n
+  let out = v(outp) - v(outn)
+  let highwindow = (time gt 16n)*(time lt 20.5n)
+  let lowwindow = (time gt 36n)*(time lt 40.5n)
+  let swing = mean(out*highwindow)/mean(highwindow) - mean(out*lowwindow)/mean(lowwindow)
+  let predicted = 0.71*10^($dcgaintext/20)
+  let compression = 20*log10(swing/predicted)
+  let swingmv = 1000*swing
+  let outcm = 1000*(v(outp)[0] + v(outn)[0])/2
+  let midcm = 1000*(v(xdut.midp)[0] + v(xdut.midn)[0])/2
+  echo "compression_db_c$code = $&compression"
+  echo "swing_mv_c$code = $&swingmv"
+  echo "out_cm_mv_c$code = $&outcm"
+  echo "stage1_cm_mv_c$code = $&midcm"
+
+* lowest Vds - Vdsat of each stage 1 group over the settled part of both runs
+* samples outside the windows are lifted by 10 V so that vecmin skips them
+* the load PMOS is expected to read negative, because its gate sits a follower Vgs below the output
+  let window = highwindow + lowwindow
+  let first = @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
+  let second = @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
+  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  echo "margin_pair_mv_c$code = $&lowest"
+  let first = @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  echo "margin_tail_mv_c$code = $&lowest"
+  let first = @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  echo "margin_follower_mv_c$code = $&lowest"
+  let first = @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  echo "margin_sink_mv_c$code = $&lowest"
+  let first = @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
+  let second = @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] - @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
+  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  echo "margin_load_mv_c$code = $&lowest"
+end
+.endc
+.end
