@@ -40,16 +40,17 @@ cdoqb do_qb vss 20f
 ceeq ee_q vss 10f
 ceoq eo_q vss 10f
 
-* deserialisers, dout and eout in time order with bit 0 the oldest
-xdesde de_q ck0 clk_word dout0 dout2 dout4 dout6 vddd vss deser_1to4
-xdesdo do_q ck180 clk_word dout1 dout3 dout5 dout7 vddd vss deser_1to4
-xdesee ee_q ck0 clk_word eout0 eout2 eout4 eout6 vddd vss deser_1to4
-xdeseo eo_q ck180 clk_word eout1 eout3 eout5 eout7 vddd vss deser_1to4
+* deserialisers, each capturing on the phase opposite its slicer's clock
+xdesde de_q ck180 ckshift clk_word dout0 dout2 dout4 dout6 vddd vss deser_1to4
+xdesdo do_q ck0 ckshift clk_word dout1 dout3 dout5 dout7 vddd vss deser_1to4
+xdesee ee_q ck180 ckshift clk_word eout0 eout2 eout4 eout6 vddd vss deser_1to4
+xdeseo eo_q ck0 ckshift clk_word eout1 eout3 eout5 eout7 vddd vss deser_1to4
 
 * clocks
-xclk ckp ckn pd rst ck0 ck180 ck400 clk_word vddc vss clk_buf
+xclk ckp ckn pd rst ck0 ck180 ckshift ck400 clk_word vddc vss clk_buf
 cck0 ck0 vss 50f
 cck180 ck180 vss 50f
+cckshift ckshift vss 40f
 cck400 ck400 vss 20f
 cclkword clk_word vss 40f
 

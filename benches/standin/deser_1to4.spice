@@ -1,11 +1,11 @@
-.subckt deser_1to4 d ck ckw q0 q1 q2 q3 vdd vss
-ain [d ck ckw] [dd dck dckw] toggle
-ainvert dck dckb invert
+.subckt deser_1to4 d ck ckshift ckw q0 q1 q2 q3 vdd vss
+ain [d ck ckshift ckw] [dd dck dshift dckw] toggle
 ainvertw dckw dckwb invert
-a0 dd dckb NULL NULL s0 NULL stage
-a1 s0 dckb NULL NULL s1 NULL stage
-a2 s1 dckb NULL NULL s2 NULL stage
-a3 s2 dckb NULL NULL s3 NULL stage
+acapture dd dck NULL NULL c NULL stage
+a0 c dshift NULL NULL s0 NULL stage
+a1 s0 dshift NULL NULL s1 NULL stage
+a2 s1 dshift NULL NULL s2 NULL stage
+a3 s2 dshift NULL NULL s3 NULL stage
 al0 s3 dckwb NULL NULL w0 NULL stage
 al1 s2 dckwb NULL NULL w1 NULL stage
 al2 s1 dckwb NULL NULL w2 NULL stage
