@@ -39,8 +39,8 @@ SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.
 
 # First-cut codes, fixed until the logic trains them on the model. The boost code is decoded
 # through spice/ctle_codes.csv; a tap of sign 0 subtracts the previous decision.
-CODES = {"boost": 8, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": -30, "eo": -30}}
-TRIM_STEP = -4e-3
+CODES = {"boost": 8, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": 26, "eo": 26}}
+EOUT_MARGIN = 0.01
 
 
 def ctle_banks(code):
@@ -123,7 +123,7 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name):
         "",
         "xlane " + " ".join(order) + " rx_lane",
         "",
-        f".tran 2p {stop:.6e}",
+        f".tran 5p {stop:.6e} 0 10p",
         ".control",
         "set num_threads=1",
         "save " + " ".join([f"v({name})" for name in SAVED] + [f"i(v{name})" for name in SUPPLIES]),
@@ -174,20 +174,20 @@ def summer_halves(time, value, vdd, bits, start, stop):
     return result, delay
 
 
-def error_mismatches(halves, eout, latency, thresholds, margin=0.02):
-    """Error bits that disagree with the summer output at their own instants, where it is clear of the threshold."""
-    count = 0
-    for (time, wave, instants, index), threshold in zip(halves, thresholds):
+def error_threshold(halves, eout, latency):
+    """The error slicers' threshold as fitted to the summer output at their own instants, and
+    the error bits that disagree with it. The fit leaves out the DAC's accuracy, so what is left
+    is the order and alignment of eout."""
+    values, bits = [], []
+    for time, wave, instants, index in halves:
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
-        values = np.interp(instants[inside], time, wave)
-        expected = (values > threshold).astype(int)
-        clear = np.abs(values - threshold) > margin
-        count += int(np.count_nonzero(eout[position[inside]][clear] != expected[clear]))
-    return count
+        values.append(np.interp(instants[inside], time, wave))
+        bits.append(eout[position[inside]])
+    return measure.fit_threshold(np.concatenate(values), np.concatenate(bits), EOUT_MARGIN)
 
 
-def analyse(path, bits, vdd, codes, first_bit=SETTLE_BITS):
+def analyse(path, bits, vdd, first_bit=SETTLE_BITS):
     names = SAVED + [f"i_{name}" for name in SUPPLIES]
     waves = read_wrdata(path, names)
     time = waves["clk_word"][0]
@@ -209,20 +209,19 @@ def analyse(path, bits, vdd, codes, first_bit=SETTLE_BITS):
     opening = measure.eye(pooled, UNIT_INTERVAL)
 
     # error bits against the summers, same latency as the data
-    thresholds = [TRIM_STEP * codes["trim"][slicer] for slicer in ("ee", "eo")]
-    mismatches = error_mismatches(halves, errors_out, comparison.latency, thresholds)
+    threshold = error_threshold(halves, errors_out, comparison.latency)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
-    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout_mismatches": mismatches}
+    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold}
 
 
 def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop):
     standin = ctle.parent.name == "standin"
     banks = {"rs": 0, "cs": 0, "rd": 0, "peak": 0} if standin else ctle_banks(codes["boost"])
     (folder / f"{name}.waves.txt").unlink(missing_ok=True)
-    run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name), folder, name, minutes=35)
+    run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name), folder, name, minutes=50)
     return folder / f"{name}.waves.txt"
 
 
@@ -274,14 +273,15 @@ def main(argv=None):
     bits = prbs(7, options.bits, SEED)
     stop = IDLE + options.bits * UNIT_INTERVAL + CHANNEL_ALLOWANCE + 3 * WORD_BITS * UNIT_INTERVAL
     path = simulate(header, cells, ctle, bits, phase, CODES, vdd, folder, "lane", stop)
-    result = analyse(path, bits, vdd, CODES)
+    result = analyse(path, bits, vdd)
     comparison, opening = result["comparison"], result["eye"]
 
     print(f"errors = {comparison.errors}")
     print(f"bits = {comparison.bits}")
     print(f"latency_ui = {comparison.latency}")
     print(f"summer_delay_ui = {result['summer_delay']}")
-    print(f"eout_mismatches = {result['eout_mismatches']}")
+    print(f"eout_threshold_mv = {result['eout'].level * 1e3:.1f}")
+    print(f"eout_mismatches = {result['eout'].mismatches}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width:.3f}")
     print(f"eye_centre_ps = {opening.centre * 1e12:.1f}")

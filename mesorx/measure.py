@@ -63,6 +63,35 @@ def compare_bits(sent, received, latencies, settle, minimum):
 
 
 @dataclass
+class Threshold:
+    level: float
+    mismatches: int
+    compared: int
+
+
+def fit_threshold(values, bits, margin):
+    """The level that best explains bits as values above it, and the bits that disagree
+    with it among values further than margin from it."""
+    values, bits = np.asarray(values, float), np.asarray(bits, int)
+    if values.size != bits.size or values.size == 0:
+        raise MeasurementError("a threshold needs one bit for each value")
+    order = np.argsort(values)
+    ordered, ordered_bits = values[order], bits[order]
+    ones_below = np.concatenate([[0], np.cumsum(ordered_bits == 1)])
+    zeros_above = np.count_nonzero(ordered_bits != 1) - np.concatenate([[0], np.cumsum(ordered_bits != 1)])
+    best = int(np.argmin(ones_below + zeros_above))
+    if best == 0:
+        level = ordered[0] - margin
+    elif best == ordered.size:
+        level = ordered[-1] + margin
+    else:
+        level = (ordered[best - 1] + ordered[best]) / 2
+    clear = np.abs(values - level) > margin
+    mismatches = int(np.count_nonzero((values[clear] > level).astype(int) != bits[clear]))
+    return Threshold(float(level), mismatches, int(np.count_nonzero(clear)))
+
+
+@dataclass
 class Eye:
     height: float
     width: float

@@ -83,6 +83,28 @@ def test_eye_needs_both_levels_and_a_bit_for_each_instant():
         measure.eye([(time, wave, centres(20)[2:-2], bits[2:-3])], UI)
 
 
+def test_threshold_of_aligned_error_bits():
+    values = np.random.default_rng(3).uniform(-0.2, 0.2, 400)
+    result = measure.fit_threshold(values, (values > 0.1).astype(int), 0.01)
+    assert result.level == pytest.approx(0.1, abs=0.005)
+    assert result.mismatches == 0
+    assert result.compared > 350
+
+
+def test_threshold_finds_misaligned_and_inverted_bits():
+    values = np.random.default_rng(4).uniform(-0.2, 0.2, 400)
+    bits = (values > 0.05).astype(int)
+    shifted = measure.fit_threshold(values, np.roll(bits, 1), 0.01)
+    inverted = measure.fit_threshold(values, 1 - bits, 0.01)
+    assert shifted.mismatches > 50
+    assert inverted.mismatches > 50
+
+
+def test_threshold_refuses_unequal_lengths():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_threshold([0.1, 0.2], [1], 0.01)
+
+
 def test_compare_finds_the_latency_and_one_planted_error():
     sent = prbs(7, 256)
     received = np.concatenate([np.zeros(37, dtype=int), sent])

@@ -1,0 +1,41 @@
+mesorx analog lane in idle, clock stopped
+.include ../spice/ctle.spice
+.include ../spice/rx_lane.spice
+
+* pd asserted, bench clock stopped high, transmitter in electrical idle
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddc vddc 0 {vdd}
+vpd pd 0 {vdd}
+vrst rst 0 0
+vcharge charge 0 0
+vckp ckp_open 0 1.1
+vckn ckn_open 0 0.7
+rckp ckp_open ckp 50
+rckn ckn_open ckn 50
+
+* held codes, mid-range so that no switch bank is all on or all off
+vhigh high 0 {vdd}
+vlow low 0 0
+
+xlane rxp rxn ckp ckn pd rst charge
++ low low low high high low low high high low
++ low high low high low low
++ low low low low low low low
++ low low low low low low low
++ low low low high high high high
++ low low low high high high high
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
++ clk_word vdda vddd vddc 0 rx_lane
+
+.control
+set num_threads=1
+op
+let analog_mw = -1000 * v(vdda) * i(vdda)
+let latch_mw = -1000 * v(vddd) * i(vddd)
+let clock_mw = -1000 * v(vddc) * i(vddc)
+let power_mw = analog_mw + latch_mw + clock_mw
+print power_mw analog_mw latch_mw clock_mw
+.endc
+.end

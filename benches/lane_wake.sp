@@ -1,0 +1,55 @@
+mesorx analog lane waking from idle
+.include ../spice/ctle.spice
+.include ../spice/rx_lane.spice
+
+* idle until 10 ns, then pd falls and the bench clock restarts
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddc vddc 0 {vdd}
+vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vrst rst 0 0
+vcharge charge 0 0
+vckp ckp_open 0 pulse(0.7 1.1 10n 50p 50p 575p 1.25n)
+vckn ckn_open 0 pulse(1.1 0.7 10n 50p 50p 575p 1.25n)
+rckp ckp_open ckp 50
+rckn ckn_open ckn 50
+
+* a steady +50 mV at the pads from 50 ohm a side, so every data decision must be a one
+vrxp rxp_open 0 {2 * vdd / 3 + 0.05}
+vrxn rxn_open 0 {2 * vdd / 3 - 0.05}
+rrxp rxp_open rxp 50
+rrxn rxn_open rxn 50
+
+* boost code 8 (rs 6, cs 2, rd 0, peak 3), tap and trims at 0
+vhigh high 0 {vdd}
+vlow low 0 0
+xlane rxp rxn ckp ckn pd rst charge
++ low high high low low high low low high high
++ low low low low low low
++ low low low low low low low
++ low low low low low low low
++ low low low low low low low
++ low low low low low low low
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
++ clk_word vdda vddd vddc 0 rx_lane
+
+.tran 5p 300n 0 10p
+.control
+set num_threads=1
+run
+meas tran clock_edge when v(clk_word)=0.9 rise=1 from=10.1n
+meas tran ctle_final find v(xlane.ctlep) at=299n
+meas tran summer_final find v(xlane.sume_p) at=299n
+let ctle_deviation = abs(v(xlane.ctlep) - ctle_final)
+let summer_deviation = abs(v(xlane.sume_p) - summer_final)
+meas tran ctle_settle when ctle_deviation=0.005 cross=last
+meas tran summer_settle when summer_deviation=0.005 cross=last
+meas tran slicer_settle when v(xlane.de_q)=0.9 cross=last
+let wake_clock_ns = (clock_edge - 10.1e-9) * 1e9
+let wake_ctle_ns = (ctle_settle - 10.1e-9) * 1e9
+let wake_summer_ns = (summer_settle - 10.1e-9) * 1e9
+let wake_slicer_ns = (slicer_settle - 10.1e-9) * 1e9
+print wake_clock_ns wake_ctle_ns wake_summer_ns wake_slicer_ns
+.endc
+.end

@@ -1,0 +1,229 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with no circuit
+simulated. Each finding below is a failing case of the plan, the change made to the plan, and
+the test or run that covers it. The last column says whether that test or run exists and has
+been run in this project. A run named here as pending is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run yet
+   * - DR1
+     - Entering idle stops clk_word, which also clocks the sequencer, so nothing can clear pd
+       and the lane never wakes. At power-up pd and the divider state are unknown.
+     - serious
+     - The idle pin clears pd asynchronously. The flops that drive pd, rst and the dividers
+       reset to a running lane. clk_buf holds its dividers in reset during pd and releases them
+       16 bench-clock cycles after the clock returns. The sequencer waits 64 clk_word cycles
+       before it enables the code registers.
+     - Logic bench case with the clock stopped in idle; Icarus reset test; model wake rows.
+       clk_buf_tran bench for the divider release.
+     - clk_buf_tran run; the logic and model are not built (pending).
+   * - DR2
+     - The boost loop nulls h2 while h1 is negative in most channel and pole cases, so an
+       unsigned tap sits at code 0 and trips the rail assertion.
+     - serious
+     - Signed tap. A sign bit swaps the tap pair's inputs, with a 5-bit magnitude of about
+       −20 % to +40 % of the main cursor. The rail assertion applies at a magnitude of 31.
+     - Logic bench case with a channel whose trained h1 is negative; model_assertions row.
+       summer_ac prints the tap step of each sign.
+     - summer_ac run; the logic and model are not built (pending).
+   * - DR3
+     - A DAC step of 16 mV on the error slicers and a search that stops past the crossing
+       leave up to a whole step of offset, so most runs of 40 error slicers miss 15 mV. The mV
+       per step also grows about 1.3 times at ss.
+     - serious
+     - Every slicer has a 7-bit signed DAC of 4 mV a step (±252 mV) whose unit is mirrored from
+       a replica of the input pair. The search ends at the code whose ones density is nearest
+       one half. slicer_trim runs the same search as rx_offset_cal.
+     - slicer_offset row (20 samples); the slicer bench prints the DAC step at each corner.
+     - DAC step printed; slicer_trim is not built (pending).
+   * - DR4
+     - Calibration with only the summer inputs shorted leaves the CTLE offset (about 19 mV σ at
+       the summer input, 28 mV at the slicer) against a ±20 mV eye at ss.
+     - serious
+     - Calibration runs with the link in electrical idle, so the offset of the whole path is
+       trimmed out. The logic reports cal_done and the link partner holds electrical idle until
+       then.
+     - Logic bench case with CTLE offsets from a path mismatch run on the model; a path mismatch
+       run as a make target, its results recorded.
+     - Not built (pending).
+   * - DR5
+     - A one-zero two-pole CTLE model misses the active-inductor response (0.9 dB rms, 57 ps of
+       group delay), which makes the model eye 19 to 27 % larger than the transistors'.
+     - serious
+     - The path to each summer output is a rational fit in magnitude and phase for each code, on
+       five temperatures and three supplies, realised as first- and second-order sections.
+       Compression is fitted to a large-signal transient bench.
+     - model_agreement row at every corner.
+     - Not built (pending).
+   * - DR6
+     - The deserialiser launches and the gearbox captures on the same clk_word edge, so the
+       word that is caught depends on corner and wiring.
+     - serious
+     - Words are launched on the falling edge of clk_word. The flow's input delays come from the
+       deserialiser bench at ss and ff.
+     - deser_tran bench; lane bench with dout through the RTL gearbox in Icarus; flow slack
+       rows.
+     - deser_tran run; the gearbox and flow are not built (pending).
+   * - DR7
+     - A typical boost window of 3 to 15 dB leaves 2 dB to the 5 dB limit at code 0 against a
+       peaking spread of about 4.4 dB over PVT, and code 15 can fall short of the trained
+       optimum at the weak corner.
+     - serious
+     - Window of about 1 to 17 dB. Code 0 shorts RS, turns the peaking stage off and uses the
+       lowest-Q RD.
+     - Boost rows at every corner and both temperature ends, on the schematic before layout.
+     - ctle_ac run in CI at every corner and both ends.
+   * - DR8
+     - Long runs reach ±355 mV at the pad. With 0 dB of CTLE DC gain and a summer gain of 1.5 the
+       summer is driven 8 dB into limiting and dLev hits its DAC rail. Stage 1 at ss keeps only
+       0.1 V of Vds on long runs.
+     - serious
+     - CTLE DC gain −10 to −6 dB, summer gain 1.0 to 1.2 with long runs under ±150 mV, stage 1
+       output floor raised to 1.15 V, linear range stated at every code and corner.
+     - Lane bench at ss; ctle_tran, the large-signal bench that will feed the model's
+       compression.
+     - ctle_tran run at tt; the lane at ss is run in CI.
+   * - DR9
+     - A budget of 300 ps for the StrongARM and SR latch of the direct tap is 2.5 FO4 at ss, where
+       4 to 5 FO4 is usual, and it left out the clock-phase error and the tap driver.
+     - serious
+     - 30 ps of phase error, 400 ps from clock to settled latch with 5 mV at the input, 150 ps for
+       the tap pair and a summer load time constant of 30 ps or less, the SR latch driving the
+       tap pair directly. Summer current raised to 2.5 mA a half.
+     - slicer_tap bench at ss and 125 °C with the real tap load; lane rows at ss.
+     - slicer_tap run; the lane at ss is run in CI.
+   * - DR10
+     - Tracking updates every 10.24 µs give four updates in the 50 µs after wake, while a CTLE
+       drift of 1.2 dB needs several steps of dLev, tap and boost.
+     - serious
+     - After wake the loops update at the training rate (every 256 core cycles) for 50 µs, dLev
+       first.
+     - wake_codes row at every corner.
+     - Not built (pending).
+   * - DR11
+     - A lane run of 200 bits leaves about 35 bits for settling once channel and deserialiser
+       latency are counted, and an AC-coupled transmitter that starts at a data level shifts the
+       baseline for the whole run.
+     - moderate
+     - 256 bits, a transmitter that starts in electrical idle, a coupling time constant of 1 µs
+       or more, and a comparison window placed from the measured latency.
+     - Lane bits rows.
+     - Run in CI.
+   * - DR12
+     - Nothing checks the bit order and the alignment of eout with dout between the transistors
+       and the logic, so a swapped interleave would pass every row.
+     - moderate
+     - The port table fixes the order. The lane bench passes dout and eout through the RTL
+       gearbox and checker, and checks eout against the summer output at the sampling instants.
+     - Lane bench (``eout_mismatches``).
+     - eout check run in the lane; the gearbox is not built (pending).
+   * - DR13
+     - A termination divider of 20 kΩ draws about 100 µA at ff 125 °C, not the 40 µA budgeted,
+       and the constant-gm core rises about 1.9 times there.
+     - moderate
+     - Divider of 56 kΩ or more, core current budgeted at ff 125 °C.
+     - idle_power row.
+     - See the idle bench.
+   * - DR14
+     - Training with the phase at the pulse peak decides whether the tap is used at all.
+     - moderate
+     - The model bench sweeps the phase with the loops closed and takes the centre of the
+       error-free range.
+     - Model bench; lane rows.
+     - The lane centres its phase on the summers' eye with the tap off; the model sweep is not
+       built (pending).
+   * - DR15
+     - Fitting only at vdd and 0.95 vdd puts 1.62 V at ss, outside the specified range, and the
+       wake steps at the ends of the range are extrapolated.
+     - moderate
+     - Fits at 1.71, 1.80 and 1.89 V and at five temperatures. Wake steps end at each corner's own
+       supply and temperature.
+     - Wake rows at every corner.
+     - Not built (pending).
+
+Second review
+-------------
+
+A second reading of the plan found the cases below. Each was checked with the shortest run
+that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run yet
+   * - DR16
+     - No transistor run leaves idle, so the wake rows would pass whatever the analog turn-on
+       time, and a bias that never restarts would pass every row. The dividers could restart
+       before the clock receiver gives full edges.
+     - serious
+     - lane_wake releases pd on the whole transistor lane with the bench clock restarting at
+       the same moment, and prints the time to the first clk_word edge and to a settled CTLE,
+       summer and data slicer. The model must hold its outputs invalid for that time after
+       wake.
+     - lane_wake bench at each corner; bias_wake; clk_buf_tran release check.
+     - lane_wake, bias_wake and clk_buf_tran run; the model rule is pending.
+   * - DR17
+     - When the partner stops driving before idle is asserted, the summer output is only the
+       tap term, the decisions alternate, and each update raises the tap and lowers the boost,
+       so idle holds codes that close the eye.
+     - serious
+     - rx_adapt freezes dLev, tap and boost and discards its partial sums while a window holds
+       only constant or alternating bits. Logic bench cases where the transmitter stops before
+       idle and starts late after wake.
+     - Logic bench cases.
+     - Not built (pending).
+   * - DR18
+     - A self-synchronising PRBS checker accepts an all-zero stream, so a dead lane would report
+       lock and zero errors.
+     - serious
+     - The lane bench compares the received bits with those sent, never with a checker. The
+       checker treats a run of zeros as long as its register as an error that clears lock.
+     - Lane bench; measurement tests with a stuck lane; logic bench case with an all-zero input.
+     - Lane and tests run; the checker is not built (pending).
+   * - DR19
+     - The model has no clock-path delay drift, and nothing corrects the phase after a wake
+       step. clk_buf_tran shows the bench clock to ck0 delay moving by 44 ps over the typical
+       wake step (27 °C and 1.80 V to 57 °C and 1.71 V), 42 ps at ss (95 to 125 °C, 1.80 to
+       1.71 V) and −34 ps at ff (−10 to −40 °C, 1.80 to 1.89 V).
+     - serious
+     - The model applies the clock-path delay, characterised by clk_buf_tran on the same
+       temperature and supply grid, to its sampling instants, and keeps the source clock phase
+       fixed through the wake and drift runs.
+     - clk_buf_tran over temperature and supply; model wake rows.
+     - clk_buf_tran run at the wake-step ends; the model is not built (pending).
+   * - DR20
+     - Idle asserted during calibration, or at reset release, freezes the codes with cal_done low,
+       and wake then skips calibration. The partner never leaves electrical idle and the link
+       deadlocks.
+     - serious
+     - Wake skips calibration only if it had completed, and otherwise restarts it from the first
+       slicer. Logic bench cases with idle asserted during calibration and at reset release.
+     - Logic bench cases.
+     - Not built (pending).
+   * - DR21
+     - The coupling capacitors charge through the 56 kΩ divider with a common-mode time constant
+       of hundreds of µs, so calibration after power-up would run with the pads near 0.4 V and
+       the CTLE input pair off. vcm_settle shows 1.4 ms to settle within 10 mV at tt without help.
+     - serious
+     - rx_term has a charge path of about 1 mA that holds the centre tap at 2/3 vdd through a
+       few hundred ohms while ``charge`` is high. The sequencer holds charge high for 80 µs
+       after power-up, low in idle and in use, and starts calibration only then.
+     - vcm_settle bench from discharged coupling capacitors, row vcm_settle at every corner and
+       both temperature ends.
+     - vcm_settle run; the sequencer rule is pending.
