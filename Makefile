@@ -32,8 +32,12 @@ ctle-ac: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-plots: netlist
-	$(PYTHON) -m mesorx.plots
+# the eye comes from the waveforms of the last make lane at tt
+LANE_RUN ?= build/signoff/mesorx/spec/lane/tt
+
+plots:
+	$(PYTHON) -m mesorx.plots channel
+	$(PYTHON) -m mesorx.plots eye $(LANE_RUN)
 
 clean:
 	rm -rf build

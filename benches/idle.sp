@@ -31,6 +31,8 @@ xlane rxp rxn ckp ckn pd rst charge
 
 .control
 set num_threads=1
+* The operating point can leave a stopped latch of a deserialiser or the clock buffer at its
+* balance point, which draws current that a settled latch would not, so the figure errs high.
 op
 let analog_mw = -1000 * v(vdda) * i(vdda)
 let latch_mw = -1000 * v(vddd) * i(vddd)

@@ -39,17 +39,50 @@ xlane rxp rxn ckp ckn pd rst charge
 set num_threads=1
 run
 meas tran clock_edge when v(clk_word)=0.9 rise=1 from=10.1n
-meas tran ctle_final find v(xlane.ctlep) at=299n
-meas tran summer_final find v(xlane.sume_p) at=299n
-let ctle_deviation = abs(v(xlane.ctlep) - ctle_final)
-let summer_deviation = abs(v(xlane.sume_p) - summer_final)
-meas tran ctle_settle when ctle_deviation=0.005 cross=last
-meas tran summer_settle when summer_deviation=0.005 cross=last
 meas tran slicer_settle when v(xlane.de_q)=0.9 cross=last
 let wake_clock_ns = (clock_edge - 10.1e-9) * 1e9
+let wake_slicer_ns = (slicer_settle - 10.1e-9) * 1e9
+print wake_clock_ns wake_slicer_ns
+
+* settle on averages over each bench-clock cycle, since slicer kickback ripples the outputs by more than 5 mV within a cycle
+linearize v(xlane.ctlep) v(xlane.sume_p)
+let step = time[1] - time[0]
+let points = floor(1.25e-9 / step + 0.5)
+let start = floor(10e-9 / step + 0.5)
+let count = floor((length(time) - start) / points)
+let last_cycle = start + (count - 1) * points
+let ctle_final = mean(v(xlane.ctlep)[last_cycle, last_cycle + points - 1])
+let summer_final = mean(v(xlane.sume_p)[last_cycle, last_cycle + points - 1])
+let ctle_settle = 10.1e-9
+let summer_settle = 10.1e-9
+let k = 0
+while k < count - 1
+  let first = start + k * points
+  let ctle_cycle = mean(v(xlane.ctlep)[first, first + points - 1])
+  let summer_cycle = mean(v(xlane.sume_p)[first, first + points - 1])
+  if abs(ctle_cycle - ctle_final) > 0.005
+    let ctle_settle = time[first + points - 1]
+  end
+  if abs(summer_cycle - summer_final) > 0.005
+    let summer_settle = time[first + points - 1]
+  end
+  let k = k + 1
+end
+
 let wake_ctle_ns = (ctle_settle - 10.1e-9) * 1e9
 let wake_summer_ns = (summer_settle - 10.1e-9) * 1e9
-let wake_slicer_ns = (slicer_settle - 10.1e-9) * 1e9
-print wake_clock_ns wake_ctle_ns wake_summer_ns wake_slicer_ns
+
+* a settling time within the last 50 ns is not decided by this run, so it is not printed
+let undecided = time[last_cycle] - 50e-9
+if ctle_settle < undecided
+  print wake_ctle_ns
+else
+  echo "ctle not settled within the run"
+end
+if summer_settle < undecided
+  print wake_summer_ns
+else
+  echo "summer not settled within the run"
+end
 .endc
 .end
