@@ -3,6 +3,7 @@ mesorx analog lane in idle, clock stopped
 .include ../spice/rx_lane.spice
 
 * pd asserted, bench clock stopped high, transmitter in electrical idle
+* the pads see only the termination, as the coupling capacitors block the idle transmitter
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vddc vddc 0 {vdd}

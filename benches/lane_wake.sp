@@ -34,6 +34,25 @@ xlane rxp rxn ckp ckn pd rst charge
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
 + clk_word vdda vddd vddc 0 rx_lane
 
+* gearbox inputs, a dfxtp_1 D pin and its route on each output, 16 clock pins on clk_word
+cgear_dout0 dout0 0 10f
+cgear_dout1 dout1 0 10f
+cgear_dout2 dout2 0 10f
+cgear_dout3 dout3 0 10f
+cgear_dout4 dout4 0 10f
+cgear_dout5 dout5 0 10f
+cgear_dout6 dout6 0 10f
+cgear_dout7 dout7 0 10f
+cgear_eout0 eout0 0 10f
+cgear_eout1 eout1 0 10f
+cgear_eout2 eout2 0 10f
+cgear_eout3 eout3 0 10f
+cgear_eout4 eout4 0 10f
+cgear_eout5 eout5 0 10f
+cgear_eout6 eout6 0 10f
+cgear_eout7 eout7 0 10f
+cgear_clk_word clk_word 0 30f
+
 .tran 5p 300n 0 10p
 .control
 set num_threads=1

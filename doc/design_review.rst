@@ -198,9 +198,10 @@ that shows it, where the part exists.
      - Lane and tests run; the checker is not built (pending).
    * - DR19
      - The model has no clock-path delay drift, and nothing corrects the phase after a wake
-       step. clk_buf_tran shows the bench clock to ck0 delay moving by 44 ps over the typical
-       wake step (27 °C and 1.80 V to 57 °C and 1.71 V), 42 ps at ss (95 to 125 °C, 1.80 to
-       1.71 V) and −34 ps at ff (−10 to −40 °C, 1.80 to 1.89 V).
+       step. clk_buf_tran on the schematic, run with ``signoff sim`` at both ends of each step,
+       shows the bench clock to ck0 delay moving by 44 ps over the typical wake step (27 °C and
+       1.80 V to 57 °C and 1.71 V), 42 ps at ss (95 to 125 °C, 1.80 to 1.71 V) and −34 ps at ff
+       (−10 to −40 °C, 1.80 to 1.89 V).
      - serious
      - The model applies the clock-path delay, characterised by clk_buf_tran on the same
        temperature and supply grid, to its sampling instants, and keeps the source clock phase
@@ -219,7 +220,8 @@ that shows it, where the part exists.
    * - DR21
      - The coupling capacitors charge through the 56 kΩ divider with a common-mode time constant
        of hundreds of µs, so calibration after power-up would run with the pads near 0.4 V and
-       the CTLE input pair off. vcm_settle shows 1.4 ms to settle within 10 mV at tt without help.
+       the CTLE input pair off. vcm_settle on the schematic (``signoff sim``, tt, −40 and
+       125 °C) shows 1.4 to 1.5 ms to settle within 10 mV without help.
      - serious
      - rx_term has a charge path of about 1 mA that holds the centre tap at 2/3 vdd through a
        few hundred ohms while ``charge`` is high. The sequencer holds charge high for 80 µs

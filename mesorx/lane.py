@@ -32,6 +32,11 @@ SEED = 1
 PHASE_BITS = 48
 CHANNEL_ALLOWANCE = 20e-9
 
+# The gearbox takes each output on a sky130_fd_sc_hd__dfxtp_1 D pin (1.68 fF in the kit's
+# Liberty) at about 100 um of route, and clocks 16 of them directly (1.79 fF each) from clk_word.
+GEARBOX_INPUT = 10e-15
+GEARBOX_CLOCK = 30e-15
+
 CELLS = ["rx_esd", "rx_term", "ctle_stage1", "ctle_stage2", "dfe_summer", "slicer", "deser_1to4", "clk_buf", "bias_gen"]
 SUPPLIES = ["vdda", "vddd", "vddc"]
 SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.ck0", "xlane.ck180", "clk_word",
@@ -41,6 +46,12 @@ SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.
 # through spice/ctle_codes.csv; a tap of sign 0 subtracts the previous decision.
 CODES = {"boost": 8, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": 26, "eo": 26}}
 EOUT_MARGIN = 0.01
+
+# The error slicers stand in for dLev at the mean one level of the centred eye, which the
+# centring run measures. The one level spans 40 to 190 mV over the corners, more than any one
+# fixed code can follow. The code uses the specification's step and stays in the DAC's usable range.
+TRIM_STEP = 4e-3
+TRIM_USABLE = 40
 
 
 def ctle_banks(code):
@@ -122,6 +133,10 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name):
         *(f"vc_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in controls.items()),
         "",
         "xlane " + " ".join(order) + " rx_lane",
+        "",
+        "* gearbox inputs",
+        *(f"cgear_{port} {port} 0 {GEARBOX_INPUT:g}" for port in [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]),
+        f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         "",
         f".tran 5p {stop:.6e} 0 10p",
         ".control",
@@ -225,8 +240,22 @@ def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop):
     return folder / f"{name}.waves.txt"
 
 
+def one_level(halves, offset):
+    """The mean summer output of the ones, sampled offset after each instant."""
+    values = [np.interp(instants + offset, t, wave)[sent == 1] for t, wave, instants, sent in halves]
+    values = np.concatenate(values)
+    if values.size == 0:
+        raise measure.MeasurementError("no one was sent, so there is no one level")
+    return float(np.mean(values))
+
+
+def error_code(level):
+    return int(np.clip(round(level / TRIM_STEP), -TRIM_USABLE, TRIM_USABLE))
+
+
 def centred_phase(header, cells, ctle, vdd, folder):
-    """The bench clock delay that puts the sampling instants at the centre of the summers' eye.
+    """The bench clock delay that puts the sampling instants at the centre of the summers' eye,
+    and the mean one level there.
 
     A short run with the tap off finds where the instants fall in the eye; the clock is then
     moved by that much. The clock path's own delay is in the run, so no figure is assumed.
@@ -240,8 +269,9 @@ def centred_phase(header, cells, ctle, vdd, folder):
     time = waves["clk_word"][0]
     value = {name: waves[name][1] for name in names}
     halves, _ = summer_halves(time, value, vdd, bits, IDLE, time[-1])
-    opening = measure.eye([(t, wave, instants, bits[index]) for t, wave, instants, index in halves], UNIT_INTERVAL)
-    return float(np.mod(opening.centre, CLOCK_PERIOD)), opening
+    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
+    opening = measure.eye(pooled, UNIT_INTERVAL)
+    return float(np.mod(opening.centre, CLOCK_PERIOD)), one_level(pooled, opening.centre)
 
 
 def main(argv=None):
@@ -265,14 +295,17 @@ def main(argv=None):
     ctle = ROOT / "spice" / "ctle.spice"
     if not ctle.exists() and "ctle_stage1" in standins:
         ctle = ROOT / "benches" / "standin" / "ctle.spice"
+    codes = CODES
     if options.phase is None:
-        phase, _ = centred_phase(header, cells, ctle, vdd, folder)
+        phase, level = centred_phase(header, cells, ctle, vdd, folder)
+        code = error_code(level)
+        codes = CODES | {"trim": CODES["trim"] | {"ee": code, "eo": code}}
     else:
         phase = options.phase
 
     bits = prbs(7, options.bits, SEED)
     stop = IDLE + options.bits * UNIT_INTERVAL + CHANNEL_ALLOWANCE + 3 * WORD_BITS * UNIT_INTERVAL
-    path = simulate(header, cells, ctle, bits, phase, CODES, vdd, folder, "lane", stop)
+    path = simulate(header, cells, ctle, bits, phase, codes, vdd, folder, "lane", stop)
     result = analyse(path, bits, vdd)
     comparison, opening = result["comparison"], result["eye"]
 
@@ -280,6 +313,7 @@ def main(argv=None):
     print(f"bits = {comparison.bits}")
     print(f"latency_ui = {comparison.latency}")
     print(f"summer_delay_ui = {result['summer_delay']}")
+    print(f"error_trim_code = {codes['trim']['ee']}")
     print(f"eout_threshold_mv = {result['eout'].level * 1e3:.1f}")
     print(f"eout_mismatches = {result['eout'].mismatches}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")

@@ -75,6 +75,12 @@ def fit_threshold(values, bits, margin):
     values, bits = np.asarray(values, float), np.asarray(bits, int)
     if values.size != bits.size or values.size == 0:
         raise MeasurementError("a threshold needs one bit for each value")
+    if not np.all(np.isfinite(values)) or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("a threshold needs finite values and bits of 0 or 1")
+    # Refuse bits that never change, since a level beyond every value would then explain them
+    # with no mismatch, and a stuck slicer would pass.
+    if np.all(bits == bits[0]):
+        raise MeasurementError("the bits never change, so no threshold can be fitted")
     order = np.argsort(values)
     ordered, ordered_bits = values[order], bits[order]
     ones_below = np.concatenate([[0], np.cumsum(ordered_bits == 1)])

@@ -105,6 +105,20 @@ def test_threshold_refuses_unequal_lengths():
         measure.fit_threshold([0.1, 0.2], [1], 0.01)
 
 
+def test_threshold_refuses_stuck_bits():
+    values = np.random.default_rng(5).uniform(-0.2, 0.2, 400)
+    for level in (0, 1):
+        with pytest.raises(measure.MeasurementError):
+            measure.fit_threshold(values, np.full(values.size, level), 0.01)
+
+
+def test_threshold_refuses_garbled_values_and_bits():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_threshold([0.1, float("nan"), -0.1], [1, 0, 0], 0.01)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_threshold([0.1, 0.2, -0.1], [1, 2, 0], 0.01)
+
+
 def test_compare_finds_the_latency_and_one_planted_error():
     sent = prbs(7, 256)
     received = np.concatenate([np.zeros(37, dtype=int), sent])

@@ -31,10 +31,11 @@ temperature is given. Rows not met or not built yet are listed in `signoff/pendi
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 232 | 0 of 232 | 0 of 232 | 0 of at least 127 | lane |
-| Eye height at the summer outputs | 108.9 mV | 163.2 mV | 74.1 mV | 40 mV at ss | lane |
+| Eye height at the summer outputs | 109.3 mV | 163.9 mV | 72.9 mV | 40 mV at ss | lane |
 | Eye width at the summer outputs | 0.846 UI | 0.893 UI | 0.763 UI | 0.35 UI at ss | lane |
-| Receive energy, all supplies | 10.22 pJ/bit | 9.40 pJ/bit | 11.34 pJ/bit | 30 pJ/bit at tt | lane |
+| Receive energy, all supplies | 10.28 pJ/bit | 9.36 pJ/bit | 11.34 pJ/bit | 30 pJ/bit at tt | lane |
 | Latency from the bench transmitter to dout | 30 UI | 30 UI | 30 UI | | lane |
+| Error slicer threshold fitted to eout, trim code | 112.5 mV, 24 | 173.6 mV, 35 | 87.2 mV, 17 | | lane |
 | CTLE boost at code 0, −40 and 125 °C | 0.98, 1.47 dB | 1.79, 2.44 dB | 0.40, 0.75 dB | 5 dB at most | ctle_ac |
 | CTLE boost at code 15, −40 and 125 °C | 17.29, 16.52 dB | 20.78, 18.49 dB | 13.08, 13.07 dB | 11 dB at least | ctle_ac |
 | Largest boost step over both temperatures | 1.39 dB | 1.60 dB | 1.36 dB | 2 dB | ctle_ac |
@@ -85,11 +86,17 @@ summers' eye, and moves the bench clock to its centre. The lane then runs 256 bi
 sampled on the rising edge of clk_word, and the bits are compared with those sent at the
 latency that agrees best, from the 25th bit sent on. The bench prints the errors, the bits
 compared, the eye height and width at the summer outputs pooled over both halves, the energy
-a bit from every supply (clock buffers included), and `eout_mismatches`, the error bits that
-disagree with the summer output at their own sampling instant.
+a bit from every supply (clock buffers included), and the check of the error bits. That check
+fits the threshold that best explains the error bits against the summer output at their own
+sampling instants, prints it as `eout_threshold_mv`, and counts in `eout_mismatches` the bits
+that disagree with it. Error bits that never change fail the bench. Each dout and eout is loaded
+with 10 fF for a gearbox flop's input and its route, and clk_word with 30 fF for 16 clock pins.
 
 The lane runs with fixed codes chosen from the block benches (`CODES` in `mesorx/lane.py`)
-until the logic trains them on the model.
+until the logic trains them on the model. The error slicers' trim code is the one exception.
+It stands in for dLev, so the centring run sets it to the mean one level of the centred eye
+divided by the specification's 4 mV step, within ±40 codes, and the bench prints it as
+`error_trim_code`.
 
 ## Layout of the repository
 
