@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane test slicer-tap ctle-ac plots clean
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean
 
 all: netlist
 
@@ -28,6 +28,10 @@ slicer-tap: netlist
 
 ctle-ac: netlist
 	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER)
+
+# one bench at the crossed corners, outside CI
+crossed: netlist
+	$(PYTHON) -m mesorx.crossed $(BENCH)
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
