@@ -52,6 +52,21 @@ module rx_adapt #(
     logic               window_end;
     logic               window_bad_next;
     logic               accumulate;
+    logic signed [21:0] final_even;
+    logic signed [21:0] final_odd;
+    logic signed [21:0] final_tap;
+    logic signed [21:0] final_boost;
+    logic signed [21:0] level_limit;
+    logic signed [21:0] equaliser_limit;
+    logic               apply;
+    logic               even_up;
+    logic               even_down;
+    logic               odd_up;
+    logic               odd_down;
+    logic               tap_up;
+    logic               tap_down;
+    logic               boost_up;
+    logic               boost_down;
 
     assign bits = {data_word, previous};
 
@@ -135,29 +150,15 @@ module rx_adapt #(
     end
 
     // updates at the end of a window
-    logic signed [21:0] final_even;
-    logic signed [21:0] final_odd;
-    logic signed [21:0] final_tap;
-    logic signed [21:0] final_boost;
-    logic signed [21:0] level_limit;
-    logic signed [21:0] equaliser_limit;
-    logic               apply;
-    logic               even_up;
-    logic               even_down;
-    logic               odd_up;
-    logic               odd_down;
-    logic               tap_up;
-    logic               tap_down;
-    logic               boost_up;
-    logic               boost_down;
-
     assign final_even      = sum_even  + 22'(word_even);
     assign final_odd       = sum_odd   + 22'(word_odd);
     assign final_tap       = sum_tap   + 22'(word_tap);
     assign final_boost     = sum_boost + 22'(word_boost);
     assign level_limit     = 22'(level_threshold);
     assign equaliser_limit = 22'(equaliser_threshold);
-    assign apply           = window_end && !window_bad_next;
+    // A window whose last word is constant or alternating is discarded too, so that a partner
+    // that stops just before the end of a window does not bias it.
+    assign apply           = window_end && !window_bad_next && !pattern_word;
 
     assign even_up    = apply && level_enable && final_even > level_limit;
     assign even_down  = apply && level_enable && final_even < -level_limit;
@@ -181,7 +182,7 @@ module rx_adapt #(
             pinned          <= '0;
         end else begin
             update          <= apply;
-            discarded       <= window_end && window_bad_next;
+            discarded       <= window_end && !apply;
             level_moved     <= 1'b0;
             equaliser_moved <= 1'b0;
             pinned          <= '0;

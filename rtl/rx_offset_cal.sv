@@ -54,6 +54,8 @@ module rx_offset_cal (
     logic              finished;
     logic              finished_fail;
     logic signed [6:0] finished_code;
+    logic signed [6:0] low_code;
+    logic signed [6:0] below_code;
 
     assign code_de = codes[0];
     assign code_do = codes[1];
@@ -87,10 +89,13 @@ module rx_offset_cal (
     assign distance_high  = {1'b0, taken} - {ones_high_next, 1'b0};
     assign distance_below = {ones_below_next, 1'b0} - {1'b0, taken};
 
+    assign low_code   = low_next[6:0];
+    assign below_code = 7'(low_next - 8'sd1);
+
     always_comb begin
         finished      = 1'b0;
         finished_fail = 1'b0;
-        finished_code = low_next[6:0];
+        finished_code = low_code;
         if (rail_check) begin
             finished = 1'b1;
             if (!at_most_half) begin
@@ -102,7 +107,7 @@ module rx_offset_cal (
         end else if (high_next <= low_next && low_next != TOP) begin
             finished = 1'b1;
             if (low_next == BOTTOM) finished_fail = 1'b1;
-            else if (distance_high > distance_below) finished_code = 7'(low_next - 8'sd1);
+            else if (distance_high > distance_below) finished_code = below_code;
         end
     end
 

@@ -113,4 +113,10 @@ module rx_gearbox_test;
         $finish;
     end
 
+    // watchdog
+    initial begin
+        #1us;
+        $fatal(1, "FAIL rx_gearbox, no result after 1 us");
+    end
+
 endmodule

@@ -153,4 +153,10 @@ module rx_prbs_check_test;
         $finish;
     end
 
+    // watchdog
+    initial begin
+        #50us;
+        $fatal(1, "FAIL rx_prbs_check, no result after 50 us");
+    end
+
 endmodule

@@ -1,0 +1,247 @@
+`timescale 1ns / 1ps
+
+module rx_adapt_test;
+
+    localparam int PERIOD = 128;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic              enable = 1'b1;
+    logic              run = 1'b0;
+    logic              restart = 1'b0;
+    logic              clear_level = 1'b0;
+    logic              level_enable = 1'b1;
+    logic              tap_enable = 1'b0;
+    logic              boost_enable = 1'b0;
+    logic [15:0]       period = 16'(PERIOD);
+    logic [15:0]       level_threshold = 16'd32;
+    logic [15:0]       equaliser_threshold = 16'd64;
+    logic [15:0]       data_word = '0;
+    logic [15:0]       error_word = '0;
+    logic [3:0]        load = '0;
+    logic [15:0]       load_value = '0;
+    logic [5:0]        level_even;
+    logic [5:0]        level_odd;
+    logic signed [5:0] tap;
+    logic [3:0]        boost;
+    logic              update;
+    logic              level_moved;
+    logic              equaliser_moved;
+    logic              discarded;
+    logic [3:0]        pinned;
+
+    rx_adapt dut (.*);
+
+    always #5 clk = ~clk;
+
+    // Synthetic summer output in mV: y = h0 a[k] + h1 a[k-1] + h2 a[k-2] - 2 tap d[k-1] + 2 (boost - 8) a[k-2]
+    // sign, with a dither of +-4 mV. The halves have unequal main cursors (DR31). A residual h1 of
+    // +24 mV trains the tap to +12 and a residual h2 of +10 mV the boost to 13. dLev steps 4 mV.
+    localparam real H0_EVEN = 100.0;
+    localparam real H0_ODD  = 80.0;
+
+    typedef enum int {NORMAL, ALTERNATE, CONSTANT} pattern_t;
+
+    real         h1 = 0.0;
+    real         h2 = 0.0;
+    pattern_t    pattern = NORMAL;
+    bit          force_error = 1'b0;
+    logic [30:0] source = 31'h1;
+    int unsigned noise_state = 32'd12345;
+    real         a1 = 1.0;
+    real         a2 = -1.0;
+    real         d1 = 1.0;
+    int          updates = 0;
+    int          discards = 0;
+    int          level_steps = 0;
+    int          pinned_tap = 0;
+    int          pinned_boost = 0;
+    int          failures = 0;
+
+    function automatic real noise();
+        noise_state = noise_state * 32'd1103515245 + 32'd12345;
+        noise = -4.0 + 8.0 * real'(noise_state[30:16]) / 32768.0;
+    endfunction
+
+    always @(negedge clk) begin
+        for (int i = 0; i < 16; i++) begin
+            real a;
+            real y;
+            real level;
+            logic next;
+            next   = source[30] ^ source[27];
+            source = {source[29:0], next};
+            case (pattern)
+                ALTERNATE: a = (i % 2 == 0) ? 1.0 : -1.0;
+                CONSTANT:  a = 1.0;
+                default:   a = next ? 1.0 : -1.0;
+            endcase
+            y = ((i % 2 == 0) ? H0_EVEN : H0_ODD) * a + h1 * a1 + (h2 - 2.0 * (real'(boost) - 8.0)) * a2
+                - 2.0 * real'(tap) * d1 + noise();
+            level = 4.0 * real'((i % 2 == 0) ? level_even : level_odd);
+            data_word[i]  <= y > 0.0;
+            error_word[i] <= force_error || y > level;
+            a2 = a1;
+            a1 = a;
+            d1 = y > 0.0 ? 1.0 : -1.0;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (update) updates++;
+        if (discarded) discards++;
+        if (level_moved) level_steps++;
+        if (pinned[2]) pinned_tap++;
+        if (pinned[3]) pinned_boost++;
+    end
+
+    task automatic windows(input int count);
+        repeat (count * PERIOD) @(negedge clk);
+    endtask
+
+    task automatic write(input int index, input int value);
+        @(negedge clk);
+        load       = 4'(1 << index);
+        load_value = 16'(value);
+        @(negedge clk);
+        load       = '0;
+    endtask
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            $display("%s (dLev %0d %0d, tap %0d, boost %0d)", message, level_even, level_odd, tap, boost);
+            failures++;
+        end
+    endtask
+
+    function automatic bit near(input int value, input int expected);
+        near = value >= expected - 1 && value <= expected + 1;
+    endfunction
+
+    function automatic bit inside_gap(input int level, input real main);
+        real inner;
+        inner = main - (h1 < 0.0 ? -h1 : h1) - (h2 < 0.0 ? -h2 : h2);
+        inside_gap = 4.0 * real'(level) >= inner - 8.0 && 4.0 * real'(level) <= 2.0 * main - inner + 8.0;
+    endfunction
+
+    task automatic train(input real residual_h1, input real residual_h2, input int expected_tap,
+                         input int expected_boost);
+        h1 = residual_h1;
+        h2 = residual_h2;
+        write(0, 0);
+        write(1, 0);
+        write(2, 0);
+        write(3, 8);
+        @(negedge clk);
+        restart = 1'b1;
+        run     = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+
+        // dLev first, then tap and boost. With the residual ISI still there, dLev rests anywhere
+        // in the gap between the inner levels of the ones.
+        tap_enable   = 1'b0;
+        boost_enable = 1'b0;
+        windows(30);
+        check(inside_gap(level_even, H0_EVEN) && inside_gap(level_odd, H0_ODD),
+              "dLev did not settle inside each half's one level");
+        check(tap == 0 && boost == 8, "tap or boost moved while disabled");
+        tap_enable   = 1'b1;
+        boost_enable = 1'b1;
+        windows(50);
+        check(near(tap, expected_tap), $sformatf("tap did not reach %0d for h1 %0.0f mV", expected_tap, residual_h1));
+        check(near(boost, expected_boost),
+              $sformatf("boost did not reach %0d for h2 %0.0f mV", expected_boost, residual_h2));
+        check(near(level_even, 25) && near(level_odd, 20), "dLev left the one level");
+        $display("h1 %0.0f mV, h2 %0.0f mV: dLev %0d %0d, tap %0d, boost %0d", residual_h1, residual_h2,
+                 level_even, level_odd, tap, boost);
+    endtask
+
+    initial begin
+        logic [15:0] held;
+        int          before_updates;
+
+        #12 rst_n = 1'b1;
+
+        // loop signs, residual h1 and h2 of both signs
+        train(24.0, -8.0, 12, 4);
+        train(-16.0, 10.0, -8, 13);
+
+        // alternating and constant bits freeze every loop (DR17)
+        @(posedge update);
+        repeat (2) @(negedge clk);
+        held           = {level_even, level_odd, tap[3:0]};
+        before_updates = updates;
+        discards       = 0;
+        force_error    = 1'b1;
+        pattern        = ALTERNATE;
+        windows(4);
+        pattern = CONSTANT;
+        windows(4);
+        check({level_even, level_odd, tap[3:0]} == held && boost == 4'd13, "codes moved on a frozen window");
+        check(updates == before_updates, "a frozen window was applied");
+        check(discards >= 7, $sformatf("only %0d windows discarded", discards));
+
+        // A window that turns alternating halfway is discarded with its partial sums. The higher
+        // threshold keeps an unbiased window from stepping, while the biased half window alone
+        // would pass it.
+        level_threshold = 16'd200;
+        @(posedge discarded);
+        @(negedge clk);
+        pattern = NORMAL;
+        repeat (PERIOD / 2) @(negedge clk);
+        pattern = ALTERNATE;
+        @(posedge discarded);
+        @(negedge clk);
+        force_error = 1'b0;
+        pattern     = NORMAL;
+        level_steps = 0;
+        windows(2);
+        check(level_steps == 0 && {level_even, level_odd} == held[15:4], "partial sums of a frozen window were kept");
+
+        // the same bias over a whole window does step dLev
+        @(posedge update);
+        @(negedge clk);
+        force_error = 1'b1;
+        windows(1);
+        force_error = 1'b0;
+        @(negedge clk);
+        check(level_even == held[15:10] + 6'd1 && level_odd == held[9:4] + 6'd1, "a biased window did not step dLev");
+        level_threshold = 16'd32;
+
+        // a code at its rail is held there and flagged
+        write(2, 31);
+        h1 = 120.0;
+        windows(4);
+        check(tap == 31 && pinned_tap >= 3, $sformatf("tap left its rail or was not flagged (%0d)", pinned_tap));
+        write(3, 15);
+        h1 = 60.0;
+        h2 = 90.0;
+        windows(4);
+        check(boost == 15 && pinned_boost >= 3, $sformatf("boost left its rail or was not flagged (%0d)", pinned_boost));
+
+        // written codes are clamped to their ranges
+        write(2, -40);
+        check(tap == -31, "tap written below -31");
+        write(0, 70);
+        check(level_even == 63, "dLev written above 63");
+
+        // a low enable holds every code
+        enable = 1'b0;
+        held   = {level_even, level_odd, tap[3:0]};
+        force_error = 1'b1;
+        windows(3);
+        check({level_even, level_odd, tap[3:0]} == held, "codes moved with the enable low");
+
+        if (failures != 0) $fatal(1, "FAIL rx_adapt, %0d failures", failures);
+        $display("PASS rx_adapt");
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #500us;
+        $fatal(1, "FAIL rx_adapt, no result after 500 us");
+    end
+
+endmodule
