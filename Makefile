@@ -6,8 +6,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := $(wildcard rtl/*.sv)
+BOOST_TABLE := build/rtl/boost_table.svh
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
+LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
+LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean lint synth reset-test logic-tests
 
 all: netlist
 
@@ -33,8 +38,35 @@ ctle-ac: netlist
 crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
 
-test: netlist
+test: netlist lint reset-test logic-tests
 	$(PYTHON) -m pytest -q tests
+
+# the boost decoder is generated from the CTLE code table, which is its only source
+$(BOOST_TABLE): spice/ctle_codes.csv mesorx/boost_table.py
+	$(PYTHON) -m mesorx.boost_table $< $@
+
+build/rtl/prbs%.txt: mesorx/prbs.py mesorx/rtl_vectors.py
+	$(PYTHON) -m mesorx.rtl_vectors $* $@
+
+lint: $(BOOST_TABLE)
+	verilator --lint-only -Wall -Ibuild/rtl --top-module rx_core $(RTL)
+
+# yosys stops with an error on any latch
+synth: $(BOOST_TABLE)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p 'read_slang -I build/rtl --top rx_core $(RTL); synth -flatten -top rx_core; tee -q -o build/rtl/latches.txt select -count $(LATCHES); select -assert-none $(LATCHES); tee -q -o build/rtl/synth.txt stat'
+	@echo "latches = $$(grep -o '^[0-9]*' build/rtl/latches.txt)"
+
+reset-test: $(BOOST_TABLE)
+	$(IVERILOG) -o build/rtl/reset_test.vvp tests/rtl/reset_test.sv $(RTL)
+	vvp -n build/rtl/reset_test.vvp | tee build/rtl/reset_test.log
+	grep -q '^reset_unknown_outputs = 0$$' build/rtl/reset_test.log
+
+logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt
+	for test in $(LOGIC_TESTS); do \
+	  $(IVERILOG) -o build/rtl/$$test.vvp tests/rtl/$${test}_test.sv $(RTL); \
+	  vvp -n build/rtl/$$test.vvp | tee build/rtl/$$test.log; \
+	  grep -q "^PASS $$test" build/rtl/$$test.log; \
+	done
 
 # the eye comes from the waveforms of the last make lane at tt
 LANE_RUN ?= build/signoff/mesorx/spec/lane/tt

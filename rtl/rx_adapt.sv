@@ -22,8 +22,8 @@ module rx_adapt #(
     output logic signed [5:0] tap,
     output logic [3:0]        boost,
     output logic              update,
-    output logic              level_moved,
-    output logic              equaliser_moved,
+    output logic              level_ramping,
+    output logic              equaliser_ramping,
     output logic              discarded,
     output logic [3:0]        pinned
 );
@@ -52,6 +52,10 @@ module rx_adapt #(
     logic               window_end;
     logic               window_bad_next;
     logic               accumulate;
+    logic [3:0]         rising;
+    logic [3:0]         falling;
+    logic [3:0]         step_up;
+    logic [3:0]         step_down;
     logic signed [21:0] final_even;
     logic signed [21:0] final_odd;
     logic signed [21:0] final_tap;
@@ -169,58 +173,79 @@ module rx_adapt #(
     assign boost_up   = apply && boost_enable && final_boost > equaliser_limit;
     assign boost_down = apply && boost_enable && final_boost < -equaliser_limit;
 
+    assign step_up   = {boost_up && boost != 4'd15, tap_up && tap != 6'sd31,
+                        odd_up && level_odd != 6'd63, even_up && level_even != 6'd63};
+    assign step_down = {boost_down && boost != 4'd0, tap_down && tap != -6'sd31,
+                        odd_down && level_odd != 6'd0, even_down && level_even != 6'd0};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_even      <= '0;
             level_odd       <= '0;
             tap             <= '0;
             boost           <= BOOST_RESET;
-            update          <= 1'b0;
-            level_moved     <= 1'b0;
-            equaliser_moved <= 1'b0;
-            discarded       <= 1'b0;
-            pinned          <= '0;
+            update            <= 1'b0;
+            level_ramping     <= 1'b0;
+            equaliser_ramping <= 1'b0;
+            discarded         <= 1'b0;
+            pinned            <= '0;
+            rising            <= '0;
+            falling           <= '0;
         end else begin
-            update          <= apply;
-            discarded       <= window_end && !apply;
-            level_moved     <= 1'b0;
-            equaliser_moved <= 1'b0;
-            pinned          <= '0;
+            update            <= apply;
+            discarded         <= window_end && !apply;
+            level_ramping     <= 1'b0;
+            equaliser_ramping <= 1'b0;
+            pinned            <= '0;
 
             if (enable) begin
                 // level
                 if (even_up) begin
                     if (level_even == 6'd63) pinned[0] <= 1'b1;
-                    else begin level_even <= level_even + 6'd1; level_moved <= 1'b1; end
+                    else level_even <= level_even + 6'd1;
                 end else if (even_down) begin
                     if (level_even == 6'd0) pinned[0] <= 1'b1;
-                    else begin level_even <= level_even - 6'd1; level_moved <= 1'b1; end
+                    else level_even <= level_even - 6'd1;
                 end
                 if (odd_up) begin
                     if (level_odd == 6'd63) pinned[1] <= 1'b1;
-                    else begin level_odd <= level_odd + 6'd1; level_moved <= 1'b1; end
+                    else level_odd <= level_odd + 6'd1;
                 end else if (odd_down) begin
                     if (level_odd == 6'd0) pinned[1] <= 1'b1;
-                    else begin level_odd <= level_odd - 6'd1; level_moved <= 1'b1; end
+                    else level_odd <= level_odd - 6'd1;
                 end
 
                 // tap
                 if (tap_up) begin
                     if (tap == 6'sd31) pinned[2] <= 1'b1;
-                    else begin tap <= tap + 6'sd1; equaliser_moved <= 1'b1; end
+                    else tap <= tap + 6'sd1;
                 end else if (tap_down) begin
                     if (tap == -6'sd31) pinned[2] <= 1'b1;
-                    else begin tap <= tap - 6'sd1; equaliser_moved <= 1'b1; end
+                    else tap <= tap - 6'sd1;
                 end
 
                 // boost
                 if (boost_up) begin
                     if (boost == 4'd15) pinned[3] <= 1'b1;
-                    else begin boost <= boost + 4'd1; equaliser_moved <= 1'b1; end
+                    else boost <= boost + 4'd1;
                 end else if (boost_down) begin
                     if (boost == 4'd0) pinned[3] <= 1'b1;
-                    else begin boost <= boost - 4'd1; equaliser_moved <= 1'b1; end
+                    else boost <= boost - 4'd1;
                 end
+
+                // A step in the same direction as the loop's last step is a ramp. A loop that
+                // reverses at every step sits at its optimum and counts as settled.
+                for (int loop = 0; loop < 4; loop++) begin
+                    if (step_up[loop]) begin
+                        rising[loop]  <= 1'b1;
+                        falling[loop] <= 1'b0;
+                    end else if (step_down[loop]) begin
+                        rising[loop]  <= 1'b0;
+                        falling[loop] <= 1'b1;
+                    end
+                end
+                level_ramping     <= |(((step_up & rising) | (step_down & falling)) & 4'b0011);
+                equaliser_ramping <= |(((step_up & rising) | (step_down & falling)) & 4'b1100);
 
                 // register bus writes and the calibration's clear
                 if (clear_level) begin

@@ -88,8 +88,8 @@ module rx_core (
     logic signed [5:0] tap_code;
     logic [3:0]        boost;
     logic              update;
-    logic              level_moved;
-    logic              equaliser_moved;
+    logic              level_ramping;
+    logic              equaliser_ramping;
     logic              discarded;
     logic [3:0]        pinned;
 
@@ -198,8 +198,8 @@ module rx_core (
         .settle_updates      (settle_updates),
         .calibration_done    (calibration_done),
         .update              (update),
-        .level_moved         (level_moved),
-        .equaliser_moved     (equaliser_moved),
+        .level_ramping       (level_ramping),
+        .equaliser_ramping   (equaliser_ramping),
         .prbs_lock           (prbs_lock),
         .state               (state),
         .pd                  (pd),
@@ -260,8 +260,8 @@ module rx_core (
         .tap                 (tap_code),
         .boost               (boost),
         .update              (update),
-        .level_moved         (level_moved),
-        .equaliser_moved     (equaliser_moved),
+        .level_ramping       (level_ramping),
+        .equaliser_ramping   (equaliser_ramping),
         .discarded           (discarded),
         .pinned              (pinned)
     );

@@ -97,15 +97,17 @@ module rx_regs (
     logic [11:0] alarms;
     logic [15:0] discarded_windows;
     logic [15:0] read_value;
+    logic [15:0] bit_count_low;
+    logic [15:0] bit_count_high;
 
-    function automatic logic write_to(input logic [5:0] address);
-        write_to = reg_we && reg_addr == address;
-    endfunction
+    logic [63:0] write_to;
+
+    assign write_to = reg_we ? 64'd1 << reg_addr : 64'd0;
 
     // code writes go to the blocks that hold the codes
     assign load_value = reg_wdata;
-    assign trim_load  = {write_to(CAL_EO), write_to(CAL_EE), write_to(CAL_DO), write_to(CAL_DE)};
-    assign adapt_load = {write_to(BOOST), write_to(TAP), write_to(LEVEL_ODD), write_to(LEVEL_EVEN)};
+    assign trim_load  = {write_to[CAL_EO], write_to[CAL_EE], write_to[CAL_DO], write_to[CAL_DE]};
+    assign adapt_load = {write_to[BOOST], write_to[TAP], write_to[LEVEL_ODD], write_to[LEVEL_EVEN]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -134,9 +136,9 @@ module rx_regs (
             equaliser_threshold_train <= 16'd128;
             equaliser_threshold_track <= 16'd512;
         end else begin
-            restart       <= write_to(CONTROL) && reg_wdata[0];
-            counter_clear <= write_to(CONTROL) && reg_wdata[6];
-            if (write_to(CONTROL)) begin
+            restart       <= write_to[CONTROL] && reg_wdata[0];
+            counter_clear <= write_to[CONTROL] && reg_wdata[6];
+            if (write_to[CONTROL]) begin
                 skip_calibration <= reg_wdata[1];
                 level_loop       <= reg_wdata[2];
                 tap_loop         <= reg_wdata[3];
@@ -144,22 +146,22 @@ module rx_regs (
                 prbs31           <= reg_wdata[5];
                 counter_hold     <= reg_wdata[7];
             end
-            if (write_to(CHARGE_TIME))               charge_time               <= reg_wdata;
-            if (write_to(CALIBRATION_TIMEOUT))       calibration_timeout       <= reg_wdata;
-            if (write_to(LEVEL_TIMEOUT))             level_timeout             <= reg_wdata;
-            if (write_to(TRAIN_TIMEOUT))             train_timeout             <= reg_wdata;
-            if (write_to(LOCK_TIMEOUT))              lock_timeout              <= reg_wdata;
-            if (write_to(WAKE_WAIT))                 wake_wait                 <= reg_wdata;
-            if (write_to(WAKE_WINDOW))               wake_window               <= reg_wdata;
-            if (write_to(SETTLE_UPDATES))            settle_updates            <= reg_wdata;
-            if (write_to(CALIBRATION_SAMPLES))       calibration_samples       <= reg_wdata;
-            if (write_to(CALIBRATION_SETTLE))        calibration_settle        <= reg_wdata;
-            if (write_to(TRAIN_PERIOD))              train_period              <= reg_wdata;
-            if (write_to(TRACK_PERIOD))              track_period              <= reg_wdata;
-            if (write_to(LEVEL_THRESHOLD_TRAIN))     level_threshold_train     <= reg_wdata;
-            if (write_to(LEVEL_THRESHOLD_TRACK))     level_threshold_track     <= reg_wdata;
-            if (write_to(EQUALISER_THRESHOLD_TRAIN)) equaliser_threshold_train <= reg_wdata;
-            if (write_to(EQUALISER_THRESHOLD_TRACK)) equaliser_threshold_track <= reg_wdata;
+            if (write_to[CHARGE_TIME])               charge_time               <= reg_wdata;
+            if (write_to[CALIBRATION_TIMEOUT])       calibration_timeout       <= reg_wdata;
+            if (write_to[LEVEL_TIMEOUT])             level_timeout             <= reg_wdata;
+            if (write_to[TRAIN_TIMEOUT])             train_timeout             <= reg_wdata;
+            if (write_to[LOCK_TIMEOUT])              lock_timeout              <= reg_wdata;
+            if (write_to[WAKE_WAIT])                 wake_wait                 <= reg_wdata;
+            if (write_to[WAKE_WINDOW])               wake_window               <= reg_wdata;
+            if (write_to[SETTLE_UPDATES])            settle_updates            <= reg_wdata;
+            if (write_to[CALIBRATION_SAMPLES])       calibration_samples       <= reg_wdata;
+            if (write_to[CALIBRATION_SETTLE])        calibration_settle        <= reg_wdata;
+            if (write_to[TRAIN_PERIOD])              train_period              <= reg_wdata;
+            if (write_to[TRACK_PERIOD])              track_period              <= reg_wdata;
+            if (write_to[LEVEL_THRESHOLD_TRAIN])     level_threshold_train     <= reg_wdata;
+            if (write_to[LEVEL_THRESHOLD_TRACK])     level_threshold_track     <= reg_wdata;
+            if (write_to[EQUALISER_THRESHOLD_TRAIN]) equaliser_threshold_train <= reg_wdata;
+            if (write_to[EQUALISER_THRESHOLD_TRACK]) equaliser_threshold_track <= reg_wdata;
         end
     end
 
@@ -169,11 +171,14 @@ module rx_regs (
             alarms            <= '0;
             discarded_windows <= '0;
         end else begin
-            alarms <= (alarms & ~(write_to(ALARMS) ? reg_wdata[11:0] : 12'd0)) | alarm_set;
+            alarms <= (alarms & ~(write_to[ALARMS] ? reg_wdata[11:0] : 12'd0)) | alarm_set;
             if (counter_clear)                discarded_windows <= '0;
             else if (discarded && ~&discarded_windows) discarded_windows <= discarded_windows + 16'd1;
         end
     end
+
+    assign bit_count_low  = bit_count[15:0];
+    assign bit_count_high = bit_count[31:16];
 
     always_comb begin
         case (reg_addr)
@@ -210,8 +215,8 @@ module rx_regs (
             EQUALISER_THRESHOLD_TRAIN: read_value = equaliser_threshold_train;
             EQUALISER_THRESHOLD_TRACK: read_value = equaliser_threshold_track;
             ERROR_COUNT:               read_value = error_count;
-            BIT_COUNT_LOW:             read_value = bit_count[15:0];
-            BIT_COUNT_HIGH:            read_value = bit_count[31:16];
+            BIT_COUNT_LOW:             read_value = bit_count_low;
+            BIT_COUNT_HIGH:            read_value = bit_count_high;
             DISCARDED_WINDOWS:         read_value = discarded_windows;
             default:                   read_value = '0;
         endcase

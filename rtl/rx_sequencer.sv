@@ -15,8 +15,8 @@ module rx_sequencer (
     input  logic [15:0] settle_updates,
     input  logic        calibration_done,
     input  logic        update,
-    input  logic        level_moved,
-    input  logic        equaliser_moved,
+    input  logic        level_ramping,
+    input  logic        equaliser_ramping,
     input  logic        prbs_lock,
     output logic [3:0]  state,
     output logic        pd,
@@ -51,21 +51,20 @@ module rx_sequencer (
     logic        enter;
     logic        first;
     logic [19:0] elapsed;
+    logic [15:0] units;
     logic [19:0] window;
     logic [15:0] still;
     logic        charge_done;
     logic        settled;
     logic        window_up;
-    logic        pd_release_n;
+    logic        power_down;
 
     assign idle_seen = idle_sync[1];
     assign settled   = still >= settle_updates;
     assign window_up = window[19:4] >= wake_window;
 
     // Time-outs count units of 16 clk_core cycles from the state's first cycle.
-    function automatic logic expired(input logic [15:0] limit);
-        expired = elapsed[19:4] >= limit;
-    endfunction
+    assign units = elapsed[19:4];
 
     // next state
     always_comb begin
@@ -78,28 +77,28 @@ module rx_sequencer (
         end else begin
             case (state)
                 CHARGE:
-                    if (expired(charge_time)) next = CALIBRATE;
+                    if (units >= charge_time) next = CALIBRATE;
                 CALIBRATE:
                     if (skip_calibration || calibration_done) next = LEVEL;
-                    else if (expired(calibration_timeout)) begin
+                    else if (units >= calibration_timeout) begin
                         next        = HALT;
                         timeouts[0] = 1'b1;
                     end
                 LEVEL:
                     if (settled) next = TRAIN;
-                    else if (expired(level_timeout)) begin
+                    else if (units >= level_timeout) begin
                         next        = TRAIN;
                         timeouts[1] = 1'b1;
                     end
                 TRAIN:
                     if (settled) next = LOCK;
-                    else if (expired(train_timeout)) begin
+                    else if (units >= train_timeout) begin
                         next        = LOCK;
                         timeouts[2] = 1'b1;
                     end
                 LOCK:
                     if (prbs_lock) next = TRACK;
-                    else if (expired(lock_timeout)) begin
+                    else if (units >= lock_timeout) begin
                         next        = TRACK;
                         timeouts[3] = 1'b1;
                     end
@@ -115,7 +114,7 @@ module rx_sequencer (
                 WAKE_LEVEL:
                     if (window_up) next = TRACK;
                     else if (settled) next = WAKE_TRAIN;
-                    else if (expired(level_timeout)) begin
+                    else if (units >= level_timeout) begin
                         next        = WAKE_TRAIN;
                         timeouts[1] = 1'b1;
                     end
@@ -156,7 +155,7 @@ module rx_sequencer (
             else if (~&window)       window <= window + 20'd1;
 
             // updates without a step
-            if (enter || (update && (level_moved || equaliser_moved))) still <= '0;
+            if (enter || (update && (level_ramping || equaliser_ramping))) still <= '0;
             else if (update && !first && ~&still)                    still <= still + 16'd1;
 
             if (restart && !idle_seen && state != IDLE) begin
@@ -169,13 +168,14 @@ module rx_sequencer (
         end
     end
 
-    // The idle pin clears pd with no clock, because clk_word stops while pd is high (DR1).
-    assign pd_release_n = pin_rst_n & idle;
-
-    always_ff @(posedge clk or negedge pd_release_n) begin
-        if (!pd_release_n) pd <= 1'b0;
-        else               pd <= next == IDLE;
+    // The idle pin gates pd directly, so that deasserting it clears pd with no clock, because
+    // clk_word stops while pd is high (DR1).
+    always_ff @(posedge clk or negedge pin_rst_n) begin
+        if (!pin_rst_n) power_down <= 1'b0;
+        else            power_down <= next == IDLE;
     end
+
+    assign pd = power_down & idle;
 
     always_ff @(posedge clk or negedge pin_rst_n) begin
         if (!pin_rst_n) charge <= 1'b1;

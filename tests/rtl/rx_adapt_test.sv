@@ -25,8 +25,8 @@ module rx_adapt_test;
     logic signed [5:0] tap;
     logic [3:0]        boost;
     logic              update;
-    logic              level_moved;
-    logic              equaliser_moved;
+    logic              level_ramping;
+    logic              equaliser_ramping;
     logic              discarded;
     logic [3:0]        pinned;
 
@@ -54,6 +54,7 @@ module rx_adapt_test;
     int          updates = 0;
     int          discards = 0;
     int          level_steps = 0;
+    logic [11:0] previous_levels = '0;
     int          pinned_tap = 0;
     int          pinned_boost = 0;
     int          failures = 0;
@@ -90,7 +91,8 @@ module rx_adapt_test;
     always @(posedge clk) begin
         if (update) updates++;
         if (discarded) discards++;
-        if (level_moved) level_steps++;
+        if ({level_even, level_odd} != previous_levels) level_steps++;
+        previous_levels <= {level_even, level_odd};
         if (pinned[2]) pinned_tap++;
         if (pinned[3]) pinned_boost++;
     end
