@@ -30,7 +30,7 @@ module rx_adapt #(
 
 
     // A window is discarded once 64 bits in a row are constant or alternating. PRBS7 and PRBS31
-    // never hold such a stretch, but a lane whose partner has stopped driving does (DR17).
+    // never hold such a stretch, but a lane whose partner has stopped driving does.
     localparam int FREEZE_WORDS = 4;
 
     logic [1:0]         previous;

@@ -105,7 +105,7 @@ module rx_sequencer (
                 IDLE:
                     next = WAKE;
                 WAKE:
-                    // wake skips calibration only if it had completed (DR20)
+                    // wake skips calibration only if it had completed
                     if (elapsed >= 20'(wake_wait)) begin
                         if (cal_done)         next = WAKE_LEVEL;
                         else if (charge_done) next = CALIBRATE;
@@ -154,7 +154,7 @@ module rx_sequencer (
             if (next == WAKE_LEVEL && state != WAKE_LEVEL) window <= '0;
             else if (~&window)       window <= window + 20'd1;
 
-            // updates without a step
+            // updates without a ramp
             if (enter || (update && (level_ramping || equaliser_ramping))) still <= '0;
             else if (update && !first && ~&still)                    still <= still + 16'd1;
 
@@ -169,7 +169,7 @@ module rx_sequencer (
     end
 
     // The idle pin gates pd directly, so that deasserting it clears pd with no clock, because
-    // clk_word stops while pd is high (DR1).
+    // clk_word stops while pd is high.
     always_ff @(posedge clk or negedge pin_rst_n) begin
         if (!pin_rst_n) power_down <= 1'b0;
         else            power_down <= next == IDLE;

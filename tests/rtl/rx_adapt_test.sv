@@ -35,7 +35,7 @@ module rx_adapt_test;
     always #5 clk = ~clk;
 
     // Synthetic summer output in mV: y = h0 a[k] + h1 a[k-1] + h2 a[k-2] - 2 tap d[k-1] + 2 (boost - 8) a[k-2]
-    // sign, with a dither of +-4 mV. The halves have unequal main cursors (DR31). A residual h1 of
+    // sign, with a dither of +-4 mV. The halves have unequal main cursors. A residual h1 of
     // +24 mV trains the tap to +12 and a residual h2 of +10 mV the boost to 13. dLev steps 4 mV.
     localparam real H0_EVEN = 100.0;
     localparam real H0_ODD  = 80.0;
@@ -169,7 +169,7 @@ module rx_adapt_test;
         train(24.0, -8.0, 12, 4);
         train(-16.0, 10.0, -8, 13);
 
-        // alternating and constant bits freeze every loop (DR17)
+        // alternating and constant bits freeze every loop
         @(posedge update);
         repeat (2) @(negedge clk);
         held           = {level_even, level_odd, tap[3:0]};

@@ -171,7 +171,7 @@ module rx_core_test;
         rst_n = 1'b1;
         released_at = $realtime;
 
-        // power-up: charge for 80 us, then calibration, adaptation, lock and tracking (DR21)
+        // power-up: charge for 80 us, then calibration, adaptation, lock and tracking
         wait_state(CALIBRATE, 100, "power-up");
         check(charge_fell_at - released_at >= 80000.0 && charge_fell_at - released_at <= 80300.0,
               $sformatf("charge high for %0.1f ns after reset", charge_fell_at - released_at));
@@ -226,7 +226,7 @@ module rx_core_test;
         write(6'h0b, 16'd8);
         write(6'h00, 16'h003c);
 
-        // idle with the clock kept running: codes frozen by the enables, writes ignored (DR1)
+        // idle with the clock kept running: codes frozen by the enables, writes ignored
         keep_clock = 1'b1;
         idle = 1'b1;
         wait_state(IDLE, 1, "idle entry");
@@ -244,7 +244,7 @@ module rx_core_test;
         check(value == 0, "a code write in idle was taken");
         keep_clock = 1'b0;
 
-        // idle with the clock stopped, and wake from held codes (DR1, DR10)
+        // idle with the clock stopped, and wake from held codes
         wait_state(TRACK, 60, "wake window");
         idle = 1'b1;
         wait (pd);
@@ -273,7 +273,7 @@ module rx_core_test;
         wait_state(TRACK, 60, "wake window");
         check(lock && cal_done, "no lock after wake");
 
-        // idle during calibration restarts it from the first slicer (DR20)
+        // idle during calibration restarts it from the first slicer
         write(6'h10, 16'd2);
         write(6'h00, 16'h003d);
         wait_state(CALIBRATE, 5, "restart");
@@ -290,7 +290,7 @@ module rx_core_test;
         wait_state(TRACK, 1500, "training after the restarted calibration");
         check(cal_done && lock, "no lock after the restarted calibration");
 
-        // idle at reset release: charge and calibrate after wake (DR20, DR21)
+        // idle at reset release: charge and calibrate after wake
         idle  = 1'b1;
         rst_n = 1'b0;
         #100;
