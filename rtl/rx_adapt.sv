@@ -10,7 +10,7 @@ module rx_adapt #(
     input  logic              level_enable,
     input  logic              tap_enable,
     input  logic              boost_enable,
-    input  logic [15:0]       period,
+    input  logic [11:0]       period,
     input  logic [15:0]       level_threshold,
     input  logic [15:0]       equaliser_threshold,
     input  logic [15:0]       data_word,
@@ -33,150 +33,163 @@ module rx_adapt #(
     // never hold such a stretch, but a lane whose partner has stopped driving does.
     localparam int FREEZE_WORDS = 4;
 
-    logic [1:0]         previous;
-    logic               primed;
-    logic [15:0]        elapsed;
-    logic [2:0]         pattern_words;
-    logic               window_bad;
-    logic signed [21:0] sum_even;
-    logic signed [21:0] sum_odd;
-    logic signed [21:0] sum_tap;
-    logic signed [21:0] sum_boost;
+    localparam logic [15:0] EVEN = 16'h5555;
+    localparam logic [15:0] ODD  = 16'haaaa;
 
-    logic [17:0]        bits;
-    logic signed [4:0]  word_even;
-    logic signed [4:0]  word_odd;
-    logic signed [5:0]  word_tap;
-    logic signed [5:0]  word_boost;
-    logic               pattern_word;
-    logic               window_end;
-    logic               window_bad_next;
-    logic               accumulate;
-    logic [3:0]         rising;
-    logic [3:0]         falling;
-    logic [3:0]         step_up;
-    logic [3:0]         step_down;
-    logic signed [21:0] final_even;
-    logic signed [21:0] final_odd;
-    logic signed [21:0] final_tap;
-    logic signed [21:0] final_boost;
-    logic signed [21:0] level_limit;
-    logic signed [21:0] equaliser_limit;
-    logic               apply;
-    logic               even_up;
-    logic               even_down;
-    logic               odd_up;
-    logic               odd_down;
-    logic               tap_up;
-    logic               tap_down;
-    logic               boost_up;
-    logic               boost_down;
+    logic [1:0]        previous;
+    logic              primed;
+    logic [17:0]       bits;
+    logic              pattern_word;
+    logic signed [5:0] word_even;
+    logic signed [5:0] word_odd;
+    logic signed [5:0] word_tap;
+    logic signed [5:0] word_boost;
 
-    assign bits = {data_word, previous};
+    logic              valid;
+    logic              pattern;
+    logic signed [5:0] value [4];
+    logic signed [5:0] negated [4];
+    logic [11:0]       remaining;
+    logic [11:0]       period_last;
+    logic              fresh;
+    logic [2:0]        pattern_words;
+    logic              window_bad;
+    logic              window_end;
+    logic              window_bad_next;
+    logic              decide;
+    logic              decide_bad;
+    logic [3:0]        above_up;
+    logic [3:0]        above_down;
+    logic [3:0]        loop_enable;
 
-    // products of the samples with d[k] = 1
-    always_comb begin
-        word_even  = '0;
-        word_odd   = '0;
-        word_tap   = '0;
-        word_boost = '0;
-        for (int i = 0; i < 16; i++) begin
-            if (bits[i + 2]) begin
-                if (i % 2 == 0) word_even = word_even + (error_word[i] ? 5'sd1 : -5'sd1);
-                else            word_odd  = word_odd  + (error_word[i] ? 5'sd1 : -5'sd1);
-                word_tap   = word_tap   + ((error_word[i] == bits[i + 1]) ? 6'sd1 : -6'sd1);
-                word_boost = word_boost + ((error_word[i] == bits[i])     ? 6'sd1 : -6'sd1);
+    logic              apply;
+    logic [3:0]        want_up;
+    logic [3:0]        want_down;
+    logic [3:0]        rising;
+    logic [3:0]        falling;
+    logic [3:0]        step_up;
+    logic [3:0]        step_down;
+
+    function automatic logic [4:0] ones(input logic [15:0] word);
+        ones = '0;
+        for (int i = 0; i < 16; i++) ones = ones + 5'(word[i]);
+    endfunction
+
+    // products of the samples with d[k] = 1, as twice the agreeing samples less all samples
+    assign bits       = {data_word, previous};
+    assign word_even  = 6'({ones(data_word & error_word & EVEN), 1'b0}) - 6'(ones(data_word & EVEN));
+    assign word_odd   = 6'({ones(data_word & error_word & ODD), 1'b0}) - 6'(ones(data_word & ODD));
+    assign word_tap   = 6'({ones(data_word & ~(error_word ^ bits[16:1])), 1'b0}) - 6'(ones(data_word));
+    assign word_boost = 6'({ones(data_word & ~(error_word ^ bits[15:0])), 1'b0}) - 6'(ones(data_word));
+
+    // constant or alternating words
+    assign pattern_word = (bits[17:1] == '0) || (bits[17:1] == '1)
+                       || (bits[17:1] == 17'h15555) || (bits[17:1] == 17'h0aaaa);
+
+    // word stage
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous <= '0;
+            primed   <= 1'b0;
+            valid    <= 1'b0;
+            pattern  <= 1'b0;
+            for (int loop = 0; loop < 4; loop++) begin
+                value[loop]   <= '0;
+                negated[loop] <= '0;
+            end
+        end else begin
+            valid    <= enable && run && primed && !restart;
+            pattern  <= pattern_word;
+            value[0] <= word_even;
+            value[1] <= word_odd;
+            value[2] <= word_tap;
+            value[3] <= word_boost;
+            negated[0] <= -word_even;
+            negated[1] <= -word_odd;
+            negated[2] <= -word_tap;
+            negated[3] <= -word_boost;
+            if (restart) begin
+                primed <= 1'b0;
+            end else if (enable && run) begin
+                previous <= data_word[15:14];
+                primed   <= 1'b1;
             end
         end
     end
 
-    // constant or alternating words
-    always_comb begin
-        logic constant;
-        logic alternating;
-        constant    = 1'b1;
-        alternating = 1'b1;
-        for (int i = 1; i < 17; i++) begin
-            if (bits[i + 1] != bits[i]) constant = 1'b0;
-            else                        alternating = 1'b0;
-        end
-        pattern_word = constant | alternating;
-    end
-
-    assign accumulate      = enable && run && primed;
-    assign window_end      = accumulate && (elapsed + 16'd1 >= period);
-    assign window_bad_next = window_bad || (pattern_word && pattern_words >= 3'(FREEZE_WORDS - 1));
+    // windows
+    assign window_end      = valid && enable && remaining == '0;
+    assign window_bad_next = window_bad || (pattern && pattern_words >= 3'(FREEZE_WORDS - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            previous      <= '0;
-            primed        <= 1'b0;
-            elapsed       <= '0;
+            period_last   <= '0;
+            remaining     <= '0;
+            fresh         <= 1'b1;
             pattern_words <= '0;
             window_bad    <= 1'b0;
-            sum_even      <= '0;
-            sum_odd       <= '0;
-            sum_tap       <= '0;
-            sum_boost     <= '0;
-        end else if (restart) begin
-            primed        <= 1'b0;
-            elapsed       <= '0;
-            pattern_words <= '0;
-            window_bad    <= 1'b0;
-            sum_even      <= '0;
-            sum_odd       <= '0;
-            sum_tap       <= '0;
-            sum_boost     <= '0;
-        end else if (enable && run) begin
-            previous <= data_word[15:14];
-            primed   <= 1'b1;
-            if (primed) begin
-                if (!pattern_word)                          pattern_words <= '0;
+            decide        <= 1'b0;
+            decide_bad    <= 1'b0;
+        end else begin
+            period_last <= (period == '0) ? '0 : period - 12'd1;
+            decide      <= window_end;
+            decide_bad  <= window_bad_next || pattern;
+            if (restart) begin
+                remaining     <= period_last;
+                fresh         <= 1'b1;
+                pattern_words <= '0;
+                window_bad    <= 1'b0;
+            end else if (valid && enable) begin
+                fresh <= window_end;
+                if (!pattern)                               pattern_words <= '0;
                 else if (pattern_words < 3'(FREEZE_WORDS)) pattern_words <= pattern_words + 3'd1;
-
                 if (window_end) begin
-                    elapsed    <= '0;
+                    remaining  <= period_last;
                     window_bad <= 1'b0;
-                    sum_even   <= '0;
-                    sum_odd    <= '0;
-                    sum_tap    <= '0;
-                    sum_boost  <= '0;
                 end else begin
-                    elapsed    <= elapsed + 16'd1;
+                    remaining  <= remaining - 12'd1;
                     window_bad <= window_bad_next;
-                    sum_even   <= sum_even  + 22'(word_even);
-                    sum_odd    <= sum_odd   + 22'(word_odd);
-                    sum_tap    <= sum_tap   + 22'(word_tap);
-                    sum_boost  <= sum_boost + 22'(word_boost);
                 end
             end
         end
     end
 
+    // Each loop keeps two sums, one against +threshold and one against -threshold.
+    for (genvar loop = 0; loop < 4; loop++) begin : sums
+        logic [15:0] threshold;
+        assign threshold = loop < 2 ? level_threshold : equaliser_threshold;
+
+        rx_window_sum up (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .add       (valid && enable),
+            .fresh     (fresh),
+            .threshold (threshold),
+            .value     (value[loop]),
+            .above     (above_up[loop])
+        );
+
+        rx_window_sum down (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .add       (valid && enable),
+            .fresh     (fresh),
+            .threshold (threshold),
+            .value     (negated[loop]),
+            .above     (above_down[loop])
+        );
+    end
+
     // updates at the end of a window
-    assign final_even      = sum_even  + 22'(word_even);
-    assign final_odd       = sum_odd   + 22'(word_odd);
-    assign final_tap       = sum_tap   + 22'(word_tap);
-    assign final_boost     = sum_boost + 22'(word_boost);
-    assign level_limit     = 22'(level_threshold);
-    assign equaliser_limit = 22'(equaliser_threshold);
     // A window whose last word is constant or alternating is discarded too, so that a partner
     // that stops just before the end of a window does not bias it.
-    assign apply           = window_end && !window_bad_next && !pattern_word;
+    assign loop_enable = {boost_enable, tap_enable, level_enable, level_enable};
+    assign apply       = decide && !decide_bad && enable;
+    assign want_up     = {4{apply}} & loop_enable & above_up;
+    assign want_down   = {4{apply}} & loop_enable & above_down;
 
-    assign even_up    = apply && level_enable && final_even > level_limit;
-    assign even_down  = apply && level_enable && final_even < -level_limit;
-    assign odd_up     = apply && level_enable && final_odd > level_limit;
-    assign odd_down   = apply && level_enable && final_odd < -level_limit;
-    assign tap_up     = apply && tap_enable && final_tap > equaliser_limit;
-    assign tap_down   = apply && tap_enable && final_tap < -equaliser_limit;
-    assign boost_up   = apply && boost_enable && final_boost > equaliser_limit;
-    assign boost_down = apply && boost_enable && final_boost < -equaliser_limit;
-
-    assign step_up   = {boost_up && boost != 4'd15, tap_up && tap != 6'sd31,
-                        odd_up && level_odd != 6'd63, even_up && level_even != 6'd63};
-    assign step_down = {boost_down && boost != 4'd0, tap_down && tap != -6'sd31,
-                        odd_down && level_odd != 6'd0, even_down && level_even != 6'd0};
+    assign step_up   = want_up & {boost != 4'd15, tap != 6'sd31, level_odd != 6'd63, level_even != 6'd63};
+    assign step_down = want_down & {boost != 4'd0, tap != -6'sd31, level_odd != 6'd0, level_even != 6'd0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -193,45 +206,20 @@ module rx_adapt #(
             falling           <= '0;
         end else begin
             update            <= apply;
-            discarded         <= window_end && !apply;
+            discarded         <= decide && decide_bad && enable;
+            pinned            <= (want_up & ~step_up) | (want_down & ~step_down);
             level_ramping     <= 1'b0;
             equaliser_ramping <= 1'b0;
-            pinned            <= '0;
 
             if (enable) begin
-                // level
-                if (even_up) begin
-                    if (level_even == 6'd63) pinned[0] <= 1'b1;
-                    else level_even <= level_even + 6'd1;
-                end else if (even_down) begin
-                    if (level_even == 6'd0) pinned[0] <= 1'b1;
-                    else level_even <= level_even - 6'd1;
-                end
-                if (odd_up) begin
-                    if (level_odd == 6'd63) pinned[1] <= 1'b1;
-                    else level_odd <= level_odd + 6'd1;
-                end else if (odd_down) begin
-                    if (level_odd == 6'd0) pinned[1] <= 1'b1;
-                    else level_odd <= level_odd - 6'd1;
-                end
-
-                // tap
-                if (tap_up) begin
-                    if (tap == 6'sd31) pinned[2] <= 1'b1;
-                    else tap <= tap + 6'sd1;
-                end else if (tap_down) begin
-                    if (tap == -6'sd31) pinned[2] <= 1'b1;
-                    else tap <= tap - 6'sd1;
-                end
-
-                // boost
-                if (boost_up) begin
-                    if (boost == 4'd15) pinned[3] <= 1'b1;
-                    else boost <= boost + 4'd1;
-                end else if (boost_down) begin
-                    if (boost == 4'd0) pinned[3] <= 1'b1;
-                    else boost <= boost - 4'd1;
-                end
+                if (step_up[0])        level_even <= level_even + 6'd1;
+                else if (step_down[0]) level_even <= level_even - 6'd1;
+                if (step_up[1])        level_odd  <= level_odd + 6'd1;
+                else if (step_down[1]) level_odd  <= level_odd - 6'd1;
+                if (step_up[2])        tap        <= tap + 6'sd1;
+                else if (step_down[2]) tap        <= tap - 6'sd1;
+                if (step_up[3])        boost      <= boost + 4'd1;
+                else if (step_down[3]) boost      <= boost - 4'd1;
 
                 // A step in the same direction as the loop's last step is a ramp. A loop that
                 // reverses at every step sits at its optimum and counts as settled.
@@ -260,9 +248,9 @@ module rx_adapt #(
         end
     end
 
-    function automatic logic signed [5:0] clamp_tap(input logic [15:0] value);
+    function automatic logic signed [5:0] clamp_tap(input logic [15:0] written);
         logic signed [15:0] signed_value;
-        signed_value = value;
+        signed_value = written;
         if (signed_value > 16'sd31)       clamp_tap = 6'sd31;
         else if (signed_value < -16'sd31) clamp_tap = -6'sd31;
         else                              clamp_tap = signed_value[5:0];

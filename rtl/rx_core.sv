@@ -52,10 +52,10 @@ module rx_core (
     logic [15:0]       wake_wait;
     logic [15:0]       wake_window;
     logic [15:0]       settle_updates;
-    logic [15:0]       calibration_samples;
+    logic [11:0]       calibration_samples;
     logic [15:0]       calibration_settle;
-    logic [15:0]       train_period;
-    logic [15:0]       track_period;
+    logic [11:0]       train_period;
+    logic [11:0]       track_period;
     logic [15:0]       level_threshold_train;
     logic [15:0]       level_threshold_track;
     logic [15:0]       equaliser_threshold_train;

@@ -8,15 +8,21 @@ module rx_gearbox (
     output logic [15:0] error_word
 );
 
+    logic        phase;
     logic [7:0]  held_data;
     logic [7:0]  held_error;
     logic [15:0] pair_data;
     logic [15:0] pair_error;
 
-    // divider
+    // The phase follows clk_core in a flop of its own, so that the clock net is never used as data.
     always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) clk_core <= 1'b0;
-        else        clk_core <= ~clk_core;
+        if (!rst_n) begin
+            clk_core <= 1'b0;
+            phase    <= 1'b0;
+        end else begin
+            clk_core <= ~clk_core;
+            phase    <= ~phase;
+        end
     end
 
     // The pair is loaded on the clk_word edge that takes clk_core low, so it is stable for a
@@ -30,7 +36,7 @@ module rx_gearbox (
         end else begin
             held_data  <= dout;
             held_error <= eout;
-            if (clk_core) begin
+            if (phase) begin
                 pair_data  <= {dout, held_data};
                 pair_error <= {eout, held_error};
             end

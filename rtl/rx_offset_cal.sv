@@ -3,7 +3,7 @@ module rx_offset_cal (
     input  logic              rst_n,
     input  logic              enable,
     input  logic              start,
-    input  logic [15:0]       samples,
+    input  logic [11:0]       samples,
     input  logic [15:0]       settle,
     input  logic [15:0]       data_word,
     input  logic [15:0]       error_word,
@@ -18,44 +18,40 @@ module rx_offset_cal (
     output logic              done
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         WAIT,
         SETTLE,
         MEASURE,
-        DECIDE
+        TALLY,
+        DECIDE,
+        COMPARE,
+        CHOOSE
     } step_t;
 
     localparam logic signed [7:0] TOP    = 8'sd63;
     localparam logic signed [7:0] BOTTOM = -8'sd63;
 
-    step_t             step;
-    logic [1:0]        slicer;
-    logic              rail_check;
-    logic signed [7:0] low;
-    logic signed [7:0] high;
-    logic signed [7:0] trial;
-    logic [15:0]       wait_count;
-    logic [16:0]       taken;
-    logic [16:0]       ones;
-    logic [16:0]       ones_high;
-    logic [16:0]       ones_below;
-    logic signed [6:0] codes [4];
+    step_t              step;
+    logic [1:0]         slicer;
+    logic               rail_check;
+    logic signed [7:0]  low;
+    logic signed [7:0]  high;
+    logic signed [7:0]  trial;
+    logic [15:0]        countdown;
+    logic [11:0]        remaining;
+    logic               measuring;
+    logic signed [4:0]  share;
+    logic signed [13:0] balance;
+    logic signed [13:0] balance_high;
+    logic signed [13:0] balance_below;
+    logic signed [14:0] nearness;
+    logic signed [6:0]  codes [4];
 
-    logic [7:0]        slicer_bits;
-    logic [3:0]        slicer_ones;
-    logic [16:0]       taken_next;
-    logic              at_most_half;
-    logic signed [7:0] low_next;
-    logic signed [7:0] high_next;
-    logic [16:0]       ones_high_next;
-    logic [16:0]       ones_below_next;
-    logic [17:0]       distance_high;
-    logic [17:0]       distance_below;
-    logic              finished;
-    logic              finished_fail;
-    logic signed [6:0] finished_code;
-    logic signed [6:0] low_code;
-    logic signed [6:0] below_code;
+    logic [7:0]         slicer_bits;
+    logic [3:0]         slicer_ones;
+    logic               at_most_half;
+    logic signed [7:0]  low_next;
+    logic signed [7:0]  high_next;
 
     assign code_de = codes[0];
     assign code_do = codes[1];
@@ -76,57 +72,31 @@ module rx_offset_cal (
         for (int i = 0; i < 8; i++) slicer_ones = slicer_ones + 4'(slicer_bits[i]);
     end
 
-    assign taken_next = taken + 17'd8;
-
-    // bisection step
-    assign at_most_half    = {ones, 1'b0} <= {1'b0, taken};
-    assign low_next        = at_most_half ? low : trial + 8'sd1;
-    assign high_next       = at_most_half ? trial : high;
-    assign ones_high_next  = (at_most_half || rail_check) ? ones : ones_high;
-    assign ones_below_next = at_most_half ? ones_below : ones;
-
-    // nearest one half, a tie keeps the higher code
-    assign distance_high  = {1'b0, taken} - {ones_high_next, 1'b0};
-    assign distance_below = {ones_below_next, 1'b0} - {1'b0, taken};
-
-    assign low_code   = low_next[6:0];
-    assign below_code = 7'(low_next - 8'sd1);
-
-    always_comb begin
-        finished      = 1'b0;
-        finished_fail = 1'b0;
-        finished_code = low_code;
-        if (rail_check) begin
-            finished = 1'b1;
-            if (!at_most_half) begin
-                finished_fail = 1'b1;
-                finished_code = 7'sd63;
-            end else begin
-                finished_code = (distance_high <= distance_below) ? 7'sd63 : 7'sd62;
-            end
-        end else if (high_next <= low_next && low_next != TOP) begin
-            finished = 1'b1;
-            if (low_next == BOTTOM) finished_fail = 1'b1;
-            else if (distance_high > distance_below) finished_code = below_code;
-        end
-    end
+    // The balance is twice the ones less the samples, less one, so that a density of at most
+    // one half is its sign.
+    assign at_most_half = balance[13];
+    assign low_next     = at_most_half ? low : trial + 8'sd1;
+    assign high_next    = at_most_half ? trial : high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= WAIT;
-            slicer     <= '0;
-            rail_check <= 1'b0;
-            low        <= BOTTOM;
-            high       <= TOP;
-            trial      <= '0;
-            wait_count <= '0;
-            taken      <= '0;
-            ones       <= '0;
-            ones_high  <= '0;
-            ones_below <= '0;
-            fail       <= '0;
-            busy       <= 1'b0;
-            done       <= 1'b0;
+            step          <= WAIT;
+            slicer        <= '0;
+            rail_check    <= 1'b0;
+            low           <= BOTTOM;
+            high          <= TOP;
+            trial         <= '0;
+            countdown     <= '0;
+            remaining     <= '0;
+            measuring     <= 1'b0;
+            share         <= '0;
+            balance       <= '0;
+            balance_high  <= '0;
+            balance_below <= '0;
+            nearness      <= '0;
+            fail          <= '0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
             for (int i = 0; i < 4; i++) codes[i] <= '0;
         end else if (start) begin
             step       <= SETTLE;
@@ -135,13 +105,14 @@ module rx_offset_cal (
             low        <= BOTTOM;
             high       <= TOP;
             trial      <= '0;
-            wait_count <= '0;
+            countdown  <= settle;
             fail       <= '0;
             busy       <= 1'b1;
             done       <= 1'b0;
             for (int i = 0; i < 4; i++) codes[i] <= '0;
         end else begin
-            done <= 1'b0;
+            done  <= 1'b0;
+            share <= 5'({slicer_ones, 1'b0}) - 5'sd8;
 
             // register bus writes
             for (int i = 0; i < 4; i++)
@@ -151,49 +122,74 @@ module rx_offset_cal (
                 case (step)
                     SETTLE: begin
                         codes[slicer] <= trial[6:0];
-                        if (wait_count >= settle) begin
-                            step  <= MEASURE;
-                            taken <= '0;
-                            ones  <= '0;
+                        if (countdown == '0) begin
+                            step      <= MEASURE;
+                            remaining <= samples;
+                            measuring <= 1'b0;
+                            balance   <= -14'sd1;
                         end else begin
-                            wait_count <= wait_count + 16'd1;
+                            countdown <= countdown - 16'd1;
                         end
                     end
 
+                    // each cycle brings 8 samples, whose share is added one cycle later
                     MEASURE: begin
-                        taken <= taken_next;
-                        ones  <= ones + 17'(slicer_ones);
-                        if (taken_next >= {1'b0, samples}) step <= DECIDE;
+                        measuring <= 1'b1;
+                        if (measuring) balance <= balance + 14'(share);
+                        if (remaining <= 12'd8) step <= TALLY;
+                        else                    remaining <= remaining - 12'd8;
+                    end
+
+                    TALLY: begin
+                        balance <= balance + 14'(share);
+                        step    <= DECIDE;
                     end
 
                     DECIDE: begin
-                        wait_count <= '0;
-                        low        <= low_next;
-                        high       <= high_next;
-                        ones_high  <= ones_high_next;
-                        ones_below <= ones_below_next;
-                        step       <= SETTLE;
-                        if (finished) begin
-                            codes[slicer] <= finished_code;
-                            fail[slicer]  <= finished_fail;
-                            rail_check    <= 1'b0;
-                            low           <= BOTTOM;
-                            high          <= TOP;
-                            trial         <= '0;
-                            if (slicer == 2'd3) begin
-                                step <= WAIT;
-                                busy <= 1'b0;
-                                done <= 1'b1;
+                        countdown <= settle;
+                        step      <= SETTLE;
+                        if (rail_check) begin
+                            // +63, which the bisection never measures
+                            balance_high <= balance;
+                            if (at_most_half) begin
+                                step <= COMPARE;
                             end else begin
-                                slicer <= slicer + 2'd1;
+                                codes[slicer] <= 7'sd63;
+                                fail[slicer]  <= 1'b1;
+                                next_slicer();
                             end
-                        end else if (high_next > low_next) begin
-                            trial <= (low_next + high_next) >>> 1;
                         end else begin
-                            // the bisection ended at +63 without measuring it
-                            trial      <= TOP;
-                            rail_check <= 1'b1;
+                            low  <= low_next;
+                            high <= high_next;
+                            if (at_most_half) balance_high  <= balance;
+                            else              balance_below <= balance;
+                            if (high_next > low_next) begin
+                                trial <= (low_next + high_next) >>> 1;
+                            end else if (low_next == TOP) begin
+                                trial      <= TOP;
+                                rail_check <= 1'b1;
+                            end else if (low_next == BOTTOM) begin
+                                codes[slicer] <= BOTTOM[6:0];
+                                fail[slicer]  <= 1'b1;
+                                next_slicer();
+                            end else begin
+                                step <= COMPARE;
+                            end
                         end
+                    end
+
+                    COMPARE: begin
+                        nearness <= 15'(balance_high) + 15'(balance_below);
+                        step     <= CHOOSE;
+                    end
+
+                    // nearest one half, a tie keeps the higher code
+                    CHOOSE: begin
+                        if (nearness >= -15'sd2) codes[slicer] <= low[6:0];
+                        else                     codes[slicer] <= 7'(low - 8'sd1);
+                        countdown <= settle;
+                        step      <= SETTLE;
+                        next_slicer();
                     end
 
                     default: ;
@@ -201,5 +197,19 @@ module rx_offset_cal (
             end
         end
     end
+
+    task automatic next_slicer;
+        rail_check <= 1'b0;
+        low        <= BOTTOM;
+        high       <= TOP;
+        trial      <= '0;
+        if (slicer == 2'd3) begin
+            step <= WAIT;
+            busy <= 1'b0;
+            done <= 1'b1;
+        end else begin
+            slicer <= slicer + 2'd1;
+        end
+    endtask
 
 endmodule

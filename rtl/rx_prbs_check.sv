@@ -21,9 +21,12 @@ module rx_prbs_check (
 
     logic [46:0] stream;
     logic [15:0] error_bits;
+    logic [15:0] errors;
     logic [4:0]  error_total;
+    logic [16:0] error_sum;
     logic [6:0]  clean_next;
     logic        judged;
+    logic        checked;
 
     assign stream = {word, history};
     assign judged = primed == 2'd2;
@@ -49,19 +52,19 @@ module rx_prbs_check (
 
     always_comb begin
         error_total = '0;
-        for (int i = 0; i < 16; i++) error_total = error_total + 5'(error_bits[i]);
+        for (int i = 0; i < 16; i++) error_total = error_total + 5'(errors[i]);
     end
+
+    assign error_sum = {1'b0, error_count} + 17'(error_total);
 
     // clean bits since the last error
     always_comb begin
-        if (!judged) begin
-            clean_next = '0;
-        end else if (error_bits == '0) begin
+        if (errors == '0) begin
             clean_next = (clean > 7'(LOCK_BITS - 16)) ? 7'(LOCK_BITS) : clean + 7'd16;
         end else begin
             clean_next = '0;
             for (int i = 0; i < 16; i++)
-                if (error_bits[i]) clean_next = 7'(15 - i);
+                if (errors[i]) clean_next = 7'(15 - i);
         end
     end
 
@@ -69,18 +72,26 @@ module rx_prbs_check (
         if (!rst_n) begin
             history <= '0;
             primed  <= '0;
+            errors  <= '0;
+            checked <= 1'b0;
             clean   <= '0;
             lock    <= 1'b0;
         end else if (restart) begin
             history <= '0;
             primed  <= '0;
+            errors  <= '0;
+            checked <= 1'b0;
             clean   <= '0;
             lock    <= 1'b0;
         end else if (enable) begin
             history <= stream[46:16];
             if (!judged) primed <= primed + 2'd1;
-            clean   <= clean_next;
-            lock    <= clean_next >= 7'(LOCK_BITS);
+            errors  <= error_bits;
+            checked <= judged;
+            if (checked) begin
+                clean <= clean_next;
+                lock  <= clean_next >= 7'(LOCK_BITS);
+            end
         end
     end
 
@@ -97,8 +108,7 @@ module rx_prbs_check (
         end else if (enable && !restart) begin
             if (lock) counting <= 1'b1;
             if ((counting || lock) && !counter_hold) begin
-                error_count <= (error_count > 16'hffff - 16'(error_total)) ? 16'hffff
-                                                                          : error_count + 16'(error_total);
+                error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
                 bit_count   <= (bit_count > 32'hffff_ffef) ? 32'hffff_ffff : bit_count + 32'd16;
             end
         end

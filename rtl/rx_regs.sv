@@ -23,10 +23,10 @@ module rx_regs (
     output logic [15:0]       wake_wait,
     output logic [15:0]       wake_window,
     output logic [15:0]       settle_updates,
-    output logic [15:0]       calibration_samples,
+    output logic [11:0]       calibration_samples,
     output logic [15:0]       calibration_settle,
-    output logic [15:0]       train_period,
-    output logic [15:0]       track_period,
+    output logic [11:0]       train_period,
+    output logic [11:0]       track_period,
     output logic [15:0]       level_threshold_train,
     output logic [15:0]       level_threshold_track,
     output logic [15:0]       equaliser_threshold_train,
@@ -105,6 +105,11 @@ module rx_regs (
     assign write_to = reg_we ? 64'd1 << reg_addr : 64'd0;
 
     // code writes go to the blocks that hold the codes
+    // counts of twelve bits take larger values as their largest
+    function automatic logic [11:0] twelve_bits(input logic [15:0] written);
+        twelve_bits = (written > 16'd4095) ? 12'd4095 : written[11:0];
+    endfunction
+
     assign load_value = reg_wdata;
     assign trim_load  = {write_to[CAL_EO], write_to[CAL_EE], write_to[CAL_DO], write_to[CAL_DE]};
     assign adapt_load = {write_to[BOOST], write_to[TAP], write_to[LEVEL_ODD], write_to[LEVEL_EVEN]};
@@ -127,10 +132,10 @@ module rx_regs (
             wake_wait                 <= 16'd32;
             wake_window               <= 16'd313;
             settle_updates            <= 16'd4;
-            calibration_samples       <= 16'd256;
+            calibration_samples       <= 12'd256;
             calibration_settle        <= 16'd16;
-            train_period              <= 16'd256;
-            track_period              <= 16'd1024;
+            train_period              <= 12'd256;
+            track_period              <= 12'd1024;
             level_threshold_train     <= 16'd64;
             level_threshold_track     <= 16'd256;
             equaliser_threshold_train <= 16'd128;
@@ -154,10 +159,10 @@ module rx_regs (
             if (write_to[WAKE_WAIT])                 wake_wait                 <= reg_wdata;
             if (write_to[WAKE_WINDOW])               wake_window               <= reg_wdata;
             if (write_to[SETTLE_UPDATES])            settle_updates            <= reg_wdata;
-            if (write_to[CALIBRATION_SAMPLES])       calibration_samples       <= reg_wdata;
+            if (write_to[CALIBRATION_SAMPLES])       calibration_samples       <= twelve_bits(reg_wdata);
             if (write_to[CALIBRATION_SETTLE])        calibration_settle        <= reg_wdata;
-            if (write_to[TRAIN_PERIOD])              train_period              <= reg_wdata;
-            if (write_to[TRACK_PERIOD])              track_period              <= reg_wdata;
+            if (write_to[TRAIN_PERIOD])              train_period              <= twelve_bits(reg_wdata);
+            if (write_to[TRACK_PERIOD])              track_period              <= twelve_bits(reg_wdata);
             if (write_to[LEVEL_THRESHOLD_TRAIN])     level_threshold_train     <= reg_wdata;
             if (write_to[LEVEL_THRESHOLD_TRACK])     level_threshold_track     <= reg_wdata;
             if (write_to[EQUALISER_THRESHOLD_TRAIN]) equaliser_threshold_train <= reg_wdata;
@@ -206,10 +211,10 @@ module rx_regs (
             WAKE_WAIT:                 read_value = wake_wait;
             WAKE_WINDOW:               read_value = wake_window;
             SETTLE_UPDATES:            read_value = settle_updates;
-            CALIBRATION_SAMPLES:       read_value = calibration_samples;
+            CALIBRATION_SAMPLES:       read_value = {4'd0, calibration_samples};
             CALIBRATION_SETTLE:        read_value = calibration_settle;
-            TRAIN_PERIOD:              read_value = train_period;
-            TRACK_PERIOD:              read_value = track_period;
+            TRAIN_PERIOD:              read_value = {4'd0, train_period};
+            TRACK_PERIOD:              read_value = {4'd0, track_period};
             LEVEL_THRESHOLD_TRAIN:     read_value = level_threshold_train;
             LEVEL_THRESHOLD_TRACK:     read_value = level_threshold_track;
             EQUALISER_THRESHOLD_TRAIN: read_value = equaliser_threshold_train;

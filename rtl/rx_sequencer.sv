@@ -55,16 +55,50 @@ module rx_sequencer (
     logic [19:0] window;
     logic [15:0] still;
     logic        charge_done;
+    logic [15:0] limit;
+    logic        timed_out;
     logic        settled;
     logic        window_up;
+    logic        waited;
+    logic        expired;
+    logic        stable;
+    logic        window_over;
     logic        power_down;
 
     assign idle_seen = idle_sync[1];
-    assign settled   = still >= settle_updates;
-    assign window_up = window[19:4] >= wake_window;
+    assign units     = elapsed[19:4];
 
-    // Time-outs count units of 16 clk_core cycles from the state's first cycle.
-    assign units = elapsed[19:4];
+    // time-out of the state
+    always_comb begin
+        case (state)
+            CHARGE:            limit = charge_time;
+            CALIBRATE:         limit = calibration_timeout;
+            LEVEL, WAKE_LEVEL: limit = level_timeout;
+            TRAIN:             limit = train_timeout;
+            LOCK:              limit = lock_timeout;
+            default:           limit = '1;
+        endcase
+    end
+
+    // The comparisons are registered, and so ignored in a state's first cycle, where they still
+    // belong to the state before. Time-outs count units of 16 clk_core cycles.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            timed_out <= 1'b0;
+            settled   <= 1'b0;
+            window_up <= 1'b0;
+            waited    <= 1'b0;
+        end else begin
+            timed_out <= units >= limit;
+            settled   <= still >= settle_updates;
+            window_up <= window[19:4] >= wake_window;
+            waited    <= elapsed >= 20'(wake_wait);
+        end
+    end
+
+    assign expired   = timed_out && !first;
+    assign stable    = settled && !first;
+    assign window_over = window_up && !first;
 
     // next state
     always_comb begin
@@ -77,28 +111,28 @@ module rx_sequencer (
         end else begin
             case (state)
                 CHARGE:
-                    if (units >= charge_time) next = CALIBRATE;
+                    if (expired) next = CALIBRATE;
                 CALIBRATE:
                     if (skip_calibration || calibration_done) next = LEVEL;
-                    else if (units >= calibration_timeout) begin
+                    else if (expired) begin
                         next        = HALT;
                         timeouts[0] = 1'b1;
                     end
                 LEVEL:
-                    if (settled) next = TRAIN;
-                    else if (units >= level_timeout) begin
+                    if (stable) next = TRAIN;
+                    else if (expired) begin
                         next        = TRAIN;
                         timeouts[1] = 1'b1;
                     end
                 TRAIN:
-                    if (settled) next = LOCK;
-                    else if (units >= train_timeout) begin
+                    if (stable) next = LOCK;
+                    else if (expired) begin
                         next        = LOCK;
                         timeouts[2] = 1'b1;
                     end
                 LOCK:
                     if (prbs_lock) next = TRACK;
-                    else if (units >= lock_timeout) begin
+                    else if (expired) begin
                         next        = TRACK;
                         timeouts[3] = 1'b1;
                     end
@@ -106,20 +140,20 @@ module rx_sequencer (
                     next = WAKE;
                 WAKE:
                     // wake skips calibration only if it had completed
-                    if (elapsed >= 20'(wake_wait)) begin
+                    if (waited && !first) begin
                         if (cal_done)         next = WAKE_LEVEL;
                         else if (charge_done) next = CALIBRATE;
                         else                  next = CHARGE;
                     end
                 WAKE_LEVEL:
-                    if (window_up) next = TRACK;
-                    else if (settled) next = WAKE_TRAIN;
-                    else if (units >= level_timeout) begin
+                    if (window_over) next = TRACK;
+                    else if (stable) next = WAKE_TRAIN;
+                    else if (expired) begin
                         next        = WAKE_TRAIN;
                         timeouts[1] = 1'b1;
                     end
                 WAKE_TRAIN:
-                    if (window_up) next = TRACK;
+                    if (window_over) next = TRACK;
                 default: ;
             endcase
         end
@@ -182,15 +216,33 @@ module rx_sequencer (
         else            charge <= next == CHARGE;
     end
 
-    // controls of the other blocks
-    assign code_enable       = state != IDLE && state != WAKE;
-    assign calibration_run   = state == CALIBRATE;
-    assign calibration_start = calibration_run && first && !skip_calibration;
-    assign adapt_run         = state == LEVEL || state == TRAIN || state == LOCK || state == TRACK
-                             || state == WAKE_LEVEL || state == WAKE_TRAIN;
-    assign adapt_restart     = adapt_run && first;
-    assign equaliser_phase   = state == TRAIN || state == LOCK || state == TRACK || state == WAKE_TRAIN;
-    assign tracking          = state == LOCK || state == TRACK;
-    assign checker_restart   = (state == LEVEL || state == WAKE_LEVEL) && first;
+    // Controls of the other blocks are registered from the next state, because each of them
+    // fans out to hundreds of flops.
+    function automatic logic carries_data(input logic [3:0] code);
+        carries_data = code == LEVEL || code == TRAIN || code == LOCK || code == TRACK
+                    || code == WAKE_LEVEL || code == WAKE_TRAIN;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_enable       <= 1'b1;
+            calibration_run   <= 1'b0;
+            calibration_start <= 1'b0;
+            adapt_run         <= 1'b0;
+            adapt_restart     <= 1'b0;
+            equaliser_phase   <= 1'b0;
+            tracking          <= 1'b0;
+            checker_restart   <= 1'b0;
+        end else begin
+            code_enable       <= next != IDLE && next != WAKE;
+            calibration_run   <= next == CALIBRATE;
+            calibration_start <= enter && next == CALIBRATE && !skip_calibration;
+            adapt_run         <= carries_data(next);
+            adapt_restart     <= enter && carries_data(next);
+            equaliser_phase   <= next == TRAIN || next == LOCK || next == TRACK || next == WAKE_TRAIN;
+            tracking          <= next == LOCK || next == TRACK;
+            checker_restart   <= enter && (next == LEVEL || next == WAKE_LEVEL);
+        end
+    end
 
 endmodule

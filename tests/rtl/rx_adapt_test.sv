@@ -13,7 +13,7 @@ module rx_adapt_test;
     logic              level_enable = 1'b1;
     logic              tap_enable = 1'b0;
     logic              boost_enable = 1'b0;
-    logic [15:0]       period = 16'(PERIOD);
+    logic [11:0]       period = 12'(PERIOD);
     logic [15:0]       level_threshold = 16'd32;
     logic [15:0]       equaliser_threshold = 16'd64;
     logic [15:0]       data_word = '0;

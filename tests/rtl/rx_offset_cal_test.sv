@@ -8,7 +8,7 @@ module rx_offset_cal_test;
     logic              rst_n = 1'b0;
     logic              enable = 1'b1;
     logic              start = 1'b0;
-    logic [15:0]       samples = 16'd256;
+    logic [11:0]       samples = 12'd256;
     logic [15:0]       settle = 16'd16;
     logic [15:0]       data_word = '0;
     logic [15:0]       error_word = '0;
@@ -144,10 +144,10 @@ module rx_offset_cal_test;
         finish_run("offsets", 20, -38, 1, 63, 4'b0000);
 
         // -63 reached without a rail, both rails, a tie at zero, twice the samples
-        samples = 16'd512;
+        samples = 12'd512;
         begin_run(-62.6, 70.0, -70.0, -0.5);
         finish_run("rails", -63, 63, -63, 0, 4'b0110);
-        samples = 16'd256;
+        samples = 12'd256;
 
         // a restart during the second slicer starts again from the first, with every code at 0
         begin_run(-5.8, 9.2, 30.1, -12.4);

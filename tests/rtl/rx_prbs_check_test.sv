@@ -72,16 +72,18 @@ module rx_prbs_check_test;
         check(error_count == 0, "PRBS7 counted errors");
         check(bit_count == 32'(16 * (63 - locked_at)), "PRBS7 bit count");
 
-        // one bit wrong gives three errors (the bit and the two taps that read it) and clears lock
+        // One bit wrong gives three errors (the bit and the two taps that read it) and clears lock.
+        // The errors of a word are counted with the next word.
         send(prbs7[64] ^ 16'h0100);
+        send(prbs7[65]);
         check(!lock, "PRBS7 kept lock on an error");
-        for (int n = 65; n < 80; n++) send(prbs7[n]);
+        for (int n = 66; n < 80; n++) send(prbs7[n]);
         check(error_count == 3, "PRBS7 single error not counted as three");
         check(lock, "PRBS7 did not lock again");
 
         // a stuck lane: each bit that closes seven zeros is an error, and lock stays clear
         earlier = error_count;
-        for (int n = 0; n < 8; n++) send(16'h0000);
+        for (int n = 0; n < 9; n++) send(16'h0000);
         check(!lock, "PRBS7 locked on zeros");
         check(error_count >= earlier + 128 - 6 && error_count <= earlier + 128 - 6 + 7,
               "PRBS7 zero run not counted");
@@ -102,7 +104,7 @@ module rx_prbs_check_test;
 
         // a run of 31 zeros after lock
         earlier = error_count;
-        for (int n = 0; n < 8; n++) send(16'h0000);
+        for (int n = 0; n < 9; n++) send(16'h0000);
         check(!lock, "PRBS31 locked on zeros");
         check(error_count >= earlier + 128 - 30 && error_count <= earlier + 128 - 30 + 31,
               "PRBS31 zero run not counted");
