@@ -180,7 +180,6 @@ module rx_adapt #(
         );
     end
 
-    // updates at the end of a window
     // A window whose last word is constant or alternating is discarded too, so that a partner
     // that stops just before the end of a window does not bias it.
     assign loop_enable = {boost_enable, tap_enable, level_enable, level_enable};
@@ -191,6 +190,7 @@ module rx_adapt #(
     assign step_up   = want_up & {boost != 4'd15, tap != 6'sd31, level_odd != 6'd63, level_even != 6'd63};
     assign step_down = want_down & {boost != 4'd0, tap != -6'sd31, level_odd != 6'd0, level_even != 6'd0};
 
+    // code steps
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_even      <= '0;

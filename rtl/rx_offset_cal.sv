@@ -78,6 +78,7 @@ module rx_offset_cal (
     assign low_next     = at_most_half ? low : trial + 8'sd1;
     assign high_next    = at_most_half ? trial : high;
 
+    // search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step          <= WAIT;

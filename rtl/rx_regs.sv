@@ -105,7 +105,7 @@ module rx_regs (
     assign write_to = reg_we ? 64'd1 << reg_addr : 64'd0;
 
     // code writes go to the blocks that hold the codes
-    // counts of twelve bits take larger values as their largest
+    // twelve-bit counts
     function automatic logic [11:0] twelve_bits(input logic [15:0] written);
         twelve_bits = (written > 16'd4095) ? 12'd4095 : written[11:0];
     endfunction
@@ -114,6 +114,7 @@ module rx_regs (
     assign trim_load  = {write_to[CAL_EO], write_to[CAL_EE], write_to[CAL_DO], write_to[CAL_DE]};
     assign adapt_load = {write_to[BOOST], write_to[TAP], write_to[LEVEL_ODD], write_to[LEVEL_EVEN]};
 
+    // control and configuration
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart                   <= 1'b0;
@@ -185,6 +186,7 @@ module rx_regs (
     assign bit_count_low  = bit_count[15:0];
     assign bit_count_high = bit_count[31:16];
 
+    // read data
     always_comb begin
         case (reg_addr)
             CONTROL:                   read_value = {8'd0, counter_hold, 1'b0, prbs31, boost_loop, tap_loop,
