@@ -150,12 +150,11 @@ def header_lines(title, point, netlist, extra=()):
 FRONT_PORTS = ["rxp", "rxn", "ck0", "ck180", "pd", "charge", *BANKS, *TAPS, *TRIMS, "vdda", "vddd", "vss"]
 
 
-def front_sources(latch):
+def front_sources(latch, drive=True):
     """The pad drive, held controls and the front, with the data slicers' latches forced to latch by .ic."""
     return [
-        "* pad drive, a floating source behind 50 ohm a side, so that the termination sets the common mode",
-        f"rdrivep rxp drivep {IMPEDANCE:g}",
-        f"rdriven driven rxn {IMPEDANCE:g}",
+        *(["* pad drive, a floating source behind 50 ohm a side, so that the termination sets the common mode",
+           f"rdrivep rxp drivep {IMPEDANCE:g}", f"rdriven driven rxn {IMPEDANCE:g}"] if drive else []),
         "* slicers held in reset, their latches holding a one, which drives each summer's tap",
         "vck0 ck0 0 0",
         "vck180 ck180 0 0",

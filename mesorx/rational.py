@@ -166,7 +166,7 @@ def fit(frequencies, response, zeros=ZEROS, poles=POLES):
     return outcome
 
 
-def discretise(rational, step):
+def discretise(rational, step, count=POLES // 2):
     """The rational function at the sample step as second-order sections (b0, b1, b2, a1, a2), a0 = 1.
 
     The whole function is taken by first-order hold, which is exact for an input that is linear
@@ -186,7 +186,10 @@ def discretise(rational, step):
     digital_poles = np.roots(denominator)
     digital_gain = np.trim_zeros(numerator, "f")[0] / denominator[0]
     sos = zpk2sos(digital_zeros, digital_poles, digital_gain, pairing="nearest")
-    return np.array([[b0 / a0, b1 / a0, b2 / a0, a1 / a0, a2 / a0] for b0, b1, b2, a0, a1, a2 in sos], float)
+    if len(sos) > count:
+        raise FitError(f"the function needs {len(sos)} sections, more than {count}")
+    rows = [[b0 / a0, b1 / a0, b2 / a0, a1 / a0, a2 / a0] for b0, b1, b2, a0, a1, a2 in sos]
+    return np.array(rows + [[1.0, 0.0, 0.0, 0.0, 0.0]] * (count - len(rows)), float)
 
 
 def run_sections(coefficients, signal):

@@ -507,6 +507,14 @@ module rx_lane_model (
     loaded = 1;
     wake_time = 0.0;
     update();
+    if ($value$plusargs("dump_dac=%s", name)) begin
+      int fd;
+      fd = $fopen(name, "w");
+      for (int p = 0; p < (two_points ? 2 : 1); p++)
+        for (int s = 0; s < 4; s++)
+          for (int code = 0; code < TRIM_CODES; code++) $fwrite(fd, "%0d %0d %0d %.12e\n", p, s, code - TRIM_CODES / 2, dac_table[p][s][code]);
+      $fclose(fd);
+    end
     $display("model_points = %s %s", path_a, two_points ? path_b : path_a);
     $display("model_noise_mv = %.3f", noise_now[0] * 1e3);
     $display("model_jitter_ps = %.4f", jitter_now);

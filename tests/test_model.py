@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+from scipy.interpolate import PchipInterpolator
+
+from mesorx import model, rational
+from mesorx.prbs import prbs
+from model_point import DAC_CODES, SAMPLES, UNIT_INTERVAL, dac_curve, write
+
+IDLE = 8
+BITS = 600
+AMPLITUDE = 0.1
+PHASE = 0.5 * UNIT_INTERVAL - 100e-12
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("model"))
+
+
+def low_pass():
+    return rational.discretise(rational.Rational(1.0, np.array([]), np.array([-2 * np.pi * 4e9])), UNIT_INTERVAL / SAMPLES)
+
+
+def plusargs(path, folder, **extra):
+    return {"model_a": path, "model_b": path, **model.code_plusargs(8), "phase": f"{PHASE * 1e12:.3f}", "bits": BITS,
+            "prbs": 7, "idle": IDLE, "noise": 0, "summer_file": folder / "summers.txt",
+            "decision_file": folder / "decisions.txt", **extra}
+
+
+def expected_pad(times, amplitude=AMPLITUDE, start=2):
+    symbols = np.concatenate([np.zeros(IDLE), 2.0 * prbs(7, BITS, 1) - 1])
+    index = np.floor(np.rint(times / (UNIT_INTERVAL / SAMPLES)) / SAMPLES).astype(int) - start
+    inside = (index >= 0) & (index < symbols.size)
+    return np.where(inside, amplitude * symbols[np.clip(index, 0, symbols.size - 1)], 0.0)
+
+
+def test_known_pulse_gives_its_symbols_the_sections_and_whole_words(executable, tmp_path):
+    path = write(tmp_path / "point.txt", sections=low_pass())
+    text = model.run(executable, plusargs(path, tmp_path), tmp_path)
+    times, even, odd = model.read_summers(tmp_path / "summers.txt")
+    pad = expected_pad(times)
+    assert np.max(np.abs(even - pad)) < 1e-9
+    assert np.max(np.abs(odd - rational.run_sections(low_pass(), pad))) < 1e-9
+    assert model.printed(text, "errors") == 0
+    assert model.printed(text, "bits") > BITS - 150
+    assert model.printed(text, "assertion_failures") == 0
+
+
+def test_instants_follow_the_clock_delay(executable, tmp_path):
+    path = write(tmp_path / "point.txt", clock_delay=250e-12)
+    model.run(executable, plusargs(path, tmp_path), tmp_path)
+    decisions = model.read_decisions(tmp_path / "decisions.txt")
+    even = decisions["time"][decisions["half"] == 0]
+    odd = decisions["time"][decisions["half"] == 1]
+    for instants, offset in ((even, 0.0), (odd, UNIT_INTERVAL)):
+        error = np.mod(instants - PHASE - 250e-12 - offset + UNIT_INTERVAL, 2 * UNIT_INTERVAL) - UNIT_INTERVAL
+        assert np.max(np.abs(error)) < 1e-15
+
+
+def test_blend_mixes_the_two_points(executable, tmp_path):
+    first = write(tmp_path / "a.txt", amplitude=0.1)
+    second = write(tmp_path / "b.txt", amplitude=0.2)
+    model.run(executable, plusargs(first, tmp_path, model_b=second) | {"blend": 0.25}, tmp_path)
+    times, even, _ = model.read_summers(tmp_path / "summers.txt")
+    assert np.max(np.abs(even - expected_pad(times, 0.125))) < 1e-9
+
+
+def test_dac_curve_is_monotonic_and_passes_its_points(executable, tmp_path):
+    path = write(tmp_path / "point.txt")
+    model.run(executable, plusargs(path, tmp_path, bits=10, dump_dac=tmp_path / "dac.txt"), tmp_path)
+    table = np.loadtxt(tmp_path / "dac.txt")
+    curve = table[(table[:, 0] == 0) & (table[:, 1] == 2)]
+    codes, volts = curve[:, 2], curve[:, 3]
+    assert codes.tolist() == list(range(-63, 64))
+    assert np.all(np.diff(volts) > 0)
+    assert volts[np.searchsorted(codes, DAC_CODES)] == pytest.approx(dac_curve(DAC_CODES), abs=1e-12)
+    assert volts == pytest.approx(PchipInterpolator(DAC_CODES, dac_curve(DAC_CODES))(codes), abs=1e-12)
+
+
+def test_model_refuses_a_missing_parameter_file(executable, tmp_path):
+    with pytest.raises(model.ModelError, match="cannot be opened"):
+        model.run(executable, plusargs(tmp_path / "none.txt", tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("compression 16", "compression 15"),
+    lambda text: text.replace("tap_negative", "tap_minus"),
+    lambda text: text.replace("jitter 1 0.000000000e+00", "jitter 1 x"),
+    lambda text: text[:len(text) // 2],
+])
+def test_model_refuses_a_garbled_parameter_file(executable, tmp_path, damage):
+    path = write(tmp_path / "point.txt")
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(model.ModelError, match="model parameters"):
+        model.run(executable, plusargs(path, tmp_path), tmp_path)
+
+
+def test_boost_banks_outside_the_table_are_counted(executable, tmp_path):
+    path = write(tmp_path / "point.txt")
+    text = model.run(executable, plusargs(path, tmp_path, bits=50) | {"rs": 15, "cs": 3, "rd": 0, "peak": 0}, tmp_path)
+    assert model.printed(text, "assertion_failures") >= 1
