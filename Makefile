@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement plots clean
 
 all: netlist
 
@@ -32,6 +32,16 @@ ctle-ac: netlist
 # one bench at the crossed corners, outside CI
 crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
+
+# characterise the model at the corner's own temperature and supply, build it and run it open loop, outside CI
+model: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
+
+# the model's summer eye against a short transistor run of the same bits
+agreement: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

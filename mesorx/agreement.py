@@ -50,12 +50,6 @@ def transistor_deck(point, netlist, vdd, bits, stop):
     return "\n".join(lines) + "\n"
 
 
-def centre_phase(executable, folder, parameters, count):
-    """The bench clock phase that puts the model's sampling instants at the centre of its own eye."""
-    first = model.open_loop(executable, folder, parameters, CODE, 0.0, count, order=ORDER, idle=IDLE_UI, noise=False, waves=True)
-    return float(np.mod(first["eye"].centre, 2 * UNIT_INTERVAL))
-
-
 def eyes(folder, transistor_path, sent):
     """The eye heights of the model and the transistors, each at the model's own sampling instants."""
     time, even, odd = model.read_summers(Path(folder) / "summers.txt")
@@ -88,7 +82,7 @@ def agreement(header, netlist, folder, temperature, vdd, parameters=None):
         parameter_file.write(parameters, values)
     sent = prbs(ORDER, BITS + TAIL_BITS, 1)
     executable = model.build(folder / "build")
-    phase = centre_phase(executable, folder / "centre", parameters, BITS + TAIL_BITS)
+    phase = model.centred_phase(executable, folder / "centre", parameters, CODE)
     model.open_loop(executable, folder / "model", parameters, CODE, phase, BITS + TAIL_BITS, order=ORDER, idle=IDLE_UI,
                     noise=False, waves=True)
 

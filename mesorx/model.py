@@ -128,36 +128,92 @@ def open_loop(executable, folder, parameters_a, boost, phase, bits, parameters_b
     return result
 
 
+def centred_phase(executable, folder, parameters, boost, tap=0, trims=None, bits=2000):
+    """The bench clock phase that puts the model's sampling instants at the centre of its own summers' eye."""
+    first = open_loop(executable, folder, parameters, boost, 0.0, bits, tap=tap, trims=trims, order=7, noise=False, waves=True)
+    return float(np.mod(first["eye"].centre, 2 * UNIT_INTERVAL))
+
+
+def configuration():
+    """A configuration under build/model that adds the model's benches to the project's cells and
+    locked corners, so that they run with signoff sim outside CI."""
+    import tomllib
+    project = tomllib.loads((ROOT / "signoff" / "mesorx.toml").read_text())
+    cells = project["library"]["cells"]
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    lines = ['include = "signoff/mesorx.limits.toml"', "", "[library]", f"cells = [{listed}]",
+             f'schematic = "{project["library"]["schematic"]}"', ""]
+    for name, command, minutes in (("model_open", "python3 -m mesorx.model bench", 30),
+                                   ("model_agreement", "python3 -m mesorx.agreement", 60)):
+        lines += ["[[bench]]", f'name = "{name}"', f'command = "{command}"', f"cell = [{listed}]", f"minutes = {minutes}", ""]
+    folder = ROOT / "build" / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "mesorx.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def bench(bits, boost):
+    """Characterise at the corner's own point, build the model and run it open loop from the centre of its eye."""
+    import os
+    from . import characterise, parameters
+    if not all(os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
+        raise SystemExit("run the model bench through signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    values, summary = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                folder / "characterise", temperature, vdd)
+    path = folder / "parameters.txt"
+    parameters.write(path, values)
+    characterise.report(values, summary)
+    executable = build(folder / "build")
+    phase = centred_phase(executable, folder / "centre", path, boost)
+    result = open_loop(executable, folder / "run", path, boost, phase, bits, order=31, waves=False)
+    print(f"model_phase_ps = {phase * PICO:.1f}")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.model")
-    parser.add_argument("parameters", type=Path, help="parameter file of point a")
-    parser.add_argument("--parameters-b", type=Path, default=None, help="parameter file of point b")
-    parser.add_argument("--blend", type=float, default=0.0)
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "model")
-    parser.add_argument("--boost", type=int, default=8)
-    parser.add_argument("--tap", type=int, default=0, help="signed tap code")
-    parser.add_argument("--trim", type=int, nargs=4, default=[0, 0, 0, 0], metavar=("DE", "DO", "EE", "EO"))
-    parser.add_argument("--phase", type=float, default=0.0, help="bench clock phase in ps")
-    parser.add_argument("--bits", type=int, default=100000)
-    parser.add_argument("--prbs", type=int, choices=(7, 31), default=31)
-    parser.add_argument("--eye", action="store_true", help="write the summer outputs and print their eye")
-    parser.add_argument("--no-noise", action="store_true")
-    parser.add_argument("--build-only", action="store_true")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("configure", help="write build/model/mesorx.toml for signoff sim")
+    on_corner = commands.add_parser("bench", help="characterise, build and run open loop, under signoff sim")
+    on_corner.add_argument("--boost", type=int, default=8)
+    on_corner.add_argument("--bits", type=int, default=100000)
+    runs = commands.add_parser("run", help="build and run open loop from a parameter file")
+    runs.add_argument("parameters", type=Path, help="parameter file of point a")
+    runs.add_argument("--parameters-b", type=Path, default=None, help="parameter file of point b")
+    runs.add_argument("--blend", type=float, default=0.0)
+    runs.add_argument("--folder", type=Path, default=ROOT / "build" / "model" / "run")
+    runs.add_argument("--boost", type=int, default=8)
+    runs.add_argument("--tap", type=int, default=0, help="signed tap code")
+    runs.add_argument("--trim", type=int, nargs=4, default=[0, 0, 0, 0], metavar=("DE", "DO", "EE", "EO"))
+    runs.add_argument("--phase", type=float, default=None, help="bench clock phase in ps, default the centre of the eye")
+    runs.add_argument("--bits", type=int, default=100000)
+    runs.add_argument("--prbs", type=int, choices=(7, 31), default=31)
+    runs.add_argument("--eye", action="store_true", help="write the summer outputs and print their eye")
+    runs.add_argument("--no-noise", action="store_true")
     options = parser.parse_args(argv)
 
-    executable = build(options.folder)
-    if options.build_only:
-        print(f"model = {executable}")
+    if options.command == "configure":
+        print(f"configuration = {configuration().relative_to(ROOT)}")
         return 0
-    trims = dict(zip(("de", "do", "ee", "eo"), options.trim))
-    result = open_loop(executable, options.folder, options.parameters, options.boost, options.phase / PICO, options.bits,
-                       options.parameters_b, options.tap, trims, options.prbs, noise=not options.no_noise, waves=options.eye,
-                       blend=options.blend)
+    if options.command == "bench":
+        result = bench(options.bits, options.boost)
+    else:
+        executable = build(options.folder)
+        trims = dict(zip(("de", "do", "ee", "eo"), options.trim))
+        phase = options.phase / PICO if options.phase is not None else \
+            centred_phase(executable, options.folder / "centre", options.parameters, options.boost, options.tap, trims)
+        result = open_loop(executable, options.folder, options.parameters, options.boost, phase, options.bits,
+                           options.parameters_b, options.tap, trims, options.prbs, noise=not options.no_noise,
+                           waves=options.eye, blend=options.blend)
+        print(f"model_phase_ps = {phase * PICO:.1f}")
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"assertion_failures = {result['assertion_failures']}")
     print(f"model_seconds = {result['seconds']:.2f}")
-    if options.eye:
+    if "eye" in result:
         print(f"eye_height_mv = {result['eye'].height * 1e3:.2f}")
         print(f"eye_width_ui = {result['eye'].width:.3f}")
         print(f"eye_centre_ps = {result['eye'].centre * PICO:.1f}")

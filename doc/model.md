@@ -1,0 +1,135 @@
+# Lane model
+
+`rx_lane_model` (`model/rx_lane_model.sv`) is a real-number SystemVerilog model of the analog lane, from the bench transmitter to dout, eout and clk_word. It runs under Verilator with the real logic and takes every figure from a parameter file that `mesorx/characterise.py` writes from block simulations at one temperature and supply of the corner being run. No parameter file is committed.
+
+The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 7 s on this machine.
+
+## Ports
+
+The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side ports drive the transmitter and the bench clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| pd, rst, charge | in | as the lane; charge is accepted and has no effect |
+| rs[3:0], cs[1:0], rd[1:0], peak[1:0] | in | CTLE banks, looked up in the code table of the parameter file |
+| tap[5:0] | in | tap magnitude tap[4:0], sign tap[5] |
+| trim_de, trim_do, trim_ee, trim_eo [6:0] | in | trim magnitude [5:0], sign [6] |
+| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even, dout[2i+1] odd; they change on the falling edge of clk_word |
+| clk_word | out | 200 MHz, stopped while pd or rst is asserted or the bench clock is stopped |
+| symbol | in (int) | transmitter symbol: +1, -1, or 0 for electrical idle |
+| symbol_clock | out | rises at the start of each unit interval; the model reads symbol half a unit interval later |
+| clock_phase | in (real, ps) | bench clock phase, see Phase convention |
+| clock_stop | in | stops the bench clock |
+| blend | in (real) | 0 uses point a, 1 point b, and values between interpolate every parameter |
+
+| Plusarg | Description |
+|---|---|
+| +model_a=FILE | parameter file of point a (required) |
+| +model_b=FILE | parameter file of point b (default: point a) |
+| +seed=N | seed of the noise, jitter and turn-on draws (default 1) |
+| +noise=0 | turns slicer noise and clock jitter off |
+| +offset_de=V (do, ee, eo) | slicer offset in volts at the slicer input (default 0) |
+| +summer_file=FILE | writes time in ps and both summer outputs at every sample |
+| +decision_file=FILE | writes each sampling instant, its half, the summer output there and both decisions |
+| +dump_dac=FILE | writes each slicer's interpolated threshold at every trim code |
+
+At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
+
+## Signal path
+
+The pad voltage is the sum of each symbol times the pulse response at the pad for the boost code in use. Each summer output is the pad voltage through that summer's three second-order sections, then through tanh(c x) / c, plus the tap term. The tap term is the tap weight of the code and sign in use, positive when the other half's last data decision was a one and negative when it was a zero, and it changes the slicer delay after that decision's instant.
+
+Even bits are sampled at each bench clock edge plus clock_delay_even, odd bits half a clock period later plus clock_delay_odd. Each instant is moved by a normal draw of the jitter. The summer output there, found by linear interpolation between samples, gets one normal draw of the noise, which both slicers of that half see. A slicer decides one when that value exceeds its DAC threshold at its trim code plus its offset. The thresholds between the measured codes are interpolated by piecewise cubic Hermite polynomials with Fritsch-Carlson slopes, so that the curve stays monotonic and passes through every measured point.
+
+The word clock follows clk_buf. After pd and rst fall, the model counts bench clock edges. At edge word_edges it raises clk_word word_rise_delay later, lowers it two edges on after word_fall_delay, and repeats every four edges. At each falling edge, dout and eout take the last four whole pairs of even and odd decisions whose odd instant lies before the word clock's last rise. The word framing and latency are therefore not those of the transistor deserialiser to the bit, but the order within a word is.
+
+For turn_on after pd falls, and after time zero, each decision is a random bit. While pd is asserted the summer outputs are zero and every decision is zero. A stopped bench clock gives no sampling instants and no word clock edges.
+
+Blend interpolates every parameter linearly between the points. The pulse responses, delays, tap weights, thresholds, compression, noise and jitter are mixed directly. Each point keeps its own sections, and their outputs are mixed, which is exact for the linear path.
+
+## Parameters
+
+Times are in seconds and voltages in volts at the summer output or slicer input, unless stated.
+
+| Record | Count | Description | Source |
+|---|---|---|---|
+| unit_interval, samples_per_ui, clock_period | 1 each | 625 ps, 32, 1.25 ns | |
+| temperature, supply | 1 each | the characterised point | |
+| bank_rs, bank_cs, bank_rd, bank_peak | 16 each | code table | spice/ctle_codes.csv |
+| pulse_start_ui, pulse_length_ui | 1 each | window of the pulse responses in whole unit intervals | ac |
+| pulse | 16 × length × 32 | differential pad voltage for one +1 symbol, each boost code | ac |
+| sections_even, sections_odd | 16 × 3 × 5 | b0, b1, b2, a1, a2 of each section, each code | ac |
+| compression | 16 | c of tanh(c x) / c in 1/V | runs |
+| tap_positive, tap_negative | 32 each | tap weight for a previous one, codes 0 to 31 of each sign | taps |
+| dac_points, dac_codes | 1, points | trim codes measured | slicer DAC |
+| dac_de, dac_do, dac_ee, dac_eo | points each | threshold at the slicer input | slicer DAC |
+| noise_even, noise_odd | 16 each | rms noise at the summer output | ac |
+| jitter | 1 | rms jitter of the sampling instants | clock (estimate) |
+| clock_delay_even, clock_delay_odd | 1 each | bench clock edge to ck0 and ck180 at the slicers | clock |
+| slicer_delay | 1 | ck0 to the data slicer's latch output | clock |
+| word_edges, word_rise_delay, word_fall_delay | 1 each | word clock release count and delays | clock |
+| turn_on | 1 | pd falling to settled summers | wake |
+| data_delay | 16 | peak of the pulse response at the even summer output after the symbol starts | ac |
+
+## Characterisation
+
+`python3 -m mesorx.characterise --temp T --vdd V` runs under `signoff sim`, which sets `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. It writes a header that is the corner's own with a second `.temp` and `.param vdd` after it, which override the first in ngspice. Each run checks the temperature ngspice reports and the supply it took. The benches are plain decks in their own folders, one thread each and at most two at once. They use the cells of the netlist, the wire estimates of `spice/rx_lane.spice` and their bias from `bias_gen`. The figures of the cells are never part of the code.
+
+| Bench | Circuit | Measures |
+|---|---|---|
+| operating | pad, CTLE, summers, four slicers in reset and bias_gen; the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
+| ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
+| taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
+| runs | as operating, long runs of ±355 mV at the pad joined by the channel's step | a transient at codes 15 and 0 |
+| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads; slicer inputs at the summers' common mode from ac, with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
+| wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
+| slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
+
+The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
+
+The pulse response comes from the frequency domain. The transmitter (±0.4 V open-circuit a side behind 50 Ω with 200 fF, 50 ps edges) drives the stripline of `mesorx/channel.py`, its ladder and delay line, into half of the measured differential pad impedance of each code. The transmitter's coupling capacitors are left out. The window keeps every unit interval where a response exceeds 0.2 % of its peak, from two unit intervals before.
+
+The compression coefficient is the c that best maps the linear path's response to the measured pad voltage onto the measured summer outputs over each code's long runs. Codes between 0 and 15 are interpolated linearly. The tap weight is the change of each summer's output from code 0 of the same sign, the mean of both summers, with its sign set by the polarity of the latch output that the clock bench sees.
+
+The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .noise run at each code, taken at the even summer and used for both. The slicers' own noise is not included. The jitter cannot come from a .noise run because the clock path switches, so it is stated as an estimate, the kT/C noise of the lane's ck0 wire divided by the slew of the ck0 edge, which is a lower bound.
+
+The turn-on time is the time from pd falling until both summers' differential outputs stay within 5 mV of their final values and their common modes within 50 mV. The differential settles in about 28 ns at the typical corner, and the common mode still creeps by a few millivolts after 100 ns. The word clock is measured from pd falling while the bench clock runs.
+
+## Phase convention
+
+The bench clock phase is the time at which the bench clock source begins its rising edge (the delay of the `pulse` source on ckp, 0.7 to 1.1 V with 50 ps edges, as in the lane bench), counted from the start of the transmitter's symbol 0, which is the centre of that symbol's leading edge. The model's symbol k starts at k unit intervals.
+
+The summers carry symbol k's main cursor near k unit intervals plus data_delay. The even slicers sample at the bench clock edges plus clock_delay_even. The point within the eye at which the model samples is therefore the phase plus the clock delay less the data delay, modulo a unit interval. A phase one unit interval later samples the same point with the halves exchanged.
+
+The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is its `--phase`. To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay, as in silicon (DR19).
+
+## Running
+
+`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI.
+
+`python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+
+## Agreement
+
+`mesorx/agreement.py` characterises the point, runs the model on 96 bits of PRBS7 at boost code 8 with the tap off and no noise, and runs the transistors on the same bits. The transistor run holds the bench transmitter, the channel, and the pad, CTLE, summers and slicers in reset on bias_gen, with the same wire estimates. Both eyes are taken at the model's own sampling instants over bits 16 to 95, pooled over both halves.
+
+| Figure | Transistors (schematic) | Model |
+|---|---|---|
+| Eye height at the summer outputs | 152.52 mV | 153.21 mV |
+| Eye width at the summer outputs | 0.882 UI | 0.896 UI |
+| Model eye height against the transistors | | +0.45 % |
+| Rms difference of the summer outputs | | 4.02 mV |
+
+These figures come from the agreement check at tt, 27 °C and 1.8 V, through `signoff sim` of the schematic netlist, with the DAC curve of the stand-in described below, which has no effect on this check.
+
+## What the model leaves out
+
+- The slicers' clock-dependent input load and kickback. The benches hold the slicers in reset.
+- The slicers' own input noise, their aperture and metastability, and the dependence of the slicer delay on input size (it is measured with 50 mV at the input).
+- Offsets of the CTLE and summers, which a bench can put at the slicers with the offset plusargs.
+- The shape of the tap term's transition, which is a step.
+- The transmitter's coupling capacitors, supply noise and crosstalk.
+- The deserialisers' exact word framing and latency.
+- The bias start-up at power-up, which is taken as a wake at time zero.
+
+Until `mesorx.slicer_dac` is merged, the characterisation takes the DAC curve from `mesorx/dac_standin.py`, which simulates nothing and returns the specification's nominal 4 mV a step.
