@@ -134,17 +134,21 @@ def centred_phase(executable, folder, parameters, boost, tap=0, trims=None, bits
     return float(np.mod(first["eye"].centre, 2 * UNIT_INTERVAL))
 
 
-def configuration():
+def configuration(temperature=None, vdd=None):
     """A configuration under build/model that adds the model's benches to the project's cells and
-    locked corners, so that they run with signoff sim outside CI."""
+    locked corners, so that they run with signoff sim outside CI. Its bench model_point
+    characterises one temperature and supply of the corner, by default the corner's own."""
     import tomllib
     project = tomllib.loads((ROOT / "signoff" / "mesorx.toml").read_text())
     cells = project["library"]["cells"]
     listed = ", ".join(f'"{cell}"' for cell in cells)
     lines = ['include = "signoff/mesorx.limits.toml"', "", "[library]", f"cells = [{listed}]",
              f'schematic = "{project["library"]["schematic"]}"', ""]
+    point = "python3 -m mesorx.characterise" + (f" --temp {temperature:g}" if temperature is not None else "") \
+        + (f" --vdd {vdd:g}" if vdd is not None else "")
     for name, command, minutes in (("model_open", "python3 -m mesorx.model bench", 30),
-                                   ("model_agreement", "python3 -m mesorx.agreement", 60)):
+                                   ("model_agreement", "python3 -m mesorx.agreement", 60),
+                                   ("model_point", point, 30)):
         lines += ["[[bench]]", f'name = "{name}"', f'command = "{command}"', f"cell = [{listed}]", f"minutes = {minutes}", ""]
     folder = ROOT / "build" / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -170,13 +174,17 @@ def bench(bits, boost):
     phase = centred_phase(executable, folder / "centre", path, boost)
     result = open_loop(executable, folder / "run", path, boost, phase, bits, order=31, waves=False)
     print(f"model_phase_ps = {phase * PICO:.1f}")
+    used = os.times()
+    print(f"characterise_cpu_s = {used.children_user + used.children_system:.0f}")
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.model")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("configure", help="write build/model/mesorx.toml for signoff sim")
+    configure = commands.add_parser("configure", help="write build/model/mesorx.toml for signoff sim")
+    configure.add_argument("--temp", type=float, default=None, help="temperature of the bench model_point")
+    configure.add_argument("--vdd", type=float, default=None, help="supply of the bench model_point")
     on_corner = commands.add_parser("bench", help="characterise, build and run open loop, under signoff sim")
     on_corner.add_argument("--boost", type=int, default=8)
     on_corner.add_argument("--bits", type=int, default=100000)
@@ -196,7 +204,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     if options.command == "configure":
-        print(f"configuration = {configuration().relative_to(ROOT)}")
+        print(f"configuration = {configuration(options.temp, options.vdd).relative_to(ROOT)}")
         return 0
     if options.command == "bench":
         result = bench(options.bits, options.boost)

@@ -345,7 +345,7 @@ module rx_lane_model (
     jitter_now = noise_on ? mix(jitter[0], jitter[1]) : 0.0;
     slicer_delay_now = mix(slicer_delay[0], slicer_delay[1]);
     turn_on_now = mix(turn_on[0], turn_on[1]);
-    word_edges_now = int'(mix(real'(word_edges[0]), real'(word_edges[1])) + 0.5);
+    word_edges_now = int'(mix(real'(word_edges[0]), real'(word_edges[1])));
     word_rise_now = mix(word_rise_delay[0], word_rise_delay[1]);
     word_fall_now = mix(word_fall_delay[0], word_fall_delay[1]);
   endtask
@@ -546,7 +546,7 @@ module rx_lane_model (
     running = 0;
     generation = 0;
     last_rise = -1.0e30;
-    #0;
+    wait (loaded);
     forever begin
       if (clock_stop) @(negedge clock_stop);
       now = $realtime;

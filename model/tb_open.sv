@@ -16,11 +16,12 @@ module tb_open;
 
   rx_lane_model lane (.*);
 
-  int order, bits, idle, sent, checked, errors, locked, value;
+  int order, bits, idle, sent, checked, errors, locked, value, word_file;
   longint unsigned state;
   longint unsigned received;
   int received_count;
-  real phase;
+  real phase, sleep_at, sleep_for;
+  string name;
 
   function automatic logic [6:0] signed_trim(input int code);
     return code < 0 ? {1'b1, 6'(-code)} : {1'b0, 6'(code)};
@@ -51,7 +52,24 @@ module tb_open;
     state = 1;
     sent = 0;
     symbol = 0;
+    word_file = 0;
+    if ($value$plusargs("word_file=%s", name)) word_file = $fopen(name, "w");
   end
+
+  // an optional idle: pd asserted and the bench clock stopped, both released together
+  initial begin
+    sleep_for = 0.0;
+    if ($value$plusargs("sleep_at=%f", sleep_at) && $value$plusargs("sleep_for=%f", sleep_for)) begin
+      #(sleep_at);
+      pd = 1;
+      clock_stop = 1;
+      #(sleep_for);
+      pd = 0;
+      clock_stop = 0;
+    end
+  end
+
+  always @(posedge clk_word) if (word_file != 0) $fwrite(word_file, "%.3f %0d %0d\n", $realtime, dout, eout);
 
   // transmitter, electrical idle first, then PRBS from a Fibonacci register seeded with 1
   always @(posedge symbol_clock) begin

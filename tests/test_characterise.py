@@ -97,3 +97,15 @@ def test_lane_part_keeps_the_wire_estimates_of_its_groups():
     assert "xclk" not in text and "xdesde" not in text
     with pytest.raises(SimulationError):
         characterise.lane_part("front", ["pad"], ["rxp", "ck0"])
+
+
+def test_point_header_overrides_the_corners_temperature_and_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n.param vdd=1.8\n")
+    point = characterise.point_header(header, tmp_path, 57, 1.71)
+    deck = "\n".join(["override check", f".include {point}", "vs s 0 {vdd}", "r1 s 0 1k tc1=0.01", ".control",
+                      "op", "let current = -i(vs)", 'echo "current = $&current"', ".endc", ".end"]) + "\n"
+    log = characterise.simulate(deck, tmp_path / "run", "check", 57.0)
+    assert characterise.printed(log, "current") == pytest.approx(1.71 / (1000 * (1 + 0.01 * 30)), rel=1e-5)
+    with pytest.raises(SimulationError, match="not 27"):
+        characterise.simulate(deck, tmp_path / "again", "check", 27.0)

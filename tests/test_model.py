@@ -98,3 +98,21 @@ def test_boost_banks_outside_the_table_are_counted(executable, tmp_path):
     path = write(tmp_path / "point.txt")
     text = model.run(executable, plusargs(path, tmp_path, bits=50) | {"rs": 15, "cs": 3, "rd": 0, "peak": 0}, tmp_path)
     assert model.printed(text, "assertion_failures") >= 1
+
+
+def test_word_clock_stops_in_idle_and_restarts_after_its_release_count(executable, tmp_path):
+    path = write(tmp_path / "point.txt")
+    sleep_at, sleep_for = 200e-9, 100e-9
+    model.run(executable, plusargs(path, tmp_path, bits=800, word_file=tmp_path / "words.txt",
+                                   sleep_at=f"{sleep_at * 1e12:.1f}", sleep_for=f"{sleep_for * 1e12:.1f}"), tmp_path)
+    rises = np.loadtxt(tmp_path / "words.txt", ndmin=2)[:, 0] * 1e-12
+    period = 2 * UNIT_INTERVAL
+    first_edge = np.ceil((0.0 - PHASE) / period)
+    assert rises[0] == pytest.approx(PHASE + (first_edge + 16) * period + 700e-12, abs=1e-15)
+    before = rises[rises < sleep_at]
+    assert np.diff(before) == pytest.approx(np.full(before.size - 1, 4 * period), abs=1e-15)
+    assert not np.any((rises > sleep_at) & (rises < sleep_at + sleep_for))
+    wake_edge = np.floor((sleep_at + sleep_for - PHASE) / period) + 1
+    after = rises[rises > sleep_at + sleep_for]
+    assert after[0] == pytest.approx(PHASE + (wake_edge + 16) * period + 700e-12, abs=1e-15)
+    assert np.diff(after) == pytest.approx(np.full(after.size - 1, 4 * period), abs=1e-15)

@@ -115,12 +115,12 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 | Figure | Transistors (schematic) | Model |
 |---|---|---|
-| Eye height at the summer outputs | 152.52 mV | 153.21 mV |
-| Eye width at the summer outputs | 0.882 UI | 0.896 UI |
-| Model eye height against the transistors | | +0.45 % |
-| Rms difference of the summer outputs | | 4.02 mV |
+| Eye height at the summer outputs | 147.66 mV | 148.22 mV |
+| Eye width at the summer outputs | 0.878 UI | 0.891 UI |
+| Model eye height against the transistors | | +0.39 % |
+| Rms difference of the summer outputs | | 3.96 mV |
 
-These figures come from the agreement check at tt, 27 °C and 1.8 V, through `signoff sim` of the schematic netlist, with the DAC curve of the stand-in described below, which has no effect on this check.
+These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the DAC curve of the stand-in described below, which has no effect on this check.
 
 ## What the model leaves out
 
