@@ -678,6 +678,7 @@ def characterise(header, netlist, folder, temperature, vdd):
         weights = analyse_taps(folder / "taps", vdd, clock["polarity"])
         long_run.result()
         compression = analyse_long_runs(folder / "runs", sections)
+    (folder / "dac").mkdir(exist_ok=True)
     curve = thresholds(point, netlist, folder / "dac", vdd, DAC_CODES)
     if sorted(curve) != sorted(DAC_CODES):
         raise SimulationError("the DAC characterisation did not return a threshold for every code asked")

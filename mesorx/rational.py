@@ -149,9 +149,13 @@ def fit(frequencies, response, zeros=ZEROS, poles=POLES):
         raise FitError("the fit put a zero or a pole at the origin")
     shape, theta = _Shape.start(numerator[0] / denominator[0], zero_roots, pole_roots)
 
+    # The least-squares search tries parameters that overflow, and a warning printed as
+    # "value = ..." would read as a figure, so the errors are kept quiet and made large instead.
     def residual(parameters):
-        error = np.log(shape.evaluate(parameters, x) / response)
-        return np.concatenate([error.real, np.angle(np.exp(1j * error.imag))])
+        with np.errstate(all="ignore"):
+            error = np.log(shape.evaluate(parameters, x) / response)
+            result = np.concatenate([error.real, np.angle(np.exp(1j * error.imag))])
+        return np.where(np.isfinite(result), result, 1e6)
 
     result = least_squares(residual, theta, method="lm", max_nfev=4000)
     error = result.fun

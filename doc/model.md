@@ -2,7 +2,7 @@
 
 `rx_lane_model` (`model/rx_lane_model.sv`) is a real-number SystemVerilog model of the analog lane, from the bench transmitter to dout, eout and clk_word. It runs under Verilator with the real logic and takes every figure from a parameter file that `mesorx/characterise.py` writes from block simulations at one temperature and supply of the corner being run. No parameter file is committed.
 
-The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 7 s on this machine.
+The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 8 s on this machine.
 
 ## Ports
 
@@ -105,9 +105,30 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 ## Running
 
-`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI.
+`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
 
 `python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+
+## Characterised figures
+
+The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner's own temperature and supply, and from the bench model_point at tt, 57 °C and 1.71 V, the other end of the typical wake step. All are from the schematic netlist. Each open-loop run is 100,000 PRBS31 bits at boost code 8 with the tap off, noise and jitter on, at the phase that centres the model's eye.
+
+| Figure | tt 27 °C 1.8 V | tt 57 °C 1.71 V | ss 125 °C 1.71 V | ff -40 °C 1.89 V |
+|---|---|---|---|---|
+| Worst rms error of the 32 fits | 0.194 dB, 1.26° | 0.153 dB, 0.99° | 0.104 dB, 0.68° | 0.177 dB, 1.14° |
+| Peak of the pulse response at the pad | 142.5 mV | 143.3 mV | 154.4 mV | 130.4 mV |
+| Largest compression coefficient | 0.565 /V | 0 | 0.982 /V | 0 |
+| Tap weight at code 31, positive sign | -55.43 mV | -54.80 mV | -53.23 mV | -51.62 mV |
+| Largest summer output noise | 2.48 mV | 2.51 mV | 2.90 mV | 1.97 mV |
+| Jitter (estimate) | 0.016 ps | 0.018 ps | 0.023 ps | 0.011 ps |
+| Bench clock to ck0 | 425.7 ps | 463.9 ps | 499.2 ps | 340.5 ps |
+| ck0 to the data slicer's latch | 166.5 ps | 184.2 ps | 224.1 ps | 120.5 ps |
+| pd falling to the first clk_word edge | 20.83 ns | 20.90 ns | 20.99 ns | 20.68 ns |
+| Turn-on time | 38.6 ns | 39.1 ns | 41.3 ns | 32.5 ns |
+| CPU of the characterisation | | 307 s | 345 s | 484 s |
+| Open-loop errors, bits | 0 of 99,871 | | 0 of 99,869 | 0 of 99,867 |
+
+The characterisation takes 5 to 8 CPU minutes a point on this machine, about twice the aim of 3. The clock bench is over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock.
 
 ## Agreement
 
