@@ -490,6 +490,8 @@ def clock_deck(point, netlist, common):
         f".tran 5p {stop:.6e} 0 20p",
         ".control",
         "set num_threads=1",
+        "* KLU gave the default solver's figures to well under 1 fs at tt, ss and ff, at about two thirds of its time",
+        "option klu",
         "run",
         "wrdata clock.txt v(xclocked.ck0) v(xclocked.ck180) v(xclocked.de_q) v(xclocked.do_q) v(clk_word)",
         ".endc",

@@ -10,14 +10,14 @@ The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side port
 
 | Port | Direction | Description |
 |---|---|---|
-| pd, rst, charge | in | as the lane; charge is accepted and has no effect |
+| pd, rst, charge | in | as the lane, except that charge has no effect |
 | rs[3:0], cs[1:0], rd[1:0], peak[1:0] | in | CTLE banks, looked up in the code table of the parameter file |
 | tap[5:0] | in | tap magnitude tap[4:0], sign tap[5] |
 | trim_de, trim_do, trim_ee, trim_eo [6:0] | in | trim magnitude [5:0], sign [6] |
-| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even, dout[2i+1] odd; they change on the falling edge of clk_word |
+| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even and dout[2i+1] odd, changing on the falling edge of clk_word |
 | clk_word | out | 200 MHz, stopped while pd or rst is asserted or the bench clock is stopped |
 | symbol | in (int) | transmitter symbol: +1, -1, or 0 for electrical idle |
-| symbol_clock | out | rises at the start of each unit interval; the model reads symbol half a unit interval later |
+| symbol_clock | out | rises at the start of each unit interval, and the model reads symbol half a unit interval later |
 | clock_phase | in (real, ps) | bench clock phase, see Phase convention |
 | clock_stop | in | stops the bench clock |
 | blend | in (real) | 0 uses point a, 1 point b, and values between interpolate every parameter |
@@ -77,11 +77,11 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 
 | Bench | Circuit | Measures |
 |---|---|---|
-| operating | pad, CTLE, summers, four slicers in reset and bias_gen; the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
+| operating | pad, CTLE, summers, four slicers in reset and bias_gen, the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
 | ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
 | taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step | a transient at codes 15 and 0 |
-| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads; slicer inputs at the summers' common mode from ac, with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
+| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
 | slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
 
@@ -128,7 +128,7 @@ The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner
 | CPU of the characterisation | | 307 s | 345 s | 484 s |
 | Open-loop errors, bits | 0 of 99,871 | | 0 of 99,869 | 0 of 99,867 |
 
-The characterisation takes 5 to 8 CPU minutes a point on this machine, about twice the aim of 3. The clock bench is over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock.
+The characterisation takes 5 to 8 CPU minutes a point on this machine, about twice the aim of 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change.
 
 ## Agreement
 
