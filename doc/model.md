@@ -128,7 +128,7 @@ The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner
 | CPU of the run | | 307 s | 345 s | 484 s |
 | Open-loop errors, bits | 0 of 99,869 | | 0 of 99,869 | 0 of 99,867 |
 
-The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 5 to 6.5 CPU minutes a point on this machine, about twice the aim of 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all.
+The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all.
 
 ## Agreement
 
