@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean lint synth reset-test logic-tests
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement plots clean lint synth reset-test logic-tests
 
 all: netlist
 
@@ -37,6 +37,16 @@ ctle-ac: netlist
 # one bench at the crossed corners, outside CI
 crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
+
+# characterise the model at the corner's own temperature and supply, build it and run it open loop, outside CI
+model: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
+
+# the model's summer eye against a short transistor run of the same bits
+agreement: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
 
 test: netlist lint reset-test logic-tests
 	$(PYTHON) -m pytest -q tests
