@@ -21,13 +21,13 @@ class ModelError(RuntimeError):
     pass
 
 
-def build(folder, sources=(OPEN_LOOP,), top="tb_open", jobs=2):
+def build(folder, sources=(OPEN_LOOP,), top="tb_open", jobs=2, include=()):
     """Build the model with the given testbench and logic under Verilator, and return the executable."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC",
                "--top-module", top, "-Mdir", str(folder / "obj"), "-o", top, "-j", str(jobs),
-               str(MODEL), *(str(Path(source)) for source in sources)]
+               *(f"-I{Path(path)}" for path in include), str(MODEL), *(str(Path(source)) for source in sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / "build.log").write_text(done.stdout + done.stderr)
     executable = folder / "obj" / top
