@@ -35,15 +35,18 @@ CONTROL_RESET = 0x003c
 PRBS31_BIT = 0x0020
 SOURCES = ("auto", "prbs", "idle", "one", "zero", "alternate")
 TRACE = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo",
-         "lock", "errors", "bits", "charge", "pd", "cal_done", "idle", "clock_stop", "source")
+         "lock", "errors", "bits", "charge", "pd", "cal_done", "idle", "clock_stop", "source", "searching")
 CODES = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo", "lock",
-         "cal_done", "calibration_fail", "alarms", "error_count", "bit_count", "discarded")
+         "cal_done", "calibration_fail", "alarms", "error_count", "bit_count", "discarded", "pd", "charge", "word_edges")
 TRAINED = ("boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo")
 ENDING = ("trace_rows", "bench_failures", "script_done", "assertion_failures")
 LABEL = re.compile(r"[a-z][a-z0-9_]*\Z")
 
-# Settings of a training from reset. Only the charge is shortened, which no loop depends on.
+# Settings of a training from reset. Only the charge is shortened, which no loop depends on. The
+# register block leaves reset two clk_core cycles after clk_word starts, and a write before then is
+# lost, so the write waits RELEASE_NS after rst_n rises.
 TRAIN_LIMIT_NS = 2.5e6
+RELEASE_NS = 200
 SWEEP_PHASES = 24
 SWEEP_BITS = 20000
 
@@ -237,6 +240,7 @@ def codes_of(figures, label):
 def power_up(script, order=31, charge_units=2):
     """Reset, choose the checker's pattern and shorten the charge, as every training does."""
     script.reset()
+    script.wait(RELEASE_NS)
     script.write("CHARGE_TIME", charge_units)
     if order == 7:
         script.write("CONTROL", CONTROL_RESET & ~PRBS31_BIT)

@@ -108,6 +108,11 @@ module tb_closed;
     return -1;
   endfunction
 
+  longint word_edges;
+
+  initial word_edges = 0;
+  always @(posedge clk_word) word_edges++;
+
   // density of error ones among data ones, each half
   int     density_words;
   longint ones [2];
@@ -151,19 +156,23 @@ module tb_closed;
   logic [127:0] traced;
   real      errors_written;
 
+  function automatic int searching();
+    return core.calibrating ? int'(core.offset_cal.slicer) : -1;
+  endfunction
+
   function automatic logic [127:0] trace_key();
     return {core.state, core.boost, tap, core.level_even, core.level_odd, trim_de, trim_do, trim_ee, trim_eo, lock, charge,
-            pd, cal_done, idle, clock_stop, 3'(source)};
+            pd, cal_done, idle, clock_stop, 3'(source), core.calibrating, core.offset_cal.slicer};
   endfunction
 
   task automatic write_trace();
     traced = trace_key();
     errors_written = $realtime;
     trace_rows++;
-    $fwrite(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime / 1000.0,
+    $fwrite(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime / 1000.0,
             core.state, core.boost, signed_tap(tap), core.level_even, core.level_odd, signed_trim(trim_de),
             signed_trim(trim_do), signed_trim(trim_ee), signed_trim(trim_eo), lock, core.error_count, core.bit_count, charge,
-            pd, cal_done, idle, clock_stop, source);
+            pd, cal_done, idle, clock_stop, source, searching());
   endtask
 
   // Error counts are written at most once a microsecond, because a lane out of lock counts on
@@ -236,6 +245,9 @@ module tb_closed;
     $display("%s_error_count = %0d", label, core.error_count);
     $display("%s_bit_count = %0d", label, core.bit_count);
     $display("%s_discarded = %0d", label, core.regs.discarded_windows);
+    $display("%s_pd = %0d", label, pd);
+    $display("%s_charge = %0d", label, charge);
+    $display("%s_word_edges = %0d", label, word_edges);
   endtask
 
   task automatic wait_for(input string label, input string what, input int wanted, input real limit);
@@ -270,10 +282,10 @@ module tb_closed;
     above = '{0, 0};
     density_words = words;
     wait (density_words == 0);
-    for (int h = 0; h < 2; h++) begin
-      $display("%s_%s_ones = %0d", label, h == 0 ? "even" : "odd", ones[h]);
-      $display("%s_%s_above = %0d", label, h == 0 ? "even" : "odd", above[h]);
-    end
+    $display("%s_even_ones = %0d", label, ones[0]);
+    $display("%s_even_above = %0d", label, above[0]);
+    $display("%s_odd_ones = %0d", label, ones[1]);
+    $display("%s_odd_above = %0d", label, above[1]);
   endtask
 
   // A script that waits for a clock that never returns would otherwise run forever.

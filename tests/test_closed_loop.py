@@ -5,7 +5,7 @@ from mesorx import closed_loop
 from mesorx.closed_loop import ClosedLoopError, Script
 from model_point import UNIT_INTERVAL, write
 
-ROW = "1000.000 5 8 -3 25 26 1 -2 26 24 1 0 512 0 0 1 0 0 0"
+ROW = "1000.000 5 8 -3 25 26 1 -2 26 24 1 0 512 0 0 1 0 0 0 -1"
 
 
 def test_figures_are_read_by_name_and_the_last_one_counts():

@@ -143,7 +143,7 @@ The bench runs a script of steps, one a line, and prints each result as `LABEL_N
 | source MODE | auto (idle until cal_done, then PRBS), prbs, idle, one, zero or alternate | |
 | count LABEL BITS | finds the newest 64 received bits among the last 16,384 sent, then compares BITS received bits with the sent ones | LABEL_synced, LABEL_errors, LABEL_bits |
 | density LABEL WORDS | over WORDS words, each half's data ones and the error ones among them | LABEL_even_ones, LABEL_even_above, LABEL_odd_ones, LABEL_odd_above |
-| codes LABEL | every code and flag, read from the logic without the bus | LABEL_state, LABEL_boost, LABEL_tap, LABEL_level_even, LABEL_level_odd, the four LABEL_trim_, LABEL_lock, LABEL_cal_done, LABEL_calibration_fail, LABEL_alarms, LABEL_error_count, LABEL_bit_count, LABEL_discarded, LABEL_time_ns |
+| codes LABEL | every code and flag, read from the logic without the bus, so also with the clock stopped | LABEL_state, LABEL_boost, LABEL_tap, LABEL_level_even, LABEL_level_odd, the four LABEL_trim_, LABEL_lock, LABEL_cal_done, LABEL_calibration_fail, LABEL_alarms, LABEL_error_count, LABEL_bit_count, LABEL_discarded, LABEL_pd, LABEL_charge, LABEL_word_edges (clk_word rising edges since the start), LABEL_time_ns |
 | mark LABEL | | LABEL_ns |
 
 A count that finds no match within 8,192 received bits, for a lane that is dead or sends something other than the pattern, prints `LABEL_synced = 0` and counts every bit as an error. The bench compares the received bits with those sent and never with a checker, so an all-zero lane can't pass.
@@ -159,13 +159,13 @@ A count that finds no match within 8,192 received bits, for a lane that is dead 
 
 The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the others) pass through.
 
-The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop and the transmitter's mode (the index in the list above).
+The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop, the transmitter's mode (the index in the list above) and the slicer under offset search (0 to 3 for de to eo, −1 when none).
 
 `mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above, and returns the figures, the trace and the run's own CPU seconds. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
 
 ### Training
 
-`train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
+`train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. The write waits 200 ns after rst_n rises, because the register block leaves reset two clk_core cycles after clk_word starts and an earlier write is lost. `power_up(script)` adds the same steps to a script of its own. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
