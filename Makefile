@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement plots clean lint synth reset-test logic-tests
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement plots clean lint synth reset-test logic-tests logic-bench
 
 all: netlist
 
@@ -70,6 +70,10 @@ reset-test: $(BOOST_TABLE)
 	$(IVERILOG) -o build/rtl/reset_test.vvp tests/rtl/reset_test.sv $(RTL)
 	vvp -n build/rtl/reset_test.vvp | tee build/rtl/reset_test.log
 	grep -q '^reset_unknown_outputs = 0$$' build/rtl/reset_test.log
+
+# the self-checking logic bench, closed around the model characterised at tt, and the reset test
+logic-bench: netlist
+	signoff sim signoff/mesorx.toml logic --corner tt
 
 logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt
 	for test in $(LOGIC_TESTS); do \
