@@ -490,6 +490,8 @@ def clock_deck(point, netlist, common):
         f".tran 5p {stop:.6e} 0 20p",
         ".control",
         "set num_threads=1",
+        "* KLU gave the default solver's figures to well under 1 fs at tt, ss and ff, at about two thirds of its time",
+        "option klu",
         "run",
         "wrdata clock.txt v(xclocked.ck0) v(xclocked.ck180) v(xclocked.de_q) v(xclocked.do_q) v(clk_word)",
         ".endc",
@@ -678,6 +680,7 @@ def characterise(header, netlist, folder, temperature, vdd):
         weights = analyse_taps(folder / "taps", vdd, clock["polarity"])
         long_run.result()
         compression = analyse_long_runs(folder / "runs", sections)
+    (folder / "dac").mkdir(exist_ok=True)
     curve = thresholds(point, netlist, folder / "dac", vdd, DAC_CODES)
     if sorted(curve) != sorted(DAC_CODES):
         raise SimulationError("the DAC characterisation did not return a threshold for every code asked")

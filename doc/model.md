@@ -2,7 +2,7 @@
 
 `rx_lane_model` (`model/rx_lane_model.sv`) is a real-number SystemVerilog model of the analog lane, from the bench transmitter to dout, eout and clk_word. It runs under Verilator with the real logic and takes every figure from a parameter file that `mesorx/characterise.py` writes from block simulations at one temperature and supply of the corner being run. No parameter file is committed.
 
-The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 7 s on this machine.
+The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 8 s on this machine.
 
 ## Ports
 
@@ -10,14 +10,14 @@ The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side port
 
 | Port | Direction | Description |
 |---|---|---|
-| pd, rst, charge | in | as the lane; charge is accepted and has no effect |
+| pd, rst, charge | in | as the lane, except that charge has no effect |
 | rs[3:0], cs[1:0], rd[1:0], peak[1:0] | in | CTLE banks, looked up in the code table of the parameter file |
 | tap[5:0] | in | tap magnitude tap[4:0], sign tap[5] |
 | trim_de, trim_do, trim_ee, trim_eo [6:0] | in | trim magnitude [5:0], sign [6] |
-| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even, dout[2i+1] odd; they change on the falling edge of clk_word |
+| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even and dout[2i+1] odd, changing on the falling edge of clk_word |
 | clk_word | out | 200 MHz, stopped while pd or rst is asserted or the bench clock is stopped |
 | symbol | in (int) | transmitter symbol: +1, -1, or 0 for electrical idle |
-| symbol_clock | out | rises at the start of each unit interval; the model reads symbol half a unit interval later |
+| symbol_clock | out | rises at the start of each unit interval, and the model reads symbol half a unit interval later |
 | clock_phase | in (real, ps) | bench clock phase, see Phase convention |
 | clock_stop | in | stops the bench clock |
 | blend | in (real) | 0 uses point a, 1 point b, and values between interpolate every parameter |
@@ -77,11 +77,11 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 
 | Bench | Circuit | Measures |
 |---|---|---|
-| operating | pad, CTLE, summers, four slicers in reset and bias_gen; the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
+| operating | pad, CTLE, summers, four slicers in reset and bias_gen, the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
 | ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
 | taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step | a transient at codes 15 and 0 |
-| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads; slicer inputs at the summers' common mode from ac, with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
+| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
 | slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
 
@@ -105,9 +105,30 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 ## Running
 
-`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI.
+`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
 
 `python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+
+## Characterised figures
+
+The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner's own temperature and supply, and from the bench model_point at tt, 57 °C and 1.71 V, the other end of the typical wake step. All are from the schematic netlist. Each open-loop run is 100,000 PRBS31 bits at boost code 8 with the tap off, noise and jitter on, at the phase that centres the model's eye.
+
+| Figure | tt 27 °C 1.8 V | tt 57 °C 1.71 V | ss 125 °C 1.71 V | ff -40 °C 1.89 V |
+|---|---|---|---|---|
+| Worst rms error of the 32 fits | 0.194 dB, 1.26° | 0.153 dB, 0.99° | 0.104 dB, 0.68° | 0.177 dB, 1.14° |
+| Peak of the pulse response at the pad | 142.5 mV | 143.3 mV | 154.4 mV | 130.4 mV |
+| Largest compression coefficient | 0.565 /V | 0 | 0.982 /V | 0 |
+| Tap weight at code 31, positive sign | -55.43 mV | -54.80 mV | -53.23 mV | -51.62 mV |
+| Largest summer output noise | 2.48 mV | 2.51 mV | 2.90 mV | 1.97 mV |
+| Jitter (estimate) | 0.016 ps | 0.018 ps | 0.023 ps | 0.011 ps |
+| Bench clock to ck0 | 425.7 ps | 463.9 ps | 499.2 ps | 340.5 ps |
+| ck0 to the data slicer's latch | 166.5 ps | 184.2 ps | 224.1 ps | 120.5 ps |
+| pd falling to the first clk_word edge | 20.83 ns | 20.90 ns | 20.99 ns | 20.68 ns |
+| Turn-on time | 38.6 ns | 39.1 ns | 41.3 ns | 32.5 ns |
+| CPU of the run | | 307 s | 345 s | 484 s |
+| Open-loop errors, bits | 0 of 99,869 | | 0 of 99,869 | 0 of 99,867 |
+
+The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all.
 
 ## Agreement
 
