@@ -198,11 +198,11 @@ Other addresses read 0.
 
 ## Use in a testbench
 
-A testbench drives the register bus from clk_core. It shortens the charge by writing CHARGE_TIME while the sequencer is still in CHARGE (2 ends it within 32 cycles), and shortens any other time-out, WAKE_WAIT and WAKE_WINDOW the same way. Shorter windows need thresholds scaled by the same factor. To run from preloaded codes, a testbench sets skip_calibration with the loops it wants, writes the codes, and writes restart. In simulation rst_n must go from 1 to 0, since an asynchronous reset held from time zero gives no edge and leaves the flops unknown.
+A testbench drives the register bus from clk_core. It shortens the charge by writing CHARGE_TIME while the sequencer is still in CHARGE (2 ends it within 32 cycles), and shortens any other time-out, WAKE_WAIT and WAKE_WINDOW the same way. Shorter windows need thresholds scaled by the same factor. To run from preloaded codes, a testbench sets skip_calibration with the loops it wants, writes the codes, and writes restart. In simulation rst_n must go from 1 to 0, since an asynchronous reset held from time zero gives no edge and leaves the flops unknown. The register block leaves reset two clk_core cycles after clk_word starts, so a write in those cycles is lost. The closed-loop testbench waits 200 ns after rst_n rises before its first write.
 
 ## Verification
 
-These tests were run in this form, and each is a make target. None of them uses the real-number model, and the self-checking logic bench that closes the loops around the model is not built yet. The OpenROAD flow on sky130hd was not run.
+These tests were run in this form, and each is a make target. Only the logic bench uses the real-number model. The OpenROAD flow on sky130hd was not run.
 
 | Command | What it checks | Result |
 |---|---|---|
@@ -210,6 +210,7 @@ These tests were run in this form, and each is a make target. None of them uses 
 | `make synth` | Yosys with read_slang, generic gates, fails on a latch | 0 latches, 1050 flops, 7082 cells |
 | `make reset-test` | Icarus, every output of rx_core in reset with no clock and after 100 clk_word cycles, pd, rst and charge in reset | reset_unknown_outputs = 0 |
 | `make logic-tests` | the five testbenches below, each self-checking | all pass |
+| `make logic-bench` | the logic bench below, closed around the model at tt, and the reset test | failures = 0, cases = 8, reset_unknown_outputs = 0 |
 | `python3 -m pytest tests/test_boost_table.py tests/test_rtl_vectors.py` | the boost decoder generator and the PRBS vectors | all pass |
 
 | Testbench | Cases |
@@ -221,3 +222,41 @@ These tests were run in this form, and each is a make target. None of them uses 
 | rx_core_test | charge high for 80 µs after reset and low after, calibration then training to TRACK with lock, trims and dLev from the slicers' offsets, trim_ee and trim_eo equal to cal + dLev, every code written and read, all 16 boost codes against the CTLE code table, codes frozen in idle with the clock running, pd cleared by the pin with the clock stopped, no code enabled within 64 clk_word cycles of wake, wake from held codes, idle during calibration restarting from de, idle at reset release, calibration time-out to HALT, a slicer out of range flagged |
 
 The timing at 100 MHz was only estimated, with commands run by hand that are not part of the repository. Yosys mapped rx_core to `sky130_fd_sc_hd__ss_100C_1v60` with ABC sizing and buffering (60,224 µm² of cells), and OpenSTA timed it with ideal clocks, no placement and no wires. clk_word met its 5 ns with 1.5 ns to spare, with the data and error inputs 0.5 ns after the falling edge. clk_core missed its 10 ns by 3.6 ns. On that path the first 5.6 ns are one flag of rx_adapt, which drives 130 flops through an inverter and two buffers, and the logic after it takes 7.7 ns. That leaves 2.0 ns for the flag's net once the flow has buffered it. This is not the flow's result, and the flow's slack rows stay open until it runs.
+
+### Logic bench
+
+The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, builds the testbench, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the error-free range, each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
+
+Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and −12 mV (de, do, ee, eo), about one sigma of the path offset that the design review estimates, with both signs, so every calibration has a whole path's offset to trim out (DR4). A register write shortens the charge to two units except in the charge case, and a case that does not depend on them shortens the LEVEL, TRAIN and LOCK time-outs to 100 units. Each case checks its own expectations and counts one failure when it misses any of them. A case that cannot run or cannot be decided, or in which the model's assertions fail or a register access finds no clock, counts as a failure too. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
+
+| Case | Review | Set-up | Expectations |
+|---|---|---|---|
+| calibration_fail | | the odd data slicer's offset half as large again as its whole DAC range | calibration completes with cal_done, CALIBRATION_FAIL reads 0b0010, STATUS bit 9 set, trim_do at −63 and no other slicer at a rail, lock never reported, LOCK times out with ALARMS bit 11 |
+| negative_tap | DR2 | every pulse response at the pad with an inverted echo of a tenth one unit interval later, the double reflection between two discontinuities of opposite sign about 4.5 cm apart | the trained tap is negative and 20,000 bits are error-free |
+| clock_stopped | DR1 | trained, then idle asserted, the bench clock stopped for 20 µs and restarted, and idle released | pd high in IDLE, no clk_word edge and no code change with the clock stopped, pd low once the pin falls, WAKE_LEVEL within 2 µs with the held codes, lock and 20,000 error-free bits after wake |
+| transmitter_stops | DR17 | trained, then the transmitter in electrical idle for 25 µs, a constant one for 25 µs and an alternating pattern for 25 µs, idle with the clock stopped, and the transmitter starting 30 µs after wake | no code changes from 1 µs after the transmitter stops until it starts, windows are discarded, lock and 20,000 error-free bits after it starts |
+| idle_in_calibration | DR20 | idle asserted 6 µs into calibration with the clock stopped, then idle asserted through a reset and released 5 µs after it | after each wake calibration searches de, do, ee and eo in that order and sets cal_done, idle after reset holds IDLE with pd and with charge and cal_done low, wake from it charges first, and each training gives 20,000 error-free bits |
+| all_zero | DR18 | trained, then a constant zero at the input, and a second training whose input is a constant zero from cal_done | lock never reported on the zero input, errors counted after lock, the testbench never matches the zero input to the pattern, and the checker never reports bits with no error |
+| unequal_error_offsets | DR31 | every trim DAC on the cubic through the design review's transistor figures at tt (62 mV at code 16, 160 mV at 32, 350 mV at 48), and offsets of +30 mV on ee and −30 mV on eo | dLev of the even half 3 or more codes above the odd one, between 0.3 and 0.7 of each half's data ones above its error threshold, and 20,000 error-free bits |
+| charge_sequence | DR21, DR4 | power-up with the charge at its reset length | charge high from reset for 80 to 80.5 µs and never again through training, idle and wake, no calibration during the charge, every calibrated trim within one DAC step of cancelling its slicer's offset, 20,000 error-free bits, lock after wake |
+
+`tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update.
+
+The figures below come from `make logic-bench` (tt, 27 °C, 1.8 V, schematic netlist, the DAC stand-in of the model manual). Every case passed, and the bench printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 208 and 260 ps only, and the cases ran at 546.9 ps.
+
+| Case | Result | Figures | CPU s |
+|---|---|---|---|
+| calibration_fail | pass | trim_do at −63, CALIBRATION_FAIL 0b0010, ALARMS bit 11 set, no lock | 1.3 |
+| negative_tap | pass | tap −31, boost 15, 0 errors in 20,000 bits | 3.0 |
+| clock_stopped | pass | codes held (boost 15, tap −29, dLev 38 and 37), WAKE_LEVEL 390 ns after the pin fell, 0 errors in 20,000 bits after wake | 4.6 |
+| transmitter_stops | pass | no code change, 18 windows discarded, 0 errors in 20,000 bits after the late start | 5.7 |
+| idle_in_calibration | pass | de, do, ee, eo searched in order after both wakes, 0 errors in 20,000 bits after each | 8.9 |
+| all_zero | pass | no lock, 39,904 errors counted after 25 µs of zeros, and no bit counted on the second training | 4.1 |
+| unequal_error_offsets | pass | dLev 34 (even) and 25 (odd), 0.46 and 0.56 of the ones above the error thresholds, 0 errors in 20,000 bits | 3.0 |
+| charge_sequence | pass | charge fell 80.06 µs after reset, trims −6, 8, −4 and 3 against the offsets, 0 errors in 20,000 bits | 3.9 |
+
+The whole bench took 417 CPU seconds, against an aim of about 3 minutes. The characterisation took 266 s of it and the Verilator build of the testbench 81 s, while the sweep took 35 s, the cases 35 s and the reset test about 1 s.
+
+At this phase the trained boost code is 15 and the tap is at or next to −31 in every case that trains on the nominal channel, and ALARMS bit 3 (and bit 2 where the tap reaches −31) is set while tracking. The even summer's pulse response, computed by hand from the characterised pulses and sections at codes 0, 4, 8, 12 and 15, has a second post-cursor of 7 to 16 mV at the pulse peak at every one of them, so the boost loop can't null it and runs to its rail. At code 15 the first post-cursor is −60 mV, beyond the tap's full scale of −55.4 mV. In a run by hand of the closed-loop testbench at 533.9 ps, with the boost loop off and the code held at 8, the tap trained to +4. The negative tap of negative_tap therefore does not depend on its echo at this phase. The case still fails a tap that can't go negative or moves the wrong way (see below).
+
+A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1). Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits. The clean copy passed in the run above.

@@ -190,6 +190,20 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
+At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file that the logic bench's characterisation wrote (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 182 to 260 ps only. The runs took 86 CPU seconds after a build of about 80.
+
+| Figure | Result |
+|---|---|
+| Error-free phases | 20 of 24 |
+| Phase | 533.9 ps |
+| Boost code | 15 |
+| Tap | −31 |
+| dLev, even and odd | 38 and 38 |
+| Trims de, do, ee, eo | 0, 0, 38, 38 |
+| Errors after the final training | 0 of 20,000 bits |
+
+Both equaliser codes end at their rails at this phase, because the summers' second post-cursor stays positive at every boost code (see the logic manual's bench results).
+
 ## What the model leaves out
 
 - The slicers' clock-dependent input load and kickback. The benches hold the slicers in reset.
