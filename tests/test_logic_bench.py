@@ -158,3 +158,57 @@ def test_a_case_that_cannot_run_is_a_miss(tmp_path):
     case = logic_bench.charge_sequence(point())
     missed, cpu = logic_bench.run_case(case, tmp_path / "missing" / "tb_closed", tmp_path, path, 0.0, 1)
     assert len(missed) == 1 and missed[0].startswith("could not run")
+
+
+def stopped_figures(**changes):
+    figures = {"trained_met": 1, "before_synced": 1, "before_errors": 0, "before_bits": 20000, "stopped_ns": 1000.0,
+               "started_ns": 9000.0, "trained_codes_discarded": 0, "late_discarded": 5, "woke_met": 1, "relocked_met": 1,
+               "after_synced": 1, "after_errors": 0, "after_bits": 20000}
+    return figures | changes
+
+
+@pytest.mark.parametrize("walk_ns, words", [(1500, None), (5000, "tap walked"), (9500, None)])
+def test_transmitter_case_finds_a_code_that_walks(walk_ns, words):
+    case = logic_bench.transmitter_stops(point())
+    rows = trace([(0, {"tap": -20, "boost": 15}), (walk_ns, {"tap": -19})])
+    missed = case.check(result(stopped_figures(), rows))
+    assert missed == [] if words is None else missed == [f"{words} with the input constant or alternating"]
+
+
+def test_transmitter_case_needs_discarded_windows_and_clean_bits():
+    case = logic_bench.transmitter_stops(point())
+    rows = trace([(0, {"tap": -20})])
+    missed = case.check(result(stopped_figures(late_discarded=0, after_errors=3), rows))
+    assert missed == ["no adaptation window was discarded", "after the late start: 3 errors in 20000 bits"]
+
+
+def levels_figures(even, odd, even_above=2000, odd_above=2000):
+    return {"trained_met": 1, "prbs_synced": 1, "prbs_errors": 0, "prbs_bits": 20000, "codes_level_even": even,
+            "codes_level_odd": odd, "levels_even_ones": 4000, "levels_even_above": even_above, "levels_odd_ones": 4000,
+            "levels_odd_above": odd_above}
+
+
+@pytest.mark.parametrize("figures, count", [
+    (levels_figures(34, 25), 0),
+    (levels_figures(25, 34), 1),
+    (levels_figures(30, 30), 1),
+    (levels_figures(34, 25, even_above=400), 1),
+    (levels_figures(34, 25, odd_above=3600), 1),
+])
+def test_error_level_case(tmp_path, figures, count):
+    case = logic_bench.unequal_error_offsets(point(), tmp_path / "dac.txt")
+    assert len(case.check(result(figures, trace([(0, {})])))) == count
+
+
+def test_all_zero_case_misses_a_checker_that_reports_zero_errors():
+    case = logic_bench.all_zero(point())
+    figures = {"trained_met": 1, "before_synced": 1, "before_errors": 0, "before_bits": 20000, "zero_ns": 1000.0,
+               "zero_end_ns": 30000.0, "dead_error_count": 500, "locked_error_count": 3, "dead_count_synced": 0,
+               "calibrated_met": 1, "zero_again_ns": 40000.0, "never_error_count": 0, "never_bit_count": 0,
+               "tracking_met": 1, "alarms": 1 << 11}
+    quiet = trace([(0, {"lock": 1}), (1500, {"lock": 0})])
+    assert case.check(result(figures, quiet)) == []
+    missed = case.check(result(figures | {"never_bit_count": 4096}, quiet))
+    assert missed == ["the checker reports 4096 bits with no error on an all-zero input"]
+    locked = trace([(0, {"lock": 1}), (1500, {"lock": 0}), (45000, {"lock": 1})])
+    assert case.check(result(figures, locked)) == ["lock reported on an all-zero input after training"]
