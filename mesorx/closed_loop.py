@@ -211,8 +211,9 @@ def run_child(arguments, folder, minutes):
 
 
 def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, seed=1, order=31, noise=True,
-        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30):
-    """Run a script on the built testbench and return its figures, its trace and its CPU time."""
+        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30, plusargs=None):
+    """Run a script on the built testbench and return its figures, its trace and its CPU time.
+    plusargs adds others, such as source_stop_ns and source_start_ns, or the model's own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if source not in SOURCES:
@@ -221,12 +222,14 @@ def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, se
     trace = folder / "trace.txt"
     if trace.exists():
         trace.unlink()
+    extra = dict(plusargs or {})
     plusargs = {"model_a": Path(parameters).resolve(), "model_b": Path(parameters_b or parameters).resolve(),
                 "script": (folder / "script.txt").resolve(), "trace": trace.resolve(), "phase": f"{phase * PICO:.3f}",
                 "seed": seed, "prbs": order, "prbs_seed": prbs_seed, "source": source, "noise": int(noise),
                 "limit_ns": f"{limit_ns:.0f}"}
     for slicer, volts in (offsets or {}).items():
         plusargs[f"offset_{slicer}"] = f"{volts:.6e}"
+    plusargs |= extra
     arguments = [str(Path(executable).resolve()), *(f"+{name}={value}" for name, value in plusargs.items())]
     text, cpu = run_child(arguments, folder, minutes)
     figures = parse_figures(text, [*script.figures, *ENDING])

@@ -288,6 +288,23 @@ module tb_closed;
     $display("%s_odd_above = %0d", label, above[1]);
   endtask
 
+  // transmitter stopped and started at set times
+  initial begin
+    real stop_at, start_at;
+    stop_at = -1.0;
+    start_at = -1.0;
+    void'($value$plusargs("source_stop_ns=%f", stop_at));
+    void'($value$plusargs("source_start_ns=%f", start_at));
+    if (stop_at >= 0.0) begin
+      #(stop_at * 1000.0);
+      source = SOURCE_IDLE;
+    end
+    if (start_at >= 0.0) begin
+      if ($realtime < start_at * 1000.0) #(start_at * 1000.0 - $realtime);
+      source = SOURCE_AUTO;
+    end
+  end
+
   // A script that waits for a clock that never returns would otherwise run forever.
   initial begin
     real limit;

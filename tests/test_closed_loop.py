@@ -130,3 +130,20 @@ def test_training_on_a_clean_channel_counts_the_sent_bits(executable, tmp_path):
     assert figures["assertion_failures"] == 0 and figures["bench_failures"] == 0
     assert result.trace["state"][-1] == closed_loop.STATES.index("TRACK")
     assert np.all(np.diff(result.trace["time_ns"]) >= 0)
+
+
+def test_transmitter_stops_and_starts_at_set_times(executable, tmp_path):
+    path = write(tmp_path / "point.txt", amplitude=0.1)
+    script = Script()
+    closed_loop.power_up(script)
+    script.state("trained", "TRACK", 250e3)
+    script.lock("lost", 0, 400e3)
+    script.lock("back", 1, 200e3)
+    script.count("started", 1000)
+    result = closed_loop.run(executable, tmp_path / "run", script, path, phase=0.5 * UNIT_INTERVAL - 100e-12, noise=False,
+                             plusargs={"source_stop_ns": 300e3, "source_start_ns": 350e3})
+    figures = result.figures
+    assert figures["trained_met"] == 1 and figures["trained_ns"] < 300e3
+    assert figures["lost_met"] == 1 and 300e3 < figures["lost_ns"] < 301e3
+    assert figures["back_met"] == 1 and 350e3 < figures["back_ns"] < 352e3
+    assert figures["started_synced"] == 1 and figures["started_errors"] == 0

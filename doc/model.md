@@ -175,6 +175,7 @@ A count that finds no match within 8,192 received bits, for a lane that is dead 
 | +trace=FILE | writes the trace below |
 | +prbs=7 or 31, +prbs_seed=N | pattern and seed of the transmitter (31 and 1) |
 | +source=MODE | the transmitter's mode at the start (auto) |
+| +source_stop_ns=NS, +source_start_ns=NS | electrical idle from one time, and auto again from another |
 | +phase=PS, +blend=VALUE | clock phase and blend at the start |
 | +limit_ns=NS | simulated time after which the run stops |
 
@@ -182,7 +183,7 @@ The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the 
 
 The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop, the transmitter's mode (the index in the list above) and the slicer under offset search (0 to 3 for de to eo, −1 when none).
 
-`mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above, and returns the figures, the trace and the run's own CPU seconds. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
+`mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above, and returns the figures, the trace and the run's own CPU seconds. Its `plusargs` adds any other plusarg. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
 
 ### Training
 
