@@ -15,10 +15,10 @@ from .closed_loop import STATES, ClosedLoopError, Script, power_up
 ROOT = model.ROOT
 UNIT_INTERVAL = closed_loop.UNIT_INTERVAL
 SLICERS = ("de", "do", "ee", "eo")
-MICRO = 1e3
+MICROSECOND = 1e3  # in ns, the unit of the script steps
 
 # Offsets of the whole path at each slicer, about one sigma of the CTLE and summer offset that the
-# design review estimates (28 mV at the slicer), with both signs.
+# design review estimates in DR4 (28 mV at the slicer), with both signs.
 PATH_OFFSETS = {"de": 25e-3, "do": -31e-3, "ee": 18e-3, "eo": -12e-3}
 
 # An inverted echo one unit interval behind the main pulse, the double reflection between two
@@ -27,7 +27,7 @@ PATH_OFFSETS = {"de": 25e-3, "do": -31e-3, "ee": 18e-3, "eo": -12e-3}
 ECHO_DELAY_UI = 1
 ECHO_GAIN = -0.1
 
-# The trim DAC at tt as the design review measured it on the transistors (62 mV at code 16,
+# The trim DAC at tt as the design review's DR24 gives it from the transistors (62 mV at code 16,
 # 160 mV at 32, 350 mV at 48), a cubic through those points.
 DAC_LINEAR = 3.448e-3
 DAC_CUBIC = 1.668e-6
@@ -141,16 +141,16 @@ class Checks:
 
 
 # model variants
-def dac_volts(values_, slicer, code):
-    return float(PchipInterpolator(values_["dac_codes"], values_[f"dac_{slicer}"])(code))
+def dac_volts(model_values, slicer, code):
+    return float(PchipInterpolator(model_values["dac_codes"], model_values[f"dac_{slicer}"])(code))
 
 
-def echoed(values_, delay_ui=ECHO_DELAY_UI, gain=ECHO_GAIN):
+def echoed(model_values, delay_ui=ECHO_DELAY_UI, gain=ECHO_GAIN):
     """The parameters with an echo of every pulse response, delay_ui later and scaled by gain."""
-    changed = {name: np.array(value, copy=True) for name, value in values_.items()}
-    samples = int(np.ravel(values_["samples_per_ui"])[0])
-    length = int(np.ravel(values_["pulse_length_ui"])[0])
-    pulses = np.reshape(values_["pulse"], (16, length * samples))
+    changed = {name: np.array(value, copy=True) for name, value in model_values.items()}
+    samples = int(np.ravel(model_values["samples_per_ui"])[0])
+    length = int(np.ravel(model_values["pulse_length_ui"])[0])
+    pulses = np.reshape(model_values["pulse"], (16, length * samples))
     longer = np.zeros((16, (length + delay_ui) * samples))
     longer[:, :length * samples] = pulses
     longer[:, delay_ui * samples:] += gain * pulses
@@ -159,32 +159,32 @@ def echoed(values_, delay_ui=ECHO_DELAY_UI, gain=ECHO_GAIN):
     return changed
 
 
-def cubic_dac(values_):
+def cubic_dac(model_values):
     """The parameters with every trim DAC on the cubic of the transistor DAC."""
-    changed = {name: np.array(value, copy=True) for name, value in values_.items()}
-    codes = np.asarray(values_["dac_codes"], float)
+    changed = {name: np.array(value, copy=True) for name, value in model_values.items()}
+    codes = np.asarray(model_values["dac_codes"], float)
     for slicer in SLICERS:
         changed[f"dac_{slicer}"] = DAC_LINEAR * codes + DAC_CUBIC * codes ** 3
     return changed
 
 
-def offset_beyond_range(values_, slicer):
+def offset_beyond_range(model_values, slicer):
     """An offset half as large again as the slicer's whole DAC range, so that no trim can cancel it."""
-    return 1.5 * float(np.max(np.abs(values_[f"dac_{slicer}"])))
+    return 1.5 * float(np.max(np.abs(model_values[f"dac_{slicer}"])))
 
 
 # cases
-def calibration_fail(values_):
+def calibration_fail(model_values):
     script = Script()
     power_up(script)
     for register in ("LEVEL_TIMEOUT", "TRAIN_TIMEOUT", "LOCK_TIMEOUT"):
         script.write(register, SHORT_TIMEOUT)
-    script.state("calibrated", "LEVEL", 200 * MICRO)
+    script.state("calibrated", "LEVEL", 200 * MICROSECOND)
     script.codes("calibrated")
     script.read("flags", "CALIBRATION_FAIL")
     script.read("status", "STATUS")
-    script.state("tracking", "TRACK", 200 * MICRO)
-    script.wait(20 * MICRO)
+    script.state("tracking", "TRACK", 200 * MICROSECOND)
+    script.wait(20 * MICROSECOND)
     script.codes("late")
     script.read("alarms", "ALARMS")
 
@@ -204,7 +204,7 @@ def calibration_fail(values_):
             checks.expect(int(figures["alarms"]) >> 11 & 1, "ALARMS bit 11 (LOCK timed out) is clear")
         return checks.missed
 
-    offsets = dict(PATH_OFFSETS, do=offset_beyond_range(values_, "do"))
+    offsets = dict(PATH_OFFSETS, do=offset_beyond_range(model_values, "do"))
     return Case("calibration_fail", script, check, offsets=offsets)
 
 
@@ -213,8 +213,8 @@ def trained(script, limit=TRAIN_LIMIT):
     script.state("trained", "TRACK", limit)
 
 
-def negative_tap(values_, path):
-    parameters.write(path, echoed(values_))
+def negative_tap(model_values, path):
+    parameters.write(path, echoed(model_values))
     script = Script()
     trained(script)
     script.count("prbs", CLEAN_BITS)
@@ -231,23 +231,23 @@ def negative_tap(values_, path):
     return Case("negative_tap", script, check, parameters=path)
 
 
-def clock_stopped(values_):
+def clock_stopped(model_values):
     script = Script()
     trained(script)
     script.count("before", CLEAN_BITS)
     script.idle(1)
-    script.state("asleep", "IDLE", 2 * MICRO)
+    script.state("asleep", "IDLE", 2 * MICROSECOND)
     script.wait(200)
     script.codes("entered")
     script.clock(0)
-    script.wait(20 * MICRO)
+    script.wait(20 * MICROSECOND)
     script.codes("stopped")
     script.clock(1)
     script.wait(100)
     script.idle(0)
     script.wait(1)
     script.codes("released")
-    script.state("woke", "WAKE_LEVEL", 5 * MICRO)
+    script.state("woke", "WAKE_LEVEL", 5 * MICROSECOND)
     script.codes("woke")
     script.lock("relocked", 1, LOCK_LIMIT)
     script.count("after", CLEAN_BITS)
@@ -267,7 +267,7 @@ def clock_stopped(values_):
         checks.expect(checks.code("released", "pd") == 0, "pd still high after the idle pin fell")
         if checks.met("woke", "WAKE_LEVEL after wake"):
             checks.expect(checks.codes("woke") == checks.codes("entered"), "the codes at wake are not the held ones")
-            checks.expect(figures["woke_ns"] - figures["released_time_ns"] < 2 * MICRO,
+            checks.expect(figures["woke_ns"] - figures["released_time_ns"] < 2 * MICROSECOND,
                           "wake took more than 2 us")
         if checks.met("relocked", "lock after wake"):
             checks.clean("after", "after wake")
@@ -276,27 +276,27 @@ def clock_stopped(values_):
     return Case("clock_stopped", script, check)
 
 
-def transmitter_stops(values_):
+def transmitter_stops(model_values):
     script = Script()
     trained(script)
     script.count("before", CLEAN_BITS)
     script.codes("trained_codes")
     script.source("idle")
     script.mark("stopped")
-    script.wait(STOPPED_US * MICRO)
+    script.wait(STOPPED_US * MICROSECOND)
     script.source("one")
-    script.wait(STOPPED_US * MICRO)
+    script.wait(STOPPED_US * MICROSECOND)
     script.source("alternate")
-    script.wait(STOPPED_US * MICRO)
+    script.wait(STOPPED_US * MICROSECOND)
     script.source("idle")
     script.idle(1)
-    script.state("asleep", "IDLE", 2 * MICRO)
+    script.state("asleep", "IDLE", 2 * MICROSECOND)
     script.clock(0)
-    script.wait(10 * MICRO)
+    script.wait(10 * MICROSECOND)
     script.clock(1)
     script.idle(0)
-    script.state("woke", "WAKE_LEVEL", 5 * MICRO)
-    script.wait(30 * MICRO)
+    script.state("woke", "WAKE_LEVEL", 5 * MICROSECOND)
+    script.wait(30 * MICROSECOND)
     script.codes("late")
     script.source("auto")
     script.mark("started")
@@ -309,7 +309,7 @@ def transmitter_stops(values_):
         if not checks.met("trained", "TRACK"):
             return checks.missed
         checks.clean("before", "before the transmitter stopped")
-        moved = walked(result.trace, figures["stopped_ns"] + 1 * MICRO, figures["started_ns"])
+        moved = walked(result.trace, figures["stopped_ns"] + 1 * MICROSECOND, figures["started_ns"])
         checks.expect(not moved, f"{', '.join(moved)} walked with the input constant or alternating")
         checks.expect(checks.code("late", "discarded") > checks.code("trained_codes", "discarded"),
                       "no adaptation window was discarded")
@@ -321,33 +321,33 @@ def transmitter_stops(values_):
     return Case("transmitter_stops", script, check)
 
 
-def idle_in_calibration(values_):
+def idle_in_calibration(model_values):
     script = Script()
     power_up(script)
-    script.state("calibrating", "CALIBRATE", 5 * MICRO)
-    script.wait(6 * MICRO)
+    script.state("calibrating", "CALIBRATE", 5 * MICROSECOND)
+    script.wait(6 * MICROSECOND)
     script.codes("interrupted")
     script.idle(1)
-    script.state("asleep", "IDLE", 2 * MICRO)
+    script.state("asleep", "IDLE", 2 * MICROSECOND)
     script.clock(0)
-    script.wait(5 * MICRO)
+    script.wait(5 * MICROSECOND)
     script.clock(1)
     script.idle(0)
     script.mark("woke")
-    script.state("recalibrating", "CALIBRATE", 5 * MICRO)
-    script.cal_done("recalibrated", 1, 200 * MICRO)
+    script.state("recalibrating", "CALIBRATE", 5 * MICROSECOND)
+    script.cal_done("recalibrated", 1, 200 * MICROSECOND)
     script.state("trained", "TRACK", TRAIN_LIMIT)
     script.count("first", CLEAN_BITS)
     script.idle(1)
     script.reset()
-    script.wait(5 * MICRO)
+    script.wait(5 * MICROSECOND)
     script.codes("reset_idle")
     script.idle(0)
     script.mark("woke_again")
-    script.state("charging", "CHARGE", 5 * MICRO)
+    script.state("charging", "CHARGE", 5 * MICROSECOND)
     script.write("CHARGE_TIME", 2)
-    script.state("calibrating_again", "CALIBRATE", 10 * MICRO)
-    script.cal_done("calibrated_again", 1, 200 * MICRO)
+    script.state("calibrating_again", "CALIBRATE", 10 * MICROSECOND)
+    script.cal_done("calibrated_again", 1, 200 * MICROSECOND)
     script.state("trained_again", "TRACK", TRAIN_LIMIT)
     script.count("second", CLEAN_BITS)
 
@@ -384,14 +384,14 @@ def idle_in_calibration(values_):
     return Case("idle_in_calibration", script, check)
 
 
-def all_zero(values_):
+def all_zero(model_values):
     script = Script()
     trained(script)
     script.count("before", CLEAN_BITS)
     script.codes("locked")
     script.source("zero")
     script.mark("zero")
-    script.wait(STOPPED_US * MICRO)
+    script.wait(STOPPED_US * MICROSECOND)
     script.codes("dead")
     script.count("dead_count", 1000)
     script.source("idle")
@@ -399,11 +399,11 @@ def all_zero(values_):
     power_up(script)
     for register in ("LEVEL_TIMEOUT", "TRAIN_TIMEOUT", "LOCK_TIMEOUT"):
         script.write(register, SHORT_TIMEOUT)
-    script.cal_done("calibrated", 1, 200 * MICRO)
+    script.cal_done("calibrated", 1, 200 * MICROSECOND)
     script.source("zero")
     script.mark("zero_again")
-    script.state("tracking", "TRACK", 200 * MICRO)
-    script.wait(20 * MICRO)
+    script.state("tracking", "TRACK", 200 * MICROSECOND)
+    script.wait(20 * MICROSECOND)
     script.codes("never")
     script.read("alarms", "ALARMS")
 
@@ -412,7 +412,7 @@ def all_zero(values_):
         figures = result.figures
         if checks.met("trained", "TRACK"):
             checks.clean("before", "before the input went to zero")
-            checks.expect(values(result.trace, "lock", figures["zero_ns"] + 1 * MICRO, figures["zero_end_ns"]) == {0},
+            checks.expect(values(result.trace, "lock", figures["zero_ns"] + 1 * MICROSECOND, figures["zero_end_ns"]) == {0},
                           "lock reported on an all-zero input")
             checks.expect(checks.code("dead", "error_count") > checks.code("locked", "error_count"),
                           "no error counted on an all-zero input")
@@ -429,8 +429,8 @@ def all_zero(values_):
     return Case("all_zero", script, check)
 
 
-def unequal_error_offsets(values_, path):
-    parameters.write(path, cubic_dac(values_))
+def unequal_error_offsets(model_values, path):
+    parameters.write(path, cubic_dac(model_values))
     script = Script()
     trained(script)
     script.count("prbs", CLEAN_BITS)
@@ -456,22 +456,22 @@ def unequal_error_offsets(values_, path):
     return Case("unequal_error_offsets", script, check, offsets=offsets, parameters=path)
 
 
-def charge_sequence(values_):
+def charge_sequence(model_values):
     script = Script()
     script.reset()
     script.mark("released")
-    script.state("calibrating", "CALIBRATE", 150 * MICRO)
-    script.state("calibrated", "LEVEL", 200 * MICRO)
+    script.state("calibrating", "CALIBRATE", 150 * MICROSECOND)
+    script.state("calibrated", "LEVEL", 200 * MICROSECOND)
     script.codes("calibrated_codes")
     script.state("trained", "TRACK", TRAIN_LIMIT)
     script.count("use", CLEAN_BITS)
     script.idle(1)
-    script.state("asleep", "IDLE", 2 * MICRO)
-    script.wait(10 * MICRO)
+    script.state("asleep", "IDLE", 2 * MICROSECOND)
+    script.wait(10 * MICROSECOND)
     script.idle(0)
-    script.state("woke", "WAKE_LEVEL", 5 * MICRO)
+    script.state("woke", "WAKE_LEVEL", 5 * MICROSECOND)
     script.lock("relocked", 1, LOCK_LIMIT)
-    script.wait(10 * MICRO)
+    script.wait(10 * MICROSECOND)
     script.mark("end")
 
     def check(result):
@@ -482,7 +482,7 @@ def charge_sequence(values_):
         falls = falls[falls > figures["released_ns"]]
         if not checks.expect(falls.size > 0, "charge never fell"):
             return checks.missed
-        length = (falls[0] - figures["released_ns"]) / MICRO
+        length = (falls[0] - figures["released_ns"]) / MICROSECOND
         checks.expect(CHARGE_US <= length <= CHARGE_US + CHARGE_SLACK_US,
                       f"charge high for {length:.2f} us after power-up, not {CHARGE_US:g} us")
         checks.expect(values(trace, "charge", figures["released_ns"] + 1, falls[0] - 1) == {1},
@@ -495,8 +495,8 @@ def charge_sequence(values_):
         if checks.met("calibrated", "LEVEL after the calibration"):
             for slicer in SLICERS:
                 code = checks.code("calibrated_codes", f"trim_{slicer}")
-                residue = dac_volts(values_, slicer, code) + PATH_OFFSETS[slicer]
-                step = abs(dac_volts(values_, slicer, code + (1 if residue < 0 else -1)) - dac_volts(values_, slicer, code))
+                residue = dac_volts(model_values, slicer, code) + PATH_OFFSETS[slicer]
+                step = abs(dac_volts(model_values, slicer, code + (1 if residue < 0 else -1)) - dac_volts(model_values, slicer, code))
                 checks.expect(abs(residue) <= step, f"trim_{slicer} {code} leaves {residue * 1e3:.1f} mV of the path offset")
         if checks.met("trained", "TRACK"):
             checks.clean("use", "after power-up")
@@ -508,18 +508,18 @@ def charge_sequence(values_):
     return Case("charge_sequence", script, check)
 
 
-def cases(values_, folder):
+def cases(model_values, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return [
-        calibration_fail(values_),
-        negative_tap(values_, folder / "echo.txt"),
-        clock_stopped(values_),
-        transmitter_stops(values_),
-        idle_in_calibration(values_),
-        all_zero(values_),
-        unequal_error_offsets(values_, folder / "cubic_dac.txt"),
-        charge_sequence(values_),
+        calibration_fail(model_values),
+        negative_tap(model_values, folder / "echo.txt"),
+        clock_stopped(model_values),
+        transmitter_stops(model_values),
+        idle_in_calibration(model_values),
+        all_zero(model_values),
+        unequal_error_offsets(model_values, folder / "cubic_dac.txt"),
+        charge_sequence(model_values),
     ]
 
 
@@ -591,9 +591,9 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     nominal = folder / "parameters.txt"
-    values_, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
-    parameters.write(nominal, values_)
-    characterise.report(values_, summary)
+    model_values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
+    parameters.write(nominal, model_values)
+    characterise.report(model_values, summary)
     print(f"characterise_cpu_s = {cpu_now() - started:.0f}")
 
     mark = cpu_now()
@@ -609,7 +609,7 @@ def main():
     print(f"sweep_cpu_s = {sweep_cpu:.0f}")
 
     failures = 0
-    chosen = cases(values_, folder / "cases")
+    chosen = cases(model_values, folder / "cases")
     for number, case in enumerate(chosen):
         missed, cpu = run_case(case, executable, folder / "cases", nominal, phase, seed=number + 1)
         failures += bool(missed)
