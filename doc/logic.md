@@ -246,16 +246,16 @@ The figures below come from `make logic-bench` (tt, 27 °C, 1.8 V, schematic net
 
 | Case | Result | Figures | CPU s |
 |---|---|---|---|
-| calibration_fail | pass | trim_do at −63, CALIBRATION_FAIL 0b0010, ALARMS bit 11 set, no lock | 1.3 |
-| negative_tap | pass | tap −31, boost 15, 0 errors in 20,000 bits | 3.0 |
-| clock_stopped | pass | codes held (boost 15, tap −29, dLev 38 and 37), WAKE_LEVEL 390 ns after the pin fell, 0 errors in 20,000 bits after wake | 4.6 |
-| transmitter_stops | pass | no code change, 18 windows discarded, 0 errors in 20,000 bits after the late start | 5.7 |
-| idle_in_calibration | pass | de, do, ee, eo searched in order after both wakes, 0 errors in 20,000 bits after each | 8.9 |
-| all_zero | pass | no lock, 39,904 errors counted after 25 µs of zeros, and no bit counted on the second training | 4.1 |
-| unequal_error_offsets | pass | dLev 34 (even) and 25 (odd), 0.46 and 0.56 of the ones above the error thresholds, 0 errors in 20,000 bits | 3.0 |
-| charge_sequence | pass | charge fell 80.06 µs after reset, trims −6, 8, −4 and 3 against the offsets, 0 errors in 20,000 bits | 3.9 |
+| calibration_fail | pass | trim_do at −63, CALIBRATION_FAIL 0b0010, ALARMS bit 11 set, no lock | 0.9 |
+| negative_tap | pass | tap −31, boost 15, 0 errors in 20,000 bits | 2.3 |
+| clock_stopped | pass | codes held (boost 15, tap −29, dLev 38 and 37), WAKE_LEVEL 390 ns after the pin fell, 0 errors in 20,000 bits after wake | 3.0 |
+| transmitter_stops | pass | no code change, 18 windows discarded, 0 errors in 20,000 bits after the late start | 6.0 |
+| idle_in_calibration | pass | de, do, ee, eo searched in order after both wakes, 0 errors in 20,000 bits after each | 4.5 |
+| all_zero | pass | no lock, 39,904 errors counted after 25 µs of zeros, and no bit counted on the second training | 5.4 |
+| unequal_error_offsets | pass | dLev 34 (even) and 25 (odd), 0.46 and 0.56 of the ones above the error thresholds, 0 errors in 20,000 bits | 3.1 |
+| charge_sequence | pass | charge fell 80.06 µs after reset, trims −6, 8, −4 and 3 against the offsets, 0 errors in 20,000 bits | 3.1 |
 
-The whole bench took 417 CPU seconds, against an aim of about 3 minutes. The characterisation took 266 s of it and the Verilator build of the testbench 81 s, while the sweep took 35 s, the cases 35 s and the reset test about 1 s.
+The whole bench took 436 CPU seconds, against an aim of about 3 minutes. The characterisation took 289 s of it and the Verilator build of the testbench 87 s, while the sweep took 31 s, the cases 28 s and the reset test about 1 s. Two earlier runs of the same bench on this machine took 546 and 417 CPU seconds, as its load changed.
 
 At this phase the trained boost code is 15 and the tap is at or next to −31 in every case that trains on the nominal channel, and ALARMS bit 3 (and bit 2 where the tap reaches −31) is set while tracking. The even summer's pulse response, computed by hand from the characterised pulses and sections at codes 0, 4, 8, 12 and 15, has a second post-cursor of 7 to 16 mV at the pulse peak at every one of them, so the boost loop can't null it and runs to its rail. At code 15 the first post-cursor is −60 mV, beyond the tap's full scale of −55.4 mV. In a run by hand of the closed-loop testbench at 533.9 ps, with the boost loop off and the code held at 8, the tap trained to +4. The negative tap of negative_tap therefore does not depend on its echo at this phase. The case still fails a tap that can't go negative or moves the wrong way (see below).
 
