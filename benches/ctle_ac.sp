@@ -1,16 +1,17 @@
-ctle ac response against the boost code
+ctle ac response against the boost code, from the pads on bias_gen
 
 .include spice/ctle.spice
+.include benches/rx_path.spice
 
 vsupply vdd 0 {vdd}
-ibias1 vdd ib1 25u
-ibias2 vdd ib2 25u
+vclock clk 0 {vdd}
+vlow low 0 0
 
-* pad source, 50 ohm a side at the pad common mode
-vpadp padp 0 dc {2*vdd/3} ac 0.5
-vpadn padn 0 dc {2*vdd/3} ac -0.5
-rpadp padp inp 50
-rpadn padn inn 50
+* pad source, 50 ohm a side at the termination's own level
+vpadp sourcep 0 dc {2*vdd/3} ac 1
+vpadn sourcen 0 dc {2*vdd/3} ac -1
+rpadp sourcep padp 50
+rpadn sourcen padn 50
 
 * bank controls, set for each code in the loop
 vrs0 rs0 0 0
@@ -24,23 +25,10 @@ vrd1 rd1 0 0
 vpeak0 peak0 0 0
 vpeak1 peak1 0 0
 
-xdut inp inn outp outn ib1 ib2 rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 vdd 0 ctle
-
-* estimated wire from stage 2 to the two summers
-cwirep outp 0 30f
-cwiren outn 0 30f
-
-* even and odd summers with the tap off
-ibiaseven vdd ibeven 25u
-ibiasodd vdd ibodd 25u
-xeven outp outn vdd 0 evenp evenn ibeven 0 0 0 0 0 0 vdd 0 dfe_summer
-xodd outp outn vdd 0 oddp oddn ibodd 0 0 0 0 0 0 vdd 0 dfe_summer
-
-* estimated slicer inputs and wire on the summer outputs
-cevenp evenp 0 30f
-cevenn evenn 0 30f
-coddp oddp 0 30f
-coddn oddn 0 30f
+* the ctle loaded by both summers with the tap off, and the summers by their slicers
+xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
++ rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 low low low low low low
++ vdd vdd vdd 0 rx_path
 
 .control
 set num_threads=1
@@ -58,7 +46,7 @@ op
 let supplyvector = v(vdd)
 set supply = "$&supplyvector"
 
-* boost is |H(800 MHz)| over |H(1 MHz)|, differential
+* boost is |H(800 MHz)| over |H(1 MHz)|, from the pads to the ctle outputs, differential
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   setplot const
   let rs = rstable[k]
@@ -77,7 +65,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vpeak1 dc = $supply*floor(peak/2)
 * three points, because ngspice returns a single point for lin 2
   ac lin 3 1e6 8e8
-  let response = vdb(outp,outn)
+  let response = db((v(ctlep) - v(ctlen))/(v(padp) - v(padn)))
   let dcgain = response[0]
   let codeboost = response[2] - response[0]
   set dcgaintext = "$&dcgain"

@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 2300 720 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {0.76 V shift from the output to the load gate at 100 uA} 2340 765 0 0 0.2 0.2 {}
 T {rd bank} -60 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RDP
-W=1
-L=0.5
+W=1.41
+L=1.15
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 0 990 0 1 {name=l46 sig_type=std_logic lab=rdp1}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {always in, 0.54 kohm, lowest Q} 60 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 960 0 0 {name=RDP0
-W=1
-L=8
+W=0.69
+L=5.21
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -189,8 +189,8 @@ C {devices/lab_pin.sym} 760 990 0 1 {name=l49 sig_type=std_logic lab=rdp2}
 C {devices/lab_pin.sym} 740 960 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {rd0, 2.9 kohm} 820 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 960 0 0 {name=RDP1
-W=1
-L=30
+W=0.69
+L=20.38
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l60 sig_type=std_logic lab=gatep}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {shorts rd1 when rd1 is low} 60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 1200 0 0 {name=RDN
-W=1
-L=0.5
+W=1.41
+L=1.15
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 760 1230 0 1 {name=l63 sig_type=std_logic lab=rdn1}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {always in, 0.54 kohm, lowest Q} 820 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1200 0 0 {name=RDN0
-W=1
-L=8
+W=0.69
+L=5.21
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 1520 1230 0 1 {name=l66 sig_type=std_logic lab=rdn2}
 C {devices/lab_pin.sym} 1500 1200 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {rd0, 2.9 kohm} 1580 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2280 1200 0 0 {name=RDN1
-W=1
-L=30
+W=0.69
+L=20.38
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -338,8 +338,8 @@ C {devices/lab_pin.sym} 780 1680 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 1725 0 0 0.2 0.2 {}
 T {rs bank} -60 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1920 0 0 {name=RSP
-W=1
-L=2
+W=0.69
+L=1.07
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -349,8 +349,8 @@ C {devices/lab_pin.sym} 0 1950 0 1 {name=l96 sig_type=std_logic lab=rsnode0}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {floor half, 1 kohm, keeps long runs linear at code 0} 60 1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 1920 0 0 {name=RSN
-W=1
-L=2
+W=0.69
+L=1.07
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 760 1950 0 1 {name=l99 sig_type=std_logic lab=sourcen}
 C {devices/lab_pin.sym} 740 1920 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {floor half, 1 kohm, keeps long runs linear at code 0} 820 1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1920 0 0 {name=RS0
-W=8
-L=1.4
+W=5.73
+L=0.64
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -410,8 +410,8 @@ C {devices/lab_pin.sym} 780 2190 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2160 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2160 0 0 {name=RS1
-W=4
-L=1.4
+W=2.85
+L=0.65
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -460,8 +460,8 @@ C {devices/lab_pin.sym} 780 2430 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2400 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2400 0 0 {name=RS2
-W=2
-L=1.4
+W=1.41
+L=0.65
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -510,8 +510,8 @@ C {devices/lab_pin.sym} 780 2670 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2640 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2640 0 0 {name=RS3
-W=1
-L=1.4
+W=0.69
+L=0.66
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -36,10 +36,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l5 sig_type=std_logic lab=sourcep}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {0.5 mA a side, 0.61 V across the 1.1 kohm loads with the peak current} 820 45 0 0 0.2 0.2 {}
+T {0.42 mA a side at tt, whatever the level loop below needs for a 1.23 V output} 820 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MTN
 W=5
 L=0.5
@@ -49,10 +49,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 -30 0 1 {name=l9 sig_type=std_logic lab=sourcen}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1500 0 0 0 {name=l10 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 1540 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {0.5 mA a side, 0.61 V across the 1.1 kohm loads with the peak current} 1580 45 0 0 0.2 0.2 {}
+T {0.42 mA a side at tt, whatever the level loop below needs for a 1.23 V output} 1580 45 0 0 0.2 0.2 {}
 T {gain pair} -60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MIP
 W=20
@@ -81,8 +81,8 @@ C {devices/lab_pin.sym} 780 270 0 1 {name=l19 sig_type=std_logic lab=sourcen}
 C {devices/lab_pin.sym} 780 240 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {lvt, its input sits at 1.08 V at ss -40 C, sources at 0.25 V} 820 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 240 0 0 {name=RS
-W=1
-L=4.5
+W=0.69
+L=2.79
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 2280 210 0 1 {name=l24 sig_type=std_logic lab=sourcep}
 C {devices/lab_pin.sym} 2280 270 0 1 {name=l25 sig_type=std_logic lab=sourcen}
 T {20 fF, a zero near 4 GHz sets code 0 near 1 dB} 2340 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RLP
-W=1
-L=2.3
+W=1.41
+L=3.69
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -105,10 +105,10 @@ mult=1
 C {devices/lab_pin.sym} 0 450 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l27 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1.1 kohm, output at 1.19 V at tt} 60 525 0 0 0.2 0.2 {}
+T {1.1 kohm, its drop follows vdd through the level loop} 60 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 480 0 0 {name=RLN
-W=1
-L=2.3
+W=1.41
+L=3.69
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -116,7 +116,7 @@ mult=1
 C {devices/lab_pin.sym} 760 450 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 510 0 1 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 740 480 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {1.1 kohm, output at 1.19 V at tt} 820 525 0 0 0.2 0.2 {}
+T {1.1 kohm, its drop follows vdd through the level loop} 820 525 0 0 0.2 0.2 {}
 T {peaking pairs} -60 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MXP0
 W=1
@@ -438,3 +438,139 @@ C {devices/lab_pin.sym} 740 2160 0 0 {name=l129 sig_type=std_logic lab=peak1}
 C {devices/lab_pin.sym} 780 2190 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2160 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2205 0 0 0.2 0.2 {}
+T {output level loop} -60 2310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RCP
+W=0.35
+L=39.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l132 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l133 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {40 kohm senses the output level and loads the outputs by under 3 %} 60 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 760 2400 0 0 {name=RCN
+W=0.35
+L=39.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 760 2370 0 1 {name=l135 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 760 2430 0 1 {name=l136 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 740 2400 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {same as RCP} 820 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 2400 0 0 {name=RCB
+W=0.35
+L=31.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1520 2370 0 1 {name=l138 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1520 2430 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2400 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {32 kohm holds the outputs at 1.62 times the ibias diode's Vgs, about 1.23 V} 1580 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 2400 0 0 {name=MEA
+W=56
+L=0.35
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 2370 0 1 {name=l141 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2260 2400 0 0 {name=l142 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2300 2430 0 1 {name=l143 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 2300 2400 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {lvt, wide and at 12.5 uA so that its tail keeps 100 mV of margin with the inputs at 0.75 V} 2340 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MEB
+W=56
+L=0.35
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l145 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l146 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l147 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {the ibias diode's Vgs is the reference, bias_gen's constant gm holds it within 25 mV} 60 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 760 2640 0 0 {name=RED
+W=0.35
+L=43.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 760 2610 0 1 {name=l149 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 760 2670 0 1 {name=l150 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} 740 2640 0 0 {name=l151 sig_type=std_logic lab=vss}
+T {44 kohm lowers the amplifier to about 40 uS, so it crosses well below the sense pole} 820 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2640 0 0 {name=MTA
+W=2.5
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 2610 0 1 {name=l152 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 1500 2640 0 0 {name=l153 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1540 2670 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 2640 0 1 {name=l155 sig_type=std_logic lab=vss}
+T {12.5 uA, half a tail unit} 1580 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 2640 0 0 {name=MTB
+W=2.5
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 2610 0 1 {name=l156 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} 2260 2640 0 0 {name=l157 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2300 2670 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 2640 0 1 {name=l159 sig_type=std_logic lab=vss}
+T {12.5 uA, half a tail unit} 2340 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPA
+W=20
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2850 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l161 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l162 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 2880 0 1 {name=l163 sig_type=std_logic lab=vdd}
+T {mirror load, L 0.5 um keeps its offset under 10 mV at the output} 60 2925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 2880 0 0 {name=MPB
+W=20
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2850 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 2880 0 0 {name=l165 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 780 2910 0 1 {name=l166 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 780 2880 0 1 {name=l167 sig_type=std_logic lab=vdd}
+T {same as MPA, drives the tail gates} 820 2925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2880 0 0 {name=MBL
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 2850 0 1 {name=l168 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1500 2880 0 0 {name=l169 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1540 2910 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 2880 0 1 {name=l171 sig_type=std_logic lab=vss}
+T {holds the tail gates low in pd, under 0.2 uA when running} 1580 2925 0 0 0.2 0.2 {}

@@ -21,8 +21,8 @@ C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -400 220 0 0 {name=p15 lab=vss}
 T {loads and main pair} -80 -70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RLP
-W=2
-L=0.75
+W=2.85
+L=1.57
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -30,10 +30,10 @@ mult=1
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {load 2 x 0.75 um poly, about 320 ohm: 1.45 V out at 2.2 mA, 21 ps with both slicers} -60 45 0 0 0.15 0.15 {}
+T {load 2.85 x 1.57 um poly, about 320 ohm with its heads, 1.37 V out, 21 ps with both slicers} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=RLN
-W=2
-L=0.75
+W=2.85
+L=1.57
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l13 sig_type=std_logic lab=sourcen}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {same as MIP} 1020 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=RS
-W=2
-L=0.28
+W=2.85
+L=0.9
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -102,10 +102,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 190 0 1 {name=l22 sig_type=std_logic lab=sourcep}
-C {devices/lab_pin.sym} 340 220 0 0 {name=l23 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 340 220 0 0 {name=l23 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 380 250 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 220 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {84 units, 1.05 mA a side} 300 265 0 0 0.15 0.15 {}
+T {84 units, 1.05 mA a side at tt as the level loop below sets it} 300 265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MTN
 W=2
 L=0.5
@@ -115,7 +115,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 190 0 1 {name=l26 sig_type=std_logic lab=sourcen}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l27 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l27 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 740 250 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 220 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {same as MTP} 660 265 0 0 0.15 0.15 {}
@@ -577,3 +577,139 @@ C {devices/lab_pin.sym} 1420 1760 0 0 {name=l167 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 1460 1790 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1760 0 1 {name=l169 sig_type=std_logic lab=vss}
 T {pull-down of the inverter beside it} 1380 1805 0 0 0.15 0.15 {}
+T {output level loop} -80 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=RCP
+W=0.35
+L=39.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 0 2070 0 1 {name=l170 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 0 2130 0 1 {name=l171 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {40 kohm senses the output level and loads the 320 ohm outputs by under 1 %} 60 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 2100 0 0 {name=RCN
+W=0.35
+L=39.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 360 2070 0 1 {name=l173 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 360 2130 0 1 {name=l174 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 340 2100 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {same as RCP} 420 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 2100 0 0 {name=RCB
+W=0.35
+L=26.6
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 720 2070 0 1 {name=l176 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 720 2130 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {27 kohm holds the outputs at 1.73 times the ibias diode's Vgs, about 1.37 V} 780 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2100 0 0 {name=MEA
+W=56
+L=0.35
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 2070 0 1 {name=l179 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1060 2100 0 0 {name=l180 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1100 2130 0 1 {name=l181 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 1100 2100 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {lvt, wide and at 12.5 uA so that its tail keeps 100 mV of margin with the inputs at 0.79 V} 1140 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2100 0 0 {name=MEB
+W=56
+L=0.35
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 2070 0 1 {name=l183 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1420 2100 0 0 {name=l184 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1460 2130 0 1 {name=l185 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} 1460 2100 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {the ibias diode's Vgs is the reference, bias_gen's constant gm holds it within 25 mV} 1500 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2320 0 0 {name=RED
+W=0.35
+L=43.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 0 2290 0 1 {name=l187 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 0 2350 0 1 {name=l188 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} -20 2320 0 0 {name=l189 sig_type=std_logic lab=vss}
+T {44 kohm lowers the amplifier to about 40 uS, stable on 1.5 pF of tail gates} 60 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2320 0 0 {name=MTA
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2290 0 1 {name=l190 sig_type=std_logic lab=sourcea}
+C {devices/lab_pin.sym} 340 2320 0 0 {name=l191 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 380 2350 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2320 0 1 {name=l193 sig_type=std_logic lab=vss}
+T {12.5 uA, one unit} 420 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2320 0 0 {name=MTB
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2290 0 1 {name=l194 sig_type=std_logic lab=sourceb}
+C {devices/lab_pin.sym} 700 2320 0 0 {name=l195 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 740 2350 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 2320 0 1 {name=l197 sig_type=std_logic lab=vss}
+T {same as MTA} 780 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2320 0 0 {name=MPA
+W=20
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 2290 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 2320 0 0 {name=l199 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1100 2350 0 1 {name=l200 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1100 2320 0 1 {name=l201 sig_type=std_logic lab=vdd}
+T {mirror load, L 0.5 um keeps its offset under 10 mV at the output} 1140 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2320 0 0 {name=MPB
+W=20
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 2290 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 2320 0 0 {name=l203 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1460 2350 0 1 {name=l204 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1460 2320 0 1 {name=l205 sig_type=std_logic lab=vdd}
+T {same as MPA, drives the tail gates} 1500 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2320 0 0 {name=MBL
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 2290 0 1 {name=l206 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1780 2320 0 0 {name=l207 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1820 2350 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2320 0 1 {name=l209 sig_type=std_logic lab=vss}
+T {holds the tail gates low in pd, under 0.2 uA when running} 1860 2365 0 0 0.2 0.2 {}

@@ -1,0 +1,150 @@
+ctle and summer output levels on bias_gen, and device margins on long runs
+
+.include spice/ctle.spice
+.include benches/rx_path.spice
+
+.param swing=0
+
+vsupply vdd 0 {vdd}
+vsummer vddsum 0 {vdd}
+vslicer vddslice 0 {vdd}
+vclock clk 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* pad source, 50 ohm a side at the termination's own level, a long run is a dc level
+vpadp sourcep 0 {2*vdd/3 + swing/2}
+vpadn sourcen 0 {2*vdd/3 - swing/2}
+rpadp sourcep padp 50
+rpadn sourcen padn 50
+
+* code 0, the highest dc gain and so the largest swing
+xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
++ low low low low low low low low low low low low low low low low
++ vdd vddsum vddslice 0 rx_path
+
+.control
+set num_threads=1
+let lowest = vector(9)
+let lowest = 0*lowest + 10000
+let k = 0
+op
+let pad_cm_v = (v(padp) + v(padn))/2
+let stage1_cm_v = (v(xpath.xctle.midp) + v(xpath.xctle.midn))/2
+let ctle_cm_v = (v(ctlep) + v(ctlen))/2
+let summer_cm_v = (v(sume_p) + v(sume_n))/2
+let summer_source_v = (v(xpath.xsume.sourcep) + v(xpath.xsume.sourcen))/2
+let stage2_source_v = (v(xpath.xctle.xstage2.sourcep) + v(xpath.xctle.xstage2.sourcen))/2
+let ctle_ma = -1000*i(vsupply)
+let summer_ma = -500*i(vsummer)
+echo "pad_cm_v = $&pad_cm_v"
+echo "stage1_cm_v = $&stage1_cm_v"
+echo "ctle_cm_v = $&ctle_cm_v"
+echo "summer_cm_v = $&summer_cm_v"
+echo "summer_source_v = $&summer_source_v"
+echo "stage2_source_v = $&stage2_source_v"
+echo "supply_ma = $&ctle_ma"
+echo "summer_ma = $&summer_ma"
+foreach polarity 1 -1
+  alterparam swing = $polarity*0.71
+  reset
+  op
+  let paddiff = 1000*(v(padp) - v(padn))
+  let ctlediff = 1000*(v(ctlep) - v(ctlen))
+  let sumdiff = 1000*(v(sume_p) - v(sume_n))
+  echo "pad_mv = $&paddiff"
+  echo "ctle_mv = $&ctlediff"
+  echo "summer_mv = $&sumdiff"
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[0]
+    let lowest[0] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[0]
+    let lowest[0] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[1]
+    let lowest[1] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[1]
+    let lowest[1] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[2]
+    let lowest[2] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[2]
+    let lowest[2] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[3]
+    let lowest[3] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[3]
+    let lowest[3] = margin
+  end
+  let margin = -1*1000*(@m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < lowest[4]
+    let lowest[4] = margin
+  end
+  let margin = -1*1000*(@m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < lowest[4]
+    let lowest[4] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage2.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage2.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[5]
+    let lowest[5] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage2.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage2.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[5]
+    let lowest[5] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage2.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage2.xmtp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[6]
+    let lowest[6] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xctle.xstage2.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage2.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[6]
+    let lowest[6] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xsume.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xsume.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[7]
+    let lowest[7] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xsume.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xsume.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < lowest[7]
+    let lowest[7] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xsume.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xsume.xmtp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[8]
+    let lowest[8] = margin
+  end
+  let margin = 1*1000*(@m.xpath.xsume.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xsume.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < lowest[8]
+    let lowest[8] = margin
+  end
+end
+let stage1_pair_margin_mv = lowest[0]
+echo "stage1_pair_margin_mv = $&stage1_pair_margin_mv"
+let stage1_tail_margin_mv = lowest[1]
+echo "stage1_tail_margin_mv = $&stage1_tail_margin_mv"
+let stage1_follower_margin_mv = lowest[2]
+echo "stage1_follower_margin_mv = $&stage1_follower_margin_mv"
+let stage1_sink_margin_mv = lowest[3]
+echo "stage1_sink_margin_mv = $&stage1_sink_margin_mv"
+let stage1_load_margin_mv = lowest[4]
+echo "stage1_load_margin_mv = $&stage1_load_margin_mv"
+let stage2_pair_margin_mv = lowest[5]
+echo "stage2_pair_margin_mv = $&stage2_pair_margin_mv"
+let stage2_tail_margin_mv = lowest[6]
+echo "stage2_tail_margin_mv = $&stage2_tail_margin_mv"
+let summer_pair_margin_mv = lowest[7]
+echo "summer_pair_margin_mv = $&summer_pair_margin_mv"
+let summer_tail_margin_mv = lowest[8]
+echo "summer_tail_margin_mv = $&summer_tail_margin_mv"
+.endc
+.end
