@@ -30,10 +30,14 @@ xlane rxp rxn ckp ckn pd rst charge
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
 + clk_word vdda vddd vddc 0 rx_lane
 
+* Start the idle controls of the ctle and summers at their pd levels. The operating point then
+* converges directly; through gmin stepping it leaves the stopped latches of the slicers and
+* deserialisers balanced at mid-rail, where they draw current that a settled latch would not.
+.nodeset v(xlane.xctle.xstage2.idle)={vdd} v(xlane.xsume.idle)={vdd} v(xlane.xsumo.idle)={vdd}
+.nodeset v(xlane.xctle.xstage2.tailgate)=0 v(xlane.xsume.tailgate)=0 v(xlane.xsumo.tailgate)=0
+
 .control
 set num_threads=1
-* The operating point can leave a stopped latch of a deserialiser or the clock buffer at its
-* balance point, which draws current that a settled latch would not, so the figure errs high.
 op
 let analog_mw = -1000 * v(vdda) * i(vdda)
 let latch_mw = -1000 * v(vddd) * i(vddd)

@@ -463,13 +463,13 @@ C {devices/lab_pin.sym} 740 2400 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {same as RCP} 820 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2400 0 0 {name=RCB
 W=0.35
-L=31.5
+L=30.8
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 1520 2370 0 1 {name=l138 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1520 2430 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 2430 0 1 {name=l139 sig_type=std_logic lab=sensefoot}
 C {devices/lab_pin.sym} 1500 2400 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {32 kohm holds the outputs at 1.62 times the ibias diode's Vgs, about 1.23 V} 1580 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 2400 0 0 {name=MEA
@@ -561,16 +561,82 @@ C {devices/lab_pin.sym} 740 2880 0 0 {name=l165 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 780 2910 0 1 {name=l166 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 780 2880 0 1 {name=l167 sig_type=std_logic lab=vdd}
 T {same as MPA, drives the tail gates} 820 2925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 2880 0 0 {name=MBL
+T {tail gates held off in pd} -60 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=MPU
 W=0.42
 L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3090 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 3120 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 3150 0 1 {name=l174 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 3120 0 1 {name=l175 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 1 uA, that the ibias mirror beside it overcomes when running} 60 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3120 0 0 {name=MNQ
+W=1
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1540 2850 0 1 {name=l168 sig_type=std_logic lab=tailgate}
-C {devices/lab_pin.sym} 1500 2880 0 0 {name=l169 sig_type=std_logic lab=tailgate}
-C {devices/lab_pin.sym} 1540 2910 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1540 2880 0 1 {name=l171 sig_type=std_logic lab=vss}
-T {holds the tail gates low in pd, under 0.2 uA when running} 1580 2925 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 3090 0 1 {name=l176 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 740 3120 0 0 {name=l177 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 780 3150 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 3120 0 1 {name=l179 sig_type=std_logic lab=vss}
+T {5 uA when running, so idle is high only in pd, when ibias falls to vss} 820 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 3120 0 0 {name=MCUT
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 3090 0 1 {name=l180 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1500 3120 0 0 {name=l181 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1540 3150 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 3120 0 1 {name=l183 sig_type=std_logic lab=vss}
+T {pulls the tail gates to vss in pd, so the tails do not leak} 1580 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3360 0 0 {name=MRP
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 3360 0 0 {name=l185 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 3390 0 1 {name=l186 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 20 3360 0 1 {name=l187 sig_type=std_logic lab=vdd}
+T {inverter, run is high unless in pd} 60 3405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3360 0 0 {name=MRN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 3330 0 1 {name=l188 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 740 3360 0 0 {name=l189 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 780 3390 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 3360 0 1 {name=l191 sig_type=std_logic lab=vss}
+T {pull-down of the inverter beside it} 820 3405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 3360 0 0 {name=MSW
+W=4
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 3330 0 1 {name=l192 sig_type=std_logic lab=sensefoot}
+C {devices/lab_pin.sym} 1500 3360 0 0 {name=l193 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1540 3390 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 3360 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {opens the level sense in pd, about 100 ohm on, 0.3 % of RCB} 1580 3405 0 0 0.2 0.2 {}

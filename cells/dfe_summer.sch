@@ -602,13 +602,13 @@ C {devices/lab_pin.sym} 340 2100 0 0 {name=l175 sig_type=std_logic lab=vss}
 T {same as RCP} 420 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 2100 0 0 {name=RCB
 W=0.35
-L=26.6
+L=25.7
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 720 2070 0 1 {name=l176 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 720 2130 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 2130 0 1 {name=l177 sig_type=std_logic lab=sensefoot}
 C {devices/lab_pin.sym} 700 2100 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {27 kohm holds the outputs at 1.73 times the ibias diode's Vgs, about 1.37 V} 780 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2100 0 0 {name=MEA
@@ -700,16 +700,82 @@ C {devices/lab_pin.sym} 1420 2320 0 0 {name=l203 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1460 2350 0 1 {name=l204 sig_type=std_logic lab=tailgate}
 C {devices/lab_pin.sym} 1460 2320 0 1 {name=l205 sig_type=std_logic lab=vdd}
 T {same as MPA, drives the tail gates} 1500 2365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2320 0 0 {name=MBL
+T {tail gates held off in pd} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2540 0 0 {name=MPU
 W=0.42
 L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2510 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2540 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l212 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 2540 0 1 {name=l213 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 1 uA, that the ibias mirror beside it overcomes when running} 60 2585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2540 0 0 {name=MNQ
+W=1
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 2290 0 1 {name=l206 sig_type=std_logic lab=tailgate}
-C {devices/lab_pin.sym} 1780 2320 0 0 {name=l207 sig_type=std_logic lab=tailgate}
-C {devices/lab_pin.sym} 1820 2350 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 2320 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {holds the tail gates low in pd, under 0.2 uA when running} 1860 2365 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 2510 0 1 {name=l214 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 740 2540 0 0 {name=l215 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 780 2570 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 2540 0 1 {name=l217 sig_type=std_logic lab=vss}
+T {5 uA when running, so idle is high only in pd, when ibias falls to vss} 820 2585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2540 0 0 {name=MCUT
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 2510 0 1 {name=l218 sig_type=std_logic lab=tailgate}
+C {devices/lab_pin.sym} 1500 2540 0 0 {name=l219 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1540 2570 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 2540 0 1 {name=l221 sig_type=std_logic lab=vss}
+T {pulls the tail gates to vss in pd, so the tails do not leak} 1580 2585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2780 0 0 {name=MRP
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2780 0 0 {name=l223 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 2810 0 1 {name=l224 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 20 2780 0 1 {name=l225 sig_type=std_logic lab=vdd}
+T {inverter, run is high unless in pd} 60 2825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2780 0 0 {name=MRN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2750 0 1 {name=l226 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 740 2780 0 0 {name=l227 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 780 2810 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 2780 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {pull-down of the inverter beside it} 820 2825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2780 0 0 {name=MSW
+W=4
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 2750 0 1 {name=l230 sig_type=std_logic lab=sensefoot}
+C {devices/lab_pin.sym} 1500 2780 0 0 {name=l231 sig_type=std_logic lab=run}
+C {devices/lab_pin.sym} 1540 2810 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 2780 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {opens the level sense in pd, about 100 ohm on, 0.3 % of RCB} 1580 2825 0 0 0.2 0.2 {}
