@@ -25,10 +25,11 @@ vrd1 rd1 0 0
 vpeak0 peak0 0 0
 vpeak1 peak1 0 0
 
-* the ctle loaded by both summers with the tap off, and the summers by their slicers
+* the ctle loaded by both summers with the tap off, each tap driven by the other half's data
+* slicer, and the summers loaded by their slicers
 xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 + rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 low low low low low low
-+ vdd vdd vdd 0 rx_path
++ do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vdd vdd 0 rx_path
 
 .control
 set num_threads=1

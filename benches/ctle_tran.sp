@@ -1,17 +1,19 @@
-ctle long runs at the pad, linear range at code 0 and code 15
+ctle long runs at the pad on bias_gen, linear range at code 0 and code 15
 
 .include spice/ctle.spice
+.include benches/rx_path.spice
 
 vsupply vdd 0 {vdd}
-ibias1 vdd ib1 25u
-ibias2 vdd ib2 25u
+vclock clk 0 {vdd}
+vlow low 0 0
 
-* pad source, 50 ohm a side, long runs of +-355 mV differential with 50 ps edges
+* pad source, 50 ohm a side at the termination's own level, long runs of +-355 mV
+* differential at the pads with 50 ps edges
 vpadcm padcm 0 {2*vdd/3}
-vdatap padp padcm dc 0 ac 0.5 pwl(0 0 1n 0 1.05n 0.1775 21n 0.1775 21.05n -0.1775 41n -0.1775)
-vdatan padn padcm dc 0 ac -0.5 pwl(0 0 1n 0 1.05n -0.1775 21n -0.1775 21.05n 0.1775 41n 0.1775)
-rpadp padp inp 50
-rpadn padn inn 50
+vdatap sourcep padcm dc 0 ac 1 pwl(0 0 1n 0 1.05n 0.355 21n 0.355 21.05n -0.355 41n -0.355)
+vdatan sourcen padcm dc 0 ac -1 pwl(0 0 1n 0 1.05n -0.355 21n -0.355 21.05n 0.355 41n 0.355)
+rpadp sourcep padp 50
+rpadn sourcen padn 50
 
 * bank controls, set for code 0 and code 15 below
 vrs0 rs0 0 0
@@ -25,35 +27,23 @@ vrd1 rd1 0 0
 vpeak0 peak0 0 0
 vpeak1 peak1 0 0
 
-xdut inp inn outp outn ib1 ib2 rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 vdd 0 ctle
+* the ctle loaded by both summers with the tap off, each tap driven by the other half's data
+* slicer, and the summers loaded by their slicers
+xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
++ rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 low low low low low low
++ do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vdd vdd 0 rx_path
 
-* estimated wire from stage 2 to the two summers
-cwirep outp 0 30f
-cwiren outn 0 30f
-
-* even and odd summers with the tap off
-ibiaseven vdd ibeven 25u
-ibiasodd vdd ibodd 25u
-xeven outp outn vdd 0 evenp evenn ibeven 0 0 0 0 0 0 vdd 0 dfe_summer
-xodd outp outn vdd 0 oddp oddn ibodd 0 0 0 0 0 0 vdd 0 dfe_summer
-
-* estimated slicer inputs and wire on the summer outputs
-cevenp evenp 0 30f
-cevenn evenn 0 30f
-coddp oddp 0 30f
-coddn oddn 0 30f
-
-.save v(vdd) v(outp) v(outn) v(xdut.midp) v(xdut.midn)
-.save @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(vdd) v(padp) v(padn) v(ctlep) v(ctlen) v(sume_p) v(sume_n) v(xpath.xctle.midp) v(xpath.xctle.midn)
+.save @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -90,22 +80,30 @@ foreach code 00 15
 
 * three points, because ngspice returns a single point for lin 2
   ac lin 3 1e6 8e8
-  let response = vdb(outp,outn)
+  let response = db((v(ctlep) - v(ctlen))/(v(padp) - v(padn)))
   let dcgain = response[0]
   set dcgaintext = "$&dcgain"
 
-  tran 5p 41n
-  let out = v(outp) - v(outn)
+  tran 10p 41n 0 20p
+  let out = v(ctlep) - v(ctlen)
+  let pad = v(padp) - v(padn)
   let highwindow = (time gt 16n)*(time lt 20.5n)
   let lowwindow = (time gt 36n)*(time lt 40.5n)
   let swing = mean(out*highwindow)/mean(highwindow) - mean(out*lowwindow)/mean(lowwindow)
-  let predicted = 0.71*10^($dcgaintext/20)
+  let padswing = mean(pad*highwindow)/mean(highwindow) - mean(pad*lowwindow)/mean(lowwindow)
+  let summer = v(sume_p) - v(sume_n)
+  let summerswing = mean(summer*highwindow)/mean(highwindow) - mean(summer*lowwindow)/mean(lowwindow)
+  let predicted = padswing*10^($dcgaintext/20)
   let compression = 20*log10(swing/predicted)
   let swingmv = 1000*swing
-  let outcm = 1000*(v(outp)[0] + v(outn)[0])/2
-  let midcm = 1000*(v(xdut.midp)[0] + v(xdut.midn)[0])/2
+  let padswingmv = 1000*padswing
+  let summerswingmv = 1000*summerswing
+  let outcm = 1000*(v(ctlep)[0] + v(ctlen)[0])/2
+  let midcm = 1000*(v(xpath.xctle.midp)[0] + v(xpath.xctle.midn)[0])/2
   echo "compression_db_c$code = $&compression"
   echo "swing_mv_c$code = $&swingmv"
+  echo "pad_swing_mv_c$code = $&padswingmv"
+  echo "summer_swing_mv_c$code = $&summerswingmv"
   echo "out_cm_mv_c$code = $&outcm"
   echo "stage1_cm_mv_c$code = $&midcm"
 
@@ -113,24 +111,24 @@ foreach code 00 15
 * samples outside the windows are lifted by 10 V so that vecmin skips them
 * the load PMOS is expected to read negative, because its gate sits a follower Vgs below the output
   let window = highwindow + lowwindow
-  let first = @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
-  let second = @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_pair_mv_c$code = $&lowest"
-  let first = @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_tail_mv_c$code = $&lowest"
-  let first = @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_follower_mv_c$code = $&lowest"
-  let first = @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_sink_mv_c$code = $&lowest"
-  let first = @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xdut.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
-  let second = @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] - @m.xdut.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_load_mv_c$code = $&lowest"
 end

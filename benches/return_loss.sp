@@ -1,5 +1,11 @@
-differential return loss at the pads, 10 MHz to 800 MHz
+differential return loss at the pads, 10 MHz to 800 MHz, stage 1 on bias_gen as the load
+
+.include spice/ctle.spice
+.include benches/rx_path.spice
+
 vsup vdd 0 {vdd}
+vclock clk 0 {vdd}
+vlow low 0 0
 
 * differential port, 100 ohm
 vportp portp 0 dc 0 ac 0.5
@@ -10,20 +16,11 @@ rportn portn blockn 50
 cblockp blockp padp 1u
 cblockn blockn padn 1u
 
-* pad, clamp and termination
-xesd padp padn vdd 0 rx_esd
-* pad metal estimate, the same 100 fF a side as the lane level
-cpadp padp 0 100f
-cpadn padn 0 100f
-xterm padp padn vcm 0 vdd 0 rx_term
-
-* wire to the ctle, estimate
-cwirep padp 0 20f
-cwiren padn 0 20f
-
-* Load each pad with 30 fF, an estimated ctle stage 1 input pair, until its schematic can be instantiated here.
-cctlep padp 0 30f
-cctlen padn 0 30f
+* pads, clamps and termination loaded by the ctle at code 0 with the whole path behind it on
+* bias_gen; the input capacitance moves by under 2 fF over the codes
+xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
++ low low low low low low low low low low low low low low low low
++ do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vdd vdd 0 rx_path
 
 .control
 set num_threads=1
