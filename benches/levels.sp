@@ -4,23 +4,19 @@ ctle and summer output levels on bias_gen, and device margins on long runs at th
 .include benches/rx_path.spice
 
 vsupply vdd 0 {vdd}
-vsummer vddsum 0 {vdd}
-vslicer vddslice 0 {vdd}
 vclock clk 0 {vdd}
 vlow low 0 0
 
-* pad source, 50 ohm a side at the termination's own level, the n side mirrors the p side.
-* A long run is a dc level.
-vcommon common 0 {2*vdd/3}
-vpadp sourcep common 0
-epadn sourcen common sourcep common -1
+* pad source, 50 ohm a side at the termination's own level. A long run is a dc level.
+vpadp sourcep 0 {2*vdd/3}
+vpadn sourcen 0 {2*vdd/3}
 rpadp sourcep padp 50
 rpadn sourcen padn 50
 
 * code 0, the highest dc gain and so the largest swing at the summers
 xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 + low low low low low low low low low low low low low low low low
-+ do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vddsum vddslice 0 rx_path
++ do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vdd vdd 0 rx_path
 
 .control
 set num_threads=1
@@ -37,20 +33,21 @@ let ctle_cm_v = (v(ctlep) + v(ctlen)) / 2
 let summer_cm_v = (v(sume_p) + v(sume_n)) / 2
 let stage2_source_v = (v(xpath.xctle.xstage2.sourcep) + v(xpath.xctle.xstage2.sourcen)) / 2
 let summer_source_v = (v(xpath.xsume.sourcep) + v(xpath.xsume.sourcen)) / 2
-let ctle_supply_ma = -1000 * i(vsupply)
-let summer_supply_ma = -500 * i(vsummer)
+let supply_ma = -1000 * i(vsupply)
 echo "pad_cm_v = $&pad_cm_v"
 echo "stage1_cm_v = $&stage1_cm_v"
 echo "ctle_cm_v = $&ctle_cm_v"
 echo "summer_cm_v = $&summer_cm_v"
 echo "stage2_source_v = $&stage2_source_v"
 echo "summer_source_v = $&summer_source_v"
-echo "ctle_supply_ma = $&ctle_supply_ma"
-echo "summer_supply_ma = $&summer_supply_ma"
+echo "supply_ma = $&supply_ma"
 
 * lowest Vds - Vdsat of each group over both polarities of a long run of 355 mV at the pads
+let supplyvector = v(vdd)
+set supply = "$&supplyvector"
 foreach level 0.355 -0.355
-  alter vpadp dc = $level
+  alter vpadp dc = $supply*2/3 + $level
+  alter vpadn dc = $supply*2/3 - $level
   op
   let pad_mv = 1000 * (v(padp) - v(padn))
   let ctle_mv = 1000 * (v(ctlep) - v(ctlen))
