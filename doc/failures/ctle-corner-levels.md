@@ -5,3 +5,5 @@
 The stage 2 level is vdd minus the tail current times the load resistor. The benches feed each stage a fixed 25 uA, so the 90 mV of supply change and the corner spread of res_high_po reach the output unreduced. The stage 1 level is vdd minus the load's source-gate voltage plus the follower's gate-source voltage, which follows the supply one for one and the difference between the PMOS and NMOS thresholds over temperature.
 
 This first cut was left as it is. Two fixes are open: deriving the stage 2 tail current from a replica of the load resistor so that the drop tracks vdd, and trimming the stage 1 level with the follower current. Both need the real bias_gen current over corners, which the benches do not use yet.
+
+The stage 2 level is now held by a common-mode loop in the cell (see the note on the summer tails in triode), and `signoff sim signoff/mesorx.toml levels --corner CORNER --at temp=-40,125` on bias_gen gives 1.17 to 1.28 V at tt, ss and ff. The stage 1 level still follows the supply one for one. On bias_gen it sits at 1.16 to 1.30 V at the three corners and both temperature ends, inside the range by 10 mV at ss -40 C, but at ff 125 C with 1.71 V it is 1.108 V (row stage1_common_mode_crossed, pending). Stage 2 and the summers keep their margins there, because the level loop holds the stage 2 output at 1.18 V.
