@@ -34,11 +34,11 @@ xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 .control
 set num_threads=1
 
-* spice/ctle_codes.csv is the source of this table and the lane reads it, so these rows must agree with it
-compose rstable values 0 1 2 3 3 3 6 6 6 6 6 6 6 11 11 11
-compose cstable values 0 0 0 0 0 0 1 1 2 2 2 2 3 3 3 3
-compose rdtable values 0 1 1 1 1 2 0 1 0 1 2 2 3 3 3 3
-compose peaktable values 0 0 1 2 3 2 3 3 3 3 2 3 1 1 2 3
+* spice/ctle_codes.csv is the source of this table and the lane reads it; a test checks that these rows agree
+compose rstable values 0 2 2 0 1 3 9 4 9 9 9 0 0 0 4 10
+compose cstable values 0 0 0 0 0 0 2 2 2 2 2 3 3 3 3 3
+compose rdtable values 0 0 0 0 1 2 0 0 0 1 2 3 3 3 3 3
+compose peaktable values 0 1 2 3 3 2 0 2 2 2 1 1 2 3 3 3
 
 * keep the loop vectors in the const plot, because every ac analysis makes a new current plot
 let boost = vector(16)

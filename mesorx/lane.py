@@ -44,7 +44,7 @@ SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.
 
 # First-cut codes, fixed until the logic trains them on the model. The boost code is decoded
 # through spice/ctle_codes.csv; a tap of sign 0 subtracts the previous decision.
-CODES = {"boost": 8, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": 26, "eo": 26}}
+CODES = {"boost": 9, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": 26, "eo": 26}}
 EOUT_MARGIN = 0.01
 
 # The error slicers stand in for dLev at the mean one level of the centred eye, which the
