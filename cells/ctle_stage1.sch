@@ -22,7 +22,7 @@ C {devices/iopin.sym} -400 20 0 0 {name=p15 lab=vss}
 T {bias and split tails} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB
 W=5
-L=0.5
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8
@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {takes the 25 uA, W/L 10 so the tails keep 100 mV of margin at ss} 60 45 0 0 0.2 0.2 {}
+T {takes the 25 uA, W/L 14 so the tails keep 100 mV of margin at ss 125 C on bias_gen} 60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MTP
 W=5
-L=0.5
+L=0.35
 nf=1
 mult=20
 model=nfet_01v8
@@ -45,10 +45,10 @@ C {devices/lab_pin.sym} 780 -30 0 1 {name=l5 sig_type=std_logic lab=sourcep}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {0.5 mA a side, 107 mV of Vds - Vdsat on long runs at ss 125 C} 820 45 0 0 0.2 0.2 {}
+T {0.5 mA a side, 120 mV of Vds - Vdsat on long runs at ss 125 C on bias_gen} 820 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MTN
 W=5
-L=0.5
+L=0.35
 nf=1
 mult=20
 model=nfet_01v8
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 1540 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {0.5 mA a side, split so RS and CS carry no dc current} 1580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 0 0 0 {name=MFP
-W=5
-L=0.5
+W=4.5
+L=0.35
 nf=1
 mult=4
 model=nfet_01v8
@@ -71,10 +71,10 @@ C {devices/lab_pin.sym} 2300 -30 0 1 {name=l13 sig_type=std_logic lab=followp}
 C {devices/lab_pin.sym} 2260 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {100 uA, the follower 1/gm of 0.6 kohm is the least gate resistance} 2340 45 0 0 0.2 0.2 {}
+T {90 uA, the follower 1/gm of 0.6 kohm is the least gate resistance} 2340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MFN
-W=5
-L=0.5
+W=4.5
+L=0.35
 nf=1
 mult=4
 model=nfet_01v8
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l17 sig_type=std_logic lab=follown}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {100 uA, the follower 1/gm of 0.6 kohm is the least gate resistance} 60 285 0 0 0.2 0.2 {}
+T {90 uA, keeps the output under 1.3 V at ff -40 C} 60 285 0 0 0.2 0.2 {}
 T {input pair} -60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MIP
 W=40
