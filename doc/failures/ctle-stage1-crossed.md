@@ -4,10 +4,10 @@
 
 | Corner | bias_gen output | Stage 1 level | Stage 1 tails | Stage 1 follower sinks | Stage 2 tails |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, high R and C | 17.6 uA | 1.160 V | 142 mV | 194 mV | 221 mV |
-| ff, 125 C, 1.71 V, low R and C | 36.7 uA | 1.108 V | 147 mV | 172 mV | 221 mV |
-| ss, 125 C, 1.71 V, low R and C | 36.8 uA | 1.053 V | 54 mV | 24 mV | 96 mV |
-| ff, -40 C, 1.89 V, high R and C | 17.9 uA | 1.375 V | 346 mV | 492 mV | 456 mV |
+| ss, -40 C, 1.71 V, high R and C | 17.6 uA | 1.162 V | 158 mV | 213 mV | 220 mV |
+| ff, 125 C, 1.71 V, low R and C | 36.7 uA | 1.106 V | 183 mV | 212 mV | 218 mV |
+| ss, 125 C, 1.71 V, low R and C | 36.8 uA | 1.055 V | 90 mV | 67 mV | 95 mV |
+| ff, -40 C, 1.89 V, high R and C | 17.9 uA | 1.374 V | 360 mV | 506 mV | 453 mV |
 
 The margins are Vds above Vdsat with long runs of 355 mV at the pads. The constant-gm current goes as the inverse square of the `res_high_po` resistance, so low resistors with hot transistors raise it by 47 %, and the stage 1 tails, followers and loads all take their current from it. The stage 1 level is vdd minus the load's source-gate voltage plus the follower's gate-source voltage, so it follows the supply one for one and the load current as well.
 
