@@ -30,11 +30,24 @@ xlane rxp rxn ckp ckn pd rst charge
 + eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
 + clk_word vdda vddd vddc 0 rx_lane
 
-* Start the idle controls of the ctle and summers at their pd levels. The operating point then
-* converges directly; through gmin stepping it leaves the stopped latches of the slicers and
-* deserialisers balanced at mid-rail, where they draw current that a settled latch would not.
+* Start the idle controls of the ctle and summers at their pd levels, and the deserialiser flops
+* at one state (master low, slave input high). The operating point then converges directly and
+* settles every stopped latch to one side. Through gmin stepping, or from a symmetric start, it
+* leaves latches balanced at mid-rail, where they draw current that a settled latch would not.
 .nodeset v(xlane.xctle.xstage2.idle)={vdd} v(xlane.xsume.idle)={vdd} v(xlane.xsumo.idle)={vdd}
 .nodeset v(xlane.xctle.xstage2.tailgate)=0 v(xlane.xsume.tailgate)=0 v(xlane.xsumo.tailgate)=0
+.nodeset v(xlane.xdesde.capture_m1)=0 v(xlane.xdesde.capture_s1)={vdd} v(xlane.xdesde.shift0_m1)=0 v(xlane.xdesde.shift0_s1)={vdd} v(xlane.xdesde.shift1_m1)=0 v(xlane.xdesde.shift1_s1)={vdd}
+.nodeset v(xlane.xdesde.shift2_m1)=0 v(xlane.xdesde.shift2_s1)={vdd} v(xlane.xdesde.shift3_m1)=0 v(xlane.xdesde.shift3_s1)={vdd} v(xlane.xdesde.word0_m1)=0 v(xlane.xdesde.word0_s1)={vdd}
+.nodeset v(xlane.xdesde.word1_m1)=0 v(xlane.xdesde.word1_s1)={vdd} v(xlane.xdesde.word2_m1)=0 v(xlane.xdesde.word2_s1)={vdd} v(xlane.xdesde.word3_m1)=0 v(xlane.xdesde.word3_s1)={vdd}
+.nodeset v(xlane.xdesdo.capture_m1)=0 v(xlane.xdesdo.capture_s1)={vdd} v(xlane.xdesdo.shift0_m1)=0 v(xlane.xdesdo.shift0_s1)={vdd} v(xlane.xdesdo.shift1_m1)=0 v(xlane.xdesdo.shift1_s1)={vdd}
+.nodeset v(xlane.xdesdo.shift2_m1)=0 v(xlane.xdesdo.shift2_s1)={vdd} v(xlane.xdesdo.shift3_m1)=0 v(xlane.xdesdo.shift3_s1)={vdd} v(xlane.xdesdo.word0_m1)=0 v(xlane.xdesdo.word0_s1)={vdd}
+.nodeset v(xlane.xdesdo.word1_m1)=0 v(xlane.xdesdo.word1_s1)={vdd} v(xlane.xdesdo.word2_m1)=0 v(xlane.xdesdo.word2_s1)={vdd} v(xlane.xdesdo.word3_m1)=0 v(xlane.xdesdo.word3_s1)={vdd}
+.nodeset v(xlane.xdesee.capture_m1)=0 v(xlane.xdesee.capture_s1)={vdd} v(xlane.xdesee.shift0_m1)=0 v(xlane.xdesee.shift0_s1)={vdd} v(xlane.xdesee.shift1_m1)=0 v(xlane.xdesee.shift1_s1)={vdd}
+.nodeset v(xlane.xdesee.shift2_m1)=0 v(xlane.xdesee.shift2_s1)={vdd} v(xlane.xdesee.shift3_m1)=0 v(xlane.xdesee.shift3_s1)={vdd} v(xlane.xdesee.word0_m1)=0 v(xlane.xdesee.word0_s1)={vdd}
+.nodeset v(xlane.xdesee.word1_m1)=0 v(xlane.xdesee.word1_s1)={vdd} v(xlane.xdesee.word2_m1)=0 v(xlane.xdesee.word2_s1)={vdd} v(xlane.xdesee.word3_m1)=0 v(xlane.xdesee.word3_s1)={vdd}
+.nodeset v(xlane.xdeseo.capture_m1)=0 v(xlane.xdeseo.capture_s1)={vdd} v(xlane.xdeseo.shift0_m1)=0 v(xlane.xdeseo.shift0_s1)={vdd} v(xlane.xdeseo.shift1_m1)=0 v(xlane.xdeseo.shift1_s1)={vdd}
+.nodeset v(xlane.xdeseo.shift2_m1)=0 v(xlane.xdeseo.shift2_s1)={vdd} v(xlane.xdeseo.shift3_m1)=0 v(xlane.xdeseo.shift3_s1)={vdd} v(xlane.xdeseo.word0_m1)=0 v(xlane.xdeseo.word0_s1)={vdd}
+.nodeset v(xlane.xdeseo.word1_m1)=0 v(xlane.xdeseo.word1_s1)={vdd} v(xlane.xdeseo.word2_m1)=0 v(xlane.xdeseo.word2_s1)={vdd} v(xlane.xdeseo.word3_m1)=0 v(xlane.xdeseo.word3_s1)={vdd}
 
 .control
 set num_threads=1
