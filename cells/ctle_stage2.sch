@@ -547,7 +547,7 @@ C {devices/lab_pin.sym} 20 2850 0 1 {name=l160 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l161 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 2910 0 1 {name=l162 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 2880 0 1 {name=l163 sig_type=std_logic lab=vdd}
-T {mirror load, L 0.5 um keeps its offset under 10 mV at the output} 60 2925 0 0 0.2 0.2 {}
+T {mirror load, L 0.5 um, as 0.15 um moved the output level by up to 170 mV} 60 2925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 2880 0 0 {name=MPB
 W=20
 L=0.5

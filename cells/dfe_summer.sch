@@ -686,7 +686,7 @@ C {devices/lab_pin.sym} 1100 2290 0 1 {name=l198 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 2320 0 0 {name=l199 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1100 2350 0 1 {name=l200 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1100 2320 0 1 {name=l201 sig_type=std_logic lab=vdd}
-T {mirror load, L 0.5 um keeps its offset under 10 mV at the output} 1140 2365 0 0 0.2 0.2 {}
+T {mirror load, L 0.5 um, as 0.15 um moved the output level by up to 170 mV} 1140 2365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 2320 0 0 {name=MPB
 W=20
 L=0.5
