@@ -326,6 +326,9 @@ module rx_core (
 
     assign rx_word  = data_word;
     assign rx_valid = adapt_run;
-    assign lock     = prbs_lock && adapt_run;
+
+    // The checker holds its lock through idle and wake, and clears it only on the restart that
+    // comes with the first cycle of WAKE_LEVEL, so lock is masked in that cycle.
+    assign lock     = prbs_lock && adapt_run && !checker_restart;
 
 endmodule
