@@ -11,6 +11,8 @@ POLES = 6
 ITERATIONS = 40
 LIMIT_RMS_DB = 0.5
 LIMIT_RMS_DEGREES = 3.0
+# a pole whose decay over one sample step is past this is taken as a pole at infinity
+FAST_POLE_STEPS = 50.0
 
 
 class FitError(ValueError):
@@ -181,6 +183,11 @@ def discretise(rational, step, count=POLES // 2):
     poles = np.asarray(rational.poles, complex) * step
     if np.any(poles.real >= 0):
         raise FitError("a pole lies in the right half plane")
+
+    # The fit can push a real pole towards infinity, where it is 1 at every frequency of the
+    # model. Left in, its size ruins the roots of the held polynomial and gives an unstable
+    # section, so such a pole is left out.
+    poles = poles[np.abs(poles) < FAST_POLE_STEPS]
     gain = (rational.gain * np.prod(-poles) / np.prod(-zeros)).real
     a, b, c, d = zpk2ss(zeros, poles, gain)
     a, b, c, d, _ = cont2discrete((a, b, c, d), 1.0, method="foh")
@@ -189,6 +196,8 @@ def discretise(rational, step, count=POLES // 2):
     digital_zeros = np.roots(np.trim_zeros(numerator, "f"))
     digital_poles = np.roots(denominator)
     digital_gain = np.trim_zeros(numerator, "f")[0] / denominator[0]
+    if np.any(np.abs(digital_poles) >= 1):
+        raise FitError("a section of the held function is unstable")
     sos = zpk2sos(digital_zeros, digital_poles, digital_gain, pairing="nearest")
     if len(sos) > count:
         raise FitError(f"the function needs {len(sos)} sections, more than {count}")

@@ -114,6 +114,8 @@ module rx_lane_model (
   int  assertion_failures;
   int  summer_file;
   int  decision_file;
+  real record_from;
+  real record_to;
 
   // checks
   // the message is formatted only on a failure, because these checks run every unit interval
@@ -125,6 +127,11 @@ module rx_lane_model (
   // reader
   function automatic void fail(input string path, input string message);
     $fatal(1, "model parameters %s: %s", path, message);
+  endfunction
+
+  // poles of z^2 + a1 z + a2 inside the unit circle
+  function automatic bit stable(input real a1, input real a2);
+    return a2 < 1.0 && a2 > -1.0 && (a1 < 0 ? -a1 : a1) < 1.0 + a2;
   endfunction
 
   task automatic record(input int fd, input string path, input string name, input int count, output real values [$]);
@@ -172,8 +179,10 @@ module rx_lane_model (
     for (int h = 0; h < 2; h++) begin
       record(fd, path, h == 0 ? "sections_even" : "sections_odd", CODES * SECTIONS * 5, v);
       for (int c = 0; c < CODES; c++)
-        for (int s = 0; s < SECTIONS; s++)
+        for (int s = 0; s < SECTIONS; s++) begin
           for (int i = 0; i < 5; i++) section[p][h][c][s][i] = v[(c * SECTIONS + s) * 5 + i];
+          if (!stable(section[p][h][c][s][3], section[p][h][c][s][4])) fail(path, $sformatf("a section of code %0d is unstable", c));
+        end
     end
     record(fd, path, "compression", CODES, v);
     for (int c = 0; c < CODES; c++) begin
@@ -410,7 +419,7 @@ module rx_lane_model (
     if (h == 1) pair_time[slot] = t;
     pending_decision[1 - h] = data;
     pending_time[1 - h] = t + slicer_delay_now;
-    if (decision_file != 0) $fwrite(decision_file, "%.3f %0d %.9e %0d %0d\n", t, h, value, data, error);
+    if (decision_file != 0 && t >= record_from && t <= record_to) $fwrite(decision_file, "%.3f %0d %.9e %0d %0d\n", t, h, value, data, error);
   endtask
 
   // the samples from half a unit interval before the symbol k was read to half a unit interval after
@@ -455,7 +464,7 @@ module rx_lane_model (
           output_now[h] = linear + tap_term(h);
         end
       end
-      if (summer_file != 0) $fwrite(summer_file, "%.3f %.9e %.9e\n", now, output_now[0], output_now[1]);
+      if (summer_file != 0 && now >= record_from && now <= record_to) $fwrite(summer_file, "%.3f %.9e %.9e\n", now, output_now[0], output_now[1]);
       while (even_instant.size() > 0 && even_instant[0] <= now) begin
         decide(0, even_instant[0], even_edge[0], now, output_now);
         void'(even_instant.pop_front());
@@ -499,6 +508,10 @@ module rx_lane_model (
     decision_file = 0;
     if ($value$plusargs("summer_file=%s", name)) summer_file = $fopen(name, "w");
     if ($value$plusargs("decision_file=%s", name)) decision_file = $fopen(name, "w");
+    record_from = 0.0;
+    record_to = 1.0e300;
+    if ($value$plusargs("record_from_ns=%f", value)) record_from = value * 1e3;
+    if ($value$plusargs("record_to_ns=%f", value)) record_to = value * 1e3;
     step = unit_interval[0] / samples[0];
     period = clock_period[0];
     spu = samples[0];

@@ -86,6 +86,8 @@ def test_model_refuses_a_missing_parameter_file(executable, tmp_path):
     lambda text: text.replace("tap_negative", "tap_minus"),
     lambda text: text.replace("jitter 1 0.000000000e+00", "jitter 1 x"),
     lambda text: text[:len(text) // 2],
+    lambda text: text.replace("sections_odd 240 1.000000000e+00 0.000000000e+00 0.000000000e+00 0.000000000e+00 0.000000000e+00",
+                              "sections_odd 240 1.000000000e+00 0.000000000e+00 0.000000000e+00 -2.500000000e+00 1.200000000e+00"),
 ])
 def test_model_refuses_a_garbled_parameter_file(executable, tmp_path, damage):
     path = write(tmp_path / "point.txt")

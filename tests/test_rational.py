@@ -100,3 +100,11 @@ def test_sections_keep_the_whole_response_in_band():
     ratio = digital / truth(grid)
     assert np.max(np.abs(20 * np.log10(np.abs(ratio)))) < 0.06
     assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 0.1
+
+
+def test_a_pole_at_infinity_is_left_out_of_the_sections():
+    truth = known()
+    far = rational.Rational(truth.gain, truth.zeros, np.concatenate([truth.poles, [-5e28]]))
+    sections = rational.discretise(far, STEP)
+    assert np.all(np.abs(sections[:, 4]) < 1) and np.all(np.abs(sections[:, 3]) < 1 + sections[:, 4])
+    assert np.allclose(sections, rational.discretise(truth, STEP))
