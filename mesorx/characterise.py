@@ -260,6 +260,17 @@ def analyse_ac(folder, log):
             "summer_common_mode": printed(log, "summer_common_mode"), "supply": printed(log, "point_supply")}
 
 
+def boost_db(frequency, response, at=800e6):
+    """Gain at the given frequency over the gain at the lowest frequency of the run, in dB, with
+    the magnitude interpolated on a logarithmic frequency axis."""
+    frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(response))
+    if frequency.size < 2 or frequency.size != magnitude.size or np.any(np.diff(frequency) <= 0) \
+            or not frequency[0] < at <= frequency[-1] or np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise measure.MeasurementError("a boost needs a rising frequency axis that spans the frequency, and a finite response")
+    level = np.interp(np.log(at), np.log(frequency), 20 * np.log10(magnitude))
+    return float(level - 20 * np.log10(magnitude[0]))
+
+
 def pulse_responses(frequency, impedances, stripline=None):
     """The differential pad voltage for one +1 symbol, at SAMPLES a unit interval from its start.
 
@@ -375,7 +386,7 @@ def long_run_drive(pad, shape, stop):
         level[index:] += (value - previous) * rise
         previous = value
     keep = np.concatenate([[True], np.abs(np.diff(level, 2)) > 1e-5, [True]])
-    return " ".join(f"{when:.6e} {2 * value:.6g}" for when, value in zip(times[keep], level[keep]))
+    return ", ".join(f"{when:.6e}, {2 * value:.6g}" for when, value in zip(times[keep], level[keep]))
 
 
 def long_run_deck(point, netlist, vdd, nodeset, shape):
@@ -384,7 +395,8 @@ def long_run_deck(point, netlist, vdd, nodeset, shape):
                          [lane_part("front", ["pad", "ctle", "summers", "slicers", "bias"], FRONT_PORTS)])
     lines += [
         *front_sources(vdd),
-        f"vdrive drivep driven pwl({long_run_drive(pad, shape, stop)})",
+        "* a behavioural source, because a pwl voltage source sets a breakpoint at every point and doubles the run's time",
+        f"bdrive drivep driven v = pwl(time, {long_run_drive(pad, shape, stop)})",
         *pwl_sources(steps, BANKS + TAPS + TRIMS, steps[0][1]),
         *nodeset,
         f".tran 2p {stop:.6e} 0 10p",
@@ -721,6 +733,7 @@ def characterise(header, netlist, folder, temperature, vdd):
         "compression_rms_mv": max(compression[code][1] for code in measured) * 1e3,
         "word_first_ns": clock["word_first"] * 1e9,
         "summer_common_mode_v": ac["summer_common_mode"],
+        **{f"boost_{half}_db": [boost_db(ac["frequency"], response) for response in ac[half]] for half in ("even", "odd")},
     }
     return values, summary
 

@@ -208,7 +208,7 @@ def run_child(arguments, folder, minutes):
 
 
 def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, seed=1, order=31, noise=True,
-        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30):
+        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30, extra=None):
     """Run a script on the built testbench and return its figures, its trace and its CPU time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -224,6 +224,7 @@ def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, se
                 "limit_ns": f"{limit_ns:.0f}"}
     for slicer, volts in (offsets or {}).items():
         plusargs[f"offset_{slicer}"] = f"{volts:.6e}"
+    plusargs |= extra or {}
     arguments = [str(Path(executable).resolve()), *(f"+{name}={value}" for name, value in plusargs.items())]
     text, cpu = run_child(arguments, folder, minutes)
     figures = parse_figures(text, [*script.figures, *ENDING])

@@ -1,5 +1,6 @@
-"""Writes the plots in doc/plots: `python3 -m mesorx.plots channel`, or `eye FOLDER` with the
-folder of a lane run (the one that `signoff sim signoff/mesorx.toml lane --corner tt` leaves)."""
+"""Writes the plots in doc/plots: `python3 -m mesorx.plots channel`, `eye FOLDER` with the
+folder of a lane run (the one that `signoff sim signoff/mesorx.toml lane --corner tt` leaves), or
+`trace FOLDER` with the folder of a model bench run (`signoff sim signoff/mesorx.toml model`)."""
 
 import argparse
 import sys
@@ -12,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-from . import lane, measure
+from . import closed_loop, lane, measure
 from .channel import END_CAPACITANCE, IMPEDANCE, NYQUIST, Stripline
 from .prbs import prbs
 from .spice import read_wrdata
@@ -66,16 +67,52 @@ def eye(folder):
     figure.savefig(PLOTS / "eye_tt.png")
 
 
+def trace(folder):
+    folder = Path(folder)
+    codes = closed_loop.read_trace(folder / "wake" / "trace.txt")
+    figures = closed_loop.parse_figures((folder / "wake" / "tb_closed.log").read_text(),
+                                        ["train_track_ns", "idle_start_ns", "wake_ns", "wake_lock_ns", "script_done"])
+    corner = folder.name
+    time = codes["time_ns"] / 1e3
+    wake = figures["wake_ns"] / 1e3
+    spans = ((0.0, figures["train_track_ns"] / 1e3 + 10.0, "from reset"),
+             (figures["idle_start_ns"] / 1e3 - 5.0, wake + 60.0, "through idle and wake"))
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100, sharey=True,
+                                gridspec_kw={"width_ratios": [2, 1]})
+    for axis, (start, stop, title) in zip(axes, spans):
+        for name, style in (("boost", "-"), ("tap", "-"), ("level_even", "--"), ("level_odd", ":"), ("trim_de", "-"),
+                            ("trim_do", "-")):
+            axis.step(time, codes[name], where="post", linestyle=style, linewidth=1.0, label=name)
+        for when, label in ((figures["train_track_ns"] / 1e3, "TRACK"), (figures["idle_start_ns"] / 1e3, "idle"),
+                            (wake, "wake"), (figures["wake_lock_ns"] / 1e3, "lock")):
+            if start <= when <= stop:
+                axis.axvline(when, color="grey", linewidth=0.6)
+                axis.text(when, 1.0, label, transform=axis.get_xaxis_transform(), fontsize=7, rotation=90,
+                          va="top", ha="right")
+        axis.axvspan(max(start, figures["idle_start_ns"] / 1e3), min(stop, wake), color="0.9")
+        axis.set_xlim(start, stop)
+        axis.set_xlabel("time (us)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("code")
+    axes[0].legend(fontsize=7, ncol=2)
+    figure.suptitle(f"training and wake on the model, {corner} corner (model bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / f"training_{corner}.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.plots")
-    parser.add_argument("plot", choices=["channel", "eye"])
+    parser.add_argument("plot", choices=["channel", "eye", "trace"])
     parser.add_argument("folder", nargs="?")
     options = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
     if options.plot == "channel":
         channel()
     elif not options.folder:
-        parser.error("eye needs the folder of a lane run")
+        parser.error(f"{options.plot} needs the folder of a run")
+    elif options.plot == "trace":
+        trace(options.folder)
     else:
         eye(options.folder)
     return 0
