@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement plots clean lint synth reset-test logic-tests
+.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests
 
 all: netlist
 
@@ -31,8 +31,16 @@ lane: netlist
 slicer-tap: netlist
 	signoff sim signoff/mesorx.toml slicer_tap --corner ss
 
+# with CODE, the boost at that code on the model's temperature grid, outside CI
+TEMPERATURES := -40,-10,27,95,125
+
 ctle-ac: netlist
+ifdef CODE
+	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER) --at temp=$(TEMPERATURES) >build/ctle_ac.log
+	$(PYTHON) -m mesorx.boost_temperature --code $(CODE) --corner $(CORNER)
+else
 	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER)
+endif
 
 # one bench at the crossed corners, outside CI
 crossed: netlist
@@ -42,6 +50,11 @@ crossed: netlist
 model: netlist
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
+
+# the model bench at one corner: characterisation of both ends of the wake step, phase sweep,
+# training and the wake case, outside CI
+wake: netlist
+	signoff sim signoff/mesorx.toml model --corner $(CORNER)
 
 # the model's summer eye against a short transistor run of the same bits
 agreement: netlist
@@ -78,12 +91,15 @@ logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt
 	  grep -q "^PASS $$test" build/rtl/$$test.log; \
 	done
 
-# the eye comes from the waveforms of the last make lane at tt
+# the eye comes from the waveforms of the last make lane at tt, the training trace from the
+# last make wake at tt
 LANE_RUN ?= build/signoff/mesorx/spec/lane/tt
+MODEL_RUN ?= build/signoff/mesorx.sim.model/spec/model/tt
 
 plots:
 	$(PYTHON) -m mesorx.plots channel
 	$(PYTHON) -m mesorx.plots eye $(LANE_RUN)
+	$(PYTHON) -m mesorx.plots trace $(MODEL_RUN)
 
 clean:
 	rm -rf build

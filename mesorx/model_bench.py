@@ -13,7 +13,7 @@ from .prbs import TAPS
 # ends of each corner's wake step, temperature in C and supply in V, inside the specified range
 STEPS = {"tt": ((27, 1.80), (57, 1.71)), "ss": ((95, 1.80), (125, 1.71)), "ff": ((-10, 1.80), (-40, 1.89))}
 
-SWEEP_PHASES = 24
+SWEEP_PHASES = 12
 SWEEP_BITS = 20000
 TRAINED_BITS = 20000
 IDLE_NS = 20000

@@ -3,6 +3,7 @@ folder of a lane run (the one that `signoff sim signoff/mesorx.toml lane --corne
 `trace FOLDER` with the folder of a model bench run (`signoff sim signoff/mesorx.toml model`)."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,12 @@ def trace(folder):
     figures = closed_loop.parse_figures((folder / "wake" / "tb_closed.log").read_text(),
                                         ["train_track_ns", "idle_start_ns", "wake_ns", "wake_lock_ns", "script_done"])
     corner = folder.name
+    bench = (folder / "command.log").read_text()
+    ends = [re.search(rf"^{name} = (\S+)$", bench, re.M) for name in
+            ("first_temperature_c", "first_supply_v", "second_temperature_c", "second_supply_v")]
+    if not all(ends):
+        raise SystemExit(f"{folder / 'command.log'} does not name both ends of the wake step")
+    step = "{} C, {} V to {} C, {} V".format(*(end.group(1) for end in ends))
     time = codes["time_ns"] / 1e3
     wake = figures["wake_ns"] / 1e3
     spans = ((0.0, figures["train_track_ns"] / 1e3 + 10.0, "from reset"),
@@ -83,12 +90,12 @@ def trace(folder):
         for name, style in (("boost", "-"), ("tap", "-"), ("level_even", "--"), ("level_odd", ":"), ("trim_de", "-"),
                             ("trim_do", "-")):
             axis.step(time, codes[name], where="post", linestyle=style, linewidth=1.0, label=name)
-        for when, label in ((figures["train_track_ns"] / 1e3, "TRACK"), (figures["idle_start_ns"] / 1e3, "idle"),
-                            (wake, "wake"), (figures["wake_lock_ns"] / 1e3, "lock")):
+        for when, label, height in ((figures["train_track_ns"] / 1e3, "TRACK", 0.98), (figures["idle_start_ns"] / 1e3, "idle", 0.98),
+                                    (wake, "wake", 0.98), (figures["wake_lock_ns"] / 1e3, "lock", 0.6)):
             if start <= when <= stop:
                 axis.axvline(when, color="grey", linewidth=0.6)
-                axis.text(when, 1.0, label, transform=axis.get_xaxis_transform(), fontsize=7, rotation=90,
-                          va="top", ha="right")
+                axis.text(when, height, f" {label}", transform=axis.get_xaxis_transform(), fontsize=7, rotation=90,
+                          va="top", ha="left" if label == "lock" else "right")
         axis.axvspan(max(start, figures["idle_start_ns"] / 1e3), min(stop, wake), color="0.9")
         axis.set_xlim(start, stop)
         axis.set_xlabel("time (us)")
@@ -96,7 +103,7 @@ def trace(folder):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("code")
     axes[0].legend(fontsize=7, ncol=2)
-    figure.suptitle(f"training and wake on the model, {corner} corner (model bench)", fontsize=9)
+    figure.suptitle(f"training and wake on the model, {corner} corner, step {step} (model bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / f"training_{corner}.png")
 
