@@ -32,8 +32,9 @@ The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side port
 | +summer_file=FILE | writes time in ps and both summer outputs at every sample |
 | +decision_file=FILE | writes each sampling instant, its half, the summer output there and both decisions |
 | +dump_dac=FILE | writes each slicer's interpolated threshold at every trim code |
+| +record_from_ns=T, +record_to_ns=T | write the summer and decision files only between these times (default the whole run) |
 
-At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
+A parameter file with a second-order section whose poles are not inside the unit circle is refused when it is read. At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
 
 ## Signal path
 
@@ -80,16 +81,18 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | operating | pad, CTLE, summers, four slicers in reset and bias_gen, the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
 | ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
 | taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
-| runs | as operating, long runs of ±355 mV at the pad joined by the channel's step | a transient at codes 15 and 0 |
+| runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
 | clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
 | slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
 
-The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
+The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
 
 The pulse response comes from the frequency domain. The transmitter (±0.4 V open-circuit a side behind 50 Ω with 200 fF, 50 ps edges) drives the stripline of `mesorx/channel.py`, its ladder and delay line, into half of the measured differential pad impedance of each code. The transmitter's coupling capacitors are left out. The window keeps every unit interval where a response exceeds 0.2 % of its peak, from two unit intervals before.
 
 The compression coefficient is the c that best maps the linear path's response to the measured pad voltage onto the measured summer outputs over each code's long runs. Codes between 0 and 15 are interpolated linearly. The tap weight is the change of each summer's output from code 0 of the same sign, the mean of both summers, with its sign set by the polarity of the latch output that the clock bench sees.
+
+The characterisation also reports the boost of each code from the pad to each summer output, the gain at 800 MHz over the gain at 10 MHz (the lowest frequency of the AC run). The model bench counts a code whose boost does not rise above the code below as a failed assertion, because the boost loop relies on it.
 
 The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .noise run at each code, taken at the even summer and used for both. The slicers' own noise is not included. The jitter cannot come from a .noise run because the clock path switches, so it is stated as an estimate, the kT/C noise of the lane's ck0 wire divided by the slew of the ck0 edge, which is a lower bound.
 
@@ -106,6 +109,8 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 ## Running
 
 `make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
+
+`make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.45, 6.54, 6.63, 6.53 and 6.35 dB (schematic).
 
 `python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
 
@@ -128,7 +133,7 @@ The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner
 | CPU of the run | | 307 s | 345 s | 484 s |
 | Open-loop errors, bits | 0 of 99,869 | | 0 of 99,869 | 0 of 99,867 |
 
-The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all.
+The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all. The drive of the runs bench was later made a behavioural source, because a pwl voltage source puts a breakpoint at each of its points. At tt, 27 °C and 1.8 V that took the run from 3,101 to 1,366 time points and from 60 to 28 s, with the pad and summer waveforms within 0.5 mV of the earlier ones. In the model bench runs below a point took 166 to 242 CPU seconds.
 
 ## Agreement
 
@@ -182,13 +187,87 @@ The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the 
 
 The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop and the transmitter's mode (the index in the list above).
 
-`mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above, and returns the figures, the trace and the run's own CPU seconds. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
+`mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above and any others given as `extra`, and returns the figures, the trace and the run's own CPU seconds. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
 
 ### Training
 
 `train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
+
+## Model bench
+
+The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) runs the wake case of the specification on the model at the corner being run. `make wake CORNER=tt` runs it outside CI. It characterises the two ends of the corner's wake step and only those, each with the benches above, and builds the closed-loop testbench with the logic.
+
+| Corner | First point | Second point |
+|---|---|---|
+| tt | 27 °C, 1.80 V | 57 °C, 1.71 V |
+| ss | 95 °C, 1.80 V | 125 °C, 1.71 V |
+| ff | −10 °C, 1.80 V | −40 °C, 1.89 V |
+
+### Steps
+
+1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of error-free phases.
+2. Wake case, one run with the first point as point a and the second as point b. The logic trains from reset at the first point, 20,000 bits are compared, and idle is asserted. Once the sequencer is in IDLE the bench clock stops and the blend moves from 0 to 1 in 20 steps of 1 µs, which is the temperature and supply step. The idle pin is then released and the clock restarts at the same source phase. The bench waits for lock, clears the checker's counters and compares 10^6 bits with those sent, then holds the counters and reads ERROR_COUNT, BIT_COUNT, ALARMS, STATUS and CALIBRATION_FAIL.
+3. Fresh training from reset at the second point alone, at the same phase, which ends when the sequencer reaches TRACK.
+4. Margin run, the training of the wake case repeated with the loops stopped once it tracks, and the summer outputs and decisions written over 10 µs.
+
+The transmitter sends PRBS31 from cal_done on, through idle, so the pattern runs on across the step. Every run uses seed 1.
+
+### Figures
+
+| Figure | Definition |
+|---|---|
+| wake_lock_us | from the fall of the idle pin to lock. A lock not seen within 20 µs gives 20. |
+| wake_errors | after lock, the largest of the checker's ERROR_COUNT, the testbench's own count against the bits sent, and the number of times lock fell. A comparison that never finds the pattern counts every bit. |
+| wake_bits | the smaller of the checker's BIT_COUNT and the testbench's compared bits, at least 10^6 |
+| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the codes 50 µs after the idle pin falls (from the trace) and those of the fresh training |
+| assertion_failures | the model's own count over every run, plus one for each failed check of the testbench below |
+| margin_1e12_mv | estimated vertical margin at a bit error ratio of 10^-12, below |
+
+The bench clears the checker's counters with a register write about 20 ns after it sees lock. The testbench's comparison starts at the same moment and must first match 64 received bits exactly, and a fall of lock in that gap counts as an error, so no bit after lock goes unchecked.
+
+The testbench's checks, each counted in assertion_failures:
+
+- every code in the trace of the wake run and of the fresh training within its range (boost 0 to 15, tap −31 to +31, dLev 0 to 63, trims −63 to +63);
+- training that reaches TRACK within 2.5 ms in both runs;
+- each set bit of ALARMS at the end of both runs: a loop held at its rail while tracking, a saturated error slicer code, and the time-outs of CALIBRATE, LEVEL, TRAIN and LOCK, which also cover the convergence of training;
+- STATUS at the end of both runs showing TRACK, cal_done and lock, pd low and no slicer at a rail, and CALIBRATION_FAIL at zero;
+- at both points, a boost that rises from each code to the next at each summer.
+
+### Margin at 1e-12
+
+The margin run records the noise-free summer outputs at every sample and each decision of the 10 µs window (16,000 bits) at the first point, the trained codes and the trained phase. The sent bits are checked against the PRBS31 recursion, and a window with an error gives no margin. For each data slicer the margin is the smallest distance of a one above, or a zero below, its threshold at its trim code, taken at the sampling instant and at 7.03 jitter sigmas either side of it, less 7.03 times the summer output noise at the trained boost code. It assumes Gaussian noise and jitter of the sizes the model states (the summer's integrated output noise from the .noise run, and the kT/C estimate of the clock jitter, which is a lower bound), no slicer noise, offset or metastability, and the worst inner eye of the recorded PRBS31 window, which is not the worst pattern of the channel. The stretch row gates nothing.
+
+### Results
+
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Error-free phases of the sweep | 10 of 12 | 11 of 12 | 8 of 12 |
+| Trained phase | 546.9 ps | 520.8 ps | 599.0 ps |
+| Errors after training, first point | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
+| Trained boost, tap, dLev even and odd | 15, −30, 37, 37 | 15, −31, 49, 49 | 15, −5, 24, 23 |
+| Codes 50 µs after wake | 15, −25, 37, 37 | 15, −31, 54, 54 | 15, −7, 24, 24 |
+| Fresh training at the second point | 15, −25, 37, 37 | 15, −31, 53, 53 | 15, −7, 24, 24 |
+| wake_lock_us | 0.47 | 0.47 | 0.47 |
+| wake_errors (checker, comparison, falls of lock) | 0 (0, 0, 0) | 0 (0, 0, 0) | 0 (0, 0, 0) |
+| wake_bits | 1,000,000 | 1,000,000 | 1,000,000 |
+| wake_code_steps | 0 | 1 (dLev even) | 0 |
+| assertion_failures | 1 (boost rail) | 2 (boost and tap rails) | 1 (boost rail) |
+| margin_1e12_mv (estimate) | 95.75 | 98.90 | 50.32 |
+| CPU of the bench | 510 s | 577 s | 636 s |
+| of which the two characterisations | 166 s, 184 s | 181 s, 184 s | 242 s, 222 s |
+| of which the build, the sweep and the other runs | 72 s, 63 s, 25 s | 73 s, 104 s, 34 s | 87 s, 49 s, 36 s |
+
+The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
+
+The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At ss the tap also ends at −31, and at tt at −30. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
+
+![training and wake at tt](plots/training_tt.png)
+
+The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the tap's move after the step.
 
 ## What the model leaves out
 
