@@ -35,15 +35,18 @@ CONTROL_RESET = 0x003c
 PRBS31_BIT = 0x0020
 SOURCES = ("auto", "prbs", "idle", "one", "zero", "alternate")
 TRACE = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo",
-         "lock", "errors", "bits", "charge", "pd", "cal_done", "idle", "clock_stop", "source")
+         "lock", "errors", "bits", "charge", "pd", "cal_done", "idle", "clock_stop", "source", "searching")
 CODES = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo", "lock",
-         "cal_done", "calibration_fail", "alarms", "error_count", "bit_count", "discarded")
+         "cal_done", "calibration_fail", "alarms", "error_count", "bit_count", "discarded", "pd", "charge", "word_edges")
 TRAINED = ("boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo")
 ENDING = ("trace_rows", "bench_failures", "script_done", "assertion_failures")
 LABEL = re.compile(r"[a-z][a-z0-9_]*\Z")
 
-# Settings of a training from reset. Only the charge is shortened, which no loop depends on.
+# Settings of a training from reset. Only the charge is shortened, which no loop depends on. The
+# register block leaves reset two clk_core cycles after clk_word starts, and a write before then is
+# lost, so the write waits RELEASE_NS after rst_n rises.
 TRAIN_LIMIT_NS = 2.5e6
+RELEASE_NS = 200
 SWEEP_PHASES = 24
 SWEEP_BITS = 20000
 
@@ -208,8 +211,9 @@ def run_child(arguments, folder, minutes):
 
 
 def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, seed=1, order=31, noise=True,
-        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30, extra=None):
-    """Run a script on the built testbench and return its figures, its trace and its CPU time."""
+        offsets=None, source="auto", prbs_seed=1, limit_ns=20e6, minutes=30, plusargs=None):
+    """Run a script on the built testbench and return its figures, its trace and its CPU time.
+    plusargs adds others, such as source_stop_ns and source_start_ns, or the model's own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if source not in SOURCES:
@@ -218,13 +222,14 @@ def run(executable, folder, script, parameters, parameters_b=None, phase=0.0, se
     trace = folder / "trace.txt"
     if trace.exists():
         trace.unlink()
+    extra = dict(plusargs or {})
     plusargs = {"model_a": Path(parameters).resolve(), "model_b": Path(parameters_b or parameters).resolve(),
                 "script": (folder / "script.txt").resolve(), "trace": trace.resolve(), "phase": f"{phase * PICO:.3f}",
                 "seed": seed, "prbs": order, "prbs_seed": prbs_seed, "source": source, "noise": int(noise),
                 "limit_ns": f"{limit_ns:.0f}"}
     for slicer, volts in (offsets or {}).items():
         plusargs[f"offset_{slicer}"] = f"{volts:.6e}"
-    plusargs |= extra or {}
+    plusargs |= extra
     arguments = [str(Path(executable).resolve()), *(f"+{name}={value}" for name, value in plusargs.items())]
     text, cpu = run_child(arguments, folder, minutes)
     figures = parse_figures(text, [*script.figures, *ENDING])
@@ -238,6 +243,7 @@ def codes_of(figures, label):
 def power_up(script, order=31, charge_units=2):
     """Reset, choose the checker's pattern and shorten the charge, as every training does."""
     script.reset()
+    script.wait(RELEASE_NS)
     script.write("CHARGE_TIME", charge_units)
     if order == 7:
         script.write("CONTROL", CONTROL_RESET & ~PRBS31_BIT)

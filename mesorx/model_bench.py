@@ -220,7 +220,7 @@ def bench(sweep_phases=SWEEP_PHASES):
     extra = {"summer_file": "summers.txt", "decision_file": "decisions.txt", "dump_dac": "dac.txt",
              "record_from_ns": f"{window:.3f}", "record_to_ns": f"{window + MARGIN_NS:.3f}"}
     marginal = closed_loop.run(executable, folder / "margin", margin_script(phase), first, second, phase=phase, seed=SEED,
-                               extra=extra)
+                               plusargs=extra)
     model_failures += int(marginal.figures["assertion_failures"])
     margin_codes = closed_loop.codes_of(marginal.figures, "margin")
     margin_mv = None
