@@ -45,6 +45,15 @@ def test_known_pulse_gives_its_symbols_the_sections_and_whole_words(executable, 
     assert model.printed(text, "assertion_failures") == 0
 
 
+def test_files_are_written_only_inside_the_record_window(executable, tmp_path):
+    path = write(tmp_path / "point.txt")
+    model.run(executable, plusargs(path, tmp_path, record_from_ns=100, record_to_ns=150), tmp_path)
+    times, _, _ = model.read_summers(tmp_path / "summers.txt")
+    decisions = model.read_decisions(tmp_path / "decisions.txt")
+    assert times.min() >= 100e-9 and times.max() <= 150e-9 and times.max() - times.min() > 49e-9
+    assert decisions["time"].min() >= 100e-9 and decisions["time"].max() <= 150e-9 and decisions["time"].size >= 78
+
+
 def test_instants_follow_the_clock_delay(executable, tmp_path):
     path = write(tmp_path / "point.txt", clock_delay=250e-12)
     model.run(executable, plusargs(path, tmp_path), tmp_path)

@@ -91,7 +91,7 @@ The lane takes codes in sign and magnitude. trim[5:0] and tap[4:0] hold the magn
 
 ## PRBS checker
 
-rx_prbs_check predicts each received bit from the received bits before it (x[n] = x[n−7] ⊕ x[n−6] for PRBS7, x[n] = x[n−31] ⊕ x[n−28] for PRBS31, the polynomials of the bench transmitter) and counts a bit that differs as an error. A bit that closes a run of zeros as long as the register (7 or 31) is also an error, because an all-zero stream predicts itself. lock is set after 64 clean bits in a row and cleared by any error. The first two words after a restart fill the register and are not judged. The errors of a word are registered and counted with the next word. The counters start with the word after the first lock since they were cleared, so a lane that never locks counts nothing. A single wrong bit counts as three errors, one for the bit and one for each tap that reads it. The checker restarts on entry to LEVEL and WAKE_LEVEL, and lock reads low outside the states that carry data.
+rx_prbs_check predicts each received bit from the received bits before it (x[n] = x[n−7] ⊕ x[n−6] for PRBS7, x[n] = x[n−31] ⊕ x[n−28] for PRBS31, the polynomials of the bench transmitter) and counts a bit that differs as an error. A bit that closes a run of zeros as long as the register (7 or 31) is also an error, because an all-zero stream predicts itself. lock is set after 64 clean bits in a row and cleared by any error. The first two words after a restart fill the register and are not judged. The errors of a word are registered and counted with the next word. The counters start with the word after the first lock since they were cleared, so a lane that never locks counts nothing. A single wrong bit counts as three errors, one for the bit and one for each tap that reads it. The checker restarts on entry to LEVEL and WAKE_LEVEL, and lock reads low outside the states that carry data. It also reads low in the cycle of that restart, because the checker runs only in those states and still holds the lock of the last word before idle until the restart clears it.
 
 ## Idle and wake
 

@@ -256,29 +256,29 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in.
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in. The runs took 6.3 to 7.0 minutes of wall time each, with at most two simulations at once, on a machine that other work shared, which also lengthens the CPU times.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Error-free phases of the sweep | 10 of 12 | 11 of 12 | 8 of 12 |
-| Trained phase | 546.9 ps | 520.8 ps | 599.0 ps |
+| Error-free phases of the sweep | 9 of 12 | 11 of 12 | 8 of 12 |
+| Trained phase | 520.8 ps | 520.8 ps | 599.0 ps |
 | Errors after training, first point | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
-| Trained boost, tap, dLev even and odd | 15, −30, 37, 37 | 15, −31, 49, 49 | 15, −5, 24, 23 |
-| Codes 50 µs after wake | 15, −25, 37, 37 | 15, −31, 54, 54 | 15, −7, 24, 24 |
-| Fresh training at the second point | 15, −25, 37, 37 | 15, −31, 53, 53 | 15, −7, 24, 24 |
+| Trained boost, tap, dLev even and odd | 15, −31, 38, 38 | 15, −31, 48, 49 | 15, −5, 24, 23 |
+| Codes 50 µs after wake | 15, −29, 38, 38 | 15, −31, 54, 54 | 15, −7, 24, 23 |
+| Fresh training at the second point | 15, −29, 38, 38 | 15, −31, 53, 54 | 15, −7, 23, 23 |
 | wake_lock_us | 0.47 | 0.47 | 0.47 |
 | wake_errors (checker, comparison, falls of lock) | 0 (0, 0, 0) | 0 (0, 0, 0) | 0 (0, 0, 0) |
 | wake_bits | 1,000,000 | 1,000,000 | 1,000,000 |
-| wake_code_steps | 0 | 1 (dLev even) | 0 |
-| assertion_failures | 1 (boost rail) | 2 (boost and tap rails) | 1 (boost rail) |
-| margin_1e12_mv (estimate) | 95.75 | 98.90 | 50.32 |
-| CPU of the bench | 510 s | 577 s | 636 s |
-| of which the two characterisations | 166 s, 184 s | 181 s, 184 s | 242 s, 222 s |
-| of which the build, the sweep and the other runs | 72 s, 63 s, 25 s | 73 s, 104 s, 34 s | 87 s, 49 s, 36 s |
+| wake_code_steps | 0 | 1 (dLev even) | 1 (dLev even) |
+| assertion_failures | 2 (boost and tap rails) | 2 (boost and tap rails) | 1 (boost rail) |
+| margin_1e12_mv (estimate) | 99.38 | 96.70 | 50.03 |
+| CPU of the bench | 577 s | 647 s | 618 s |
+| of which the two characterisations | 213 s, 207 s | 227 s, 233 s | 224 s, 265 s |
+| of which the build, the sweep and the other runs | 85 s, 43 s, 29 s | 95 s, 56 s, 36 s | 90 s, 19 s, 19 s |
 
 The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
 
-The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At ss the tap also ends at −31, and at tt at −30. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
+The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At tt and ss the tap also ends at −31. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
 
 ![training and wake at tt](plots/training_tt.png)
 
