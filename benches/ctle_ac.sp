@@ -35,10 +35,10 @@ xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 set num_threads=1
 
 * spice/ctle_codes.csv is the source of this table and the lane reads it; a test checks that these rows agree
-compose rstable values 0 2 2 0 1 3 9 4 9 9 9 0 0 0 4 10
-compose cstable values 0 0 0 0 0 0 2 2 2 2 2 3 3 3 3 3
-compose rdtable values 0 0 0 0 1 2 0 0 0 1 2 3 3 3 3 3
-compose peaktable values 0 1 2 3 3 2 0 2 2 2 1 1 2 3 3 3
+compose rstable values 0 0 0 0 0 0 0 1 2 3 5 7 9 11 13 15
+compose cstable values 0 0 0 0 1 2 2 2 2 2 2 2 2 2 2 2
+compose rdtable values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose peaktable values 0 1 2 3 2 1 2 2 2 2 2 2 2 2 2 2
 
 * keep the loop vectors in the const plot, because every ac analysis makes a new current plot
 let boost = vector(16)
@@ -73,6 +73,8 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   set boosttext = "$&codeboost"
   echo "dc_gain_db_c$code = $dcgaintext"
   echo "boost_db_c$code = $boosttext"
+  ac dec 25 1e6 20e9
+  wrdata cursors_c{$code}.txt v(sume_p,sume_n)/v(padp,padn) v(padp,padn)/(v(sourcep,padp)/50)
   setplot const
   let boost[k] = $boosttext
   let k = k + 1

@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 760 1950 0 1 {name=l99 sig_type=std_logic lab=sourcen}
 C {devices/lab_pin.sym} 740 1920 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {floor half, 1 kohm, keeps long runs linear at code 0} 820 1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1920 0 0 {name=RS0
-W=5.73
-L=0.64
+W=2.85
+L=1.41
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -369,7 +369,7 @@ mult=1
 C {devices/lab_pin.sym} 1520 1890 0 1 {name=l101 sig_type=std_logic lab=rsnode0}
 C {devices/lab_pin.sym} 1520 1950 0 1 {name=l102 sig_type=std_logic lab=rsnode1}
 C {devices/lab_pin.sym} 1500 1920 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {rs0, 0.1 kohm} 1580 1965 0 0 0.2 0.2 {}
+T {rs0, 0.3 kohm} 1580 1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1920 0 0 {name=MRS0
 W=48
 L=0.15
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 2300 1890 0 1 {name=l104 sig_type=std_logic lab=rsnode0}
 C {devices/lab_pin.sym} 2260 1920 0 0 {name=l105 sig_type=std_logic lab=rs0bar}
 C {devices/lab_pin.sym} 2300 1950 0 1 {name=l106 sig_type=std_logic lab=rsnode1}
 C {devices/lab_pin.sym} 2300 1920 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {shorts rs0, W six times the resistor W keeps the steps binary} 2340 1965 0 0 0.2 0.2 {}
+T {shorts rs0, its on-resistance a few percent of the resistor} 2340 1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MPRS0
 W=1
 L=0.15
@@ -410,8 +410,8 @@ C {devices/lab_pin.sym} 780 2190 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2160 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2160 0 0 {name=RS1
-W=2.85
-L=0.65
+W=1.41
+L=1.44
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -419,7 +419,7 @@ mult=1
 C {devices/lab_pin.sym} 1520 2130 0 1 {name=l116 sig_type=std_logic lab=rsnode1}
 C {devices/lab_pin.sym} 1520 2190 0 1 {name=l117 sig_type=std_logic lab=rsnode2}
 C {devices/lab_pin.sym} 1500 2160 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {rs1, 0.2 kohm} 1580 2205 0 0 0.2 0.2 {}
+T {rs1, 0.6 kohm} 1580 2205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 2160 0 0 {name=MRS1
 W=24
 L=0.15
@@ -432,7 +432,7 @@ C {devices/lab_pin.sym} 2300 2130 0 1 {name=l119 sig_type=std_logic lab=rsnode1}
 C {devices/lab_pin.sym} 2260 2160 0 0 {name=l120 sig_type=std_logic lab=rs1bar}
 C {devices/lab_pin.sym} 2300 2190 0 1 {name=l121 sig_type=std_logic lab=rsnode2}
 C {devices/lab_pin.sym} 2300 2160 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {shorts rs1, W six times the resistor W keeps the steps binary} 2340 2205 0 0 0.2 0.2 {}
+T {shorts rs1, its on-resistance a few percent of the resistor} 2340 2205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPRS1
 W=1
 L=0.15
@@ -460,8 +460,8 @@ C {devices/lab_pin.sym} 780 2430 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2400 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2400 0 0 {name=RS2
-W=1.41
-L=0.65
+W=0.69
+L=1.47
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -469,7 +469,7 @@ mult=1
 C {devices/lab_pin.sym} 1520 2370 0 1 {name=l131 sig_type=std_logic lab=rsnode2}
 C {devices/lab_pin.sym} 1520 2430 0 1 {name=l132 sig_type=std_logic lab=rsnode3}
 C {devices/lab_pin.sym} 1500 2400 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {rs2, 0.4 kohm} 1580 2445 0 0 0.2 0.2 {}
+T {rs2, 1.2 kohm} 1580 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 2400 0 0 {name=MRS2
 W=12
 L=0.15
@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 2300 2370 0 1 {name=l134 sig_type=std_logic lab=rsnode2}
 C {devices/lab_pin.sym} 2260 2400 0 0 {name=l135 sig_type=std_logic lab=rs2bar}
 C {devices/lab_pin.sym} 2300 2430 0 1 {name=l136 sig_type=std_logic lab=rsnode3}
 C {devices/lab_pin.sym} 2300 2400 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {shorts rs2, W six times the resistor W keeps the steps binary} 2340 2445 0 0 0.2 0.2 {}
+T {shorts rs2, its on-resistance a few percent of the resistor} 2340 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPRS2
 W=1
 L=0.15
@@ -511,7 +511,7 @@ C {devices/lab_pin.sym} 780 2640 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {complement for the bypass switch} 820 2685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 2640 0 0 {name=RS3
 W=0.69
-L=0.66
+L=4.08
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -519,7 +519,7 @@ mult=1
 C {devices/lab_pin.sym} 1520 2610 0 1 {name=l146 sig_type=std_logic lab=rsnode3}
 C {devices/lab_pin.sym} 1520 2670 0 1 {name=l147 sig_type=std_logic lab=rsnode4}
 C {devices/lab_pin.sym} 1500 2640 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {rs3, 0.8 kohm} 1580 2685 0 0 0.2 0.2 {}
+T {rs3, 2.4 kohm} 1580 2685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 2640 0 0 {name=MRS3
 W=6
 L=0.15
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} 2300 2610 0 1 {name=l149 sig_type=std_logic lab=rsnode3}
 C {devices/lab_pin.sym} 2260 2640 0 0 {name=l150 sig_type=std_logic lab=rs3bar}
 C {devices/lab_pin.sym} 2300 2670 0 1 {name=l151 sig_type=std_logic lab=rsnode4}
 C {devices/lab_pin.sym} 2300 2640 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {shorts rs3, W six times the resistor W keeps the steps binary} 2340 2685 0 0 0.2 0.2 {}
+T {shorts rs3, its on-resistance a few percent of the resistor} 2340 2685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPRS3
 W=1
 L=0.15
@@ -602,3 +602,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 3360 0 0 {name=CSN1 model=cap_mim_m3_1 W=7
 C {devices/lab_pin.sym} 760 3330 0 1 {name=l175 sig_type=std_logic lab=csn1}
 C {devices/lab_pin.sym} 760 3390 0 1 {name=l176 sig_type=std_logic lab=sourcen}
 T {cs1} 820 3405 0 0 0.2 0.2 {}
+T {low-frequency zero} -60 3510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=CLF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3570 0 1 {name=l177 sig_type=std_logic lab=rsnode0}
+C {devices/lab_pin.sym} 0 3630 0 1 {name=l178 sig_type=std_logic lab=rsnode4}
+T {1 pF across the rs bank, so rs sets the depth of a shelf near 100 MHz and little of the 800 MHz boost} 60 3645 0 0 0.2 0.2 {}
