@@ -110,7 +110,7 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 `make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
 
-`make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.45, 6.54, 6.63, 6.53 and 6.35 dB (schematic).
+`make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.41, 6.56, 6.71, 6.91 and 6.96 dB (schematic, code table with the low-frequency shelf).
 
 `python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
 
