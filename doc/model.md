@@ -133,6 +133,15 @@ The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner
 | CPU of the run | | 307 s | 345 s | 484 s |
 | Open-loop errors, bits | 0 of 99,869 | | 0 of 99,869 | 0 of 99,867 |
 
+The table above was taken with the code table from before the CTLE's low-frequency shelf. The model bench runs of the results below characterised the same four points with the present table, and gave these figures where the table enters (schematic):
+
+| Figure | tt 27 °C 1.8 V | tt 57 °C 1.71 V | ss 125 °C 1.71 V | ff -40 °C 1.89 V |
+|---|---|---|---|---|
+| Worst rms error of the 32 fits | 0.130 dB, 0.79° | 0.147 dB, 0.89° | 0.163 dB, 1.00° | 0.105 dB, 0.70° |
+| Largest compression coefficient | 1.488 /V | 1.714 /V | 1.340 /V | 1.157 /V |
+| Tap weight at code 31, positive sign | -54.62 mV | -54.52 mV | -53.62 mV | -50.10 mV |
+| Largest summer output noise | 1.97 mV | 1.89 mV | 2.15 mV | 1.63 mV |
+
 The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all. The drive of the runs bench was later made a behavioural source, because a pwl voltage source puts a breakpoint at each of its points. At tt, 27 °C and 1.8 V that took the run from 3,101 to 1,366 time points and from 60 to 28 s, with the pad and summer waveforms within 0.5 mV of the earlier ones. In the model bench runs below a point took 166 to 242 CPU seconds.
 
 ## Agreement
@@ -196,19 +205,19 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
-At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file that the logic bench's characterisation wrote (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 182 to 260 ps only. The runs took 86 CPU seconds after a build of about 80.
+At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file of the model bench's first point at tt (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with the code table of the low-frequency shelf, 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 234 to 286 ps only. The runs took 71 CPU seconds, the build not counted.
 
 | Figure | Result |
 |---|---|
-| Error-free phases | 20 of 24 |
-| Phase | 533.9 ps |
-| Boost code | 15 |
-| Tap | −31 |
-| dLev, even and odd | 38 and 38 |
-| Trims de, do, ee, eo | 0, 0, 38, 38 |
+| Error-free phases | 21 of 24 |
+| Phase | 572.9 ps |
+| Boost code | 10 |
+| Tap | 5 |
+| dLev, even and odd | 25 and 25 |
+| Trims de, do, ee, eo | 0, 0, 25, 25 |
 | Errors after the final training | 0 of 20,000 bits |
 
-Both equaliser codes end at their rails at this phase, because the summers' second post-cursor stays positive at every boost code (see the logic manual's bench results).
+The boost code settles next to the code where the summers' second post-cursor falls through zero, which lies between codes 10 and 11 in the model's pulse responses at this point, and the tap stays well inside its range.
 
 ## Model bench
 
@@ -256,33 +265,33 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in. The runs took 6.3 to 7.0 minutes of wall time each, with at most two simulations at once, on a machine that other work shared, which also lengthens the CPU times.
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in and the code table of the low-frequency shelf. The runs took about 17 minutes of wall time each, with two at once, on a machine that other work shared, which also lengthens the CPU times.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Error-free phases of the sweep | 9 of 12 | 11 of 12 | 8 of 12 |
-| Trained phase | 520.8 ps | 520.8 ps | 599.0 ps |
+| Error-free phases of the sweep | 11 of 12 | 11 of 12 | 10 of 12 |
+| Trained phase | 572.9 ps | 520.8 ps | 26.0 ps |
 | Errors after training, first point | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
-| Trained boost, tap, dLev even and odd | 15, −31, 38, 38 | 15, −31, 48, 49 | 15, −5, 24, 23 |
-| Codes 50 µs after wake | 15, −29, 38, 38 | 15, −31, 54, 54 | 15, −7, 24, 23 |
-| Fresh training at the second point | 15, −29, 38, 38 | 15, −31, 53, 54 | 15, −7, 23, 23 |
+| Trained boost, tap, dLev even and odd | 11, 6, 26, 26 | 9, 3, 33, 32 | 12, 7, 19, 19 |
+| Codes 50 µs after wake | 10, 5, 24, 24 | 10, 1, 31, 30 | 12, 8, 20, 20 |
+| Fresh training at the second point | 10, 5, 24, 24 | 10, 2, 31, 30 | 12, 8, 20, 19 |
 | wake_lock_us | 0.47 | 0.47 | 0.47 |
 | wake_errors (checker, comparison, falls of lock) | 0 (0, 0, 0) | 0 (0, 0, 0) | 0 (0, 0, 0) |
 | wake_bits | 1,000,000 | 1,000,000 | 1,000,000 |
-| wake_code_steps | 0 | 1 (dLev even) | 1 (dLev even) |
-| assertion_failures | 2 (boost and tap rails) | 2 (boost and tap rails) | 1 (boost rail) |
-| margin_1e12_mv (estimate) | 99.38 | 96.70 | 50.03 |
-| CPU of the bench | 577 s | 647 s | 618 s |
-| of which the two characterisations | 213 s, 207 s | 227 s, 233 s | 224 s, 265 s |
-| of which the build, the sweep and the other runs | 85 s, 43 s, 29 s | 95 s, 56 s, 36 s | 90 s, 19 s, 19 s |
+| wake_code_steps | 0 | 1 (tap) | 1 (dLev odd) |
+| assertion_failures | 0 | 0 | 0 |
+| margin_1e12_mv (estimate) | 78.98 | 101.70 | 55.42 |
+| CPU of the bench | 692 s | 682 s | 663 s |
+| of which the two characterisations | 274 s, 278 s | 268 s, 261 s | 266 s, 275 s |
+| of which the build, the sweep and the other runs | 84 s, 35 s, 21 s | 89 s, 37 s, 27 s | 77 s, 28 s, 18 s |
 
 The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
 
-The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At tt and ss the tap also ends at −31. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
+The boost code settles at 9 to 12, next to the code where h2 at the summer falls through zero, which the ctle_ac bench puts between codes 9 and 12 over the corners and both temperature ends. It then steps by one code either side while tracking. The tap stays between 1 and 8, so neither loop reaches a rail and model_assertions is met at every corner. Before the CTLE had its low-frequency shelf both codes ended at their rails (see the design failure notes on the boost and tap held at their rails and on the depth of the shelf).
 
 ![training and wake at tt](plots/training_tt.png)
 
-The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the tap's move after the step.
+The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the boost and tap moving by one step around their equilibrium after the step.
 
 ## What the model leaves out
 
