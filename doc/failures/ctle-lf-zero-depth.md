@@ -13,3 +13,5 @@ Each attempt below was run with `signoff sim signoff/mesorx.toml ctle_ac` on a s
 Attempt 3 is the design. A grid of the high-frequency settings against RS at tt, ss and ff at −40 and 125 C showed that at ss, −40 C, h1 moves by 11 to 15 mV for one step of CS or RD but by under 3 mV for each RS step once RS is above 0.6 kohm, while h2 moves mostly with RS. The table therefore reaches its high-frequency setting first and then steps RS alone, so every corner's crossing lies among the RS steps. RD stays at 0, because RD 1 moved h1 at ss by 15 mV for no change of h2.
 
 The deeper shelf lowers the CTLE's DC gain at the top codes to about −13.8 dB, against −7 dB at code 0, while the 800 MHz gain stays. The split tails carry no direct current through the bank, so the operating point is unchanged.
+
+`python3 -m mesorx.crossed ctle_ac` ran the same bench at the four crossed corners, outside CI. The four boost rows held at each, and h2 fell through zero once, between codes 9 and 12, with h1 there from −0.6 to 13.6 mV and steps of h1 under 1.4 mV. The smallest h2 at the table's ends was 0.93 mV, at ff, 125 C, 1.71 V with low R and C, where the highest boost was 11.9 dB.
