@@ -73,6 +73,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   set boosttext = "$&codeboost"
   echo "dc_gain_db_c$code = $dcgaintext"
   echo "boost_db_c$code = $boosttext"
+* the whole band to the even summer and the pad impedance, for mesorx.cursors
   ac dec 25 1e6 20e9
   wrdata cursors_c{$code}.txt v(sume_p,sume_n)/v(padp,padn) v(padp,padn)/(v(sourcep,padp)/50)
   setplot const
