@@ -1,5 +1,7 @@
-"""The lane bench: PRBS7 at 1.6 Gb/s from the bench transmitter through the channel and the
-transistor lane to the deserialiser outputs, with the bits compared against those sent.
+"""The lane bench. At the corner being run it characterises the model, lets the logic train on it,
+then sends PRBS7 at 1.6 Gb/s from the bench transmitter through the channel and the transistor
+lane on the trained codes and phase, and judges dout both against the bits sent and through the
+RTL gearbox and checker.
 
 Run by `signoff sim signoff/mesorx.toml lane`, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. --standin swaps named cells for the behavioural blocks in benches/standin, which
@@ -11,11 +13,14 @@ import csv
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import gearbox_check, measure
 from .channel import END_CAPACITANCE, Stripline, differential_spice
 from .prbs import prbs
 from .spice import SimulationError, read_wrdata, run
@@ -26,11 +31,20 @@ BIT_RATE = 1 / UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 WORD_BITS = 8
 IDLE = 4e-9
+BITS = 160
 SETTLE_BITS = 24
 MINIMUM_BITS = 127
 SEED = 1
-PHASE_BITS = 48
 CHANNEL_ALLOWANCE = 20e-9
+TAIL_WORDS = 1
+TRIM_LIMIT = 63
+SOLVERS = ("klu", "sparse")
+TRIMS = ("de", "do", "ee", "eo")
+SWEEP_PHASES = 12
+SWEEP_BITS = 20000
+MODEL_IDLE_MARGIN = 20e-9
+MODEL_TAIL_BITS = 16
+COMPARED_TAIL_BITS = 4
 
 # The gearbox takes each output on a sky130_fd_sc_hd__dfxtp_1 D pin (1.68 fF in the kit's
 # Liberty) at about 100 um of route, and clocks 16 of them directly (1.79 fF each) from clk_word.
@@ -42,16 +56,7 @@ SUPPLIES = ["vdda", "vddd", "vddc"]
 SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.ck0", "xlane.ck180", "clk_word",
          *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 
-# First-cut codes, fixed until the logic trains them on the model. The boost code is decoded
-# through spice/ctle_codes.csv; a tap of sign 0 subtracts the previous decision.
-CODES = {"boost": 9, "tap": 10, "tap_sign": 0, "trim": {"de": 0, "do": 0, "ee": 26, "eo": 26}}
 EOUT_MARGIN = 0.01
-
-# The error slicers stand in for dLev at the mean one level of the centred eye, which the
-# centring run measures. The one level spans 40 to 190 mV over the corners, more than any one
-# fixed code can follow. The code uses the specification's step and stays in the DAC's usable range.
-TRIM_STEP = 4e-3
-TRIM_USABLE = 40
 
 
 def ctle_banks(code):
@@ -73,10 +78,49 @@ def control_levels(codes, banks):
     levels = {"pd": 0, "rst": 0, "charge": 0}
     for bank, width in (("rs", 4), ("cs", 2), ("rd", 2), ("peak", 2)):
         levels |= {f"{bank}{i}": (banks[bank] >> i) & 1 for i in range(width)}
-    levels |= signed_bits("tap", codes["tap"], codes["tap_sign"], 5)
-    for slicer, trim in codes["trim"].items():
+    levels |= signed_bits("tap", abs(codes["tap"]), codes["tap"] < 0, 5)
+    for slicer in TRIMS:
+        trim = codes[f"trim_{slicer}"]
         levels |= signed_bits(f"trim_{slicer}", abs(trim), trim < 0, 6)
     return levels
+
+
+def lane_codes(trained, calibration):
+    """The codes that the logic drives into the lane, from its trained codes and its four
+    calibration codes. Each error slicer sits at its calibration code plus its half's dLev,
+    saturated at the DAC's ends as rx_core saturates it, and must match what the logic drove."""
+    codes = {"boost": int(trained["boost"]), "tap": int(trained["tap"])}
+    for slicer in ("de", "do"):
+        codes[f"trim_{slicer}"] = int(calibration[slicer])
+    for slicer, half in (("ee", "even"), ("eo", "odd")):
+        level = int(trained[f"level_{half}"])
+        if not 0 <= level <= TRIM_LIMIT:
+            raise ValueError(f"dLev of the {half} half is {level}, outside 0 to {TRIM_LIMIT}")
+        codes[f"trim_{slicer}"] = int(np.clip(calibration[slicer] + level, -TRIM_LIMIT, TRIM_LIMIT))
+    if not 0 <= codes["boost"] <= 15 or abs(codes["tap"]) > 31:
+        raise ValueError(f"boost {codes['boost']} or tap {codes['tap']} is outside its range")
+    for slicer in TRIMS:
+        if abs(calibration[slicer]) > TRIM_LIMIT:
+            raise ValueError(f"the calibration code of {slicer} is {calibration[slicer]}, outside its range")
+        if codes[f"trim_{slicer}"] != int(trained[f"trim_{slicer}"]):
+            raise ValueError(f"the logic drove trim_{slicer} = {trained[f'trim_{slicer}']}, "
+                             f"not the {codes[f'trim_{slicer}']} of its calibration code and dLev")
+    return codes
+
+
+def lane_phase(model_phase, model_point, lane_point, boost):
+    """The lane's bench clock delay that samples the summers' eye where the model's phase does,
+    and the correction in it.
+
+    The lane's transmitter starts after IDLE. Between two characterised points the eye moves by
+    the change of data_delay at the boost code, and the sampling instants by the change of the
+    mean clock delay, so the phase moves by the difference (Phase convention of the model manual).
+    """
+    data = lane_point["data_delay"][boost] - model_point["data_delay"][boost]
+    clock = (lane_point["clock_delay_even"] + lane_point["clock_delay_odd"]
+             - model_point["clock_delay_even"] - model_point["clock_delay_odd"]) / 2
+    correction = float(data - clock)
+    return float(np.mod(model_phase + IDLE + correction, CLOCK_PERIOD)), correction
 
 
 def transmitter(bits, start, edge=50e-12, swing=0.4):
@@ -97,7 +141,7 @@ def pwl(times, values):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, values))
 
 
-def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name):
+def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, solver="klu"):
     times, values = transmitter(bits, IDLE)
     controls = control_levels(codes, banks)
     order = ["rxp", "rxn", "ckp", "ckn", "pd", "rst", "charge", "rs0", "rs1", "rs2", "rs3", "cs0", "cs1", "rd0", "rd1", "peak0",
@@ -138,6 +182,7 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name):
         *(f"cgear_{port} {port} 0 {GEARBOX_INPUT:g}" for port in [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]),
         f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         "",
+        *([".options klu"] if solver == "klu" else []),
         f".tran 5p {stop:.6e} 0 10p",
         ".control",
         "set num_threads=1",
@@ -202,7 +247,21 @@ def error_threshold(halves, eout, latency):
     return measure.fit_threshold(np.concatenate(values), np.concatenate(bits), EOUT_MARGIN)
 
 
-def analyse(path, bits, vdd, first_bit=SETTLE_BITS):
+def clock_delay(time, ck0, vdd, phase, start):
+    """The median delay from each bench clock edge's start to the next rising ck0, after start."""
+    rising = measure.crossings(time, ck0, vdd / 2)
+    edges = phase + CLOCK_PERIOD * np.arange(int((time[-1] - phase) / CLOCK_PERIOD) + 1)
+    delays = []
+    for edge in edges[edges > start]:
+        later = rising[(rising > edge) & (rising < edge + CLOCK_PERIOD)]
+        if later.size:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise measure.MeasurementError("ck0 has no rising edge after the bench clock's")
+    return float(np.median(delays))
+
+
+def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
     names = SAVED + [f"i_{name}" for name in SUPPLIES]
     waves = read_wrdata(path, names)
     time = waves["clk_word"][0]
@@ -214,8 +273,10 @@ def analyse(path, bits, vdd, first_bit=SETTLE_BITS):
     edges = edges[edges > IDLE]
     if edges.size < 4:
         raise SimulationError("clk_word has too few rising edges")
-    received = measure.words_to_stream(measure.sample_bits(time, [value[f"dout{i}"] for i in range(8)], edges, vdd))
-    errors_out = measure.words_to_stream(measure.sample_bits(time, [value[f"eout{i}"] for i in range(8)], edges, vdd))
+    data_words = measure.sample_bits(time, [value[f"dout{i}"] for i in range(8)], edges, vdd)
+    error_words = measure.sample_bits(time, [value[f"eout{i}"] for i in range(8)], edges, vdd)
+    received = measure.words_to_stream(data_words)
+    errors_out = measure.words_to_stream(error_words)
     comparison = measure.compare_bits(bits, received, range(-bits.size, received.size), first_bit, MINIMUM_BITS)
 
     # eye at the summers
@@ -229,99 +290,235 @@ def analyse(path, bits, vdd, first_bit=SETTLE_BITS):
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
-    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold}
+    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold,
+            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
+            "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
-def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop):
+def window_eye(halves, sent, first, stop):
+    """The pooled eye of the halves over the sent bits from first up to stop."""
+    kept = []
+    for time, wave, instants, index in halves:
+        keep = (index >= first) & (index < stop)
+        kept.append((time, wave, instants[keep], sent[index[keep]]))
+    return measure.eye(kept, UNIT_INTERVAL)
+
+
+def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop, solver="klu"):
     standin = ctle.parent.name == "standin"
     banks = {"rs": 0, "cs": 0, "rd": 0, "peak": 0} if standin else ctle_banks(codes["boost"])
     (folder / f"{name}.waves.txt").unlink(missing_ok=True)
-    run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name), folder, name, minutes=50)
+    run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, solver), folder, name, minutes=50)
     return folder / f"{name}.waves.txt"
 
 
-def one_level(halves, offset):
-    """The mean summer output of the ones, sampled offset after each instant."""
-    values = [np.interp(instants + offset, t, wave)[sent == 1] for t, wave, instants, sent in halves]
-    values = np.concatenate(values)
-    if values.size == 0:
-        raise measure.MeasurementError("no one was sent, so there is no one level")
-    return float(np.mean(values))
+def signed_word(value):
+    value = int(value) & 0xffff
+    return value - 0x10000 if value & 0x8000 else value
 
 
-def error_code(level):
-    return int(np.clip(round(level / TRIM_STEP), -TRIM_USABLE, TRIM_USABLE))
+def printed_figures(path, names):
+    """Figures that an earlier run of this bench printed, by name; a missing or garbled one fails."""
+    text = Path(path).read_text()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+        if not found:
+            raise SimulationError(f"{path} holds no {name}")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError:
+            raise SimulationError(f"{name} = {found[-1]!r} in {path} is not a number") from None
+    return figures
 
 
-def centred_phase(header, cells, ctle, vdd, folder):
-    """The bench clock delay that puts the sampling instants at the centre of the summers' eye,
-    and the mean one level there.
+@dataclass
+class Training:
+    phase: float
+    codes: dict
+    calibration: dict
+    errors: int
+    bits: int
+    clean_phases: int
+    phases: int
+    assertion_failures: int
 
-    A short run with the tap off finds where the instants fall in the eye; the clock is then
-    moved by that much. The clock path's own delay is in the run, so no figure is assumed.
-    """
-    bits = prbs(7, PHASE_BITS, SEED)
-    codes = CODES | {"tap": 0}
-    stop = IDLE + CHANNEL_ALLOWANCE + PHASE_BITS * UNIT_INTERVAL
-    path = simulate(header, cells, ctle, bits, 0.0, codes, vdd, folder, "phase", stop)
-    names = SAVED + [f"i_{name}" for name in SUPPLIES]
-    waves = read_wrdata(path, names)
-    time = waves["clk_word"][0]
-    value = {name: waves[name][1] for name in names}
-    halves, _ = summer_halves(time, value, vdd, bits, IDLE, time[-1])
-    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
-    opening = measure.eye(pooled, UNIT_INTERVAL)
-    return float(np.mod(opening.centre, CLOCK_PERIOD)), one_level(pooled, opening.centre)
+
+def train(executable, folder, parameter_path):
+    """Sweep the clock phase with the loops closed, take the centre of the error-free phases, and
+    train from reset there, reading the four calibration codes at the end."""
+    from . import closed_loop
+    points, _, parts = closed_loop.sweep(executable, folder / "sweep", parameter_path, SWEEP_PHASES, SWEEP_BITS,
+                                         workers=2, seed=SEED)
+    clean = [point["errors"] == 0 and point["tracked"] for point in points]
+    phase = closed_loop.centre([point["phase"] for point in points], clean)
+    script = closed_loop.training_script(phase, SWEEP_BITS)
+    for slicer in TRIMS:
+        script.read(f"calibration_{slicer}", f"CAL_{slicer.upper()}")
+    final = closed_loop.run(executable, folder / "final", script, parameter_path, phase=phase, seed=SEED)
+    figures = final.figures
+    failures = sum(int(part.figures["assertion_failures"]) for part in parts) + int(figures["assertion_failures"])
+    return Training(phase, closed_loop.codes_of(figures, "train"),
+                    {slicer: signed_word(figures[f"calibration_{slicer}"]) for slicer in TRIMS},
+                    closed_loop.point_errors(figures, "train", SWEEP_BITS), int(figures["train_count_bits"]),
+                    sum(clean), len(points), failures)
+
+
+def model_idle(turn_on):
+    """Electrical idle ahead of the model's bits, in whole clock periods so that the halves keep
+    their bits. The model draws random decisions for turn_on after time zero, and the tap would
+    carry them into the summers, so the idle outlasts it."""
+    return 2 * int(np.ceil((turn_on + MODEL_IDLE_MARGIN) / CLOCK_PERIOD))
+
+
+def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
+    """The model's summer eye on the lane's bits, codes and phase, noise off, over the window that
+    the comparison takes."""
+    from . import model
+    sent = prbs(7, BITS + MODEL_TAIL_BITS, SEED)
+    trims = {slicer: codes[f"trim_{slicer}"] for slicer in TRIMS}
+    idle = model_idle(turn_on)
+    model.open_loop(executable, folder, parameter_path, codes["boost"], phase, sent.size, tap=codes["tap"], trims=trims,
+                    order=7, idle=idle, noise=False, waves=True)
+    time, even, odd = model.read_summers(Path(folder) / "summers.txt")
+    decisions = model.read_decisions(Path(folder) / "decisions.txt")
+    index, _ = model.align(decisions, sent, idle, SETTLE_BITS)
+    halves = [(time, wave, decisions["time"][decisions["half"] == half], index[decisions["half"] == half])
+              for half, wave in ((0, even), (1, odd))]
+    return window_eye(halves, sent, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+
+
+def eye_error_pct(model_height, transistor_height):
+    """The model's eye height against the transistors', as a percentage of the latter, and its size."""
+    if not np.isfinite(model_height) or not np.isfinite(transistor_height) or transistor_height <= 0:
+        raise measure.MeasurementError("the transistors' eye is closed, so the model has nothing to be compared with")
+    signed = 100 * (model_height - transistor_height) / transistor_height
+    return signed, abs(signed)
+
+
+def cpu_seconds():
+    used = os.times()
+    return time.process_time() + used.children_user + used.children_system
+
+
+def print_figures(figures):
+    print("\n".join(f"{name} = {value}" for name, value in figures.items()))
+
+
+def bench(options):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SystemExit("run the lane through signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, "
+                             "SIGNOFF_TEMP and SIGNOFF_VDD")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    standins = [name for name in options.standin.split(",") if name]
+    if unknown := set(standins) - set(CELLS):
+        raise SystemExit(f"no stand-in for {sorted(unknown)}")
+    cells = cell_netlist(netlist, standins, folder)
+    ctle = ROOT / "spice" / "ctle.spice"
+    if not ctle.exists() and "ctle_stage1" in standins:
+        ctle = ROOT / "benches" / "standin" / "ctle.spice"
+
+    # These modules take this one's constants when they load, so they are loaded here.
+    from . import characterise, closed_loop, model, parameters
+
+    spent = {"start": cpu_seconds()}
+    figures = {}
+    if options.trained is None:
+        # model at the corner's own point
+        values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
+        parameter_path = folder / "parameters.txt"
+        parameters.write(parameter_path, values)
+        characterise.report(values, summary)
+        spent["characterise"] = cpu_seconds()
+
+        # both testbenches, one compiler each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            closed_build = pool.submit(closed_loop.build, folder / "build_closed", 1)
+            open_build = pool.submit(model.build, folder / "build_open", jobs=1)
+            closed_executable, open_executable = closed_build.result(), open_build.result()
+        spent["build"] = cpu_seconds()
+
+        # training on the model
+        training = train(closed_executable, folder / "training", parameter_path)
+        spent["training"] = cpu_seconds()
+        codes = lane_codes(training.codes, training.calibration)
+        model_phase = training.phase
+        phase, correction = lane_phase(model_phase, values, values, codes["boost"])
+        figures |= {f"trained_{name}": value for name, value in training.codes.items()}
+        figures |= {f"calibration_{slicer}": value for slicer, value in training.calibration.items()}
+        figures |= {"training_errors": training.errors, "training_bits": training.bits,
+                    "training_clean_phases": training.clean_phases, "training_phases": training.phases,
+                    "model_assertion_failures": training.assertion_failures,
+                    "model_phase_ps": f"{model_phase * 1e12:.1f}", "phase_correction_ps": f"{correction * 1e12:.1f}",
+                    "model_clock_delay_ps": f"{values['clock_delay_even'] * 1e12:.1f}"}
+    else:
+        names = [*(f"trained_{name}" for name in closed_loop.TRAINED), *(f"calibration_{slicer}" for slicer in TRIMS),
+                 "clock_phase_ps"]
+        earlier = printed_figures(options.trained, names)
+        codes = lane_codes({name: int(earlier[f"trained_{name}"]) for name in closed_loop.TRAINED},
+                           {slicer: int(earlier[f"calibration_{slicer}"]) for slicer in TRIMS})
+        phase = earlier["clock_phase_ps"] * 1e-12
+
+    # transistor lane on the trained codes
+    bits = prbs(7, BITS, SEED)
+    stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
+    path = simulate(header, cells, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
+    spent["transistors"] = cpu_seconds()
+    transistor_cpu = spent["transistors"] - list(spent.values())[-2]
+    result = analyse(path, bits, vdd, phase)
+    comparison, opening = result["comparison"], result["eye"]
+
+    # the same outputs through the gearbox and checker
+    checked = gearbox_check.check(folder / "gearbox", result["data_words"], result["error_words"])
+    spent["gearbox"] = cpu_seconds()
+
+    # model eye on the same bits, codes and phase
+    if options.trained is None:
+        modelled = model_eye(open_executable, folder / "model_eye", parameter_path, codes, model_phase, values["turn_on"])
+        compared = window_eye(result["halves"], bits, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+        signed, size = eye_error_pct(modelled.height, compared.height)
+        figures |= {"model_eye_height_mv": f"{modelled.height * 1e3:.2f}",
+                    "compared_eye_height_mv": f"{compared.height * 1e3:.2f}",
+                    "model_eye_width_ui": f"{modelled.width:.3f}", "compared_eye_width_ui": f"{compared.width:.3f}",
+                    "model_eye_difference_pct": f"{signed:.2f}", "model_eye_error_pct": f"{size:.2f}"}
+        spent["model_eye"] = cpu_seconds()
+
+    figures |= {"lane_trim_ee": codes["trim_ee"], "lane_trim_eo": codes["trim_eo"],
+                "errors": comparison.errors, "bits": comparison.bits, "latency_ui": comparison.latency,
+                "checker_errors": checked.errors, "checker_bits": checked.bits, "checker_lock": int(checked.locked),
+                "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"],
+                "eout_threshold_mv": f"{result['eout'].level * 1e3:.1f}", "eout_mismatches": result["eout"].mismatches,
+                "eye_height_mv": f"{opening.height * 1e3:.2f}", "eye_width_ui": f"{opening.width:.3f}",
+                "eye_centre_ps": f"{opening.centre * 1e12:.1f}", "clock_phase_ps": f"{phase * 1e12:.1f}",
+                "clock_delay_ps": f"{result['clock_delay'] * 1e12:.1f}",
+                "energy_pj_per_bit": f"{result['energy'] * 1e12:.2f}", "solver": options.solver}
+    steps = list(spent.items())
+    figures |= {f"{name}_cpu_s": f"{after - before:.0f}" for (_, before), (name, after) in zip(steps, steps[1:])}
+    figures |= {"lane_cpu_s": f"{steps[-1][1] - steps[0][1]:.0f}", "cpu_s_per_bit": f"{transistor_cpu / BITS:.2f}"}
+    print_figures(figures)
+
+    if (comparison.errors == 0) != checked.clean:
+        print(f"lane: the direct comparison found {comparison.errors} errors, but the checker {checked.errors} "
+              f"with lock {int(checked.locked)} and {checked.drops} falls of lock", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.lane")
     parser.add_argument("--standin", default="", help="cells to replace by bench-only behavioural blocks, comma separated")
-    parser.add_argument("--bits", type=int, default=256)
-    parser.add_argument("--phase", type=float, default=None, help="bench clock delay in seconds, instead of a centring run")
+    parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice solver of the transistor run")
+    parser.add_argument("--trained", type=Path, default=None,
+                        help="output of an earlier run whose codes and phase to use, instead of training, outside CI")
     options = parser.parse_args(argv)
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist or not os.environ.get("SIGNOFF_DIR"):
-        raise SystemExit("run the lane through signoff sim, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    standins = [name for name in options.standin.split(",") if name]
-    if unknown := set(standins) - set(CELLS):
-        raise SystemExit(f"no stand-in for {sorted(unknown)}")
-
-    cells = cell_netlist(netlist, standins, folder)
-    ctle = ROOT / "spice" / "ctle.spice"
-    if not ctle.exists() and "ctle_stage1" in standins:
-        ctle = ROOT / "benches" / "standin" / "ctle.spice"
-    codes = CODES
-    if options.phase is None:
-        phase, level = centred_phase(header, cells, ctle, vdd, folder)
-        code = error_code(level)
-        codes = CODES | {"trim": CODES["trim"] | {"ee": code, "eo": code}}
-    else:
-        phase = options.phase
-
-    bits = prbs(7, options.bits, SEED)
-    stop = IDLE + options.bits * UNIT_INTERVAL + CHANNEL_ALLOWANCE + 3 * WORD_BITS * UNIT_INTERVAL
-    path = simulate(header, cells, ctle, bits, phase, codes, vdd, folder, "lane", stop)
-    result = analyse(path, bits, vdd)
-    comparison, opening = result["comparison"], result["eye"]
-
-    print(f"errors = {comparison.errors}")
-    print(f"bits = {comparison.bits}")
-    print(f"latency_ui = {comparison.latency}")
-    print(f"summer_delay_ui = {result['summer_delay']}")
-    print(f"error_trim_code = {codes['trim']['ee']}")
-    print(f"eout_threshold_mv = {result['eout'].level * 1e3:.1f}")
-    print(f"eout_mismatches = {result['eout'].mismatches}")
-    print(f"eye_height_mv = {opening.height * 1e3:.2f}")
-    print(f"eye_width_ui = {opening.width:.3f}")
-    print(f"eye_centre_ps = {opening.centre * 1e12:.1f}")
-    print(f"clock_phase_ps = {phase * 1e12:.1f}")
-    print(f"energy_pj_per_bit = {result['energy'] * 1e12:.2f}")
-    return 0
+    try:
+        return bench(options)
+    except (SimulationError, measure.MeasurementError, gearbox_check.CheckerError, ValueError, RuntimeError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

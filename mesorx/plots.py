@@ -47,7 +47,7 @@ def channel():
 
 
 def eye(folder):
-    bits = prbs(7, 256, lane.SEED)
+    bits = prbs(7, lane.BITS, lane.SEED)
     names = lane.SAVED + [f"i_{name}" for name in lane.SUPPLIES]
     waves = read_wrdata(Path(folder) / "lane.waves.txt", names)
     time = waves["clk_word"][0]
