@@ -234,17 +234,28 @@ def summer_halves(time, value, vdd, bits, start, stop):
     return result, delay
 
 
-def error_threshold(halves, eout, latency):
-    """The error slicers' threshold as fitted to the summer output at their own instants, and
-    the error bits that disagree with it. The fit leaves out the DAC's accuracy, so what is left
-    is the order and alignment of eout."""
+def error_samples(halves, eout, latency):
+    """The summer output at each error slicer instant, and the error bit that it gave."""
     values, bits = [], []
     for time, wave, instants, index in halves:
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
         values.append(np.interp(instants[inside], time, wave))
         bits.append(eout[position[inside]])
-    return measure.fit_threshold(np.concatenate(values), np.concatenate(bits), EOUT_MARGIN)
+    return np.concatenate(values), np.concatenate(bits)
+
+
+def error_check(halves, eout, latency):
+    """The error slicers' threshold as fitted to the summer output at their own instants, and
+    the error bits that disagree with it. The fit leaves out the DAC's accuracy, so what is left
+    is the order and alignment of eout. Error bits that can't be fitted, because they never
+    change or hold an unknown level, all count as disagreeing, with the reason."""
+    values, bits = error_samples(halves, eout, latency)
+    ones = int(np.count_nonzero(bits == 1))
+    try:
+        return measure.fit_threshold(values, bits, EOUT_MARGIN), ones, ""
+    except measure.MeasurementError as error:
+        return measure.Threshold(float("nan"), int(values.size), int(values.size)), ones, str(error)
 
 
 def clock_delay(time, ck0, vdd, phase, start):
@@ -285,13 +296,14 @@ def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
     opening = measure.eye(pooled, UNIT_INTERVAL)
 
     # error bits against the summers, same latency as the data
-    threshold = error_threshold(halves, errors_out, comparison.latency)
+    threshold, ones, unfitted = error_check(halves, errors_out, comparison.latency)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
     return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold,
-            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
+            "eout_unfitted": unfitted, "eout_ones": ones, "halves": halves, "data_words": data_words.T,
+            "error_words": error_words.T,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
@@ -490,11 +502,16 @@ def bench(options):
                 "errors": comparison.errors, "bits": comparison.bits, "latency_ui": comparison.latency,
                 "checker_errors": checked.errors, "checker_bits": checked.bits, "checker_lock": int(checked.locked),
                 "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"],
-                "eout_threshold_mv": f"{result['eout'].level * 1e3:.1f}", "eout_mismatches": result["eout"].mismatches,
+                "eout_mismatches": result["eout"].mismatches, "eout_compared": result["eout"].compared,
+                "eout_ones": result["eout_ones"],
                 "eye_height_mv": f"{opening.height * 1e3:.2f}", "eye_width_ui": f"{opening.width:.3f}",
-                "eye_centre_ps": f"{opening.centre * 1e12:.1f}", "clock_phase_ps": f"{phase * 1e12:.1f}",
+                "eye_centre_ps": f"{opening.centre * 1e12:.1f}", "clock_phase_ps": f"{phase * 1e12:.3f}",
                 "clock_delay_ps": f"{result['clock_delay'] * 1e12:.1f}",
                 "energy_pj_per_bit": f"{result['energy'] * 1e12:.2f}", "solver": options.solver}
+    if result["eout_unfitted"]:
+        print(f"eout: {result['eout_unfitted']}, so every compared error bit counts as a mismatch")
+    else:
+        figures["eout_threshold_mv"] = f"{result['eout'].level * 1e3:.1f}"
     steps = list(spent.items())
     figures |= {f"{name}_cpu_s": f"{after - before:.0f}" for (_, before), (name, after) in zip(steps, steps[1:])}
     figures |= {"lane_cpu_s": f"{steps[-1][1] - steps[0][1]:.0f}", "cpu_s_per_bit": f"{transistor_cpu / BITS:.2f}"}

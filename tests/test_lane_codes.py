@@ -171,3 +171,25 @@ def test_model_idle_outlasts_the_turn_on_in_whole_periods():
     assert idle % 2 == 0
     assert idle * UI >= 95.8e-9 + lane.MODEL_IDLE_MARGIN
     assert (idle - 2) * UI < 95.8e-9 + lane.MODEL_IDLE_MARGIN
+
+
+def eout_case(errors):
+    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
+    halves = square_halves(sent, 0.12, -0.05)
+    return lane.error_check(halves, np.asarray(errors), 0)
+
+
+def test_error_check_finds_the_threshold_and_counts_a_wrong_bit():
+    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
+    threshold, ones, reason = eout_case(sent)
+    assert reason == "" and threshold.mismatches == 0 and -0.05 < threshold.level < 0.12
+    assert ones == np.count_nonzero(sent[1:-1] == 1)
+    wrong = sent.copy()
+    wrong[10] ^= 1
+    assert eout_case(wrong)[0].mismatches == 1
+
+
+@pytest.mark.parametrize("errors", [np.zeros(64, int), np.ones(64, int), np.full(64, -1)])
+def test_error_bits_that_cannot_be_fitted_all_count(errors):
+    threshold, _, reason = eout_case(errors)
+    assert reason and threshold.mismatches == threshold.compared == 62
