@@ -49,8 +49,8 @@ module lane_words;
             #1.0;
             words++;
         end
-        // Run six more words on the last one held, so that the checker has counted every word read.
-        repeat (6) begin
+        // Run ten more words on the last one held, so that the checker has counted every word read.
+        repeat (10) begin
             #1.5 clk_word = 1'b1;
             #2.5 clk_word = 1'b0;
             #1.0;

@@ -307,6 +307,13 @@ def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
+def sent_words(latency, sent):
+    """The count of whole received words, from the first, that end by the last bit sent."""
+    if latency + sent < WORD_BITS:
+        raise measure.MeasurementError("no whole received word holds a bit sent")
+    return (latency + sent) // WORD_BITS
+
+
 def window_eye(halves, sent, first, stop):
     """The pooled eye of the halves over the sent bits from first up to stop."""
     kept = []
@@ -484,7 +491,10 @@ def bench(options):
     comparison, opening = result["comparison"], result["eye"]
 
     # the same outputs through the gearbox and checker
-    checked = gearbox_check.check(folder / "gearbox", result["data_words"], result["error_words"])
+    # Play no word past the last bit sent, since the transmitter then holds its level and the
+    # checker would count the end of the pattern as errors.
+    words = sent_words(comparison.latency, bits.size)
+    checked = gearbox_check.check(folder / "gearbox", result["data_words"][:words], result["error_words"][:words])
     spent["gearbox"] = cpu_seconds()
 
     # model eye on the same bits, codes and phase

@@ -193,3 +193,11 @@ def test_error_check_finds_the_threshold_and_counts_a_wrong_bit():
 def test_error_bits_that_cannot_be_fitted_all_count(errors):
     threshold, _, reason = eout_case(errors)
     assert reason and threshold.mismatches == threshold.compared == 62
+
+
+def test_sent_words_end_by_the_last_bit_sent():
+    assert lane.sent_words(37, 160) == 24
+    assert lane.sent_words(40, 160) == 25
+    assert lane.sent_words(-30, 160) == 16
+    with pytest.raises(measure.MeasurementError):
+        lane.sent_words(-160, 160)

@@ -104,7 +104,7 @@ The bench clock phase is the time at which the bench clock source begins its ris
 
 The summers carry symbol k's main cursor near k unit intervals plus data_delay. The even slicers sample at the bench clock edges plus clock_delay_even. The point within the eye at which the model samples is therefore the phase plus the clock delay less the data delay, modulo a unit interval. A phase one unit interval later samples the same point with the halves exchanged.
 
-The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is its `--phase`. To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay, as in silicon (DR19).
+The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is the bench clock delay that the lane bench uses (see the lane manual, Phase). To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay, as in silicon (DR19).
 
 ## Running
 
@@ -147,6 +147,8 @@ The CPU of a make model run includes the model's build and runs, about 1.2 minut
 | Rms difference of the summer outputs | | 3.96 mV |
 
 These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the DAC curve of the stand-in described below, which has no effect on this check.
+
+The lane bench makes the same comparison at every corner on the codes and phase that the logic trains, with the tap in use, and prints model_eye_error_pct (see the lane manual, Model eye).
 
 ## Closed-loop testbench
 
