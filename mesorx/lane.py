@@ -519,7 +519,7 @@ def bench(options):
                 "clock_delay_ps": f"{result['clock_delay'] * 1e12:.1f}",
                 "energy_pj_per_bit": f"{result['energy'] * 1e12:.2f}", "solver": options.solver}
     if result["eout_unfitted"]:
-        print(f"eout: {result['eout_unfitted']}, so every compared error bit counts as a mismatch")
+        print(f"eout: {result['eout_unfitted']}. Every compared error bit counts as a mismatch.")
     else:
         figures["eout_threshold_mv"] = f"{result['eout'].level * 1e3:.1f}"
     steps = list(spent.items())
