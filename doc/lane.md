@@ -70,8 +70,44 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 
 The transistor run uses KLU (`.options klu`). `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. Both solvers were run at each corner on the same codes and phase.
 
-RESULTS_SOLVER
+Each row below is one transistor run of the lane on the schematic netlist at the corner's own temperature and supply, with the codes and phase that the bench trained at that corner. The KLU rows at ss and ff are the transistor steps of the bench runs in the Results. At tt the KLU row is a `--trained` run on the codes and phase of the tt bench run, whose own transient had given the same waveforms within 0.01 mV. CPU is that of the ngspice run. The default solver's run at tt stopped at the eout check before it printed its CPU, so its figure was read from the process while it ran.
+
+| Corner | Solver | Errors | Eye height | Eye width | Time points | CPU | Peak difference of the summer outputs |
+|---|---|---|---|---|---|---|---|
+| tt | default | 0 of 136 | 242.89 mV | 0.752 UI | 14,755 | about 1,660 s | |
+| tt | KLU | 0 of 136 | 242.89 mV | 0.752 UI | 14,755 | 758 s | 0.03 mV |
+| ss | default | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 1,369 s | |
+| ss | KLU | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 721 s | 0.19 mV |
+SOLVER_FF
+Both solvers took the same time points and gave the same bits, eye and error bits at each corner, so the bench keeps KLU. It halves the transient's CPU.
 
 ## Results
 
-RESULTS_CORNERS
+The ss and ff columns are each from one run of `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, under KLU. The tt run of the same command stopped at the gearbox step, before it printed, on a fault of the gearbox bench that is now mended (design failure notes, gearbox check at the end of the pattern). Its training and transistor run had finished, and the tt column takes the training from its logs, the lane's figures from the `--trained` run of the same codes and phase under KLU, whose waveforms matched the bench's own within 0.01 mV, and the model eye from the model run on that bench's parameters and build. The figures of the transistors are from the schematic and those of the model from the model. The calibration codes ended at 0 at every corner, because the model's slicers have no offset and its DAC curve is the stand-in.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Error-free phases of the sweep | 10 of 12 | 10 of 12 | 9 of 12 |
+| Trained phase on the model | 546.9 ps | 494.8 ps | 0.0 ps |
+| Lane bench clock delay | 796.875 ps | 744.792 ps | 250.000 ps |
+| Bench clock to ck0, lane and model | 424.6 and 425.7 ps | 498.2 and 499.2 ps | 339.0 and 340.5 ps |
+| Trained boost and tap | 15 and −26 | 15 and −31 | 15 and −3 |
+| dLev, even and odd | 37 and 37 | 46 and 46 | 24 and 23 |
+| Calibration codes de, do, ee and eo | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| Errors after the last training on the model | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
+| Errors and bits compared | 0 of 136 | 0 of 136 | 0 of 136 |
+| Latency from the transmitter to dout | 37 UI | 37 UI | 30 UI |
+| Checker errors, bits and lock | 0 of 64, locked | 0 of 64, locked | 0 of 80, locked |
+| Eye height at the summer outputs | 242.89 mV | 258.75 mV | 138.66 mV |
+| Eye width at the summer outputs | 0.752 UI | 0.834 UI | 0.818 UI |
+| Eye height over bits 24 to 155, model and transistors | 238.59 and 242.89 mV | 252.49 and 258.75 mV | 137.86 and 138.66 mV |
+| model_eye_error_pct | 1.77 % (model lower) | 2.42 % (model lower) | 0.58 % (model lower) |
+| eout_mismatches | 136 of 136 | 136 of 136 | 136 of 136 |
+| Receive energy | 11.34 pJ/bit | 8.81 pJ/bit | 14.91 pJ/bit |
+| CPU of the bench | | 1,107 s | 1,343 s |
+| of which characterisation, build, training and transistors | | 183, 151, 51 and 721 s | 310, 157, 26 and 848 s |
+| cpu_s_per_bit | 4.74 | 4.51 | 5.30 |
+
+The gearbox, checker and model eye steps took 1 s or less at each corner. The tt characterisation and training were not timed in one run. A characterisation of the same point took 253 CPU seconds (`signoff sim build/model/mesorx.toml model_point --corner tt`), and the builds and training on its parameters 168 and 49 s.
+
+The error slicers read zero on every compared bit at all three corners, so lane_eout is missed. The logic trained dLev on the model's stand-in DAC curve of 4 mV a step, which puts the error slicers near the mean one level at the summer output (about 150 mV at tt and 95 mV at ff). The transistor error slicers at those codes lie above every one, whose summer output spans 119 to 175 mV at tt and 71 to 115 mV at ff. The model's DAC curve has to follow the transistor DAC's measured thresholds before the trained dLev lands inside the one level.
