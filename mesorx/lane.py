@@ -1,7 +1,5 @@
-"""The lane bench. At the corner being run it characterises the model, lets the logic train on it,
-then sends PRBS7 at 1.6 Gb/s from the bench transmitter through the channel and the transistor
-lane on the trained codes and phase, and judges dout both against the bits sent and through the
-RTL gearbox and checker.
+"""The lane bench: PRBS7 at 1.6 Gb/s through the channel and the transistor lane, on the codes and
+phase that the logic trains on the model at the same corner.
 
 Run by `signoff sim signoff/mesorx.toml lane`, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. --standin swaps named cells for the behavioural blocks in benches/standin, which
