@@ -78,8 +78,10 @@ Each row below is one transistor run of the lane on the schematic netlist at the
 | tt | KLU | 0 of 136 | 242.89 mV | 0.752 UI | 14,755 | 758 s | 0.03 mV |
 | ss | default | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 1,369 s | |
 | ss | KLU | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 721 s | 0.19 mV |
-SOLVER_FF
-Both solvers took the same time points and gave the same bits, eye and error bits at each corner, so the bench keeps KLU. It halves the transient's CPU.
+| ff | default | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 1,890 s | |
+| ff | KLU | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 848 s | 0.00 mV |
+
+Both solvers took the same time points and gave the same bits, eye, checker result and error bits at each corner, so the bench keeps KLU, which takes 45 to 55 % of the default solver's CPU.
 
 ## Results
 
