@@ -81,7 +81,7 @@ Each row below is one transistor run of the lane on the schematic netlist at the
 | ff | default | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 1,890 s | |
 | ff | KLU | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 848 s | 0.00 mV |
 
-Both solvers took the same time points and gave the same bits, eye, checker result and error bits at each corner, so the bench keeps KLU, which takes 45 to 55 % of the default solver's CPU.
+Both solvers took the same time points and gave the same bits, eye and error bits at each corner, and the same checker result at ss and ff, so the bench keeps KLU, which takes 45 to 55 % of the default solver's CPU.
 
 ## Results
 
