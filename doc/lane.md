@@ -1,0 +1,115 @@
+# Lane bench
+
+The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the transistor lane on the codes and clock phase that the logic trains on the model at the corner being run. It characterises the model at that corner's own temperature and supply, trains the real logic on it under Verilator, sends PRBS7 through the channel and the transistor lane on the trained codes, and judges dout twice, against the bits sent and through the RTL gearbox and checker. It also compares the model's summer eye with the transistors' on the same bits, codes and phase. `make lane CORNER=tt` runs it at one corner.
+
+## Steps
+
+1. Characterisation of the model at `SIGNOFF_TEMP` and `SIGNOFF_VDD`, with the benches of the model manual (Characterisation), and at that point only.
+2. Build of the closed-loop testbench with `rx_core` and of the open-loop testbench, one compiler process each, both at once.
+3. Phase sweep with the loops closed (`mesorx.closed_loop.sweep`). At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared, in two processes. The phase is the centre of the longest run of error-free phases. The logic then trains from reset once more at that phase, 20,000 bits are compared, and the bench reads CAL_DE, CAL_DO, CAL_EE and CAL_EO.
+4. Transistor run of 160 bits of PRBS7 (seed 1) after 4 ns of electrical idle, on the trained codes and the lane's phase below, under KLU. The run stops 20 ns and one word after the last bit.
+5. Direct comparison of dout with the bits sent, the summers' eye, the eout check and the energy, as below.
+6. The sampled words through `rx_gearbox` and `rx_prbs_check` in Icarus.
+7. The model's open-loop run on the lane's bits, codes and phase, and the comparison of the eyes.
+
+Every run has seed 1, every ngspice deck one thread, and at most two processes run at once.
+
+## Codes
+
+The lane takes every code from the training and none from a table of its own.
+
+| Lane input | Code |
+|---|---|
+| rs, cs, rd, peak | trained boost code, decoded by the CTLE code table |
+| tap[5:0] | trained tap, magnitude and sign |
+| trim_de, trim_do | calibration codes of de and do |
+| trim_ee | calibration code of ee plus dLev of the even half, saturated at ±63 |
+| trim_eo | calibration code of eo plus dLev of the odd half, saturated at ±63 |
+
+The bench checks that each trim is the one that `rx_core` drove at the end of the training, and that every code lies in its range. A mismatch fails the bench.
+
+## Phase
+
+The lane's bench clock delay is the trained phase plus the 4 ns of idle ahead of the lane's transmitter, plus a correction, modulo the 1.25 ns clock period (see Phase convention in the model manual). The correction is the change of data_delay at the trained boost code less the change of the mean clock delay, from the model's characterised point to the lane's. Both are the corner's own point here, so the correction is zero and the bench prints it as `phase_correction_ps`. As a check of the convention the bench measures the lane's own delay from each bench clock edge to ck0 and prints it beside the model's `clock_delay_even`.
+
+## Judging the bits
+
+Words are sampled on each rising edge of clk_word. The bits are compared with those sent at the latency that agrees best, from the 25th bit sent on, which gives `errors` and `bits`.
+
+The same words then go through `benches/lane_words.sv` in Icarus, which plays them one per clk_word period, changing on the falling edge as the deserialiser launches them, into `rx_gearbox` and an `rx_prbs_check` set to PRBS7 that is never restarted or cleared. Each 16-bit data and error word of the gearbox must hold the sampled dout and eout bits in order, or the bench fails. The checker's errors, bits and lock are read once every word played has been counted. The checker counts only from its first lock, which needs two words to prime and 64 clean bits, so it covers fewer bits than the direct comparison.
+
+The two must agree. A direct comparison with no error needs a checker that is locked at the end, never lost lock after its first lock and counted no error, and a direct comparison with errors needs a checker that did not. Otherwise the bench prints its figures and exits 1.
+
+The eout check fits the threshold that best explains the error bits against the summer output at their own sampling instants, and counts the error bits that disagree with it in `eout_mismatches`. Error bits that never change, or that hold an unknown level, can't be fitted, and then every compared error bit counts as a mismatch and the bench prints the reason. The project row lane_eout holds `eout_mismatches` at zero.
+
+## Model eye
+
+The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and trims at the trained phase, with noise and jitter off. Its idle before the bits lasts whole clock periods and outlasts the characterised turn-on time by 20 ns, because the model draws random decisions during the turn-on time and the tap would carry them into the summers. Both eyes are taken over the sent bits 24 to 155, each at its own sampling instants, pooled over both halves, by the same measurement as `eye_height_mv`.
+
+`model_eye_error_pct` is the size of the difference of the model's eye height from the transistors', as a percentage of the transistors'. Its sign is in `model_eye_difference_pct`.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| errors, bits | direct comparison of dout with the bits sent |
+| checker_errors, checker_bits, checker_lock, checker_lock_drops | rx_prbs_check after the gearbox |
+| eye_height_mv, eye_width_ui | summers' eye at the lane's sampling instants over the compared bits |
+| eout_mismatches, eout_compared, eout_ones, eout_threshold_mv | eout check |
+| energy_pj_per_bit | energy a bit from all supplies from 20 ns after the idle to the end |
+| model_eye_height_mv, compared_eye_height_mv | the model's and the transistors' eye over bits 24 to 155 |
+| model_eye_error_pct, model_eye_difference_pct | their difference, size and sign |
+| trained_*, calibration_*, lane_trim_ee, lane_trim_eo | trained codes and the error trims driven into the lane |
+| model_phase_ps, phase_correction_ps, clock_phase_ps | trained phase, its correction and the lane's bench clock delay |
+| clock_delay_ps, model_clock_delay_ps | bench clock edge to ck0, in the lane and in the model |
+| training_errors, training_bits, training_clean_phases | last training and the sweep |
+| characterise_cpu_s, build_cpu_s, training_cpu_s, transistors_cpu_s, gearbox_cpu_s, model_eye_cpu_s, lane_cpu_s | CPU seconds of each step and of the bench, children included |
+| cpu_s_per_bit | CPU seconds of the transistor run over the 160 bits sent |
+
+## Solver
+
+The transistor run uses KLU (`.options klu`). `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. Both solvers were run at each corner on the same codes and phase.
+
+Each row below is one transistor run of the lane on the schematic netlist at the corner's own temperature and supply, with the codes and phase that the bench trained at that corner. The KLU rows at ss and ff are the transistor steps of the bench runs in the Results. At tt the KLU row is a `--trained` run on the codes and phase of the tt bench run, whose own transient had given the same waveforms within 0.01 mV. CPU is that of the ngspice run. The default solver's run at tt stopped at the eout check before it printed its CPU, so its figure was read from the process while it ran.
+
+| Corner | Solver | Errors | Eye height | Eye width | Time points | CPU | Peak difference of the summer outputs |
+|---|---|---|---|---|---|---|---|
+| tt | default | 0 of 136 | 242.89 mV | 0.752 UI | 14,755 | about 1,660 s | |
+| tt | KLU | 0 of 136 | 242.89 mV | 0.752 UI | 14,755 | 758 s | 0.03 mV |
+| ss | default | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 1,369 s | |
+| ss | KLU | 0 of 136 | 258.75 mV | 0.834 UI | 14,678 | 721 s | 0.19 mV |
+| ff | default | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 1,890 s | |
+| ff | KLU | 0 of 136 | 138.66 mV | 0.818 UI | 14,440 | 848 s | 0.00 mV |
+
+Both solvers took the same time points and gave the same bits, eye and error bits at each corner, and the same checker result at ss and ff, so the bench keeps KLU, which takes 45 to 55 % of the default solver's CPU.
+
+## Results
+
+The ss and ff columns are each from one run of `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, under KLU. The tt run of the same command stopped at the gearbox step, before it printed, on a fault of the gearbox bench that is now mended (design failure notes, gearbox check at the end of the pattern). Its training and transistor run had finished, and the tt column takes the training from its logs, the lane's figures from the `--trained` run of the same codes and phase under KLU, whose waveforms matched the bench's own within 0.01 mV, and the model eye from the model run on that bench's parameters and build. The figures of the transistors are from the schematic and those of the model from the model. The calibration codes ended at 0 at every corner, because the model's slicers have no offset and its DAC curve is the stand-in.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Error-free phases of the sweep | 10 of 12 | 10 of 12 | 9 of 12 |
+| Trained phase on the model | 546.9 ps | 494.8 ps | 0.0 ps |
+| Lane bench clock delay | 796.875 ps | 744.792 ps | 250.000 ps |
+| Bench clock to ck0, lane and model | 424.6 and 425.7 ps | 498.2 and 499.2 ps | 339.0 and 340.5 ps |
+| Trained boost and tap | 15 and −26 | 15 and −31 | 15 and −3 |
+| dLev, even and odd | 37 and 37 | 46 and 46 | 24 and 23 |
+| Calibration codes de, do, ee and eo | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| Errors after the last training on the model | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
+| Errors and bits compared | 0 of 136 | 0 of 136 | 0 of 136 |
+| Latency from the transmitter to dout | 37 UI | 37 UI | 30 UI |
+| Checker errors, bits and lock | 0 of 64, locked | 0 of 64, locked | 0 of 80, locked |
+| Eye height at the summer outputs | 242.89 mV | 258.75 mV | 138.66 mV |
+| Eye width at the summer outputs | 0.752 UI | 0.834 UI | 0.818 UI |
+| Eye height over bits 24 to 155, model and transistors | 238.59 and 242.89 mV | 252.49 and 258.75 mV | 137.86 and 138.66 mV |
+| model_eye_error_pct | 1.77 % (model lower) | 2.42 % (model lower) | 0.58 % (model lower) |
+| eout_mismatches | 136 of 136 | 136 of 136 | 136 of 136 |
+| Receive energy | 11.34 pJ/bit | 8.81 pJ/bit | 14.91 pJ/bit |
+| CPU of the bench | | 1,107 s | 1,343 s |
+| of which characterisation, build, training and transistors | | 183, 151, 51 and 721 s | 310, 157, 26 and 848 s |
+| cpu_s_per_bit | 4.74 | 4.51 | 5.30 |
+
+The gearbox, checker and model eye steps took 1 s or less at each corner. The tt characterisation and training were not timed in one run. A characterisation of the same point took 253 CPU seconds (`signoff sim build/model/mesorx.toml model_point --corner tt`), and the builds and training on its parameters 168 and 49 s.
+
+The error slicers read zero on every compared bit at all three corners, so lane_eout is missed. The logic trained dLev on the model's stand-in DAC curve of 4 mV a step, which puts the error slicers near the mean one level at the summer output (about 150 mV at tt and 95 mV at ff). The transistor error slicers at those codes lie above every one, whose summer output spans 119 to 175 mV at tt and 71 to 115 mV at ff. The model's DAC curve has to follow the transistor DAC's measured thresholds before the trained dLev lands inside the one level.
