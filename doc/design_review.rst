@@ -26,7 +26,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        before it enables the code registers.
      - Logic bench case with the clock stopped in idle; Icarus reset test; model wake rows.
        clk_buf_tran bench for the divider release.
-     - clk_buf_tran run; the logic and model are not built (pending).
+     - clk_buf_tran run. The logic bench case clock_stopped and the Icarus reset test run in
+       CI, and the wake rows run on the model at every corner.
    * - DR2
      - The boost loop nulls h2 while h1 is negative in most channel and pole cases, so an
        unsigned tap sits at code 0 and trips the rail assertion.
@@ -35,7 +36,10 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        −20 % to +40 % of the main cursor. The rail assertion applies at a magnitude of 31.
      - Logic bench case with a channel whose trained h1 is negative; model_assertions row.
        summer_ac prints the tap step of each sign.
-     - summer_ac run; the logic and model are not built (pending).
+     - summer_ac run. The logic bench case negative_tap runs in CI. ctle_ac prints h1 and h2
+       at the summer for every code, and its rows hold the boost loop's equilibrium inside the
+       code table at every corner and both temperature ends. model_assertions runs at every
+       corner.
    * - DR3
      - A DAC step of 16 mV on the error slicers and a search that stops past the crossing
        leave up to a whole step of offset, so most runs of 40 error slicers miss 15 mV. The mV
@@ -55,7 +59,9 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        then.
      - Logic bench case with CTLE offsets from a path mismatch run on the model; a path mismatch
        run as a make target, its results recorded.
-     - Not built (pending).
+     - Calibration runs in electrical idle in the logic, and every logic bench case carries
+       slicer offsets of about one sigma of the path offset. The path mismatch run as a make
+       target is not built (pending).
    * - DR5
      - A one-zero two-pole CTLE model misses the active-inductor response (0.9 dB rms, 57 ps of
        group delay), which makes the model eye 19 to 27 % larger than the transistors'.
@@ -64,7 +70,7 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        five temperatures and three supplies, realised as first- and second-order sections.
        Compression is fitted to a large-signal transient bench.
      - model_agreement row at every corner.
-     - Not built (pending).
+     - The lane bench prints model_eye_error_pct at every corner in CI.
    * - DR6
      - The deserialiser launches and the gearbox captures on the same clk_word edge, so the
        word that is caught depends on corner and wiring.
@@ -73,7 +79,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        deserialiser bench at ss and ff.
      - deser_tran bench; lane bench with dout through the RTL gearbox in Icarus; flow slack
        rows.
-     - deser_tran run; the gearbox and flow are not built (pending).
+     - deser_tran run. The lane bench passes dout and eout through the RTL gearbox and checker
+       in Icarus at every corner. The flow is not built (pending).
    * - DR7
      - A typical boost window of 3 to 15 dB leaves 2 dB to the 5 dB limit at code 0 against a
        peaking spread of about 4.4 dB over PVT, and code 15 can fall short of the trained
@@ -92,7 +99,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        output floor raised to 1.15 V, linear range stated at every code and corner.
      - Lane bench at ss; ctle_tran, the large-signal bench that will feed the model's
        compression.
-     - ctle_tran run at tt; the lane at ss is run in CI.
+     - ctle_tran run at tt. The model's compression is fitted to a long-run transient at
+       every characterised point, and the lane at ss is run in CI.
    * - DR9
      - A budget of 300 ps for the StrongARM and SR latch of the direct tap is 2.5 FO4 at ss, where
        4 to 5 FO4 is usual, and it left out the clock-phase error and the tap driver.
@@ -109,7 +117,7 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - After wake the loops update at the training rate (every 256 core cycles) for 50 µs, dLev
        first.
      - wake_codes row at every corner.
-     - Not built (pending).
+     - Model bench run in CI at every corner.
    * - DR11
      - A lane run of 200 bits leaves about 35 bits for settling once channel and deserialiser
        latency are counted, and an AC-coupled transmitter that starts at a data level shifts the
@@ -126,7 +134,7 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - The port table fixes the order. The lane bench passes dout and eout through the RTL
        gearbox and checker, and checks eout against the summer output at the sampling instants.
      - Lane bench (``eout_mismatches``).
-     - eout check run in the lane; the gearbox is not built (pending).
+     - eout check and the RTL gearbox and checker run in the lane at every corner.
    * - DR13
      - A termination divider of 20 kΩ draws about 100 µA at ff 125 °C, not the 40 µA budgeted,
        and the constant-gm core rises about 1.9 times there.
@@ -140,8 +148,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - The model bench sweeps the phase with the loops closed and takes the centre of the
        error-free range.
      - Model bench; lane rows.
-     - The lane centres its phase on the summers' eye with the tap off; the model sweep is not
-       built (pending).
+     - The model bench and the lane bench sweep 12 phases with the loops closed and take the
+       centre of the error-free range, at every corner in CI.
    * - DR15
      - Fitting only at vdd and 0.95 vdd puts 1.62 V at ss, outside the specified range, and the
        wake steps at the ends of the range are extrapolated.
@@ -149,7 +157,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - Fits at 1.71, 1.80 and 1.89 V and at five temperatures. Wake steps end at each corner's own
        supply and temperature.
      - Wake rows at every corner.
-     - Not built (pending).
+     - The model bench characterises both ends of each corner's wake step. The full grid is
+       for make drift, which is not built (pending).
 
 Second review
 -------------
@@ -177,7 +186,9 @@ that shows it, where the part exists.
        summer and data slicer. The model must hold its outputs invalid for that time after
        wake.
      - lane_wake bench at each corner; bias_wake; clk_buf_tran release check.
-     - lane_wake, bias_wake and clk_buf_tran run; the model rule is pending.
+     - lane_wake, bias_wake and clk_buf_tran run outside CI. The model holds its outputs
+       invalid for the turn-on time of the characterisation's wake deck, in the model bench
+       at every corner.
    * - DR17
      - When the partner stops driving before idle is asserted, the summer output is only the
        tap term, the decisions alternate, and each update raises the tap and lowers the boost,
@@ -187,7 +198,7 @@ that shows it, where the part exists.
        only constant or alternating bits. Logic bench cases where the transmitter stops before
        idle and starts late after wake.
      - Logic bench cases.
-     - Not built (pending).
+     - Logic bench case transmitter_stops and rx_adapt_test run in CI.
    * - DR18
      - A self-synchronising PRBS checker accepts an all-zero stream, so a dead lane would report
        lock and zero errors.
@@ -195,7 +206,7 @@ that shows it, where the part exists.
      - The lane bench compares the received bits with those sent, never with a checker. The
        checker treats a run of zeros as long as its register as an error that clears lock.
      - Lane bench; measurement tests with a stuck lane; logic bench case with an all-zero input.
-     - Lane and tests run; the checker is not built (pending).
+     - Lane and tests run. Logic bench case all_zero and rx_prbs_check_test run in CI.
    * - DR19
      - The model has no clock-path delay drift, and nothing corrects the phase after a wake
        step. clk_buf_tran on the schematic, run with ``signoff sim`` at both ends of each step,
@@ -207,7 +218,8 @@ that shows it, where the part exists.
        temperature and supply grid, to its sampling instants, and keeps the source clock phase
        fixed through the wake and drift runs.
      - clk_buf_tran over temperature and supply; model wake rows.
-     - clk_buf_tran run at the wake-step ends; the model is not built (pending).
+     - clk_buf_tran run at the wake-step ends. The model takes the clock-path delay of each
+       characterised point, and the wake rows run at every corner.
    * - DR20
      - Idle asserted during calibration, or at reset release, freezes the codes with cal_done low,
        and wake then skips calibration. The partner never leaves electrical idle and the link
@@ -216,7 +228,7 @@ that shows it, where the part exists.
      - Wake skips calibration only if it had completed, and otherwise restarts it from the first
        slicer. Logic bench cases with idle asserted during calibration and at reset release.
      - Logic bench cases.
-     - Not built (pending).
+     - Logic bench case idle_in_calibration and rx_core_test run in CI.
    * - DR21
      - The coupling capacitors charge through the 56 kΩ divider with a common-mode time constant
        of hundreds of µs, so calibration after power-up would run with the pads near 0.4 V and
@@ -228,4 +240,4 @@ that shows it, where the part exists.
        after power-up, low in idle and in use, and starts calibration only then.
      - vcm_settle bench from discharged coupling capacitors, row vcm_settle at every corner and
        both temperature ends.
-     - vcm_settle run; the sequencer rule is pending.
+     - vcm_settle run. Logic bench case charge_sequence and rx_core_test run in CI.
