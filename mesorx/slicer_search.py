@@ -1,0 +1,185 @@
+import math
+from dataclasses import dataclass, field
+
+TRIM_LOW = -63
+TRIM_HIGH = 63
+
+
+class SearchError(ValueError):
+    pass
+
+
+def checked_density(value, code):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 <= value <= 1:
+        raise SearchError(f"density at code {code} is {value!r}, not a fraction from 0 to 1")
+    return float(value)
+
+
+@dataclass
+class Calibration:
+    code: int
+    rail: bool
+    found: int
+    densities: dict = field(default_factory=dict)
+
+
+def offset_steps(low=TRIM_LOW, high=TRIM_HIGH):
+    """The offset calibration search of rx_offset_cal over one slicer, as a generator.
+
+    It yields each trim code whose ones density it needs, is sent that density, and returns the
+    Calibration. The search bisects for the smallest code whose density is at most one half (a
+    positive code lowers the density), flags a slicer at a rail, and otherwise keeps whichever of
+    that code and the one below has its density nearer one half, the higher code on a tie. Each
+    code is measured once, so that two slicers' searches can share clock periods.
+    """
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            measured[code] = checked_density((yield code), code)
+        return measured[code]
+
+    lo, hi = low, high
+    while hi > lo:
+        mid = (lo + hi) // 2
+        if (yield from at(mid)) <= 0.5:
+            hi = mid
+        else:
+            lo = mid + 1
+    found = lo
+    if found == high and (yield from at(high)) > 0.5 or found == low and (yield from at(low)) <= 0.5:
+        return Calibration(found, True, found, measured)
+    at_found = yield from at(found)
+    below = yield from at(found - 1)
+    return Calibration(nearer_half(found, at_found, below), False, found, measured)
+
+
+def offset_search(density, low=TRIM_LOW, high=TRIM_HIGH):
+    """offset_steps driven by density(code), one code at a time."""
+    steps = offset_steps(low, high)
+    try:
+        code = next(steps)
+        while True:
+            code = steps.send(density(code))
+    except StopIteration as done:
+        return done.value
+
+
+def nearer_half(code, density_at_code, density_below):
+    """The code or the one below, whichever density lies nearer one half; the code on a tie."""
+    return code - 1 if abs(density_below - 0.5) < abs(density_at_code - 0.5) else code
+
+
+def recheck(calibration, density):
+    """The search's result under other conditions, from the densities at the code that the
+    bisection found and the code below, measured again. None when the bisection would now end
+    elsewhere, or at a rail, so that the search must run again."""
+    found = calibration.found
+    if calibration.rail or found in (TRIM_LOW, TRIM_HIGH):
+        return None
+    at_found = checked_density(density(found), found)
+    below = checked_density(density(found - 1), found - 1)
+    if not below > 0.5 >= at_found:
+        return None
+    return Calibration(nearer_half(found, at_found, below), False, found, {found: at_found, found - 1: below})
+
+
+@dataclass
+class Reading:
+    decision: int
+    input: float
+
+
+def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds):
+    """The thresholds of slicers that decide on one stimulus, found together from their decisions.
+
+    evaluate(level) applies a stimulus level and returns {name: Reading}: each slicer's decision
+    (1 for a one) and the differential at its input. From the first level, the level steps
+    outwards, doubling, for each slicer whose decisions have not yet changed, and then bisects
+    whichever bracket is widest at the slicers' inputs, until every bracket is narrower than
+    tolerance. Every level serves every slicer. A threshold is the input midway across its final
+    bracket. limit counts levels; bounds limits the levels that may be applied.
+    """
+    if not names:
+        raise SearchError("there is no slicer to search")
+    if not step > 0 or not tolerance > 0:
+        raise SearchError("a threshold search needs a positive step and tolerance")
+    low_bound, high_bound = bounds
+    readings = {}
+    stride = {name: step for name in names}
+
+    def run(level):
+        if not low_bound <= level <= high_bound or level in readings:
+            raise SearchError(f"the search needs a level beyond {low_bound:.4g} to {high_bound:.4g}")
+        if len(readings) >= limit:
+            raise SearchError(f"no threshold within {limit} levels")
+        found = evaluate(level)
+        for name in names:
+            reading = found.get(name)
+            if reading is None or reading.decision not in (0, 1) or not math.isfinite(reading.input):
+                raise SearchError(f"level {level:.4g} gave no usable reading for {name}")
+        readings[level] = found
+
+    def bracket(name):
+        zeros = [level for level in readings if readings[level][name].decision == 0]
+        ones = [level for level in readings if readings[level][name].decision == 1]
+        below = max((level for level in zeros if not ones or level < min(ones)), default=None)
+        above = min((level for level in ones if below is not None and level > below), default=None)
+        return below, above, zeros, ones
+
+    run(first)
+    while True:
+        widest, width = None, tolerance
+        for name in names:
+            below, above, zeros, ones = bracket(name)
+            if below is None or above is None:
+                widest = None
+                if not ones:
+                    run(min(max(readings) + stride[name], high_bound))
+                else:
+                    run(max(min(readings) - stride[name], low_bound))
+                stride[name] *= 2
+                break
+            span = readings[above][name].input - readings[below][name].input
+            if span > width:
+                widest, width = (below, above), span
+        else:
+            if widest is None:
+                break
+            run((widest[0] + widest[1]) / 2)
+    result = {}
+    for name in names:
+        below, above, _, _ = bracket(name)
+        result[name] = (readings[below][name].input + readings[above][name].input) / 2
+    return result
+
+
+def monotonic(thresholds):
+    """1 when the threshold rises with every step of code, else 0."""
+    if len(thresholds) < 2:
+        raise SearchError("monotonicity needs at least two codes")
+    values = [thresholds[code] for code in sorted(thresholds)]
+    if not all(math.isfinite(value) for value in values):
+        raise SearchError("a threshold is not a number")
+    return int(all(later > earlier for earlier, later in zip(values, values[1:])))
+
+
+def step_near_zero(thresholds):
+    """The threshold change a code between the nearest measured codes either side of zero."""
+    below = [code for code in thresholds if code < 0]
+    above = [code for code in thresholds if code > 0]
+    if not below or not above:
+        raise SearchError("the step near zero needs a code either side of zero")
+    low, high = max(below), min(above)
+    return (thresholds[high] - thresholds[low]) / (high - low)
+
+
+def worst(values):
+    """The name and value of the entry of largest magnitude."""
+    if not values:
+        raise SearchError("there is nothing to pick a worst from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"{name} is {value!r}, not a number")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
