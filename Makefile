@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed plots clean
+.PHONY: all netlist lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed plots clean
 
 all: netlist
 
@@ -25,6 +25,13 @@ lane: netlist
 
 slicer-tap: netlist
 	signoff sim signoff/mesorx.toml slicer_tap --corner ss
+
+slicer-dac: netlist
+	signoff sim signoff/mesorx.toml slicer_dac_step --corner $(CORNER)
+
+# the 20 mismatch samples of the slicer_offset row, two at a time
+slicer-trim: netlist
+	signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt
 
 ctle-ac: netlist
 	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER)

@@ -1,10 +1,15 @@
-clk_buf transient with four slicers and four deserialisers as its load
+clk_buf transient on the lane, four slicers and four deserialisers as its load
+
+.include spice/ctle.spice
+.include spice/rx_lane.spice
 
 .param period=1.25n
 
-* supplies, the clock buffer alone on vclk
-vclk vddc 0 {vdd}
-vload vddl 0 {vdd}
+* supplies, the clock buffer alone on vddc
+vddc vddc 0 {vdd}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vlow low 0 0
 
 * bench clock, 800 MHz, 0.7 to 1.1 V a side behind 50 ohm
 vckp ckp_src 0 pulse(0.7 1.1 0.2n 50p 50p 575p {period})
@@ -16,41 +21,46 @@ rckn ckn_src ckn 50
 vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
-xclk ckp ckn pd rst ck0 ck180 ckshift ck400 clk_word vddc 0 clk_buf
+* bench transmitter in electrical idle, DC-coupled at the termination's common mode
+vpadp rxp_open 0 {2*vdd/3}
+vpadn rxn_open 0 {2*vdd/3}
+rpadp rxp_open rxp 50
+rpadn rxn_open rxn 50
 
-* slicers, the even pair on ck0 and the odd pair on ck180
-vsump sump 0 1.37
-vsumn sumn 0 1.35
-ibde vddl ibde 25u
-ibee vddl ibee 25u
-ibdo vddl ibdo 25u
-ibeo vddl ibeo 25u
-xde sump sumn ck0 de_q de_qb ibde 0 0 0 0 0 0 0 vddl 0 slicer
-xee sump sumn ck0 ee_q ee_qb ibee 0 0 0 0 0 0 0 vddl 0 slicer
-xdo sump sumn ck180 do_q do_qb ibdo 0 0 0 0 0 0 0 vddl 0 slicer
-xeo sump sumn ck180 eo_q eo_qb ibeo 0 0 0 0 0 0 0 vddl 0 slicer
+* boost code 0, tap off, trim code 0: the slicers, summers and CTLE on bias_gen as in the lane
+xlane rxp rxn ckp ckn pd rst low
++ low low low low low low low low low low
++ low low low low low low
++ low low low low low low low
++ low low low low low low low
++ low low low low low low low
++ low low low low low low low
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
++ clk_word vdda vddd vddc 0 rx_lane
 
-* deserialisers, each capturing on the phase opposite its slicer's
-xdesde de_q ck180 ckshift clk_word dout0 dout2 dout4 dout6 vddl 0 deser_1to4
-xdesee ee_q ck180 ckshift clk_word eout0 eout2 eout4 eout6 vddl 0 deser_1to4
-xdesdo do_q ck0 ckshift clk_word dout1 dout3 dout5 dout7 vddl 0 deser_1to4
-xdeseo eo_q ck0 ckshift clk_word eout1 eout3 eout5 eout7 vddl 0 deser_1to4
-
-* estimated wire
-cwck0 ck0 0 50f
-cwck180 ck180 0 50f
-cwckshift ckshift 0 50f
-cwck400 ck400 0 20f
-cwword clk_word 0 50f
-* estimated gearbox clock tree input on clk_word
-cgearbox clk_word 0 30f
-cwq de_q 0 20f
-cwqe ee_q 0 10f
-cwqo do_q 0 20f
-cwqeo eo_q 0 10f
+* gearbox inputs and its clock tree on clk_word
+cgear0 dout0 0 10f
+cgear1 dout1 0 10f
+cgear2 dout2 0 10f
+cgear3 dout3 0 10f
+cgear4 dout4 0 10f
+cgear5 dout5 0 10f
+cgear6 dout6 0 10f
+cgear7 dout7 0 10f
+cgeare0 eout0 0 10f
+cgeare1 eout1 0 10f
+cgeare2 eout2 0 10f
+cgeare3 eout3 0 10f
+cgeare4 eout4 0 10f
+cgeare5 eout5 0 10f
+cgeare6 eout6 0 10f
+cgeare7 eout7 0 10f
+cgearclk clk_word 0 30f
 
 .control
 set num_threads=1
+save v(ckp) v(ckn) v(xlane.ck0) v(xlane.ck180) v(xlane.ckshift) v(xlane.ck400) v(clk_word) v(vddc) i(vddc)
 tran 25p 45n
 
 let vh = mean(v(vddc))/2
@@ -61,12 +71,12 @@ let t0 = 30n
 * delay from the bench clock to each output
 meas tran tckp when v(ckp)=$&vh rise=1 td=$&t0 > /dev/null
 meas tran tckn when v(ckn)=$&vh rise=1 td=$&t0 > /dev/null
-meas tran t0rise when v(ck0)=$&vh rise=1 td=$&tckp > /dev/null
-meas tran t180fall when v(ck180)=$&vh fall=1 td=$&tckp > /dev/null
-meas tran t0fall when v(ck0)=$&vh fall=1 td=$&tckn > /dev/null
-meas tran t180rise when v(ck180)=$&vh rise=1 td=$&tckn > /dev/null
-meas tran tshiftrise when v(ckshift)=$&vh rise=1 td=$&tckn > /dev/null
-meas tran t400 when v(ck400)=$&vh cross=1 td=$&tckp > /dev/null
+meas tran t0rise when v(xlane.ck0)=$&vh rise=1 td=$&tckp > /dev/null
+meas tran t180fall when v(xlane.ck180)=$&vh fall=1 td=$&tckp > /dev/null
+meas tran t0fall when v(xlane.ck0)=$&vh fall=1 td=$&tckn > /dev/null
+meas tran t180rise when v(xlane.ck180)=$&vh rise=1 td=$&tckn > /dev/null
+meas tran tshiftrise when v(xlane.ckshift)=$&vh rise=1 td=$&tckn > /dev/null
+meas tran t400 when v(xlane.ck400)=$&vh cross=1 td=$&tckp > /dev/null
 meas tran twordrise when v(clk_word)=$&vh rise=1 td=$&t0 > /dev/null
 let tstart = twordrise - 1.25n
 meas tran tlaunchrise when v(ckp)=$&vh rise=1 td=$&tstart > /dev/null
@@ -87,9 +97,9 @@ echo "clk_word_rise_delay_ps = $&clk_word_rise_delay_ps"
 echo "clk_word_fall_delay_ps = $&clk_word_fall_delay_ps"
 
 * duty cycle and skew of the two slicer phases
-meas tran t0fallnext when v(ck0)=$&vh fall=1 td=$&t0rise > /dev/null
-meas tran t180fallnext when v(ck180)=$&vh fall=1 td=$&t180rise > /dev/null
-meas tran t180risenext when v(ck180)=$&vh rise=1 td=$&t0rise > /dev/null
+meas tran t0fallnext when v(xlane.ck0)=$&vh fall=1 td=$&t0rise > /dev/null
+meas tran t180fallnext when v(xlane.ck180)=$&vh fall=1 td=$&t180rise > /dev/null
+meas tran t180risenext when v(xlane.ck180)=$&vh rise=1 td=$&t0rise > /dev/null
 let ck0_duty_error_ps = (t0fallnext - t0rise)*1e12 - 625
 let ck180_duty_error_ps = (t180fallnext - t180rise)*1e12 - 625
 let skew_rise_ps = (t180fall - t0rise)*1e12
@@ -104,17 +114,17 @@ echo "phase_error_ps = $&phase_error_ps"
 * edges, 20 to 80 percent
 let vlo = 0.4*vh
 let vhi = 1.6*vh
-meas tran ta when v(ck0)=$&vlo rise=1 td=$&t0 > /dev/null
-meas tran tb when v(ck0)=$&vhi rise=1 td=$&ta > /dev/null
+meas tran ta when v(xlane.ck0)=$&vlo rise=1 td=$&t0 > /dev/null
+meas tran tb when v(xlane.ck0)=$&vhi rise=1 td=$&ta > /dev/null
 let ck0_rise = tb - ta
-meas tran ta when v(ck0)=$&vhi fall=1 td=$&t0 > /dev/null
-meas tran tb when v(ck0)=$&vlo fall=1 td=$&ta > /dev/null
+meas tran ta when v(xlane.ck0)=$&vhi fall=1 td=$&t0 > /dev/null
+meas tran tb when v(xlane.ck0)=$&vlo fall=1 td=$&ta > /dev/null
 let ck0_fall = tb - ta
-meas tran ta when v(ck180)=$&vlo rise=1 td=$&t0 > /dev/null
-meas tran tb when v(ck180)=$&vhi rise=1 td=$&ta > /dev/null
+meas tran ta when v(xlane.ck180)=$&vlo rise=1 td=$&t0 > /dev/null
+meas tran tb when v(xlane.ck180)=$&vhi rise=1 td=$&ta > /dev/null
 let ck180_rise = tb - ta
-meas tran ta when v(ck180)=$&vhi fall=1 td=$&t0 > /dev/null
-meas tran tb when v(ck180)=$&vlo fall=1 td=$&ta > /dev/null
+meas tran ta when v(xlane.ck180)=$&vhi fall=1 td=$&t0 > /dev/null
+meas tran tb when v(xlane.ck180)=$&vlo fall=1 td=$&ta > /dev/null
 let ck180_fall = tb - ta
 meas tran ta when v(clk_word)=$&vlo rise=1 td=$&t0 > /dev/null
 meas tran tb when v(clk_word)=$&vhi rise=1 td=$&ta > /dev/null
@@ -136,7 +146,7 @@ echo "clk_word_rise_ps = $&clk_word_rise_ps"
 echo "clk_word_fall_ps = $&clk_word_fall_ps"
 
 * supply current over eight cycles
-meas tran iclk avg i(vclk) from=30n to=40n > /dev/null
+meas tran iclk avg i(vddc) from=30n to=40n > /dev/null
 let supply_current_ma = -iclk*1e3
 echo "supply_current_ma = $&supply_current_ma"
 
@@ -165,7 +175,7 @@ echo "narrowest_low_ps = $&narrowest_low_ps"
 
 * idle, the operating point at time zero has pd asserted and the clock stopped
 op
-let idle_current_ua = -i(vclk)*1e6
+let idle_current_ua = -i(vddc)*1e6
 echo "idle_current_ua = $&idle_current_ua"
 .endc
 .end
