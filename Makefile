@@ -6,8 +6,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := $(wildcard rtl/*.sv)
+BOOST_TABLE := build/rtl/boost_table.svh
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
+LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
+LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed plots clean
+.PHONY: all netlist lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
 all: netlist
 
@@ -33,22 +38,79 @@ slicer-dac: netlist
 slicer-trim: netlist
 	signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt
 
+# with CODE, the boost at that code on the model's temperature grid, outside CI
+TEMPERATURES := -40,-10,27,95,125
+
 ctle-ac: netlist
+ifdef CODE
+	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER) --at temp=$(TEMPERATURES) >build/ctle_ac.log
+	$(PYTHON) -m mesorx.boost_temperature --code $(CODE) --corner $(CORNER)
+else
 	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER)
+endif
 
 # one bench at the crossed corners, outside CI
 crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
 
-test: netlist
+# characterise the model at the corner's own temperature and supply, build it and run it open loop, outside CI
+model: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
+
+# the model bench at one corner: characterisation of both ends of the wake step, phase sweep,
+# training and the wake case, outside CI
+wake: netlist
+	signoff sim signoff/mesorx.toml model --corner $(CORNER)
+
+# the model's summer eye against a short transistor run of the same bits
+agreement: netlist
+	$(PYTHON) -m mesorx.model configure
+	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
+
+test: netlist lint reset-test logic-tests
 	$(PYTHON) -m pytest -q tests
 
-# the eye comes from the waveforms of the last make lane at tt
+# the boost decoder is generated from the CTLE code table, which is its only source
+$(BOOST_TABLE): spice/ctle_codes.csv mesorx/boost_table.py
+	$(PYTHON) -m mesorx.boost_table $< $@
+
+build/rtl/prbs%.txt: mesorx/prbs.py mesorx/rtl_vectors.py
+	$(PYTHON) -m mesorx.rtl_vectors $* $@
+
+lint: $(BOOST_TABLE)
+	verilator --lint-only -Wall -Ibuild/rtl --top-module rx_core $(RTL)
+
+# yosys stops with an error on any latch
+synth: $(BOOST_TABLE)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p 'read_slang -I build/rtl --top rx_core $(RTL); synth -flatten -top rx_core; tee -q -o build/rtl/latches.txt select -count $(LATCHES); select -assert-none $(LATCHES); tee -q -o build/rtl/synth.txt stat'
+	@echo "latches = $$(grep -o '^[0-9]*' build/rtl/latches.txt)"
+
+reset-test: $(BOOST_TABLE)
+	$(IVERILOG) -o build/rtl/reset_test.vvp tests/rtl/reset_test.sv $(RTL)
+	vvp -n build/rtl/reset_test.vvp | tee build/rtl/reset_test.log
+	grep -q '^reset_unknown_outputs = 0$$' build/rtl/reset_test.log
+
+# the self-checking logic bench, closed around the model characterised at tt, and the reset test
+logic-bench: netlist
+	signoff sim signoff/mesorx.toml logic --corner tt
+
+logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt
+	for test in $(LOGIC_TESTS); do \
+	  $(IVERILOG) -o build/rtl/$$test.vvp tests/rtl/$${test}_test.sv $(RTL); \
+	  vvp -n build/rtl/$$test.vvp | tee build/rtl/$$test.log; \
+	  grep -q "^PASS $$test" build/rtl/$$test.log; \
+	done
+
+# the eye comes from the waveforms of the last make lane at tt, the training trace from the
+# last make wake at tt
 LANE_RUN ?= build/signoff/mesorx/spec/lane/tt
+MODEL_RUN ?= build/signoff/mesorx.sim.model/spec/model/tt
 
 plots:
 	$(PYTHON) -m mesorx.plots channel
 	$(PYTHON) -m mesorx.plots eye $(LANE_RUN)
+	$(PYTHON) -m mesorx.plots trace $(MODEL_RUN)
 
 clean:
 	rm -rf build

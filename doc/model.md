@@ -1,0 +1,297 @@
+# Lane model
+
+`rx_lane_model` (`model/rx_lane_model.sv`) is a real-number SystemVerilog model of the analog lane, from the bench transmitter to dout, eout and clk_word. It runs under Verilator with the real logic and takes every figure from a parameter file that `mesorx/characterise.py` writes from block simulations at one temperature and supply of the corner being run. No parameter file is committed.
+
+The model works one unit interval per event. Each event computes 32 samples of the differential pad voltage from the channel's pulse response, passes them through each summer's sections, compression and tap term, and decides every sampling instant that falls among them. One million PRBS31 bits take about 8 s on this machine.
+
+## Ports
+
+The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side ports drive the transmitter and the bench clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| pd, rst, charge | in | as the lane, except that charge has no effect |
+| rs[3:0], cs[1:0], rd[1:0], peak[1:0] | in | CTLE banks, looked up in the code table of the parameter file |
+| tap[5:0] | in | tap magnitude tap[4:0], sign tap[5] |
+| trim_de, trim_do, trim_ee, trim_eo [6:0] | in | trim magnitude [5:0], sign [6] |
+| dout[7:0], eout[7:0] | out | bit 0 the oldest, dout[2i] even and dout[2i+1] odd, changing on the falling edge of clk_word |
+| clk_word | out | 200 MHz, stopped while pd or rst is asserted or the bench clock is stopped |
+| symbol | in (int) | transmitter symbol: +1, -1, or 0 for electrical idle |
+| symbol_clock | out | rises at the start of each unit interval, and the model reads symbol half a unit interval later |
+| clock_phase | in (real, ps) | bench clock phase, see Phase convention |
+| clock_stop | in | stops the bench clock |
+| blend | in (real) | 0 uses point a, 1 point b, and values between interpolate every parameter |
+
+| Plusarg | Description |
+|---|---|
+| +model_a=FILE | parameter file of point a (required) |
+| +model_b=FILE | parameter file of point b (default: point a) |
+| +seed=N | seed of the noise, jitter and turn-on draws (default 1) |
+| +noise=0 | turns slicer noise and clock jitter off |
+| +offset_de=V (do, ee, eo) | slicer offset in volts at the slicer input (default 0) |
+| +summer_file=FILE | writes time in ps and both summer outputs at every sample |
+| +decision_file=FILE | writes each sampling instant, its half, the summer output there and both decisions |
+| +dump_dac=FILE | writes each slicer's interpolated threshold at every trim code |
+| +record_from_ns=T, +record_to_ns=T | write the summer and decision files only between these times (default the whole run) |
+
+A parameter file with a second-order section whose poles are not inside the unit circle is refused when it is read. At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
+
+## Signal path
+
+The pad voltage is the sum of each symbol times the pulse response at the pad for the boost code in use. Each summer output is the pad voltage through that summer's three second-order sections, then through tanh(c x) / c, plus the tap term. The tap term is the tap weight of the code and sign in use, positive when the other half's last data decision was a one and negative when it was a zero, and it changes the slicer delay after that decision's instant.
+
+Even bits are sampled at each bench clock edge plus clock_delay_even, odd bits half a clock period later plus clock_delay_odd. Each instant is moved by a normal draw of the jitter. The summer output there, found by linear interpolation between samples, gets one normal draw of the noise, which both slicers of that half see. A slicer decides one when that value exceeds its DAC threshold at its trim code plus its offset. The thresholds between the measured codes are interpolated by piecewise cubic Hermite polynomials with Fritsch-Carlson slopes, so that the curve stays monotonic and passes through every measured point.
+
+The word clock follows clk_buf. After pd and rst fall, the model counts bench clock edges. At edge word_edges it raises clk_word word_rise_delay later, lowers it two edges on after word_fall_delay, and repeats every four edges. At each falling edge, dout and eout take the last four whole pairs of even and odd decisions whose odd instant lies before the word clock's last rise. The word framing and latency are therefore not those of the transistor deserialiser to the bit, but the order within a word is.
+
+For turn_on after pd falls, and after time zero, each decision is a random bit. While pd is asserted the summer outputs are zero and every decision is zero. A stopped bench clock gives no sampling instants and no word clock edges.
+
+Blend interpolates every parameter linearly between the points. The pulse responses, delays, tap weights, thresholds, compression, noise and jitter are mixed directly. Each point keeps its own sections, and their outputs are mixed, which is exact for the linear path.
+
+## Parameters
+
+Times are in seconds and voltages in volts at the summer output or slicer input, unless stated.
+
+| Record | Count | Description | Source |
+|---|---|---|---|
+| unit_interval, samples_per_ui, clock_period | 1 each | 625 ps, 32, 1.25 ns | |
+| temperature, supply | 1 each | the characterised point | |
+| bank_rs, bank_cs, bank_rd, bank_peak | 16 each | code table | spice/ctle_codes.csv |
+| pulse_start_ui, pulse_length_ui | 1 each | window of the pulse responses in whole unit intervals | ac |
+| pulse | 16 × length × 32 | differential pad voltage for one +1 symbol, each boost code | ac |
+| sections_even, sections_odd | 16 × 3 × 5 | b0, b1, b2, a1, a2 of each section, each code | ac |
+| compression | 16 | c of tanh(c x) / c in 1/V | runs |
+| tap_positive, tap_negative | 32 each | tap weight for a previous one, codes 0 to 31 of each sign | taps |
+| dac_points, dac_codes | 1, points | trim codes measured | slicer DAC |
+| dac_de, dac_do, dac_ee, dac_eo | points each | threshold at the slicer input | slicer DAC |
+| noise_even, noise_odd | 16 each | rms noise at the summer output | ac |
+| jitter | 1 | rms jitter of the sampling instants | clock (estimate) |
+| clock_delay_even, clock_delay_odd | 1 each | bench clock edge to ck0 and ck180 at the slicers | clock |
+| slicer_delay | 1 | ck0 to the data slicer's latch output | clock |
+| word_edges, word_rise_delay, word_fall_delay | 1 each | word clock release count and delays | clock |
+| turn_on | 1 | pd falling to settled summers | wake |
+| data_delay | 16 | peak of the pulse response at the even summer output after the symbol starts | ac |
+
+## Characterisation
+
+`python3 -m mesorx.characterise --temp T --vdd V` runs under `signoff sim`, which sets `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. It writes a header that is the corner's own with a second `.temp` and `.param vdd` after it, which override the first in ngspice. Each run checks the temperature ngspice reports and the supply it took. The benches are plain decks in their own folders, one thread each and at most two at once. They use the cells of the netlist, the wire estimates of `spice/rx_lane.spice` and their bias from `bias_gen`. The figures of the cells are never part of the code.
+
+| Bench | Circuit | Measures |
+|---|---|---|
+| operating | pad, CTLE, summers, four slicers in reset and bias_gen, the data slicers' latches held at one by .ic | the operating point, written as .nodeset lines for the later benches |
+| ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
+| taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
+| runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
+| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
+| wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
+| slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
+
+The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
+
+The pulse response comes from the frequency domain. The transmitter (±0.4 V open-circuit a side behind 50 Ω with 200 fF, 50 ps edges) drives the stripline of `mesorx/channel.py`, its ladder and delay line, into half of the measured differential pad impedance of each code. The transmitter's coupling capacitors are left out. The window keeps every unit interval where a response exceeds 0.2 % of its peak, from two unit intervals before.
+
+The compression coefficient is the c that best maps the linear path's response to the measured pad voltage onto the measured summer outputs over each code's long runs. Codes between 0 and 15 are interpolated linearly. The tap weight is the change of each summer's output from code 0 of the same sign, the mean of both summers, with its sign set by the polarity of the latch output that the clock bench sees.
+
+The characterisation also reports the boost of each code from the pad to each summer output, the gain at 800 MHz over the gain at 10 MHz (the lowest frequency of the AC run). The model bench counts a code whose boost does not rise above the code below as a failed assertion, because the boost loop relies on it.
+
+The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .noise run at each code, taken at the even summer and used for both. The slicers' own noise is not included. The jitter cannot come from a .noise run because the clock path switches, so it is stated as an estimate, the kT/C noise of the lane's ck0 wire divided by the slew of the ck0 edge, which is a lower bound.
+
+The turn-on time is the time from pd falling until both summers' differential outputs stay within 5 mV of their final values and their common modes within 50 mV. The differential settles in about 28 ns at the typical corner, and the common mode still creeps by a few millivolts after 100 ns. The word clock is measured from pd falling while the bench clock runs.
+
+## Phase convention
+
+The bench clock phase is the time at which the bench clock source begins its rising edge (the delay of the `pulse` source on ckp, 0.7 to 1.1 V with 50 ps edges, as in the lane bench), counted from the start of the transmitter's symbol 0, which is the centre of that symbol's leading edge. The model's symbol k starts at k unit intervals.
+
+The summers carry symbol k's main cursor near k unit intervals plus data_delay. The even slicers sample at the bench clock edges plus clock_delay_even. The point within the eye at which the model samples is therefore the phase plus the clock delay less the data delay, modulo a unit interval. A phase one unit interval later samples the same point with the halves exchanged.
+
+The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is its `--phase`. To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay, as in silicon (DR19).
+
+## Running
+
+`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
+
+`make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.45, 6.54, 6.63, 6.53 and 6.35 dB (schematic).
+
+`python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+
+## Characterised figures
+
+The figures below come from `make model CORNER=tt`, `ss` and `ff` at each corner's own temperature and supply, and from the bench model_point at tt, 57 °C and 1.71 V, the other end of the typical wake step. All are from the schematic netlist. Each open-loop run is 100,000 PRBS31 bits at boost code 8 with the tap off, noise and jitter on, at the phase that centres the model's eye.
+
+| Figure | tt 27 °C 1.8 V | tt 57 °C 1.71 V | ss 125 °C 1.71 V | ff -40 °C 1.89 V |
+|---|---|---|---|---|
+| Worst rms error of the 32 fits | 0.194 dB, 1.26° | 0.153 dB, 0.99° | 0.104 dB, 0.68° | 0.177 dB, 1.14° |
+| Peak of the pulse response at the pad | 142.5 mV | 143.3 mV | 154.4 mV | 130.4 mV |
+| Largest compression coefficient | 0.565 /V | 0 | 0.982 /V | 0 |
+| Tap weight at code 31, positive sign | -55.43 mV | -54.80 mV | -53.23 mV | -51.62 mV |
+| Largest summer output noise | 2.48 mV | 2.51 mV | 2.90 mV | 1.97 mV |
+| Jitter (estimate) | 0.016 ps | 0.018 ps | 0.023 ps | 0.011 ps |
+| Bench clock to ck0 | 425.7 ps | 463.9 ps | 499.2 ps | 340.5 ps |
+| ck0 to the data slicer's latch | 166.5 ps | 184.2 ps | 224.1 ps | 120.5 ps |
+| pd falling to the first clk_word edge | 20.83 ns | 20.90 ns | 20.99 ns | 20.68 ns |
+| Turn-on time | 38.6 ns | 39.1 ns | 41.3 ns | 32.5 ns |
+| CPU of the run | | 307 s | 345 s | 484 s |
+| Open-loop errors, bits | 0 of 99,869 | | 0 of 99,869 | 0 of 99,867 |
+
+The CPU of a make model run includes the model's build and runs, about 1.2 minutes, and that of model_point is the characterisation alone. The characterisation took 4.5 to 7 CPU minutes a point on this machine, against an aim of about 3. The clock bench was over half of it, because its word clock has to run 17 bench clock periods past pd falling with every slicer and deserialiser on the clock. It now runs under KLU. Its deck was run under both solvers at tt, ss and ff, each at the corner's own temperature and supply, and every figure it gives (both clock delays, the slicer delay, the word clock's release count and delays, and the slew of ck0) agreed to well under 1 fs, while KLU took 107 s against 168 s at tt. The figures in the table above were taken before that change, except the tt column's, from a later run of `make model CORNER=tt` that took 314 CPU seconds in all. The drive of the runs bench was later made a behavioural source, because a pwl voltage source puts a breakpoint at each of its points. At tt, 27 °C and 1.8 V that took the run from 3,101 to 1,366 time points and from 60 to 28 s, with the pad and summer waveforms within 0.5 mV of the earlier ones. In the model bench runs below a point took 166 to 242 CPU seconds.
+
+## Agreement
+
+`mesorx/agreement.py` characterises the point, runs the model on 96 bits of PRBS7 at boost code 8 with the tap off and no noise, and runs the transistors on the same bits. The transistor run holds the bench transmitter, the channel, and the pad, CTLE, summers and slicers in reset on bias_gen, with the same wire estimates. Both eyes are taken at the model's own sampling instants over bits 16 to 95, pooled over both halves.
+
+| Figure | Transistors (schematic) | Model |
+|---|---|---|
+| Eye height at the summer outputs | 147.66 mV | 148.22 mV |
+| Eye width at the summer outputs | 0.878 UI | 0.891 UI |
+| Model eye height against the transistors | | +0.39 % |
+| Rms difference of the summer outputs | | 3.96 mV |
+
+These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the DAC curve of the stand-in described below, which has no effect on this check.
+
+## Closed-loop testbench
+
+`model/tb_closed.sv` connects `rx_core` to `rx_lane_model` port for port, so that the real logic calibrates, trains and tracks on the model. The bench drives rst_n, idle and the register bus, the transmitter's symbols, and the model's clock_phase, clock_stop and blend. The transmitter sends PRBS7 or PRBS31 from the Fibonacci register of `mesorx/prbs.py` and holds electrical idle (symbol 0) while cal_done is low. Its register keeps its state through idle, so the pattern goes on where it stopped.
+
+The bench runs a script of steps, one a line, and prints each result as `LABEL_NAME = value`. At the end it prints `trace_rows`, `bench_failures` (register accesses that saw no clk_core within 100 µs), `script_done = 1`, and the model prints `assertion_failures`. A run that reaches +limit_ns of simulated time stops without `script_done`.
+
+| Step | Action | Prints |
+|---|---|---|
+| reset | rst_n low for 50 ns, then high | |
+| write ADDRESS VALUE | register write on clk_core | |
+| read LABEL ADDRESS | register read on clk_core | LABEL |
+| wait NS | waits | |
+| state LABEL CODE NS | waits up to NS for the sequencer state | LABEL_met, LABEL_ns |
+| lock LABEL VALUE NS, cal_done LABEL VALUE NS | waits up to NS for lock or cal_done to take VALUE | LABEL_met, LABEL_ns |
+| idle VALUE | the idle pin | |
+| clock VALUE | 0 stops the bench clock, 1 runs it | |
+| phase PS | bench clock phase, see Phase convention | |
+| blend VALUE | the model's blend | |
+| source MODE | auto (idle until cal_done, then PRBS), prbs, idle, one, zero or alternate | |
+| count LABEL BITS | finds the newest 64 received bits among the last 16,384 sent, then compares BITS received bits with the sent ones | LABEL_synced, LABEL_errors, LABEL_bits |
+| density LABEL WORDS | over WORDS words, each half's data ones and the error ones among them | LABEL_even_ones, LABEL_even_above, LABEL_odd_ones, LABEL_odd_above |
+| codes LABEL | every code and flag, read from the logic without the bus, so also with the clock stopped | LABEL_state, LABEL_boost, LABEL_tap, LABEL_level_even, LABEL_level_odd, the four LABEL_trim_, LABEL_lock, LABEL_cal_done, LABEL_calibration_fail, LABEL_alarms, LABEL_error_count, LABEL_bit_count, LABEL_discarded, LABEL_pd, LABEL_charge, LABEL_word_edges (clk_word rising edges since the start), LABEL_time_ns |
+| mark LABEL | | LABEL_ns |
+
+A count that finds no match within 8,192 received bits, for a lane that is dead or sends something other than the pattern, prints `LABEL_synced = 0` and counts every bit as an error. The bench compares the received bits with those sent and never with a checker, so an all-zero lane can't pass.
+
+| Plusarg | Description |
+|---|---|
+| +script=FILE | the steps (required) |
+| +trace=FILE | writes the trace below |
+| +prbs=7 or 31, +prbs_seed=N | pattern and seed of the transmitter (31 and 1) |
+| +source=MODE | the transmitter's mode at the start (auto) |
+| +source_stop_ns=NS, +source_start_ns=NS | electrical idle from one time, and auto again from another |
+| +phase=PS, +blend=VALUE | clock phase and blend at the start |
+| +limit_ns=NS | simulated time after which the run stops |
+
+The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the others) pass through.
+
+The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop, the transmitter's mode (the index in the list above) and the slicer under offset search (0 to 3 for de to eo, −1 when none).
+
+`mesorx/closed_loop.py` drives it. `build(folder)` generates the boost decoder from the CTLE code table and builds the testbench with the RTL through `mesorx.model.build`. A `Script` collects the steps and the names of the figures they print. `run(executable, folder, script, parameters, ...)` runs it with the plusargs above, and returns the figures, the trace and the run's own CPU seconds. Its `plusargs` adds any other plusarg. A missing or garbled figure or trace row, a script that did not finish and a non-zero exit all fail with `ClosedLoopError`.
+
+### Training
+
+`train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. The write waits 200 ns after rst_n rises, because the register block leaves reset two clk_core cycles after clk_word starts and an earlier write is lost. `power_up(script)` adds the same steps to a script of its own. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
+
+`train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
+
+At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file that the logic bench's characterisation wrote (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 182 to 260 ps only. The runs took 86 CPU seconds after a build of about 80.
+
+| Figure | Result |
+|---|---|
+| Error-free phases | 20 of 24 |
+| Phase | 533.9 ps |
+| Boost code | 15 |
+| Tap | −31 |
+| dLev, even and odd | 38 and 38 |
+| Trims de, do, ee, eo | 0, 0, 38, 38 |
+| Errors after the final training | 0 of 20,000 bits |
+
+Both equaliser codes end at their rails at this phase, because the summers' second post-cursor stays positive at every boost code (see the logic manual's bench results).
+
+## Model bench
+
+The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) runs the wake case of the specification on the model at the corner being run. `make wake CORNER=tt` runs it outside CI. It characterises the two ends of the corner's wake step and only those, each with the benches above, and builds the closed-loop testbench with the logic.
+
+| Corner | First point | Second point |
+|---|---|---|
+| tt | 27 °C, 1.80 V | 57 °C, 1.71 V |
+| ss | 95 °C, 1.80 V | 125 °C, 1.71 V |
+| ff | −10 °C, 1.80 V | −40 °C, 1.89 V |
+
+### Steps
+
+1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of error-free phases.
+2. Wake case, one run with the first point as point a and the second as point b. The logic trains from reset at the first point, 20,000 bits are compared, and idle is asserted. Once the sequencer is in IDLE the bench clock stops and the blend moves from 0 to 1 in 20 steps of 1 µs, which is the temperature and supply step. The idle pin is then released and the clock restarts at the same source phase. The bench waits for lock, clears the checker's counters and compares 10^6 bits with those sent, then holds the counters and reads ERROR_COUNT, BIT_COUNT, ALARMS, STATUS and CALIBRATION_FAIL.
+3. Fresh training from reset at the second point alone, at the same phase, which ends when the sequencer reaches TRACK.
+4. Margin run, the training of the wake case repeated with the loops stopped once it tracks, and the summer outputs and decisions written over 10 µs.
+
+The transmitter sends PRBS31 from cal_done on, through idle, so the pattern runs on across the step. Every run uses seed 1.
+
+### Figures
+
+| Figure | Definition |
+|---|---|
+| wake_lock_us | from the fall of the idle pin to lock. A lock not seen within 20 µs gives 20. |
+| wake_errors | after lock, the largest of the checker's ERROR_COUNT, the testbench's own count against the bits sent, and the number of times lock fell. A comparison that never finds the pattern counts every bit. |
+| wake_bits | the smaller of the checker's BIT_COUNT and the testbench's compared bits, at least 10^6 |
+| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the codes 50 µs after the idle pin falls (from the trace) and those of the fresh training |
+| assertion_failures | the model's own count over every run, plus one for each failed check of the testbench below |
+| margin_1e12_mv | estimated vertical margin at a bit error ratio of 10^-12, below |
+
+The bench clears the checker's counters with a register write about 20 ns after it sees lock. The testbench's comparison starts at the same moment and must first match 64 received bits exactly, and a fall of lock in that gap counts as an error, so no bit after lock goes unchecked.
+
+The testbench's checks, each counted in assertion_failures:
+
+- every code in the trace of the wake run and of the fresh training within its range (boost 0 to 15, tap −31 to +31, dLev 0 to 63, trims −63 to +63);
+- training that reaches TRACK within 2.5 ms in both runs;
+- each set bit of ALARMS at the end of both runs: a loop held at its rail while tracking, a saturated error slicer code, and the time-outs of CALIBRATE, LEVEL, TRAIN and LOCK, which also cover the convergence of training;
+- STATUS at the end of both runs showing TRACK, cal_done and lock, pd low and no slicer at a rail, and CALIBRATION_FAIL at zero;
+- at both points, a boost that rises from each code to the next at each summer.
+
+### Margin at 1e-12
+
+The margin run records the noise-free summer outputs at every sample and each decision of the 10 µs window (16,000 bits) at the first point, the trained codes and the trained phase. The sent bits are checked against the PRBS31 recursion, and a window with an error gives no margin. For each data slicer the margin is the smallest distance of a one above, or a zero below, its threshold at its trim code, taken at the sampling instant and at 7.03 jitter sigmas either side of it, less 7.03 times the summer output noise at the trained boost code. It assumes Gaussian noise and jitter of the sizes the model states (the summer's integrated output noise from the .noise run, and the kT/C estimate of the clock jitter, which is a lower bound), no slicer noise, offset or metastability, and the worst inner eye of the recorded PRBS31 window, which is not the worst pattern of the channel. The stretch row gates nothing.
+
+### Results
+
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in. The runs took 6.3 to 7.0 minutes of wall time each, with at most two simulations at once, on a machine that other work shared, which also lengthens the CPU times.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Error-free phases of the sweep | 9 of 12 | 11 of 12 | 8 of 12 |
+| Trained phase | 520.8 ps | 520.8 ps | 599.0 ps |
+| Errors after training, first point | 0 of 20,000 | 0 of 20,000 | 0 of 20,000 |
+| Trained boost, tap, dLev even and odd | 15, −31, 38, 38 | 15, −31, 48, 49 | 15, −5, 24, 23 |
+| Codes 50 µs after wake | 15, −29, 38, 38 | 15, −31, 54, 54 | 15, −7, 24, 23 |
+| Fresh training at the second point | 15, −29, 38, 38 | 15, −31, 53, 54 | 15, −7, 23, 23 |
+| wake_lock_us | 0.47 | 0.47 | 0.47 |
+| wake_errors (checker, comparison, falls of lock) | 0 (0, 0, 0) | 0 (0, 0, 0) | 0 (0, 0, 0) |
+| wake_bits | 1,000,000 | 1,000,000 | 1,000,000 |
+| wake_code_steps | 0 | 1 (dLev even) | 1 (dLev even) |
+| assertion_failures | 2 (boost and tap rails) | 2 (boost and tap rails) | 1 (boost rail) |
+| margin_1e12_mv (estimate) | 99.38 | 96.70 | 50.03 |
+| CPU of the bench | 577 s | 647 s | 618 s |
+| of which the two characterisations | 213 s, 207 s | 227 s, 233 s | 224 s, 265 s |
+| of which the build, the sweep and the other runs | 85 s, 43 s, 29 s | 95 s, 56 s, 36 s | 90 s, 19 s, 19 s |
+
+The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
+
+The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At tt and ss the tap also ends at −31. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
+
+![training and wake at tt](plots/training_tt.png)
+
+The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the tap's move after the step.
+
+## What the model leaves out
+
+- The slicers' clock-dependent input load and kickback. The benches hold the slicers in reset.
+- The slicers' own input noise, their aperture and metastability, and the dependence of the slicer delay on input size (it is measured with 50 mV at the input).
+- Offsets of the CTLE and summers, which a bench can put at the slicers with the offset plusargs.
+- The shape of the tap term's transition, which is a step.
+- The transmitter's coupling capacitors, supply noise and crosstalk.
+- The deserialisers' exact word framing and latency.
+- The bias start-up at power-up, which is taken as a wake at time zero.
+
+Until `mesorx.slicer_dac` is merged, the characterisation takes the DAC curve from `mesorx/dac_standin.py`, which simulates nothing and returns the specification's nominal 4 mV a step.
