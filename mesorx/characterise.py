@@ -10,8 +10,8 @@ import numpy as np
 
 from . import measure, parameters, rational
 from .channel import DELAY, END_CAPACITANCE, IMPEDANCE, LADDER_DELAY, Stripline
-from .dac_standin import thresholds
 from .lane import CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, UNIT_INTERVAL, ctle_banks
+from .slicer_dac import thresholds
 from .spice import SimulationError, read_wrdata, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -673,6 +673,8 @@ def characterise(header, netlist, folder, temperature, vdd):
         ac_run = pool.submit(simulate, ac_deck(point, netlist, nodeset), folder / "ac", "ac", temperature)
         wake_run = pool.submit(simulate, wake_deck(point, netlist), folder / "wake", "wake", temperature)
         tap_run = pool.submit(simulate, tap_deck(point, netlist, vdd, nodeset), folder / "taps", "taps", temperature)
+        (folder / "dac").mkdir(exist_ok=True)
+        dac_run = pool.submit(thresholds, point, netlist, folder / "dac", vdd, DAC_CODES)
         ac = analyse_ac(folder / "ac", ac_run.result())
         if abs(ac["supply"] - vdd) > 1e-9:
             raise SimulationError(f"the runs took a supply of {ac['supply']:g} V, not {vdd:g} V")
@@ -692,8 +694,7 @@ def characterise(header, netlist, folder, temperature, vdd):
         weights = analyse_taps(folder / "taps", vdd, clock["polarity"])
         long_run.result()
         compression = analyse_long_runs(folder / "runs", sections)
-    (folder / "dac").mkdir(exist_ok=True)
-    curve = thresholds(point, netlist, folder / "dac", vdd, DAC_CODES)
+        curve = dac_run.result()
     if sorted(curve) != sorted(DAC_CODES):
         raise SimulationError("the DAC characterisation did not return a threshold for every code asked")
 

@@ -10,7 +10,7 @@ from .spice import SimulationError
 CODES = [-63, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63]
 SLICER = "de"
 TOLERANCE = 1e-3
-RELATIVE = 5e-3
+RELATIVE = 1e-2
 STEP = 3e-3
 LEVELS = 14
 STEP_GUESS = 4e-3
@@ -25,7 +25,14 @@ REACH_NEGATIVE = 3 * PATH_SIGMA
 
 
 def predicted(found, code):
-    """A first guess at a code's threshold from those already measured on the same side."""
+    """A first guess at a code's threshold, and whether it mirrors the opposite code about code 0."""
+    if -code in found and 0 in found and code:
+        return 2 * found[0] - found[-code], True
+    return extrapolated(found, code), False
+
+
+def extrapolated(found, code):
+    """A guess from the codes already measured on the same side and code 0."""
     side = sorted((known for known in found if known != 0 and (known > 0) == (code > 0)), key=lambda known: abs(known - code))
     zero = found.get(0, 0.0)
     points = side[:2] + ([0] if 0 in found else side[2:3])
@@ -50,11 +57,13 @@ def thresholds(header, netlist, folder, vdd, codes):
 
     The even data slicer is measured on the whole lane from the pads (bias_gen, the CTLE, both
     summers and all four slicers, the deserialisers, clk_buf from the 800 MHz bench clock),
-    with the other slicers at code 0 and the tap off. Codes are taken from 0 outwards on each
-    side, each from a guess that the codes before it give. The bench transmitter's DC level then
-    steps out from the guess until the slicer's decision changes, and bisects, one decision a
-    clock period in one running transient, until the bracket is narrower than 1 mV or 0.5 % of
-    the threshold at the slicer's input. The threshold is the input midway across the bracket.
+    with the other slicers at code 0 and the tap off. Codes are taken from 0 outwards, the
+    positive side first, each from a guess that the codes before it give. A negative code whose
+    positive twin is known starts from that twin's threshold mirrored about code 0, which the
+    symmetric DAC meets within a few millivolts. The bench transmitter's DC level then steps out
+    from the guess until the slicer's decision changes, and bisects, one decision a clock period
+    in one running transient, until the bracket is narrower than 1 mV or 1 % of the threshold at
+    the slicer's input. The threshold is the input midway across the bracket.
     Returns {code: threshold in volts}; a search that cannot end raises SimulationError.
     """
     codes = list(codes)
@@ -75,9 +84,9 @@ def thresholds(header, netlist, folder, vdd, codes):
 
         for code in sorted(codes, key=lambda code: (code < 0, abs(code))):
             lane.set_code(SLICER, code)
-            expected = predicted(found, code)
+            expected, mirrored = predicted(found, code)
             tolerance = max(TOLERANCE, RELATIVE * abs(expected))
-            step = max(STEP, 2 * RELATIVE * abs(expected)) / gain
+            step = (tolerance if mirrored else max(STEP, 2 * RELATIVE * abs(expected))) / gain
             try:
                 found[code] = shared_thresholds(evaluate, [SLICER], (expected - offset) / gain, step, tolerance, LEVELS,
                                                 (-PAD_LIMIT, PAD_LIMIT))[SLICER]

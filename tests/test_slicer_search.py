@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mesorx.slicer_dac import figure_name, predicted
+from mesorx.slicer_dac import extrapolated, figure_name, predicted
 from mesorx.slicer_deck import code_bits
 from mesorx.slicer_search import (Reading, SearchError, monotonic, offset_search, offset_steps, recheck,
                                   shared_thresholds, step_near_zero, worst)
@@ -144,8 +144,17 @@ def test_code_bits_are_magnitude_then_sign():
 
 def test_prediction_follows_a_quadratic_transfer():
     transfer = {code: 1e-3 + 4e-3 * code + 3e-5 * code ** 2 for code in (0, 8, 16)}
-    assert predicted(transfer, 24) == pytest.approx(1e-3 + 4e-3 * 24 + 3e-5 * 24 ** 2)
-    assert predicted({0: 1e-3}, -8) == pytest.approx(1e-3 - 32e-3)
+    assert extrapolated(transfer, 24) == pytest.approx(1e-3 + 4e-3 * 24 + 3e-5 * 24 ** 2)
+    assert predicted(transfer, 24) == (pytest.approx(1e-3 + 4e-3 * 24 + 3e-5 * 24 ** 2), False)
+    assert predicted({0: 1e-3}, -8) == (pytest.approx(1e-3 - 32e-3), False)
+
+
+def test_a_negative_code_mirrors_its_positive_twin_about_code_zero():
+    transfer = {0: 2e-3, 8: 40e-3, 16: 70e-3}
+    assert predicted(transfer, -8) == (pytest.approx(2 * 2e-3 - 40e-3), True)
+    assert predicted(transfer, -16) == (pytest.approx(2 * 2e-3 - 70e-3), True)
+    assert predicted(transfer, -24)[1] is False
+    assert predicted({8: 40e-3, 16: 70e-3}, -8)[1] is False
     assert [figure_name(code) for code in (-8, 0, 63)] == ["threshold_neg8_mv", "threshold_0_mv", "threshold_pos63_mv"]
 
 

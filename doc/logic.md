@@ -242,7 +242,7 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 
 `tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update.
 
-The figures below come from `make logic-bench` (tt, 27 °C, 1.8 V, schematic netlist, the DAC stand-in of the model manual). Every case passed, and the bench printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 208 and 260 ps only, and the cases ran at 546.9 ps.
+The figures below come from `make logic-bench` (tt, 27 °C, 1.8 V, schematic netlist, the nominal DAC curve of the model manual). Every case passed, and the bench printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 208 and 260 ps only, and the cases ran at 546.9 ps.
 
 | Case | Result | Figures | CPU s |
 |---|---|---|---|

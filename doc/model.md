@@ -84,7 +84,7 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
 | clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
-| slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
+| slicer DAC | the whole lane from the pads on bias_gen, clocked by clk_buf, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
 
 The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
 
@@ -146,7 +146,7 @@ The CPU of a make model run includes the model's build and runs, about 1.2 minut
 | Model eye height against the transistors | | +0.39 % |
 | Rms difference of the summer outputs | | 3.96 mV |
 
-These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the DAC curve of the stand-in described below, which has no effect on this check.
+These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the nominal DAC curve described at the end of this manual, which has no effect on this check.
 
 ## Closed-loop testbench
 
@@ -196,7 +196,7 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
-At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file that the logic bench's characterisation wrote (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 182 to 260 ps only. The runs took 86 CPU seconds after a build of about 80.
+At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file that the logic bench's characterisation wrote (27 °C, 1.8 V, schematic netlist, the nominal DAC curve), with 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 182 to 260 ps only. The runs took 86 CPU seconds after a build of about 80.
 
 | Figure | Result |
 |---|---|
@@ -256,7 +256,7 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in. The runs took 6.3 to 7.0 minutes of wall time each, with at most two simulations at once, on a machine that other work shared, which also lengthens the CPU times.
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the nominal DAC curve. The runs took 6.3 to 7.0 minutes of wall time each, with at most two simulations at once, on a machine that other work shared, which also lengthens the CPU times.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -276,7 +276,7 @@ The figures below are from the model, each from one run of `signoff sim signoff/
 | of which the two characterisations | 213 s, 207 s | 227 s, 233 s | 224 s, 265 s |
 | of which the build, the sweep and the other runs | 85 s, 43 s, 29 s | 95 s, 56 s, 36 s | 90 s, 19 s, 19 s |
 
-The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
+The calibration codes of all four slicers ended at 0 in every run, because the nominal DAC curve, zero at code 0, and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
 
 The boost code sits at 15 after training at every corner and the loop keeps asking for more, so rx_core sets the boost rail alarm while tracking and model_assertions is missed. At tt and ss the tap also ends at −31. The cause and the boost laws tried are in the design failure notes (boost and tap held at their rails). The wake rows are met with the codes at the rail.
 
@@ -293,5 +293,6 @@ The plot (`make plots`, from the tt run above) shows the codes from reset throug
 - The transmitter's coupling capacitors, supply noise and crosstalk.
 - The deserialisers' exact word framing and latency.
 - The bias start-up at power-up, which is taken as a wake at time zero.
+- Differences between the four slicers' DAC curves. The characterisation measures the even data slicer's curve and gives it to all four, which are alike without mismatch.
 
-Until `mesorx.slicer_dac` is merged, the characterisation takes the DAC curve from `mesorx/dac_standin.py`, which simulates nothing and returns the specification's nominal 4 mV a step.
+The runs recorded above with the nominal DAC curve were made before the characterisation measured the DAC, and took the specification's 4 mV a code, zero at code 0, in place of the measured curve.
