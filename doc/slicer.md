@@ -1,0 +1,100 @@
+# Slicer benches
+
+Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers, the four deserialisers with the gearbox loads, and clk_buf from the 800 MHz bench clock through 50 Ω a side. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| slicer_tap | deck `benches/slicer_tap.sp` | clock to settled output and clock to tap of the even data slicer with 5 mV at its input |
+| slicer_dac_step | command `python3 -m mesorx.slicer_dac` | the even data slicer's threshold at 17 trim codes |
+| slicer_trim | command `python3 -m mesorx.slicer_trim` | the offset calibration search of rx_offset_cal with mismatch, and each slicer's offset after it |
+
+## Running
+
+```
+make slicer-tap                 # slicer_tap at ss
+make slicer-dac CORNER=ss       # slicer_dac_step at one corner
+make slicer-trim                # slicer_trim, its 20 mismatch samples at tt, two at a time
+```
+
+Each is also `signoff sim signoff/mesorx.toml BENCH --corner CORNER`, and slicer_trim takes `--samples N`. `make crossed BENCH=NAME` runs a bench at the four crossed corners, outside CI.
+
+## Threshold searches
+
+The two command benches run the lane as one ngspice transient in pipe mode (`mesorx/slicer_deck.py`). The transient pauses after each decision that a search asks for, the codes and the transmitter's DC level are changed with `alter`, and it resumes. A change is given 0.45 ns to settle before the slicer's next clock edge, and the decision is read 0.55 ns after that edge. The input is read at the summer output 30 ps before the edge.
+
+A threshold is found from the slicer's decisions alone (`shared_thresholds` in `mesorx/slicer_search.py`). From a first level the transmitter's level steps outwards, doubling, until the decision changes, and then bisects the bracket until it is narrower than the tolerance at the slicer's input. The threshold is the input midway across the final bracket. Slicers on one clock are searched together, and each level serves all of them. A search that needs more than 14 levels, or a level beyond ±3 V at the pads, fails the bench.
+
+## slicer_dac_step
+
+The even data slicer is measured at codes −63, −56, −48 and so on in steps of 8 to +56, and +63, with the other slicers at code 0. Code 0 is taken first, then the positive codes outwards and the negative codes outwards. Each positive code starts from an extrapolation of the codes before it. Each negative code starts from its positive twin's threshold mirrored about code 0 and steps by one tolerance. The tolerance is 1 mV or 1 % of the threshold, whichever is larger. The characterisation of the model calls the same function, `thresholds(header, netlist, folder, vdd, codes)`.
+
+| Figure | Description |
+|---|---|
+| threshold_neg63_mv to threshold_pos63_mv | threshold at each code, the differential at the slicer input |
+| monotonic | 1 when the threshold rises with every measured code |
+| slicer_dac_step_mv | threshold change a code between codes −8 and +8 |
+| reach_positive_mv, reach_negative_mv | threshold at +63 over code 0, and at code 0 over −63 |
+| reach_positive_needed_mv, reach_negative_needed_mv | the reach that the plan needs, 262.4 and 87.4 mV |
+
+The needed reach on the positive side is the largest one level at the summer output (175 mV, at ss) with three sigma of the path's offset (the CTLE's 28 mV and the slicer's 8 mV), and on the negative side that offset alone. The rows slicer_dac_monotonic, slicer_dac_range and slicer_dac_range_negative hold these at every corner.
+
+## slicer_trim
+
+Each sample is one mismatch draw of the whole lane. The pads sit at zero differential, as in electrical idle.
+
+1. The search of rx_offset_cal runs over the four slicers with one decision for each density, since a transient has no noise. The searches of de and do share their clock periods, then those of ee and eo. The two halves meet only through the tap pairs, whose current is off at tap code 0, so each search sees what it would see in the order de, do, ee, eo.
+2. After two clock periods of settling, the thresholds of de and ee are found together from pad levels around zero, then those of do and eo. The tolerance is 1 mV. Each slicer's residual offset is its threshold less the input at zero differential.
+3. Both error slicers move to code +32 and then +63, the largest code that dLev can give them. After two periods of settling at each code, the thresholds of de and do are found again, starting just below their residual at code 0.
+
+| Figure | Description |
+|---|---|
+| trim_de, trim_do, trim_ee, trim_eo | calibrated codes |
+| rail_de, rail_do, rail_ee, rail_eo | 1 when the search ended at a rail |
+| residual_de_mv and so on | offset after trim of each slicer, error slicers at their calibrated codes |
+| residual_de_error_32_mv, residual_de_error_63_mv, and the same for do | offset of the data slicer with both error slicers at +32 and +63 |
+| idle_even_mv, idle_odd_mv | summer output at zero differential, the path's own offset |
+| search_periods, periods | clock periods of the calibration and of the whole run |
+| offset_mv | the largest magnitude among the error slicers' residuals and the data slicers' residuals at error codes 0, +32 and +63 |
+
+The row slicer_offset holds offset_mv to 15 mV in each of 20 samples at tt. `--sequential` searches the slicers one at a time, to check that the shared periods change nothing.
+
+## Results
+
+### slicer_trim at tt
+
+`signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt --samples 20` (schematic netlist, mismatch seeds 1 to 20) met the row slicer_offset in every sample. The worst offset was 9.81 mV, the error odd slicer of sample 8. No slicer ended at a rail. The summer outputs at zero differential, the path's own offset before trim, spread from −28.6 to +28.5 mV on the even half and from −22.3 to +42.6 mV on the odd half.
+
+| sample | trims de, do, ee, eo | residual de, do, ee, eo (mV) | de at error 32, 63 | do at error 32, 63 | offset_mv | periods | wall s |
+|---|---|---|---|---|---|---|---|
+| 1 | 0, 1, 0, 1 | 6.89, 5.84, 3.63, 8.95 | 6.39, 7.62 | 4.47, 6.38 | 8.95 | 54 | 287 |
+| 2 | -3, 0, -5, -7 | 1.18, 2.04, 1.18, 2.84 | -0.31, 0.91 | 1.48, 0.88 | 2.84 | 42 | 232 |
+| 3 | -5, 1, -4, 4 | 1.96, 4.91, 0.39, 0.38 | 1.46, 1.05 | 3.62, 4.07 | 4.91 | 43 | 239 |
+| 4 | 7, 15, 10, 10 | 1.83, 4.98, 2.56, 1.89 | 1.47, 2.76 | 3.67, 3.99 | 4.98 | 44 | 235 |
+| 5 | -4, -5, -1, -5 | 2.89, 5.23, 0.42, 2.82 | 1.50, 2.02 | 6.47, 6.01 | 6.47 | 47 | 276 |
+| 6 | -2, 2, -3, 5 | 1.20, 3.42, 0.40, -1.14 | -0.18, -0.59 | 4.83, 4.32 | 4.83 | 48 | 278 |
+| 7 | -4, 0, -7, 1 | 0.38, 5.00, 2.72, 8.10 | -1.05, -0.54 | 4.52, 4.08 | 8.10 | 45 | 258 |
+| 8 | 2, -2, 5, 0 | 1.87, 1.19, 0.37, 9.81 | 1.46, 2.70 | 2.54, 2.08 | 9.81 | 51 | 289 |
+| 9 | 5, 0, 0, -4 | 3.66, 2.03, 6.12, 2.84 | 3.24, 4.62 | 3.24, 2.67 | 6.12 | 47 | 248 |
+| 10 | 1, 1, 0, 2 | -0.42, 2.05, 0.41, 1.22 | -0.83, 0.57 | 1.60, 1.08 | 2.05 | 47 | 267 |
+| 11 | 2, 7, -1, 9 | 3.58, -3.54, 0.39, 0.38 | 3.11, 3.64 | -3.88, -5.18 | 5.18 | 48 | 297 |
+| 12 | 1, 10, 1, 7 | 3.50, -3.52, 3.50, -0.39 | 3.05, 2.55 | -3.89, -2.55 | 3.89 | 44 | 248 |
+| 13 | -2, 0, 0, 1 | 3.56, 8.32, 0.40, 3.57 | 2.25, 2.80 | 7.89, 9.27 | 9.27 | 49 | 239 |
+| 14 | -7, -7, -3, -5 | 5.89, 2.77, 2.77, 1.19 | 4.47, 5.13 | 2.18, 2.49 | 5.89 | 46 | 257 |
+| 15 | 3, 1, 7, 1 | 2.02, 2.75, 2.83, 2.75 | 1.67, 3.02 | 1.40, 1.74 | 3.02 | 42 | 225 |
+| 16 | 4, 12, 5, 10 | 1.18, 0.40, 0.40, 0.40 | 0.81, 0.43 | -2.54, -1.18 | 2.54 | 42 | 201 |
+| 17 | 0, 4, 1, 6 | 2.06, -2.08, 4.56, 2.90 | 1.63, 1.14 | -2.46, -1.16 | 4.56 | 48 | 228 |
+| 18 | 1, 0, -3, -2 | 9.19, 8.14, 0.39, 2.70 | 8.72, 8.29 | 6.73, 7.17 | 9.19 | 50 | 246 |
+| 19 | -5, -3, -6, -4 | 1.17, 2.00, 2.76, 2.80 | -0.32, -0.17 | 3.21, 2.69 | 3.21 | 46 | 231 |
+| 20 | 1, 3, 0, 2 | 7.95, -1.92, 0.37, 1.16 | 7.51, 8.82 | -2.33, -2.80 | 8.82 | 51 | 240 |
+
+The residuals are in mV at the slicer input. Wall time is that of each sample's run, two at a time, from the start of its folder to its last figure.
+
+Moving both error slicers from code 0 to +63 shifted the data slicers' thresholds by −1.79 to +1.00 mV (de) and −1.64 to +0.97 mV (do), within the search's 1 mV bracket and the slicer's hysteresis. At +32 the largest shift was −2.94 mV (do, sample 16). The DAC's kickback on the neighbouring data slicer is therefore below the resolution of this bench at the codes measured.
+
+Most residuals lie on the positive side, up to 9.81 mV where a DAC step is about 4.1 mV. The calibration takes one decision for each density, one clock period after each code change, and every search here came down from ±32 towards zero. In sample 1 the even data slicer read one at code −1 and zero at code 0 during the search, yet its threshold at code 0 then measured 6.89 mV above the idle input, where code −1 would have been about 2.8 mV. This points to a DAC that had not fully settled from the larger code before it, so that a single decision can stop the search one code late. rx_offset_cal counts 256 samples a code, most of them after the DAC has settled, so the bench errs high.
+
+## CPU time
+
+Every session parses the lane, whose 1,765 transistors each carry their own copy of the kit's 48 model bins, and finds its operating point. At tt this cost 106 CPU seconds before the first clock period, of which 93 were the parse alone (the slicer_trim deck at tt run to its operating point, and run again with the analysis removed). Each clock period then costs about 3 to 4 CPU seconds under KLU.
+
+The 20 samples of slicer_trim at tt took 83.8 CPU minutes in all, 4.2 minutes a sample, for 42 to 54 clock periods each (46.7 on average). About 1.8 minutes of each sample is the parse and operating point, so a sample of about 1.5 CPU minutes needs a smaller deck than the whole lane, not a shorter search.
