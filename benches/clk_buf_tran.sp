@@ -151,13 +151,16 @@ let supply_current_ma = -iclk*1e3
 echo "supply_current_ma = $&supply_current_ma"
 
 * release, then every clk_word pulse to the end
+* A failed measure keeps its old value, so the walk stops after a fixed count of pulses.
 meas tran tfirst when v(clk_word)=$&vh rise=1 > /dev/null
 let release_cycles = (tfirst - release)/period
 echo "release_cycles = $&release_cycles"
 let narrowest_high_ps = 1e6
 let narrowest_low_ps = 1e6
 let trise = tfirst
-while trise lt 40n
+let pulses = 0
+while (trise lt 40n) and (pulses lt 16)
+  let pulses = pulses + 1
   meas tran tfall when v(clk_word)=$&vh fall=1 td=$&trise > /dev/null
   meas tran tnext when v(clk_word)=$&vh rise=1 td=$&tfall > /dev/null
   let high_ps = (tfall - trise)*1e12

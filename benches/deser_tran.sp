@@ -91,6 +91,7 @@ let tbegin = 30n
 let tend = 67n
 
 * slicer clock to data, the even and odd data slicers' outputs against their own clocks
+* A failed measure keeps its old value, so every walk over the edges stops after a fixed count.
 set launched = ( xlane.de_q xlane.do_q )
 set launching = ( xlane.ck0 xlane.ck180 )
 let clock_to_data = vector(2)
@@ -100,7 +101,9 @@ while i le 2
   set clock = $launching[$&i]
   let tnext = tbegin
   let found = 0
-  while found eq 0
+  let edges = 0
+  while (found eq 0) and (edges lt 16)
+    let edges = edges + 1
     meas tran tck when v($clock)=$&vh rise=1 td=$&tnext > /dev/null
     meas tran tdata when v($net)=$&vh cross=1 td=$&tck > /dev/null
     let tnext = tck + 0.1n
@@ -135,7 +138,9 @@ while i le 4
 
   * first stage, data pin against ck
   let tnext = tbegin
-  while tnext lt tend
+  let edges = 0
+  while (tnext lt tend) and (edges lt 64)
+    let edges = edges + 1
     meas tran tc when v($clock)=$&vh rise=1 td=$&tnext > /dev/null
     let tnext = tc + 0.1n
     let twin = tc - period
@@ -163,7 +168,9 @@ while i le 4
   * second stage, captured bit against ckshift
   set captured = xlane.{$inst}.captured
   let tnext = tbegin
-  while tnext lt tend
+  let edges = 0
+  while (tnext lt tend) and (edges lt 64)
+    let edges = edges + 1
     meas tran tc when v(xlane.ckshift)=$&vh rise=1 td=$&tnext > /dev/null
     let tnext = tc + 0.1n
     let twin = tc - period
@@ -190,7 +197,9 @@ while i le 4
 
   * word register, shift register against the falling edge of clk_word
   let tnext = tbegin
-  while tnext lt tend
+  let edges = 0
+  while (tnext lt tend) and (edges lt 64)
+    let edges = edges + 1
     meas tran tc when v(clk_word)=$&vh fall=1 td=$&tnext > /dev/null
     let tnext = tc + 0.1n
     foreach stage 0 1 2 3
@@ -229,7 +238,9 @@ echo "hold_load_ps = $&hold_load_ps"
 let word_delay_min_ps = 1e6
 let word_delay_max_ps = 0
 let tnext = tbegin
-while tnext lt tend
+let edges = 0
+while (tnext lt tend) and (edges lt 64)
+  let edges = edges + 1
   meas tran tc when v(clk_word)=$&vh fall=1 td=$&tnext > /dev/null
   let tnext = tc + 0.1n
   foreach out dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7
@@ -259,7 +270,9 @@ let error_bit_mismatches = 0
 let history = vector(7)*0
 let count = 0
 let tnext = tbegin
-while tnext lt tend
+let edges = 0
+while (tnext lt tend) and (edges lt 64)
+  let edges = edges + 1
   meas tran tw when v(clk_word)=$&vh rise=1 td=$&tnext > /dev/null
   let tnext = tw + 0.1n
   foreach index 0 1 2 3 4 5 6 7
