@@ -60,6 +60,36 @@ The row slicer_offset holds offset_mv to 15 mV in each of 20 samples at tt. `--s
 
 ## Results
 
+### slicer_dac_step
+
+The tt column is `signoff sim signoff/mesorx.toml slicer_dac_step --corner tt`, the others `make crossed BENCH=slicer_dac_step`, all on the schematic netlist. Thresholds are in mV at the slicer input. At ss, −40 °C and 1.71 V with high resistors and capacitors the bench failed, because the clock receiver gives no clock there (see the design failure note on the silent clock receiver).
+
+| Code | tt | ff, 125 °C, 1.71 V, low R and C | ss, 125 °C, 1.71 V, low R and C | ff, −40 °C, 1.89 V, high R and C |
+|---|---|---|---|---|
+| −63 | −364.62 | −314.85 | −445.47 | −417.67 |
+| −56 | −301.71 | −262.64 | −369.30 | −341.33 |
+| −48 | −239.77 | −211.31 | −290.59 | −268.97 |
+| −40 | −188.17 | −166.75 | −230.29 | −205.83 |
+| −32 | −139.90 | −125.64 | −174.84 | −155.02 |
+| −24 | −100.80 | −88.39 | −129.54 | −107.72 |
+| −16 | −65.21 | −55.82 | −84.13 | −67.80 |
+| −8 | −32.18 | −30.81 | −49.16 | −27.41 |
+| 0 | −0.06 | 1.87 | 2.83 | 0.25 |
+| +8 | 33.39 | 34.14 | 49.05 | 32.42 |
+| +16 | 66.10 | 59.07 | 87.21 | 67.00 |
+| +24 | 101.80 | 93.23 | 124.70 | 107.78 |
+| +32 | 141.31 | 129.02 | 176.53 | 154.35 |
+| +40 | 185.48 | 166.13 | 228.32 | 207.94 |
+| +48 | 241.52 | 215.35 | 299.51 | 264.48 |
+| +56 | 300.90 | 267.51 | 371.92 | 338.50 |
+| +63 | 362.42 | 314.91 | 428.39 | 426.76 |
+| monotonic | 1 | 1 | 1 | 1 |
+| step near zero | 4.10 | 4.06 | 6.14 | 3.74 |
+| reach positive, needed 262.4 | 362.5 | 313.0 | 425.6 | 426.5 |
+| reach negative, needed 87.4 | 364.6 | 316.7 | 448.3 | 417.9 |
+
+The transfer is monotonic at every measured code and covers trim plus the largest dLev at each of these corners. The least positive reach, 313.0 mV at ff 125 °C with the low supply, leaves 50.6 mV over the need.
+
 ### slicer_trim at tt
 
 `signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt --samples 20` (schematic netlist, mismatch seeds 1 to 20) met the row slicer_offset in every sample. The worst offset was 9.81 mV, the error odd slicer of sample 8. No slicer ended at a rail. The summer outputs at zero differential, the path's own offset before trim, spread from −28.6 to +28.5 mV on the even half and from −22.3 to +42.6 mV on the odd half.
@@ -95,6 +125,6 @@ Most residuals lie on the positive side, up to 9.81 mV where a DAC step is about
 
 ## CPU time
 
-Every session parses the lane, whose 1,765 transistors each carry their own copy of the kit's 48 model bins, and finds its operating point. At tt this cost 106 CPU seconds before the first clock period, of which 93 were the parse alone (the slicer_trim deck at tt run to its operating point, and run again with the analysis removed). Each clock period then costs about 3 to 4 CPU seconds under KLU.
+Every session parses the lane, whose 1,765 transistors each carry their own copy of the kit's 48 model bins, and finds its operating point. At tt this cost 106 CPU seconds before the first clock period, of which 93 were the parse alone (the lane deck of these benches at tt run to its operating point, and run again with the analysis removed). Each clock period then costs about 3 to 4 CPU seconds under KLU.
 
 The 20 samples of slicer_trim at tt took 83.8 CPU minutes in all, 4.2 minutes a sample, for 42 to 54 clock periods each (46.7 on average). About 1.8 minutes of each sample is the parse and operating point, so a sample of about 1.5 CPU minutes needs a smaller deck than the whole lane, not a shorter search.
