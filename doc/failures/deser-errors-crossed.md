@@ -4,6 +4,6 @@
 
 At ss, 125 °C and 1.71 V with low resistors and capacitors the same bench printed errors = 18 of 57 and error_bit_mismatches = 3, again with positive margins (setup_capture_ps 263.6, hold_transfer_ps 252.7), and clk_buf_tran there printed a phase error of −3.3 ps and a ck0 delay of 498 ps against 416 ps at tt.
 
-The error slicers sit at code 0 beside the data slicers and disagreed with them 13 times. Two slicers on the same input at the same code part only when that input is near their threshold at the sampling instant, so at ff the slicers sampled the summer outputs near a data transition or a small level. At ss the two agreed on most wrong bits, which a sampling instant one bit away from the intended one would also give. The bench places its bits by a fixed delay from the bench clock, chosen at tt, and the CTLE at both corners runs with its stage 1 level below the plan's window (see the note on stage 1 at the crossed corners). Which of the two moved the sampling point is not yet known.
+At ff the error slicers, at code 0 beside the data slicers, disagreed with them 13 times. Two slicers on the same input at the same code part only when that input is near their threshold at the sampling instant, so at ff the slicers sampled the summer outputs near a data transition or a small level. At ss the two agreed on most wrong bits, which a sampling instant one bit away from the intended one would also give. The bench places its bits by a fixed delay from the bench clock, chosen at tt, and the CTLE at both corners runs with its stage 1 level below the plan's window (see the note on stage 1 at the crossed corners). Which of the two moved the sampling point is not yet known.
 
 This is not mended yet. The row deser_errors_crossed keeps the case at ff, 125 °C and 1.71 V and stays pending. The case at ss with low resistors and capacitors needs a corner of its own, which the configuration cannot add without running every locked row there, so it is only listed.
