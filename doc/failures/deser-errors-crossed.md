@@ -6,6 +6,6 @@ At ss, 125 °C and 1.71 V with low resistors and capacitors the same bench print
 
 At ff, −40 °C and 1.89 V with high resistors and capacitors it printed errors = 35 of 57 and error_bit_mismatches = 1, with setup_capture_ps 437.1 and hold_transfer_ps 141.8.
 
-At ff the error slicers, at code 0 beside the data slicers, disagreed with them 13 times. Two slicers on the same input at the same code part only when that input is near their threshold at the sampling instant, so at ff the slicers sampled the summer outputs near a data transition or a small level. At the other two corners the two agreed on almost every wrong bit, which a sampling instant one bit away from the intended one would also give. The bench places its bits by a fixed delay from the bench clock, chosen at tt, and the CTLE's stage 1 level leaves the plan's window at the crossed corners (see the note on stage 1 at the crossed corners). Errors at three corners of four, with the deserialisers' margins intact, point first at the bench's fixed launch time, which a short centring run like the lane bench's would replace. That has not been tried, and the locked corners ss and ff were not run on the current netlist, so which of the two moved the sampling point is not yet known.
+At ff and 125 °C the error slicers, at code 0 beside the data slicers, disagreed with them 13 times. Two slicers on the same input at the same code part only when that input is near their threshold at the sampling instant, so there the slicers sampled the summer outputs near a data transition or a small level. At the other two corners the two agreed on almost every wrong bit, which a sampling instant one bit away from the intended one would also give. The bench places its bits by a fixed delay from the bench clock, chosen at tt, and the CTLE's stage 1 level leaves the plan's window at the crossed corners (see the note on stage 1 at the crossed corners). Errors at every crossed corner where the clock runs, with the deserialisers' margins intact, point first at the bench's fixed launch time, which a short centring run like the lane bench's would replace. That has not been tried, and the locked corners ss and ff were not run on the current netlist, so which of the two moved the sampling point is not yet known.
 
 This is not mended yet. The row deser_errors_crossed keeps the case at ff, 125 °C and 1.71 V and stays pending. The cases at ss with low resistors and capacitors and at ff with high ones need corners of their own, which the configuration cannot add without running every locked row there, so they are only listed.
