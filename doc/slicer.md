@@ -62,40 +62,40 @@ The row slicer_offset holds offset_mv to 15 mV in each of 20 samples at tt. `--s
 
 ### slicer_dac_step
 
-The tt column is `signoff sim signoff/mesorx.toml slicer_dac_step --corner tt`, the others `make crossed BENCH=slicer_dac_step`, all on the schematic netlist. Thresholds are in mV at the slicer input. At ss, −40 °C and 1.71 V with high resistors and capacitors the bench failed, because the clock receiver gives no clock there (see the design failure note on the silent clock receiver).
+The tt and ss columns are `signoff sim signoff/mesorx.toml slicer_dac_step --corner tt` and `--corner ss`, the others `make crossed BENCH=slicer_dac_step`, all on the schematic netlist. Thresholds are in mV at the slicer input. At ss, −40 °C and 1.71 V with high resistors and capacitors the bench failed, because the clock receiver gives no clock there (see the design failure note on the silent clock receiver).
 
-| Code | tt | ff, 125 °C, 1.71 V, low R and C | ss, 125 °C, 1.71 V, low R and C | ff, −40 °C, 1.89 V, high R and C |
-|---|---|---|---|---|
-| −63 | −364.62 | −314.85 | −445.47 | −417.67 |
-| −56 | −301.71 | −262.64 | −369.30 | −341.33 |
-| −48 | −239.77 | −211.31 | −290.59 | −268.97 |
-| −40 | −188.17 | −166.75 | −230.29 | −205.83 |
-| −32 | −139.90 | −125.64 | −174.84 | −155.02 |
-| −24 | −100.80 | −88.39 | −129.54 | −107.72 |
-| −16 | −65.21 | −55.82 | −84.13 | −67.80 |
-| −8 | −32.18 | −30.81 | −49.16 | −27.41 |
-| 0 | −0.06 | 1.87 | 2.83 | 0.25 |
-| +8 | 33.39 | 34.14 | 49.05 | 32.42 |
-| +16 | 66.10 | 59.07 | 87.21 | 67.00 |
-| +24 | 101.80 | 93.23 | 124.70 | 107.78 |
-| +32 | 141.31 | 129.02 | 176.53 | 154.35 |
-| +40 | 185.48 | 166.13 | 228.32 | 207.94 |
-| +48 | 241.52 | 215.35 | 299.51 | 264.48 |
-| +56 | 300.90 | 267.51 | 371.92 | 338.50 |
-| +63 | 362.42 | 314.91 | 428.39 | 426.76 |
-| monotonic | 1 | 1 | 1 | 1 |
-| step near zero | 4.10 | 4.06 | 6.14 | 3.74 |
-| reach positive, needed 262.4 | 362.5 | 313.0 | 425.6 | 426.5 |
-| reach negative, needed 87.4 | 364.6 | 316.7 | 448.3 | 417.9 |
+| Code | tt | ss | ff, 125 °C, 1.71 V, low R and C | ss, 125 °C, 1.71 V, low R and C | ff, −40 °C, 1.89 V, high R and C |
+|---|---|---|---|---|---|
+| −63 | −364.62 | −274.96 | −314.85 | −445.47 | −417.67 |
+| −56 | −301.71 | −244.34 | −262.64 | −369.30 | −341.33 |
+| −48 | −239.77 | −202.86 | −211.31 | −290.59 | −268.97 |
+| −40 | −188.17 | −171.26 | −166.75 | −230.29 | −205.83 |
+| −32 | −139.90 | −137.26 | −125.64 | −174.84 | −155.02 |
+| −24 | −100.80 | −102.87 | −88.39 | −129.54 | −107.72 |
+| −16 | −65.21 | −65.25 | −55.82 | −84.13 | −67.80 |
+| −8 | −32.18 | −39.17 | −30.81 | −49.16 | −27.41 |
+| 0 | −0.06 | 2.84 | 1.87 | 2.83 | 0.25 |
+| +8 | 33.39 | 39.75 | 34.14 | 49.05 | 32.42 |
+| +16 | 66.10 | 69.01 | 59.07 | 87.21 | 67.00 |
+| +24 | 101.80 | 98.17 | 93.23 | 124.70 | 107.78 |
+| +32 | 141.31 | 131.36 | 129.02 | 176.53 | 154.35 |
+| +40 | 185.48 | 166.93 | 166.13 | 228.32 | 207.94 |
+| +48 | 241.52 | 205.85 | 215.35 | 299.51 | 264.48 |
+| +56 | 300.90 | 249.77 | 267.51 | 371.92 | 338.50 |
+| +63 | 362.42 | 276.44 | 314.91 | 428.39 | 426.76 |
+| monotonic | 1 | 1 | 1 | 1 | 1 |
+| step near zero | 4.10 | 4.93 | 4.06 | 6.14 | 3.74 |
+| reach positive, needed 262.4 | 362.5 | 273.6 | 313.0 | 425.6 | 426.5 |
+| reach negative, needed 87.4 | 364.6 | 277.8 | 316.7 | 448.3 | 417.9 |
 
-The transfer is monotonic at every measured code and covers trim plus the largest dLev at each of these corners. The least positive reach, 313.0 mV at ff 125 °C with the low supply, leaves 50.6 mV over the need.
+The transfer is monotonic at every measured code and covers trim plus the largest dLev at each of these corners. The least positive reach, 273.6 mV at ss, leaves 11.2 mV over the need.
 
 ### slicer_trim at tt
 
 `signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt --samples 20` (schematic netlist, mismatch seeds 1 to 20) met the row slicer_offset in every sample. The worst offset was 9.81 mV, the error odd slicer of sample 8. No slicer ended at a rail. The summer outputs at zero differential, the path's own offset before trim, spread from −28.6 to +28.5 mV on the even half and from −22.3 to +42.6 mV on the odd half.
 
 | sample | trims de, do, ee, eo | residual de, do, ee, eo (mV) | de at error 32, 63 | do at error 32, 63 | offset_mv | periods | wall s |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 1 | 0, 1, 0, 1 | 6.89, 5.84, 3.63, 8.95 | 6.39, 7.62 | 4.47, 6.38 | 8.95 | 54 | 287 |
 | 2 | -3, 0, -5, -7 | 1.18, 2.04, 1.18, 2.84 | -0.31, 0.91 | 1.48, 0.88 | 2.84 | 42 | 232 |
 | 3 | -5, 1, -4, 4 | 1.96, 4.91, 0.39, 0.38 | 1.46, 1.05 | 3.62, 4.07 | 4.91 | 43 | 239 |
