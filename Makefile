@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
+.PHONY: all netlist lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
 all: netlist
 
@@ -30,6 +30,13 @@ lane: netlist
 
 slicer-tap: netlist
 	signoff sim signoff/mesorx.toml slicer_tap --corner ss
+
+slicer-dac: netlist
+	signoff sim signoff/mesorx.toml slicer_dac_step --corner $(CORNER)
+
+# the 20 mismatch samples of the slicer_offset row, two at a time
+slicer-trim: netlist
+	signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt
 
 # with CODE, the boost at that code on the model's temperature grid, outside CI
 TEMPERATURES := -40,-10,27,95,125

@@ -84,7 +84,7 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
 | clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
-| slicer DAC | `thresholds(header, netlist, folder, vdd, codes)` at 17 codes from -63 to +63 | each slicer's threshold against code |
+| slicer DAC | the whole lane from the pads on bias_gen, clocked by clk_buf, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
 
 The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
 
@@ -97,6 +97,8 @@ The characterisation also reports the boost of each code from the pad to each su
 The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .noise run at each code, taken at the even summer and used for both. The slicers' own noise is not included. The jitter cannot come from a .noise run because the clock path switches, so it is stated as an estimate, the kT/C noise of the lane's ck0 wire divided by the slew of the ck0 edge, which is a lower bound.
 
 The turn-on time is the time from pd falling until both summers' differential outputs stay within 5 mV of their final values and their common modes within 50 mV. The differential settles in about 28 ns at the typical corner, and the common mode still creeps by a few millivolts after 100 ns. The word clock is measured from pd falling while the bench clock runs.
+
+The slicer DAC is measured by the search of the slicer_dac_step bench, described in the slicer bench manual, on the even data slicer, and its curve is given to all four slicers. It runs beside the other benches in the same pool of two, so it adds to the CPU time and little to the wall time. `signoff sim build/model/mesorx.toml model_point --corner tt` (27 °C, 1.8 V, schematic netlist) printed characterise_cpu_s = 649 and took 456 s of wall time, against 207 to 213 CPU seconds for the characterisations of the model bench at tt with the nominal curve. The search took 93 clock periods, and the threshold at code 0 came out at −0.06 mV, at +63 at 359.3 mV and at −63 at −362.4 mV.
 
 ## Phase convention
 
@@ -155,7 +157,7 @@ The CPU of a make model run includes the model's build and runs, about 1.2 minut
 | Model eye height against the transistors | | +0.39 % |
 | Rms difference of the summer outputs | | 3.96 mV |
 
-These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the DAC curve of the stand-in described below, which has no effect on this check.
+These figures come from `make agreement CORNER=tt` (tt, 27 °C, 1.8 V, schematic netlist), with the nominal DAC curve described at the end of this manual, which has no effect on this check.
 
 The lane bench makes the same comparison at every corner on the codes and phase that the logic trains, with the tap in use, and prints model_eye_error_pct (see the lane manual, Model eye).
 
@@ -207,7 +209,7 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
-At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file of the model bench's first point at tt (27 °C, 1.8 V, schematic netlist, the DAC stand-in), with the code table of the low-frequency shelf, 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 234 to 286 ps only. The runs took 71 CPU seconds, the build not counted.
+At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file of the model bench's first point at tt (27 °C, 1.8 V, schematic netlist, the nominal DAC curve), with the code table of the low-frequency shelf, 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 234 to 286 ps only. The runs took 71 CPU seconds, the build not counted.
 
 | Figure | Result |
 |---|---|
@@ -267,7 +269,7 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the DAC curve of the stand-in and the code table of the low-frequency shelf. The runs took about 17 minutes of wall time each, with two at once, on a machine that other work shared, which also lengthens the CPU times.
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the nominal DAC curve and the code table of the low-frequency shelf. The runs took about 17 minutes of wall time each, with two at once, on a machine that other work shared, which also lengthens the CPU times.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -287,7 +289,7 @@ The figures below are from the model, each from one run of `signoff sim signoff/
 | of which the two characterisations | 274 s, 278 s | 268 s, 261 s | 266 s, 275 s |
 | of which the build, the sweep and the other runs | 84 s, 35 s, 21 s | 89 s, 37 s, 27 s | 77 s, 28 s, 18 s |
 
-The calibration codes of all four slicers ended at 0 in every run, because the stand-in DAC and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
+The calibration codes of all four slicers ended at 0 in every run, because the nominal DAC curve, zero at code 0, and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
 
 The boost code settles at 9 to 12, next to the code where h2 at the summer falls through zero, which the ctle_ac bench puts between codes 9 and 12 over the corners and both temperature ends. It then steps by one code either side while tracking. The tap stays between 1 and 8, so neither loop reaches a rail and model_assertions is met at every corner. Before the CTLE had its low-frequency shelf both codes ended at their rails (see the design failure notes on the boost and tap held at their rails and on the depth of the shelf).
 
@@ -304,5 +306,6 @@ The plot (`make plots`, from the tt run above) shows the codes from reset throug
 - The transmitter's coupling capacitors, supply noise and crosstalk.
 - The deserialisers' exact word framing and latency.
 - The bias start-up at power-up, which is taken as a wake at time zero.
+- Differences between the four slicers' DAC curves. The characterisation measures the even data slicer's curve and gives it to all four, which are alike without mismatch.
 
-Until `mesorx.slicer_dac` is merged, the characterisation takes the DAC curve from `mesorx/dac_standin.py`, which simulates nothing and returns the specification's nominal 4 mV a step.
+The runs recorded above with the nominal DAC curve were made before the characterisation measured the DAC, and took the specification's 4 mV a code, zero at code 0, in place of the measured curve.
