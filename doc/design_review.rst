@@ -49,7 +49,8 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
        a replica of the input pair. The search ends at the code whose ones density is nearest
        one half. slicer_trim runs the same search as rx_offset_cal.
      - slicer_offset row (20 samples); the slicer bench prints the DAC step at each corner.
-     - DAC step printed; slicer_trim is not built (pending).
+     - DAC thresholds at 17 codes printed at every corner. slicer_trim runs in CI with 20
+       mismatch samples at tt.
    * - DR4
      - Calibration with only the summer inputs shorted leaves the CTLE offset (about 19 mV σ at
        the summer input, 28 mV at the slicer) against a ±20 mV eye at ss.
@@ -126,7 +127,9 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - 256 bits, a transmitter that starts in electrical idle, a coupling time constant of 1 µs
        or more, and a comparison window placed from the measured latency.
      - Lane bits rows.
-     - Run in CI.
+     - Run in CI. The lane now sends 160 bits and compares 136 after settling, fewer than the
+       256 of the fix, to keep its CPU time (DR27). It starts in electrical idle and places
+       its window from the measured latency.
    * - DR12
      - Nothing checks the bit order and the alignment of eout with dout between the transistors
        and the logic, so a swapped interleave would pass every row.
@@ -241,3 +244,109 @@ that shows it, where the part exists.
      - vcm_settle bench from discharged coupling capacitors, row vcm_settle at every corner and
        both temperature ends.
      - vcm_settle run. Logic bench case charge_sequence and rx_core_test run in CI.
+
+Review of the first lane
+------------------------
+
+A review of the first transistor lane and of the plan as changed found the cases below. The
+plan was changed as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run yet
+   * - DR22
+     - Every block bench took its bias from an ideal 25 µA source, while ``bias_gen`` gives
+       17.6 µA at ss −40 °C and 26.3 µA at ss 125 °C. The boost rows and the model's fits
+       described a bias that the lane never has.
+     - serious
+     - Every block bench that makes a row or feeds the model instantiates ``bias_gen`` and is
+       driven by the stage before it, through the lane from the pads where a bench needs it.
+     - ctle_ac, summer, slicer, clock and deserialiser benches on ``bias_gen`` at every
+       corner; model_agreement at every corner.
+     - Run in CI at every corner.
+   * - DR23
+     - At ss 125 °C stage 2's output sat at 0.99 V and the summer tails were in triode with no
+       signal, which no bench showed because the summer was driven at an ideal 1.22 V.
+     - serious
+     - Stage 2 and the summer each hold their output level with a common-mode loop. The summer
+       is judged with stage 2 on ``bias_gen`` driving it.
+     - levels bench rows ctle_common_mode, summer_common_mode, summer_tail_headroom and their
+       crossed cases; crossed-corner runs.
+     - Run in CI. Stage 1's level still leaves the window at three crossed corners (pending).
+   * - DR24
+     - The trim DAC is not one step, so a model with one step trained dLev to a code whose
+       transistor threshold lay above every one.
+     - serious
+     - The characterisation measures each DAC's threshold at 17 codes and the model
+       interpolates it monotonically. rx_adapt flags a code at its rail.
+     - slicer_dac_step at every corner; lane bench on trained codes; model_assertions.
+     - Run in CI. slicer_dac_step is monotonic at every corner where the clock runs, and its
+       reach covers trim and the largest dLev.
+   * - DR25
+     - CTLE, summer and slicer resistors used widths that the kit's Magic generator does not
+       draw, and one was under the minimum length.
+     - serious
+     - Every ``res_high_po`` at 0.35, 0.69, 1.41, 2.85 or 5.73 µm and 0.5 µm long or more, and
+       the code table chosen again.
+     - Boost rows at every corner and both temperature ends; LVS of the drawn CTLE.
+     - Boost rows run in CI. The CTLE is not drawn yet (pending).
+   * - DR26
+     - An error slicer's DAC at a large code moved the data slicer beside it by more than
+       5 mV through kickback.
+     - serious
+     - The kickback is made symmetric in the slicer (see DR29).
+     - slicer_offset row with the error slicers swept.
+     - Run in CI with 20 samples at tt.
+   * - DR27
+     - The transistor lane took over 30 CPU minutes a corner under the default solver.
+     - serious
+     - Long transients run under KLU once compared with the default solver at every corner.
+       The centring run is gone, and the lane prints its CPU seconds a bit.
+     - Lane bench under both solvers at every corner, recorded in the lane manual.
+     - Run at tt, ss and ff. Both solvers took the same time points and gave the same bits
+       and eyes, the summer outputs within 0.19 mV. KLU is kept.
+   * - DR28
+     - return_loss loaded each pad with 30 fF in place of the CTLE.
+     - minor
+     - The bench loads the pads with stage 1 on ``bias_gen``.
+     - return_loss row.
+     - Run in CI.
+   * - DR29
+     - A retrim of the data slicers with data flowing can't find a kickback offset of a code
+       or two.
+     - serious
+     - No retrim. The kickback is made symmetric. slicer_trim reports the data slicers' worst
+       offset with the error slicers swept from code 0 to the largest dLev code.
+     - slicer_offset row.
+     - Run in CI. In 20 samples at tt the data slicers moved by at most 1.8 mV with the error
+       slicers at +63 and 2.9 mV at +32.
+   * - DR30
+     - Characterising the model on every grid point with all DAC codes, and a whole-lane wake
+       run, would take hours a corner.
+     - serious
+     - The lane bench characterises its own corner point and the model bench the two ends of
+       the wake step. The DAC is measured at 17 codes. The turn-on time comes from a short
+       wake deck of ``bias_gen``, the CTLE and the summers.
+     - CPU minutes of the whole sign-off.
+     - Run in CI. The whole sign-off is over the aim of about 200 CPU minutes (pending).
+   * - DR31
+     - One dLev added to two trims about 6 codes apart leaves one error slicer reading
+       constant 0 and the other constant 1 at ss.
+     - moderate
+     - Each half has its own dLev, adapted on its own samples.
+     - Logic bench case unequal_error_offsets.
+     - Run in CI.
+   * - DR32
+     - A fresh training that sweeps the phase again re-centres after the wake step, so the tap
+       differs by two or three steps with correct loops.
+     - moderate
+     - The fresh training for wake_codes keeps the wake's held source phase.
+     - wake_codes row at every corner.
+     - Run in CI.

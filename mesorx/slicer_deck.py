@@ -31,7 +31,7 @@ def deck(header, cells, title, boost=0):
     """A plain deck of the whole lane from pads to words, without the channel: the bench
     transmitter held at a DC differential from 50 ohm a side, the 800 MHz bench clock from 50 ohm
     with real edges, and every control on its own source so that a search can alter it."""
-    levels = control_levels({"tap": 0, "tap_sign": 0, "trim": {name: 0 for name in SLICERS}}, ctle_banks(boost))
+    levels = control_levels({"tap": 0, **{f"trim_{name}": 0 for name in SLICERS}}, ctle_banks(boost))
     lines = [
         title,
         f".include {header}",
