@@ -22,10 +22,11 @@ MICROSECOND = 1e3  # in ns, the unit of the script steps
 PATH_OFFSETS = {"de": 25e-3, "do": -31e-3, "ee": 18e-3, "eo": -12e-3}
 
 # An inverted echo one unit interval behind the main pulse, the double reflection between two
-# discontinuities of opposite sign about 4.5 cm apart on a card, which takes a tenth of the pulse
-# off the first post-cursor.
+# strong discontinuities of opposite sign about 4.5 cm apart on a card, which takes a quarter of
+# the pulse off the first post-cursor. A tenth was too little once the CTLE left h1 a few
+# millivolts above zero, and the tap then trained to 0.
 ECHO_DELAY_UI = 1
-ECHO_GAIN = -0.1
+ECHO_GAIN = -0.25
 
 # The trim DAC at tt as the design review's DR24 gives it from the transistors (62 mV at code 16,
 # 160 mV at 32, 350 mV at 48), a cubic through those points.

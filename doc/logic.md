@@ -232,7 +232,7 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 | Case | Review | Set-up | Expectations |
 |---|---|---|---|
 | calibration_fail | | the odd data slicer's offset half as large again as its whole DAC range | calibration completes with cal_done, CALIBRATION_FAIL reads 0b0010, STATUS bit 9 set, trim_do at −63 and no other slicer at a rail, lock never reported, LOCK times out with ALARMS bit 11 |
-| negative_tap | DR2 | every pulse response at the pad with an inverted echo of a tenth one unit interval later, the double reflection between two discontinuities of opposite sign about 4.5 cm apart | the trained tap is negative and 20,000 bits are error-free |
+| negative_tap | DR2 | every pulse response at the pad with an inverted echo of a quarter one unit interval later, the double reflection between two strong discontinuities of opposite sign about 4.5 cm apart | the trained tap is negative and 20,000 bits are error-free |
 | clock_stopped | DR1 | trained, then idle asserted, the bench clock stopped for 20 µs and restarted, and idle released | pd high in IDLE, no clk_word edge and no code change with the clock stopped, pd low once the pin falls, WAKE_LEVEL within 2 µs with the held codes, lock and 20,000 error-free bits after wake |
 | transmitter_stops | DR17 | trained, then the transmitter in electrical idle for 25 µs, a constant one for 25 µs and an alternating pattern for 25 µs, idle with the clock stopped, and the transmitter starting 30 µs after wake | no code changes from 1 µs after the transmitter stops until it starts, windows are discarded, lock and 20,000 error-free bits after it starts |
 | idle_in_calibration | DR20 | idle asserted 6 µs into calibration with the clock stopped, then idle asserted through a reset and released 5 µs after it | after each wake calibration searches de, do, ee and eo in that order and sets cal_done, idle after reset holds IDLE with pd and with charge and cal_done low, wake from it charges first, and each training gives 20,000 error-free bits |
