@@ -1,0 +1,44 @@
+# Crossed corners
+
+The locked corners pair slow transistors with high resistors and capacitors, hot and at the low supply, and fast transistors with low ones, cold and at the high supply. The specification's ranges also allow the pairings below. Each block's shortest bench was run once at each of them, outside CI, with `make crossed BENCH=NAME` (`python3 -m mesorx.crossed NAME`), which writes a configuration with these four corners to `build/crossed`. Every figure here is from the schematic netlist.
+
+| Name | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | high |
+| ff_hot_low | ff | 1.71 V | 125 °C | low |
+| ss_low_rc | ss | 1.71 V | 125 °C | low |
+| ff_high_rc | ff | 1.89 V | −40 °C | high |
+
+A case that the configuration can express, a locked corner at another temperature or supply, is kept as a row of `signoff/mesorx.toml` and runs in CI. A case that needs other resistors and capacitors than its locked corner would need a corner of its own, which would run every locked row there, so it is listed in `signoff/pending`.
+
+## Results
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Limit |
+|---|---|---|---|---|---|---|
+| bias_op | bias_gen output current | 17.64 µA | 36.74 µA | 36.84 µA | 17.87 µA | |
+| bias_compliance | output change from 0 to 0.8 V | −0.04 % | −0.17 % | −0.32 % | −0.01 % | |
+| bias_wake | start-up, wake settling | 10.4 µs, 10.2 ns | 9.2 µs, 8.7 ns | 9.6 µs, 9.5 ns | 9.2 µs, 30.8 ns | |
+| vcm_settle | pad common mode settled after power-up | 58.6 µs | 44.2 µs | 46.7 µs | 55.6 µs | 75 µs |
+| return_loss | differential return loss to 800 MHz | 24.3 dB | 24.3 dB | 23.9 dB | 24.4 dB | 12 dB |
+| idle | lane power in idle | 0.108 mW | 0.125 mW | 0.085 mW | 0.129 mW | 0.5 mW |
+| summer_ac | summer gain, output level | 1.18, 1.42 V | 0.99, 1.33 V | 0.98, 1.41 V | 1.22, 1.34 V | 1.3 to 1.45 V (plan) |
+| ctle_ac | four boost rows | met | met | met | met | |
+| levels | stage 1 output level | 1.162 V | **1.106 V** | **1.055 V** | **1.374 V** | 1.15 to 1.3 V (plan) |
+| levels | stage 2 output level | 1.278 V | 1.179 V | 1.250 V | 1.205 V | 1.15 to 1.3 V |
+| levels | summer output level | 1.424 V | 1.331 V | 1.415 V | 1.340 V | 1.3 to 1.45 V |
+| levels | stage 1 tail and follower sink above Vdsat | 158, 214 mV | 183, 214 mV | **89, 69 mV** | 360, 506 mV | 100 mV (plan) |
+| levels | stage 2 and summer tails above Vdsat | 221, 275 mV | 219, 231 mV | **96**, 208 mV | 453, 237 mV | 100 mV |
+| clk_buf_tran | ck0 against ck180 | **no clock** | −1.69 ps | −3.31 ps | −2.68 ps | 30 ps |
+| slicer_dac_step | monotonic, reach at +63 and −63 | no clock | yes, 313.0, 316.7 mV | yes, 425.6, 448.3 mV | yes, 426.5, 417.9 mV | 262 and 87 mV |
+| slicer_tap | clock to tap | no clock | 309.9 ps | 415.3 ps | not run | 550 ps (plan) |
+| deser_tran | PRBS7 errors | no clock | **12 of 57** | **18 of 57** | **35 of 57** | 0 |
+
+The bias, termination and summer figures come from runs on the netlist with the CTLE before its low-frequency shelf, and the levels and ctle_ac figures from runs with it. The slicer, clock and deserialiser figures come from runs on the netlist with the measured trim DAC. At all four, h2 at the summer fell through zero once, between codes 9 and 12, with h1 there from −0.6 to 13.6 mV. At ff_hot_low the smallest h2 at an end of the code table was 0.93 mV and the highest boost 11.9 dB.
+
+## What failed
+
+- Stage 1's output level follows the supply and the bias current, and leaves the plan's window at three crossed corners. At ss_low_rc its tails, its follower sinks and the stage 2 tails keep less than the plan's 100 mV above Vdsat. The boost rows still hold there. The row stage1_common_mode_crossed keeps the case at ff, 125 °C and 1.71 V, and the design failure note on stage 1 at the crossed corners gives the cause.
+- clk_buf's receivers give no clock at ss_cold, so every bench behind them stops. The row clock_phase_cold keeps the case at ss and −40 °C.
+- deser_tran finds bit errors at the three crossed corners where the clock runs, with positive deserialiser margins. The row deser_errors_crossed keeps the case at ff, 125 °C and 1.71 V.
+
+The design failure notes on the clock receiver at ss and −40 °C and on the deser_tran errors at the crossed corners say what was seen and what has been tried. Whatever of these is not mended stands in `signoff/pending` with its figure.
