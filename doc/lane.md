@@ -85,6 +85,28 @@ Both solvers took the same time points and gave the same bits, eye and error bit
 
 ## Results
 
+`signoff sim signoff/mesorx.toml lane --corner tt`, run on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
+
+| Figure | tt |
+|---|---|
+| Error-free phases of the sweep | 10 of 12 |
+| Trained phase on the model, lane bench clock delay | 546.9 ps, 796.875 ps |
+| Trained boost and tap | 11 and 6 |
+| dLev, even and odd | 24 and 25 |
+| Calibration codes de, do, ee and eo | 0, 0, 0, 0 |
+| Errors and bits compared | 0 of 136 |
+| Checker errors, bits and lock | 0 of 64, locked |
+| Eye height and width at the summer outputs | 181.12 mV, 0.974 UI |
+| Eye height over bits 24 to 155, model and transistors | 190.35 and 181.12 mV |
+| model_eye_error_pct | 5.10 % (model higher) |
+| eout_mismatches | 0 of 69 compared, 27 ones, threshold fitted at 100.6 mV |
+| Receive energy | 12.60 pJ/bit |
+| CPU of the bench | 2,060 s |
+| of which characterisation, build, training and transistors | 789, 183, 38 and 1,050 s |
+| cpu_s_per_bit | 6.57 |
+
+The runs below came before the shelf and the measured DAC curve, and are kept for the solver comparison above and for the eout failure they showed.
+
 The ss and ff columns are each from one run of `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, under KLU. The tt run of the same command stopped at the gearbox step, before it printed, on a fault of the gearbox bench that is now mended (design failure notes, gearbox check at the end of the pattern). Its training and transistor run had finished, and the tt column takes the training from its logs, the lane's figures from the `--trained` run of the same codes and phase under KLU, whose waveforms matched the bench's own within 0.01 mV, and the model eye from the model run on that bench's parameters and build. The figures of the transistors are from the schematic and those of the model from the model. The calibration codes ended at 0 at every corner, because the model's slicers have no offset and its DAC curve is the stand-in.
 
 | Figure | tt | ss | ff |
@@ -112,4 +134,4 @@ The ss and ff columns are each from one run of `signoff sim signoff/mesorx.toml 
 
 The gearbox, checker and model eye steps took 1 s or less at each corner. The tt characterisation and training were not timed in one run. A characterisation of the same point took 253 CPU seconds (`signoff sim build/model/mesorx.toml model_point --corner tt`), and the builds and training on its parameters 168 and 49 s.
 
-The error slicers read zero on every compared bit at all three corners, so lane_eout is missed. The logic trained dLev on the model's stand-in DAC curve of 4 mV a step, which puts the error slicers near the mean one level at the summer output (about 150 mV at tt and 95 mV at ff). The transistor error slicers at those codes lie above every one, whose summer output spans 119 to 175 mV at tt and 71 to 115 mV at ff. The model's DAC curve has to follow the transistor DAC's measured thresholds before the trained dLev lands inside the one level.
+The error slicers read zero on every compared bit at all three corners, so lane_eout is missed. The logic trained dLev on the model's stand-in DAC curve of 4 mV a step, which puts the error slicers near the mean one level at the summer output (about 150 mV at tt and 95 mV at ff). The transistor error slicers at those codes lie above every one, whose summer output spans 119 to 175 mV at tt and 71 to 115 mV at ff. The model's DAC curve has to follow the transistor DAC's measured thresholds before the trained dLev lands inside the one level. The characterisation now measures it, and in the tt run at the top of these results eout agreed with the summer output on every compared bit.

@@ -242,21 +242,23 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 
 `tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update.
 
-The figures below come from `make logic-bench` (tt, 27 °C, 1.8 V, schematic netlist, the nominal DAC curve of the model manual). Every case passed, and the bench printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 208 and 260 ps only, and the cases ran at 546.9 ps.
+The last run of the bench, `signoff sim signoff/mesorx.toml logic` (tt, 27 °C, 1.8 V, schematic netlist, the measured DAC curve, the CTLE with its low-frequency shelf), passed every case and printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 260.4 ps only, trained boost codes of 8 to 14 at the error-free phases, and the cases ran at 572.9 ps. The bench took 986 CPU seconds, of which the characterisation with the DAC search took most, and the cases 23 s.
 
-| Case | Result | Figures | CPU s |
-|---|---|---|---|
-| calibration_fail | pass | trim_do at −63, CALIBRATION_FAIL 0b0010, ALARMS bit 11 set, no lock | 0.9 |
-| negative_tap | pass | tap −31, boost 15, 0 errors in 20,000 bits | 2.3 |
-| clock_stopped | pass | codes held (boost 15, tap −29, dLev 38 and 37), WAKE_LEVEL 390 ns after the pin fell, 0 errors in 20,000 bits after wake | 3.0 |
-| transmitter_stops | pass | no code change, 18 windows discarded, 0 errors in 20,000 bits after the late start | 6.0 |
-| idle_in_calibration | pass | de, do, ee, eo searched in order after both wakes, 0 errors in 20,000 bits after each | 4.5 |
-| all_zero | pass | no lock, 39,904 errors counted after 25 µs of zeros, and no bit counted on the second training | 5.4 |
-| unequal_error_offsets | pass | dLev 34 (even) and 25 (odd), 0.46 and 0.56 of the ones above the error thresholds, 0 errors in 20,000 bits | 3.1 |
-| charge_sequence | pass | charge fell 80.06 µs after reset, trims −6, 8, −4 and 3 against the offsets, 0 errors in 20,000 bits | 3.1 |
+| Case | Result | CPU s |
+|---|---|---|
+| calibration_fail | pass | 1.3 |
+| negative_tap | pass | 1.8 |
+| clock_stopped | pass | 4.0 |
+| transmitter_stops | pass | 4.2 |
+| idle_in_calibration | pass | 3.2 |
+| all_zero | pass | 3.7 |
+| unequal_error_offsets | pass | 1.6 |
+| charge_sequence | pass | 2.5 |
 
-The whole bench took 436 CPU seconds, against an aim of about 3 minutes. The characterisation took 289 s of it and the Verilator build of the testbench 87 s, while the sweep took 31 s, the cases 28 s and the reset test about 1 s. Two earlier runs of the same bench on this machine took 546 and 417 CPU seconds, as its load changed.
+The run before it, with the echo of negative_tap at a tenth of the pulse, failed that case alone with a trained tap of 0 (see the design failure note on the echo's size). The bench prints the pass or fail of each case and its CPU, and the codes of each case only in its run folder.
 
-At this phase the trained boost code is 15 and the tap is at or next to −31 in every case that trains on the nominal channel, and ALARMS bit 3 (and bit 2 where the tap reaches −31) is set while tracking. The even summer's pulse response, computed by hand from the characterised pulses and sections at codes 0, 4, 8, 12 and 15, has a second post-cursor of 7 to 16 mV at the pulse peak at every one of them, so the boost loop can't null it and runs to its rail. At code 15 the first post-cursor is −60 mV, beyond the tap's full scale of −55.4 mV. In a run by hand of the closed-loop testbench at 533.9 ps, with the boost loop off and the code held at 8, the tap trained to +4. The negative tap of negative_tap therefore does not depend on its echo at this phase. The case still fails a tap that can't go negative or moves the wrong way (see below).
+An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed every case with the boost at 15 and the tap at or next to −31, held at their rails by a boost loop that could not null h2 (see the design failure note on the boost and tap held at their rails). In that run negative_tap trained the tap to −31, clock_stopped held boost 15, tap −29 and dLev 38 and 37 through the clock stop with WAKE_LEVEL 390 ns after the pin fell, transmitter_stops discarded 18 windows with no code change, all_zero counted 39,904 errors after 25 µs of zeros, unequal_error_offsets trained dLev 34 (even) and 25 (odd), and charge_sequence saw the charge fall 80.06 µs after reset and trims of −6, 8, −4 and 3 against the offsets.
 
-A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1). Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits. The clean copy passed in the run above.
+A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
+
+`tests/faults/summer_tap_sign.patch` is the circuit fault aimed at the logic bench. It swaps the sign steering of the summer's tap current in the schematic, so the model characterised from it has the tap weights of the other sign. A patched copy failed 7 of the 8 cases with the tap at +31, in a run made while negative_tap's echo was a tenth of the pulse.
