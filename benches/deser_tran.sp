@@ -16,7 +16,10 @@ vckp ckp_src 0 pulse(0.7 1.1 0.2n 50p 50p 575p {period})
 vckn ckn_src 0 pulse(1.1 0.7 0.2n 50p 50p 575p {period})
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
-vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* Start the lane awake, as the lane bench does, because at the crossed corners the summers' level
+* loops need more than the 30 ns before the first checked word to settle after pd. lane_wake
+* times the wake.
+vpd pd 0 0
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
 * bench transmitter: PRBS7 at 1.6 Gb/s from a register clocked by a bench bit clock, 200 mV a
