@@ -4,4 +4,6 @@
 
 A scratch run of clk_buf alone at that corner, from the 800 MHz bench clock through 50 Ω a side with 200 fF on ck0 and ck180, showed each self-biased receiver still switching but with a small swing. From 2 to 6 ns rx_a moved between 0.38 and 0.94 V and rx_b between 0.56 and 1.44 V, against 0 and 1.71 V at the operating point. The first buffer stage after rx_a stayed between 1.48 and 1.71 V, so ck0 never moved. With the cross-coupled keeper of the first stages left out, that stage still went no lower than 0.78 V. The receiver's gain at 800 MHz, not the keeper, is what falls short at this corner.
 
-This is not mended yet. The row clock_phase_cold holds ck0 against ck180 within 30 ps at ss and −40 °C, the case that the configuration can express, and stays pending until the receiver clocks there.
+The cause is the receiver's supply stack. Each self-biased receiver puts an nmos tail and pair and a pmos tail and pair between the supplies, and its bias node settles where the two tails carry equal current. At ss and −40 °C the two standard thresholds add up to nearly all of 1.71 V, and the pmos pair also sees the bench clock's common mode of 0.9 V only 0.81 V below the supply. A scratch run of clk_buf alone with 200 fF on ck0 and ck180 drew 38 µA from its supply in all, so the receivers ran in weak inversion and could not slew at 800 MHz. A second self-biased stage after the receivers was tried in the same scratch run and stayed at 0 V, because the two starved receivers settled at different levels (0.44 to 0.71 V and 0.66 to 1.08 V) and their outputs never crossed.
+
+The receivers' pairs and tails are now the kit's low-threshold devices, nfet_01v8_lvt at 0.15 µm and pfet_01v8_lvt at 0.35 µm, the shortest length the kit allows for that pmos, with their widths unchanged. The header, footer and hold devices keep the standard threshold, so nothing of the receiver leaks in pd. In the scratch run both receivers then swung from rail to rail at ss and −40 °C. `signoff sim signoff/mesorx.toml clk_buf_tran --corner ss --at temp=-40` now gives a phase error of −3.92 ps, a ck0 delay of 495.8 ps and duty errors of −1.56 and 2.22 ps, and the row clock_phase_cold is met.
