@@ -11,3 +11,14 @@ At ff and 125 °C the error slicers, at code 0 beside the data slicers, disagree
 The launch time was not the cause. A copy of the bench at ff, 125 °C and 1.71 V with low resistors and capacitors, saving the summer outputs, gave the same 12 errors of 57. Every sampling instant from 30 to 67 ns lay at least 127 ps (even half) and 158 ps (odd half) from the nearest zero crossing of its summer's differential output. The summers, though, were still leaving pd. Their common mode sat at 1.66 V from 10 to 35 ns and had only come down to 1.52 V by 75 ns, and their differential output grew from under 10 mV at 30 to 35 ns to about 110 mV at 70 to 75 ns. The median level at the sampling instants was 18 mV, and the smallest was 0.3 mV. The bench released pd 1 ns into the run and checked words from 30 ns on, while the summers' level loops take 120 to 175 ns to settle after pd (see the note on the output level loop of stage 2 and the summer), so the first checked words came before the lane had woken at this corner.
 
 deser_tran now holds pd low from the start, as the lane bench does, so its operating point is the awake lane. rst still releases clk_buf's dividers at 2 ns. The wake itself stays with lane_wake. `signoff sim signoff/mesorx.toml deser_tran --corner ff --at temp=125 --at vdd=1.71` then gave errors = 0 of 57 bits and error_bit_mismatches = 0, with setup_capture_ps 448.7 and hold_transfer_ps 166.6, and the row deser_errors_crossed is met.
+
+The same bench, with pd low from the start and the low-threshold clock receivers of the note on the silent clock receiver, gave these results on the schematic. Each run is `signoff sim signoff/mesorx.toml deser_tran --corner CORNER` with the temperature and supply given.
+
+| Corner | Errors | error_bit_mismatches | setup_capture_ps | hold_transfer_ps | clk_buf_current_ma |
+|---|---|---|---|---|---|
+| tt, 27 °C, 1.80 V | 0 of 57 | 0 | 451.8 | 185.9 | 1.108 |
+| ss, 125 °C, 1.71 V | 0 of 57 | 0 | 392.0 | 252.0 | 1.065 |
+| ff, −40 °C, 1.89 V | 0 of 57 | 0 | 497.3 | 141.5 | 1.204 |
+| ff, 125 °C, 1.71 V | 0 of 57 | 0 | 448.7 | 166.6 | 1.196 |
+
+The crossed corners ss at 125 °C with low resistors and capacitors and ff at −40 °C with high ones were not run again after the change.
