@@ -61,8 +61,12 @@ been run in this project. A run named here as pending is in ``signoff/pending``.
      - Logic bench case with CTLE offsets from a path mismatch run on the model; a path mismatch
        run as a make target, its results recorded.
      - Calibration runs in electrical idle in the logic, and every logic bench case carries
-       slicer offsets of about one sigma of the path offset. The path mismatch run as a make
-       target is not built (pending).
+       slicer offsets of about one sigma of the path offset. slicer_trim (``make slicer-trim``)
+       is the path mismatch run. It runs the whole lane from the pads with mismatch in every
+       device, and prints each summer's output at zero differential before trim
+       (idle_even_mv, idle_odd_mv), recorded in the slicer manual. In 20 samples at tt they
+       spread from −28.6 to +28.5 mV (even) and −22.3 to +42.6 mV (odd), and every slicer
+       trimmed to within 15 mV.
    * - DR5
      - A one-zero two-pole CTLE model misses the active-inductor response (0.9 dB rms, 57 ps of
        group delay), which makes the model eye 19 to 27 % larger than the transistors'.
