@@ -33,13 +33,13 @@ met or not built yet are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 136 | stopped | not run | 0 of at least 127 | schematic | lane |
-| Eye height at the summer outputs | 181.1 mV | stopped | not run | 40 mV at ss | schematic | lane |
-| Eye width at the summer outputs | 0.974 UI | stopped | not run | 0.35 UI at ss | schematic | lane |
-| Receive energy, all supplies | 12.60 pJ/bit | stopped | not run | 30 pJ/bit at tt | schematic | lane |
-| Error bits against the summer output | 0 of 69 wrong | stopped | not run | 0 | schematic | lane |
-| Model eye height against the transistors | 5.1 % | stopped | not run | 20 % | model and schematic | lane |
-| Trained boost, tap, dLev even and odd | 11, 6, 24, 25 | stopped | not run | | model | lane |
+| PRBS7 errors, bits compared | 0 of 136 | stopped | 0 of 136 | 0 of at least 127 | schematic | lane |
+| Eye height at the summer outputs | 181.1 mV | stopped | 143.4 mV | 40 mV at ss | schematic | lane |
+| Eye width at the summer outputs | 0.974 UI | stopped | 0.934 UI | 0.35 UI at ss | schematic | lane |
+| Receive energy, all supplies | 12.60 pJ/bit | stopped | 16.60 pJ/bit | 30 pJ/bit at tt | schematic | lane |
+| Error bits against the summer output | 0 of 69 wrong | stopped | 0 of 69 wrong | 0 | schematic | lane |
+| Model eye height against the transistors | 5.1 % | stopped | 2.0 % | 20 % | model and schematic | lane |
+| Trained boost, tap, dLev even and odd | 11, 6, 24, 25 | stopped | 12, 7, 17, 16 | | model | lane |
 | CTLE boost at code 0, −40 and 125 °C | 1.70, 2.25 dB | 2.75, 3.25 dB | 0.89, 1.64 dB | 5 dB at most | schematic | ctle_ac at −40 and 125 °C |
 | CTLE boost at code 15, −40 and 125 °C | 14.32, 14.03 dB | 16.31, 15.84 dB | 12.28, 12.09 dB | 11 dB at least | schematic | ctle_ac |
 | Largest boost step over both temperatures | 1.19 dB | 1.37 dB | 1.13 dB | 2 dB | schematic | ctle_ac |
@@ -57,8 +57,8 @@ met or not built yet are listed in `signoff/pending`.
 | Estimated margin at 1e-12 | 79.0 mV | 101.7 mV | 55.4 mV | above 0 (stretch) | model, stated noise and jitter | model |
 | Logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 6, 0 | model and RTL | logic |
 
-The lane figures come from one run at tt on the present netlist (the lane manual gives them in
-full, with earlier runs at ss and ff on the netlist before the CTLE's low-frequency shelf). At ss
+The lane figures at tt come from one run on the present netlist, and those at ff from the lane
+bench of the last sign-off run on a clean clone (the lane manual gives the tt run in full, with earlier runs at ss and ff on the netlist before the CTLE's low-frequency shelf). At ss
 the lane bench of the last sign-off run stopped in its characterisation, whose trim DAC search
 found no threshold for code 16 (see the design failure notes). The
 lane sends 160 bits of PRBS7 and compares 136 of them, so its 0 errors show that the eye is open
