@@ -89,7 +89,7 @@ def thresholds(header, netlist, folder, vdd, codes):
             step = (tolerance if mirrored else max(STEP, 2 * RELATIVE * abs(expected))) / gain
             try:
                 found[code] = shared_thresholds(evaluate, [SLICER], (expected - offset) / gain, step, tolerance, LEVELS,
-                                                (-PAD_LIMIT, PAD_LIMIT))[SLICER]
+                                                (-PAD_LIMIT, PAD_LIMIT), gain)[SLICER]
             except SearchError as error:
                 raise SimulationError(f"code {code}: {error}") from None
     finally:

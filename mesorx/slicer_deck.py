@@ -16,12 +16,15 @@ OUTPUTS = [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 
 # The bench clock's first rising edge; how long after a slicer's clock edge its decision is
 # read, which leaves the other half's edge untouched; how long a new code or pad level is given
-# to settle before a slicer samples it; and where the slicer's input is read, just before it
-# samples.
+# to settle before a slicer samples it; where the slicer's input is read, just before it
+# samples; and how little that input may differ from its value one clock period before, for how
+# many more edges at most.
 CLOCK_START = 0.3e-9
 READ_AFTER_EDGE = 0.55e-9
 SETTLE = 0.45e-9
 INPUT_BEFORE_EDGE = 30e-12
+STEADY = 0.25e-3
+STEADY_EDGES = 3
 WARM_PERIODS = 1
 SAVED = ["xlane.ck0", "xlane.ck180", "xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n",
          *(f"xlane.{slicer}_q" for slicer in SLICERS)]
@@ -126,20 +129,35 @@ class Lane:
 
     def evaluate(self, *slicers):
         """Run to the next decision of slicers that share a clock and read each: the decision and
-        the differential at its input just before it sampled. Returns {slicer: Reading}."""
-        edge = self.next_edge(slicers)
-        stop = edge + READ_AFTER_EDGE
-        if stop > self.time:
-            self.periods += (stop - self.time) / CLOCK_PERIOD
-            self.session.advance(stop, "tran 25p 10u")
-            self.time = stop
-        return {slicer: self.read(slicer, edge, stop) for slicer in slicers}
+        the differential at its input just before it sampled. Returns {slicer: Reading}.
+
+        A large step of the pads or a code overshoots at the summer and settles over several
+        clock periods, and a decision made on an input still moving that fast disagrees with the
+        input read 30 ps before it. So while any input differs by more than STEADY from its value
+        one clock period before, the decision at the next edge is read in its place, up to
+        STEADY_EDGES more edges. The summer's output ripples by about 0.4 mV within a period even
+        when settled, so the input is compared at the same point of the clock."""
+        for _ in range(STEADY_EDGES + 1):
+            edge = self.next_edge(slicers)
+            stop = edge + READ_AFTER_EDGE
+            if stop > self.time:
+                self.periods += (stop - self.time) / CLOCK_PERIOD
+                self.session.advance(stop, "tran 25p 10u")
+                self.time = stop
+            found = {slicer: self.read(slicer, edge, stop) for slicer in slicers}
+            if all(abs(moved) <= STEADY for _, moved in found.values()):
+                break
+        return {slicer: reading for slicer, (reading, _) in found.items()}
 
     def read(self, slicer, edge, stop):
+        """A slicer's Reading at an edge, and how far its input moved over the clock period before."""
         level = self.session.measure(f"tran q find v(xlane.{slicer}_q) at={stop:.6e}")
         if 0.3 * self.vdd <= level <= 0.7 * self.vdd:
             raise SimulationError(f"slicer {slicer} left q at {level:.3g} V, neither a one nor a zero")
         summer, sample = SUMMER[slicer], edge - INPUT_BEFORE_EDGE
-        positive = self.session.measure(f"tran inputp find v(xlane.{summer}_p) at={sample:.6e}")
-        negative = self.session.measure(f"tran inputn find v(xlane.{summer}_n) at={sample:.6e}")
-        return Reading(int(level > self.vdd / 2), positive - negative)
+        inputs = []
+        for time in (sample - CLOCK_PERIOD, sample):
+            positive = self.session.measure(f"tran inputp find v(xlane.{summer}_p) at={time:.6e}")
+            negative = self.session.measure(f"tran inputn find v(xlane.{summer}_n) at={time:.6e}")
+            inputs.append(positive - negative)
+        return Reading(int(level > self.vdd / 2), inputs[1]), inputs[1] - inputs[0]

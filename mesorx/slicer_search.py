@@ -90,26 +90,35 @@ class Reading:
     input: float
 
 
-def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds):
+def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, gain):
     """The thresholds of slicers that decide on one stimulus, found together from their decisions.
 
     evaluate(level) applies a stimulus level and returns {name: Reading}: each slicer's decision
-    (1 for a one) and the differential at its input. From the first level, the level steps
-    outwards, doubling, for each slicer whose decisions have not yet changed, and then bisects
-    whichever bracket is widest at the slicers' inputs, until every bracket is narrower than
+    (1 for a one) and the differential at its input just before it sampled. From the first level,
+    the level steps outwards, doubling, for each slicer whose decisions have not yet changed. A
+    slicer's bracket is then taken at its input, from the highest input that gave a zero to the
+    lowest that gave a one, and the widest bracket is halved until every bracket is narrower than
     tolerance. Every level serves every slicer. A threshold is the input midway across its final
-    bracket. limit counts levels; bounds limits the levels that may be applied.
+    bracket. limit counts levels; bounds limits the levels that may be applied; gain is the
+    expected slope from level to input.
+
+    The bracket is kept at the input and not at the level because the input lags the level. The
+    CTLE's low-frequency shelf makes a step at the pads overshoot at the slicer and settle over
+    several clock periods, so that a level once read as a one may later read as a zero. The next
+    level is aimed at the middle of the bracket from the latest reading, through gain, the slope
+    from level to input that the caller measured or expects. A slope fitted to the readings
+    themselves was tried and fails, as the first readings after a large step carry the overshoot.
     """
     if not names:
         raise SearchError("there is no slicer to search")
-    if not step > 0 or not tolerance > 0:
-        raise SearchError("a threshold search needs a positive step and tolerance")
+    if not step > 0 or not tolerance > 0 or not gain > 0:
+        raise SearchError("a threshold search needs a positive step, tolerance and gain")
     low_bound, high_bound = bounds
-    readings = {}
+    readings = []
     stride = {name: step for name in names}
 
     def run(level):
-        if not low_bound <= level <= high_bound or level in readings:
+        if not low_bound <= level <= high_bound:
             raise SearchError(f"the search needs a level beyond {low_bound:.4g} to {high_bound:.4g}")
         if len(readings) >= limit:
             raise SearchError(f"no threshold within {limit} levels")
@@ -118,39 +127,38 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds):
             reading = found.get(name)
             if reading is None or reading.decision not in (0, 1) or not math.isfinite(reading.input):
                 raise SearchError(f"level {level:.4g} gave no usable reading for {name}")
-        readings[level] = found
+        readings.append((level, found))
 
     def bracket(name):
-        zeros = [level for level in readings if readings[level][name].decision == 0]
-        ones = [level for level in readings if readings[level][name].decision == 1]
-        below = max((level for level in zeros if not ones or level < min(ones)), default=None)
-        above = min((level for level in ones if below is not None and level > below), default=None)
-        return below, above, zeros, ones
+        zeros = [found[name].input for _, found in readings if found[name].decision == 0]
+        ones = [found[name].input for _, found in readings if found[name].decision == 1]
+        return (max(zeros) if zeros else None), (min(ones) if ones else None)
 
     run(first)
     while True:
         widest, width = None, tolerance
         for name in names:
-            below, above, zeros, ones = bracket(name)
+            below, above = bracket(name)
             if below is None or above is None:
-                widest = None
-                if not ones:
-                    run(min(max(readings) + stride[name], high_bound))
-                else:
-                    run(max(min(readings) - stride[name], low_bound))
+                levels = [level for level, _ in readings]
+                run(min(max(levels) + stride[name], high_bound) if above is None else max(min(levels) - stride[name], low_bound))
                 stride[name] *= 2
                 break
-            span = readings[above][name].input - readings[below][name].input
-            if span > width:
-                widest, width = (below, above), span
+            if below - above > tolerance:
+                raise SearchError(f"{name} gave a zero {(below - above) * 1e3:.3g} mV above a one at its input")
+            if above - below > width:
+                widest, width = name, above - below
         else:
             if widest is None:
                 break
-            run((widest[0] + widest[1]) / 2)
+            below, above = bracket(widest)
+            level, found = readings[-1]
+            target = level + ((below + above) / 2 - found[widest].input) / gain
+            run(min(max(target, low_bound), high_bound))
     result = {}
     for name in names:
-        below, above, _, _ = bracket(name)
-        result[name] = (readings[below][name].input + readings[above][name].input) / 2
+        below, above = bracket(name)
+        result[name] = (below + above) / 2
     return result
 
 

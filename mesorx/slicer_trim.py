@@ -66,7 +66,7 @@ def thresholds(lane, slicers, first, step, readings):
         return readings[level]
 
     try:
-        return shared_thresholds(evaluate, list(slicers), first, step, TOLERANCE, LEVELS, (-PAD_LIMIT, PAD_LIMIT))
+        return shared_thresholds(evaluate, list(slicers), first, step, TOLERANCE, LEVELS, (-PAD_LIMIT, PAD_LIMIT), PAD_GAIN)
     except SearchError as error:
         raise SimulationError(f"slicers {', '.join(slicers)}: {error}") from None
 

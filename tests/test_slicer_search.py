@@ -3,7 +3,7 @@ import math
 import pytest
 
 from mesorx.slicer_dac import extrapolated, figure_name, predicted
-from mesorx.slicer_deck import code_bits
+from mesorx.slicer_deck import INPUT_BEFORE_EDGE, READ_AFTER_EDGE, SLICERS, STEADY_EDGES, Lane, code_bits
 from mesorx.slicer_search import (Reading, SearchError, monotonic, offset_search, offset_steps, recheck,
                                   shared_thresholds, step_near_zero, worst)
 from mesorx.spice import SimulationError, checked, measured_value, printed_values
@@ -80,7 +80,7 @@ def linear_slicers(thresholds, gain=0.24, offset=-1e-3):
 def test_shared_search_finds_each_threshold_to_its_tolerance():
     truth = {"data": 3.1e-3, "error": -4.7e-3}
     evaluate, levels = linear_slicers(truth)
-    found = shared_thresholds(evaluate, list(truth), 0.0, 0.004 / 0.24, 0.5e-3, 30, (-3, 3))
+    found = shared_thresholds(evaluate, list(truth), 0.0, 0.004 / 0.24, 0.5e-3, 30, (-3, 3), 0.24)
     for name, threshold in truth.items():
         assert found[name] == pytest.approx(threshold, abs=0.25e-3)
     assert len(levels) <= 14
@@ -88,19 +88,19 @@ def test_shared_search_finds_each_threshold_to_its_tolerance():
 
 def test_shared_search_steps_out_to_a_distant_threshold():
     evaluate, _ = linear_slicers({"data": 0.31})
-    assert shared_thresholds(evaluate, ["data"], 0.0, 0.003 / 0.24, 1.5e-3, 20, (-3, 3))["data"] == pytest.approx(0.31, abs=1e-3)
+    assert shared_thresholds(evaluate, ["data"], 0.0, 0.003 / 0.24, 1.5e-3, 20, (-3, 3), 0.24)["data"] == pytest.approx(0.31, abs=1e-3)
 
 
 def test_shared_search_gives_up_on_a_slicer_that_never_changes():
     evaluate, _ = linear_slicers({"data": 5.0})
     with pytest.raises(SearchError):
-        shared_thresholds(evaluate, ["data"], 0.0, 0.01, 0.5e-3, 12, (-3, 3))
+        shared_thresholds(evaluate, ["data"], 0.0, 0.01, 0.5e-3, 12, (-3, 3), 0.24)
 
 
 @pytest.mark.parametrize("reading", [{}, {"data": Reading(2, 0.0)}, {"data": Reading(1, math.nan)}])
 def test_shared_search_refuses_a_garbled_reading(reading):
     with pytest.raises(SearchError):
-        shared_thresholds(lambda level: reading, ["data"], 0.0, 0.01, 0.5e-3, 12, (-3, 3))
+        shared_thresholds(lambda level: reading, ["data"], 0.0, 0.01, 0.5e-3, 12, (-3, 3), 0.24)
 
 
 def test_monotonic_in_both_orders_and_refuses_nan():
@@ -172,3 +172,106 @@ def test_ngspice_output_is_read_strictly():
     with pytest.raises(SimulationError):
         checked(" meas tran q when v(a)=1 failed!", "meas tran q when v(a)=1")
     checked("Warning: Pdibl1 = -0.2 is negative.", "tran 25p 10u")
+
+
+def lagging_slicer(threshold, gain=0.245, overshoot=0.12, decay=0.5, start=0.0):
+    """A slicer behind a CTLE shelf: each step of the level overshoots at the input by a share
+    of the step, which halves at every reading, so that a level read once as a one may later
+    read as a zero."""
+    state = {"level": start, "excess": 0.0}
+
+    def evaluate(level):
+        state["excess"] = state["excess"] * decay + overshoot * gain * (level - state["level"])
+        state["level"] = level
+        value = gain * level + state["excess"]
+        return {"data": Reading(int(value > threshold), value)}
+
+    return evaluate
+
+
+@pytest.mark.parametrize("threshold", [64.9e-3, -31.2e-3, 2.2e-3])
+def test_shared_search_holds_its_bracket_at_a_lagging_input(threshold):
+    evaluate = lagging_slicer(threshold, start=threshold / 0.245 - 0.11)
+    found = shared_thresholds(evaluate, ["data"], threshold / 0.245 + 0.4e-3, 1e-3 / 0.245, 1e-3, 14, (-3, 3), 0.245)
+    assert found["data"] == pytest.approx(threshold, abs=0.5e-3)
+
+
+def test_shared_search_refuses_decisions_that_overlap_at_the_input():
+    readings = iter([Reading(1, 0.0), Reading(0, 4e-3)])
+    with pytest.raises(SearchError, match="above a one"):
+        shared_thresholds(lambda level: {"data": next(readings)}, ["data"], 0.0, 0.01, 0.5e-3, 8, (-3, 3), 0.24)
+
+
+def compressing_slicer(threshold, start, lag=0.12):
+    """A slicer behind a CTLE that compresses large levels and overshoots each step by lag of it."""
+    state = {"level": start, "excess": 0.0}
+
+    def settled(level):
+        return 0.4 * math.tanh(level / 1.6)
+
+    def evaluate(level):
+        state["excess"] = state["excess"] * 0.5 + lag * (settled(level) - settled(state["level"]))
+        state["level"] = level
+        value = settled(level) + state["excess"]
+        return {"data": Reading(int(value > threshold), value)}
+
+    return evaluate
+
+
+@pytest.mark.parametrize("threshold", [0.36, 0.065, -0.03, -0.2])
+@pytest.mark.parametrize("miss", [0.95, 1.05])
+def test_shared_search_ends_behind_a_compressing_overshooting_input(threshold, miss):
+    level = math.atanh(threshold / 0.4) * 1.6
+    tolerance = max(1e-3, 0.01 * abs(threshold))
+    evaluate = compressing_slicer(threshold, level * miss - 0.5)
+    found = shared_thresholds(evaluate, ["data"], level * miss, max(3e-3, 0.02 * abs(threshold)) / 0.25, tolerance, 14,
+                              (-3, 3), 0.25)
+    assert found["data"] == pytest.approx(threshold, abs=tolerance / 2)
+
+
+class ScriptedSession:
+    """A stand-in for the ngspice session: the decision and the summer's differential as
+    functions of time."""
+
+    def __init__(self, decision, differential):
+        self.decision, self.differential, self.advanced = decision, differential, []
+
+    def advance(self, stop, command):
+        self.advanced.append(stop)
+
+    def measure(self, text):
+        time = float(text.split("at=")[1])
+        if " q find" in text:
+            return 1.8 * self.decision(time)
+        return self.differential(time) / 2 * (1 if "_p) " in text else -1)
+
+
+def scripted_lane(decision, differential):
+    lane = object.__new__(Lane)
+    lane.vdd, lane.session = 1.8, ScriptedSession(decision, differential)
+    lane.codes = {slicer: 0 for slicer in SLICERS}
+    lane.pad, lane.time, lane.periods = 0.0, 1.55e-9, 0
+    lane.changed = {"pad": 0.0, **{slicer: 0.0 for slicer in SLICERS}}
+    lane.edges = {"ck0": 1.0e-9, "ck180": 1.625e-9}
+    return lane
+
+
+def test_lane_reads_a_settled_input_at_the_first_edge():
+    lane = scripted_lane(lambda time: 1, lambda time: 0.05)
+    assert lane.evaluate("de")["de"] == Reading(1, pytest.approx(0.05))
+    assert len(lane.session.advanced) == 1
+
+
+def test_lane_reads_again_while_the_input_settles_and_keeps_the_last_reading():
+    settling = lambda time: 0.05 + 0.02 * math.exp(-time / 1.5e-9)
+    lane = scripted_lane(lambda time: int(time > 4e-9), settling)
+    reading = lane.evaluate("de")
+    assert len(lane.session.advanced) == 1 + STEADY_EDGES
+    assert reading["de"].decision == 1
+    assert reading["de"].input == pytest.approx(settling(lane.session.advanced[-1] - READ_AFTER_EDGE - INPUT_BEFORE_EDGE))
+
+
+def test_lane_refuses_a_decision_that_is_neither_level():
+    lane = scripted_lane(lambda time: 0.5, lambda time: 0.05)
+    with pytest.raises(SimulationError):
+        lane.evaluate("de")
