@@ -136,7 +136,9 @@ class Lane:
         input read 30 ps before it. So while any input differs by more than STEADY from its value
         one clock period before, the decision at the next edge is read in its place, up to
         STEADY_EDGES more edges. The summer's output ripples by about 0.4 mV within a period even
-        when settled, so the input is compared at the same point of the clock."""
+        when settled, so the input is compared at the same point of the clock. A slicer whose
+        output is still between the rails when it is read, as one can be at ss and 125 C with its
+        input within microvolts of its threshold, is read again at the next edge in the same way."""
         for _ in range(STEADY_EDGES + 1):
             edge = self.next_edge(slicers)
             stop = edge + READ_AFTER_EDGE
@@ -145,19 +147,22 @@ class Lane:
                 self.session.advance(stop, "tran 25p 10u")
                 self.time = stop
             found = {slicer: self.read(slicer, edge, stop) for slicer in slicers}
-            if all(abs(moved) <= STEADY for _, moved in found.values()):
+            if all(decision is not None and abs(moved) <= STEADY for decision, _, moved in found.values()):
                 break
-        return {slicer: reading for slicer, (reading, _) in found.items()}
+        for slicer, (decision, _, _) in found.items():
+            if decision is None:
+                raise SimulationError(f"slicer {slicer} left q between the rails at {STEADY_EDGES + 1} edges in a row")
+        return {slicer: Reading(decision, value) for slicer, (decision, value, _) in found.items()}
 
     def read(self, slicer, edge, stop):
-        """A slicer's Reading at an edge, and how far its input moved over the clock period before."""
+        """A slicer's decision at an edge (None while its output is between the rails), the
+        differential at its input just before, and how far that moved over the clock period before."""
         level = self.session.measure(f"tran q find v(xlane.{slicer}_q) at={stop:.6e}")
-        if 0.3 * self.vdd <= level <= 0.7 * self.vdd:
-            raise SimulationError(f"slicer {slicer} left q at {level:.3g} V, neither a one nor a zero")
+        decision = None if 0.3 * self.vdd <= level <= 0.7 * self.vdd else int(level > self.vdd / 2)
         summer, sample = SUMMER[slicer], edge - INPUT_BEFORE_EDGE
         inputs = []
         for time in (sample - CLOCK_PERIOD, sample):
             positive = self.session.measure(f"tran inputp find v(xlane.{summer}_p) at={time:.6e}")
             negative = self.session.measure(f"tran inputn find v(xlane.{summer}_n) at={time:.6e}")
             inputs.append(positive - negative)
-        return Reading(int(level > self.vdd / 2), inputs[1]), inputs[1] - inputs[0]
+        return decision, inputs[1], inputs[1] - inputs[0]

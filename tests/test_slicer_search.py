@@ -271,7 +271,11 @@ def test_lane_reads_again_while_the_input_settles_and_keeps_the_last_reading():
     assert reading["de"].input == pytest.approx(settling(lane.session.advanced[-1] - READ_AFTER_EDGE - INPUT_BEFORE_EDGE))
 
 
-def test_lane_refuses_a_decision_that_is_neither_level():
+def test_lane_reads_again_after_an_undecided_slicer_and_refuses_one_that_stays_so():
+    lane = scripted_lane(lambda time: 0.5 if time < 3e-9 else 0, lambda time: 0.05)
+    assert lane.evaluate("de")["de"].decision == 0
+    assert len(lane.session.advanced) == 2
     lane = scripted_lane(lambda time: 0.5, lambda time: 0.05)
     with pytest.raises(SimulationError):
         lane.evaluate("de")
+    assert len(lane.session.advanced) == 1 + STEADY_EDGES
