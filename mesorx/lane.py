@@ -445,7 +445,8 @@ def bench(options):
     figures = {}
     if options.trained is None:
         # model at the corner's own point
-        values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
+        values, summary, made = characterise.characterise_once(header, netlist, folder / "characterise", temperature, vdd)
+        figures["characterised_here"] = int(made)
         parameter_path = folder / "parameters.txt"
         parameters.write(parameter_path, values)
         characterise.report(values, summary)

@@ -171,8 +171,9 @@ def bench(sweep_phases=SWEEP_PHASES):
     # both ends of the wake step
     points = []
     for name, (temperature, vdd) in zip(("first", "second"), STEPS[corner]):
-        values, summary = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                                    folder / f"characterise_{name}", temperature, vdd)
+        values, summary, made = characterise.characterise_once(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                               folder / f"characterise_{name}", temperature, vdd)
+        print(f"{name}_characterised_here = {int(made)}")
         path = folder / f"parameters_{name}.txt"
         parameters.write(path, values)
         characterise.report(values, summary, prefix=name)
