@@ -1,8 +1,5 @@
 import argparse
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import sys
 import time
@@ -740,44 +737,6 @@ def characterise(header, netlist, folder, temperature, vdd):
         **{f"boost_{half}_db": [boost_db(ac["frequency"], response) for response in ac[half]] for half in ("even", "odd")},
     }
     return values, summary
-
-
-def key(header, netlist, temperature, vdd):
-    """A digest of all that a characterisation depends on: the header and netlist it includes, the
-    project's SPICE files and code, the temperature and the supply."""
-    digest = hashlib.sha256()
-    sources = [Path(header), Path(netlist), *sorted((ROOT / "spice").glob("*")), *sorted((ROOT / "mesorx").glob("*.py"))]
-    for path in sources:
-        if path.is_file():
-            digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    digest.update(f"{temperature!r} {vdd!r}".encode())
-    return digest.hexdigest()[:24]
-
-
-def characterise_once(header, netlist, folder, temperature, vdd, store=ROOT / "build" / "characterised"):
-    """characterise, or the result of an identical characterisation made before in this build.
-
-    The lane, model and logic benches need the model at the same points of a corner, so the first
-    run at a point keeps its result in store under key(). A run that finds the key waits on its
-    lock until the first has finished, reads the result and writes in folder the name of the run
-    folder that made it. Returns values, summary and whether the result was made here."""
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    name = key(header, netlist, temperature, vdd)
-    kept, source = store / f"{name}.pickle", store / f"{name}.source"
-    with open(store / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            values, summary = pickle.loads(kept.read_bytes())
-            folder = Path(folder)
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "taken_from.txt").write_text(f"characterised in {source.read_text().strip()}\n")
-            return values, summary, False
-        values, summary = characterise(header, netlist, folder, temperature, vdd)
-        kept.with_suffix(".partial").write_bytes(pickle.dumps((values, summary)))
-        source.write_text(f"{Path(folder).resolve()}\n")
-        kept.with_suffix(".partial").rename(kept)
-    return values, summary, True
 
 
 def report(values, summary, prefix="model"):

@@ -445,8 +445,7 @@ def bench(options):
     figures = {}
     if options.trained is None:
         # model at the corner's own point
-        values, summary, made = characterise.characterise_once(header, netlist, folder / "characterise", temperature, vdd)
-        figures["characterised_here"] = int(made)
+        values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
         parameter_path = folder / "parameters.txt"
         parameters.write(parameter_path, values)
         characterise.report(values, summary)

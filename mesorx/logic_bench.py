@@ -592,8 +592,7 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     nominal = folder / "parameters.txt"
-    model_values, summary, made = characterise.characterise_once(header, netlist, folder / "characterise", temperature, vdd)
-    print(f"characterised_here = {int(made)}")
+    model_values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
     parameters.write(nominal, model_values)
     characterise.report(model_values, summary)
     print(f"characterise_cpu_s = {cpu_now() - started:.0f}")

@@ -171,9 +171,8 @@ def bench(sweep_phases=SWEEP_PHASES):
     # both ends of the wake step
     points = []
     for name, (temperature, vdd) in zip(("first", "second"), STEPS[corner]):
-        values, summary, made = characterise.characterise_once(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                                               folder / f"characterise_{name}", temperature, vdd)
-        print(f"{name}_characterised_here = {int(made)}")
+        values, summary = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                    folder / f"characterise_{name}", temperature, vdd)
         path = folder / f"parameters_{name}.txt"
         parameters.write(path, values)
         characterise.report(values, summary, prefix=name)

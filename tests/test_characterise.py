@@ -1,4 +1,3 @@
-from pathlib import Path
 import numpy as np
 import pytest
 
@@ -110,26 +109,3 @@ def test_point_header_overrides_the_corners_temperature_and_supply(tmp_path):
     assert characterise.printed(log, "current") == pytest.approx(1.71 / (1000 * (1 + 0.01 * 30)), rel=1e-5)
     with pytest.raises(SimulationError, match="not 27"):
         characterise.simulate(deck, tmp_path / "again", "check", 27.0)
-
-
-def test_a_characterisation_is_made_once_for_each_point_and_netlist(tmp_path, monkeypatch):
-    made = []
-
-    def fake(header, netlist, folder, temperature, vdd):
-        made.append((Path(netlist).read_text(), temperature))
-        return {"temperature": temperature}, {"netlist": Path(netlist).read_text()}
-
-    monkeypatch.setattr(characterise, "characterise", fake)
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".temp 27\n")
-    netlist.write_text("first\n")
-    store = tmp_path / "store"
-    first = characterise.characterise_once(header, netlist, tmp_path / "a", 27, 1.8, store)
-    again = characterise.characterise_once(header, netlist, tmp_path / "b", 27, 1.8, store)
-    assert first[2] is True and again[2] is False and again[:2] == first[:2]
-    assert str((tmp_path / "a").resolve()) in (tmp_path / "b" / "taken_from.txt").read_text()
-    characterise.characterise_once(header, netlist, tmp_path / "c", 125, 1.8, store)
-    netlist.write_text("patched\n")
-    patched = characterise.characterise_once(header, netlist, tmp_path / "d", 27, 1.8, store)
-    assert patched[1] == {"netlist": "patched\n"}
-    assert made == [("first\n", 27), ("first\n", 125), ("patched\n", 27)]
