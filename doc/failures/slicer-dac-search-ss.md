@@ -1,5 +1,15 @@
 # Trim DAC search without a threshold at ss
 
-The whole sign-off run on a clean clone, with the CTLE's low-frequency shelf and the standard-threshold clock receivers, stopped the lane bench at ss (125 °C, 1.71 V, high R and C) in its characterisation. The DAC search of `mesorx.slicer_dac` ended with "code 16: no threshold within 14 levels". Its log shows the pad level bisected down to steps of about 2 µV, with the even data slicer's input settling near 64.7 mV, while the search still found no bracket that it accepts. Before the shelf, slicer_dac_step at ss met every code and put code 16 at 69.0 mV.
+The whole sign-off run on a clean clone, with the CTLE's low-frequency shelf and the standard-threshold clock receivers, stopped the lane bench at ss (125 °C, 1.71 V, high R and C) in its characterisation. The DAC search of `mesorx.slicer_dac` ended with "code 16: no threshold within 14 levels". The model bench stopped the same way at code −8, once at tt and once at ss. Before the shelf, slicer_dac_step at ss met every code and put code 16 at 69.0 mV.
 
-This is not mended, and the cause is not yet found. The search, the slicer's decision near its threshold at this corner, and the shelf's lower gain at low frequency all need a look. Until then the lane, model and slicer_dac rows at ss stand in `signoff/pending` with this reason.
+## Cause
+
+The search bisected the pad level and kept its bracket in pad levels. With the shelf, a step at the pads overshoots at the summer and settles over several clock periods, about 1.8 ns at a time at ss. In the failing run the first reading of code 16, 110 mV of pad above code 8, read 66.46 mV at the slicer and a one. Every later level lay a few microvolts below that one, and each read a zero with the input creeping up to 64.70 mV. The pad bracket closed to 2 µV while the bracket at the slicer stayed 1.77 mV wide, so the search could never end.
+
+Two more effects came out while the search was mended. After a pad step of 1.5 V between codes +63 and −8, the first decision disagreed with the input read 30 ps before it, as the summer was still moving several millivolts a period. At ss and 125 °C a slicer with its input within microvolts of its threshold was once still between the rails 0.55 ns after its edge, which the deck took for a fault.
+
+## Fix
+
+The bracket is now kept at the slicer input, from the highest input that read a zero to the lowest that read a one. The next level is aimed at the middle of that bracket from the latest reading, through the pad gain that `slicer_dac` measures at its start. A fitted gain was tried first and failed a test with an overshooting input, because the first readings after a large step carry the overshoot. A decision is read again at the next edge while the input differs by more than 0.25 mV from its value one period before, or while the slicer is still between the rails, up to three more edges. Tests with an overshooting and compressing input, in both directions of the first guess, and with a stand-in session, cover each part.
+
+`signoff sim signoff/mesorx.toml slicer_dac_step --corner ss` then met every code on the schematic, with a reach of 277.6 mV positive and 276.8 mV negative, and at tt with the low-threshold clock receivers 353.3 and 352.2 mV.
