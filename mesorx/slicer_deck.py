@@ -17,12 +17,14 @@ OUTPUTS = [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 # The bench clock's first rising edge; how long after a slicer's clock edge its decision is
 # read, which leaves the other half's edge untouched; how long a new code or pad level is given
 # to settle before a slicer samples it; where the slicer's input is read, just before it
-# samples; and how little that input may differ from its value one clock period before, for how
-# many more edges at most.
+# samples; the pad step beyond which, as after any change of code, the input must be seen to
+# settle; and how little it may then differ from its value one clock period before, for how many
+# more edges at most.
 CLOCK_START = 0.3e-9
 READ_AFTER_EDGE = 0.55e-9
 SETTLE = 0.45e-9
 INPUT_BEFORE_EDGE = 30e-12
+LARGE_STEP = 40e-3
 STEADY = 0.25e-3
 STEADY_EDGES = 3
 WARM_PERIODS = 1
@@ -90,6 +92,7 @@ class Lane:
         self.pad = 0.0
         self.changed = {"pad": 0.0, **{slicer: 0.0 for slicer in SLICERS}}
         self.time = CLOCK_START + WARM_PERIODS * CLOCK_PERIOD
+        self.large = True
         self.session.advance(self.time, "tran 25p 10u")
         self.edges = {clock: self.session.measure(f"tran edge_{clock} when v(xlane.{clock})={vdd / 2:.6g} rise=last")
                       for clock in ("ck0", "ck180")}
@@ -105,6 +108,7 @@ class Lane:
         self.session.command("\n".join(f"alter vc_trim_{slicer}{i} dc = {self.vdd if bit else 0:.6g}" for i, bit in enumerate(bits)))
         self.codes[slicer] = code
         self.changed[slicer] = self.time
+        self.large = True
 
     def set_pad(self, differential):
         """The bench transmitter's open-circuit differential, in volts."""
@@ -112,6 +116,7 @@ class Lane:
             return
         self.session.command(f"alter vpadp dc = {2 * self.vdd / 3 + differential / 2:.9g}\n"
                              f"alter vpadn dc = {2 * self.vdd / 3 - differential / 2:.9g}")
+        self.large = self.large or abs(differential - self.pad) > LARGE_STEP
         self.pad = differential
         self.changed["pad"] = self.time
 
@@ -133,13 +138,14 @@ class Lane:
 
         A large step of the pads or a code overshoots at the summer and settles over several
         clock periods, and a decision made on an input still moving that fast disagrees with the
-        input read 30 ps before it. So while any input differs by more than STEADY from its value
-        one clock period before, the decision at the next edge is read in its place, up to
-        STEADY_EDGES more edges. The summer's output ripples by about 0.4 mV within a period even
-        when settled, so the input is compared at the same point of the clock. A slicer whose
-        output is still between the rails when it is read, as one can be at ss and 125 C with its
-        input within microvolts of its threshold, is read again at the next edge in the same way."""
-        for _ in range(STEADY_EDGES + 1):
+        input read 30 ps before it. So after a change of code or a pad step beyond LARGE_STEP, and
+        while any input then differs by more than STEADY from its value one clock period before,
+        the decision at the next edge is read in its place, up to STEADY_EDGES more edges. The
+        summer's output ripples by about 0.4 mV within a period even when settled, so the input is
+        compared at the same point of the clock. A slicer whose output is still between the rails
+        when it is read, as one can be at ss and 125 C with its input within microvolts of its
+        threshold, is read again at the next edge in the same way."""
+        for attempt in range(STEADY_EDGES + 1):
             edge = self.next_edge(slicers)
             stop = edge + READ_AFTER_EDGE
             if stop > self.time:
@@ -147,8 +153,11 @@ class Lane:
                 self.session.advance(stop, "tran 25p 10u")
                 self.time = stop
             found = {slicer: self.read(slicer, edge, stop) for slicer in slicers}
-            if all(decision is not None and abs(moved) <= STEADY for decision, _, moved in found.values()):
+            decided = all(decision is not None for decision, _, _ in found.values())
+            steady = all(abs(moved) <= STEADY for _, _, moved in found.values())
+            if decided and (not self.large or attempt and steady):
                 break
+        self.large = False
         for slicer, (decision, _, _) in found.items():
             if decision is None:
                 raise SimulationError(f"slicer {slicer} left q between the rails at {STEADY_EDGES + 1} edges in a row")

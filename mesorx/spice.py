@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -10,37 +9,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_init():
-    """The lines of the kit's own ngspice initialisation, and one thread."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's ngspice initialisation cannot be read")
-    path = Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    if not path.is_file():
-        raise SimulationError(f"the kit's ngspice initialisation {path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    if "set ngbehavior=hsa" not in lines:
-        raise SimulationError(f"{path} does not set ngbehavior=hsa")
-    return lines + ["set num_threads=1"]
-
-
-def prepare(folder):
-    """Write the kit's initialisation into folder as .spiceinit, where ngspice reads it on start.
-
-    ngspice reads .spiceinit only from its working folder and from HOME, so each run folder gets
-    its own. Without the kit's ngbehavior=hsa a device's fingers are modelled differently from the
-    sign-off command's own decks, and without ng_nomodcheck the whole lane takes about 95 s to
-    parse in place of 5.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit_init()) + "\n")
-
-
 def run(deck, folder, name="lane", minutes=30):
     """Run one ngspice deck in batch mode, one thread, and return its log."""
     folder = Path(folder)
-    prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -106,7 +77,6 @@ class Session:
 
     def __init__(self, deck, folder, name):
         self.folder = Path(folder)
-        prepare(self.folder)
         (self.folder / f"{name}.sp").write_text(deck)
         self.commands = (self.folder / f"{name}.commands").open("w")
         self.log = (self.folder / f"{name}.log").open("w")

@@ -3,7 +3,7 @@ import pytest
 
 from mesorx import measure
 from mesorx.prbs import prbs
-from mesorx.spice import SimulationError, prepare, read_wrdata
+from mesorx.spice import SimulationError, read_wrdata
 
 UI = 625e-12
 
@@ -219,27 +219,3 @@ def test_wrdata_refuses_missing_garbled_and_short_output(tmp_path):
     empty.write_text("")
     with pytest.raises(SimulationError):
         read_wrdata(empty, ["a"])
-
-
-def test_run_folders_get_the_kits_ngspice_initialisation(tmp_path, monkeypatch):
-    kit = tmp_path / "kit" / "sky130A" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / "spinit").write_text("* kit\nset ngbehavior=hsa\n* comment\nset ng_nomodcheck\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    prepare(tmp_path / "run")
-    assert (tmp_path / "run" / ".spiceinit").read_text().splitlines() == ["set ngbehavior=hsa", "set ng_nomodcheck",
-                                                                         "set num_threads=1"]
-
-
-@pytest.mark.parametrize("spinit", [None, "set ng_nomodcheck\n"])
-def test_run_folders_refuse_a_missing_or_different_kit_initialisation(tmp_path, monkeypatch, spinit):
-    kit = tmp_path / "kit" / "sky130A" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    if spinit is not None:
-        (kit / "spinit").write_text(spinit)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    with pytest.raises(SimulationError):
-        prepare(tmp_path / "run")
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(SimulationError):
-        prepare(tmp_path / "run")

@@ -239,6 +239,9 @@ class ScriptedSession:
     def advance(self, stop, command):
         self.advanced.append(stop)
 
+    def command(self, text):
+        pass
+
     def measure(self, text):
         time = float(text.split("at=")[1])
         if " q find" in text:
@@ -246,8 +249,9 @@ class ScriptedSession:
         return self.differential(time) / 2 * (1 if "_p) " in text else -1)
 
 
-def scripted_lane(decision, differential):
+def scripted_lane(decision, differential, large=False):
     lane = object.__new__(Lane)
+    lane.large = large
     lane.vdd, lane.session = 1.8, ScriptedSession(decision, differential)
     lane.codes = {slicer: 0 for slicer in SLICERS}
     lane.pad, lane.time, lane.periods = 0.0, 1.55e-9, 0
@@ -256,15 +260,29 @@ def scripted_lane(decision, differential):
     return lane
 
 
-def test_lane_reads_a_settled_input_at_the_first_edge():
+def test_lane_reads_a_settled_input_at_the_first_edge_after_a_small_step():
     lane = scripted_lane(lambda time: 1, lambda time: 0.05)
+    lane.set_pad(0.03)
     assert lane.evaluate("de")["de"] == Reading(1, pytest.approx(0.05))
     assert len(lane.session.advanced) == 1
 
 
+@pytest.mark.parametrize("change", ["code", "pad"])
+def test_lane_reads_a_second_edge_after_a_new_code_or_a_large_step(change):
+    lane = scripted_lane(lambda time: 1, lambda time: 0.05)
+    if change == "code":
+        lane.set_code("de", 5)
+    else:
+        lane.set_pad(0.2)
+    lane.evaluate("de")
+    assert len(lane.session.advanced) == 2
+    lane.evaluate("de")
+    assert len(lane.session.advanced) == 3
+
+
 def test_lane_reads_again_while_the_input_settles_and_keeps_the_last_reading():
     settling = lambda time: 0.05 + 0.02 * math.exp(-time / 1.5e-9)
-    lane = scripted_lane(lambda time: int(time > 4e-9), settling)
+    lane = scripted_lane(lambda time: int(time > 4e-9), settling, large=True)
     reading = lane.evaluate("de")
     assert len(lane.session.advanced) == 1 + STEADY_EDGES
     assert reading["de"].decision == 1
