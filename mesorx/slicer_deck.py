@@ -17,8 +17,8 @@ OUTPUTS = [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 # The bench clock's first rising edge; how long after a slicer's clock edge its decision is
 # read, which leaves the other half's edge untouched; how long a new code or pad level is given
 # to settle before a slicer samples it; where the slicer's input is read, just before it
-# samples; the pad step beyond which, as after any change of code, the input must be seen to
-# settle; and how little it may then differ from its value one clock period before, for how many
+# samples; the pad step beyond which the input must be seen to settle; and how little it may
+# then differ from its value one clock period before, for how many
 # more edges at most.
 CLOCK_START = 0.3e-9
 READ_AFTER_EDGE = 0.55e-9
@@ -108,7 +108,6 @@ class Lane:
         self.session.command("\n".join(f"alter vc_trim_{slicer}{i} dc = {self.vdd if bit else 0:.6g}" for i, bit in enumerate(bits)))
         self.codes[slicer] = code
         self.changed[slicer] = self.time
-        self.large = True
 
     def set_pad(self, differential):
         """The bench transmitter's open-circuit differential, in volts."""
@@ -136,13 +135,13 @@ class Lane:
         """Run to the next decision of slicers that share a clock and read each: the decision and
         the differential at its input just before it sampled. Returns {slicer: Reading}.
 
-        A large step of the pads or a code overshoots at the summer and settles over several
-        clock periods, and a decision made on an input still moving that fast disagrees with the
-        input read 30 ps before it. So after a change of code or a pad step beyond LARGE_STEP, and
-        while any input then differs by more than STEADY from its value one clock period before,
-        the decision at the next edge is read in its place, up to STEADY_EDGES more edges. The
-        summer's output ripples by about 0.4 mV within a period even when settled, so the input is
-        compared at the same point of the clock. A slicer whose output is still between the rails
+        A large step of the pads overshoots at the summer and settles over several clock periods,
+        and a decision made on an input still moving that fast disagrees with the input read
+        30 ps before it. So after a pad step beyond LARGE_STEP, and while any input then differs
+        by more than STEADY from its value one clock period before, the decision at the next edge
+        is read in its place, up to STEADY_EDGES more edges. The summer's output ripples by about
+        0.4 mV within a period even when settled, so the input is compared at the same point of
+        the clock. A slicer whose output is still between the rails
         when it is read, as one can be at ss and 125 C with its input within microvolts of its
         threshold, is read again at the next edge in the same way."""
         for attempt in range(STEADY_EDGES + 1):

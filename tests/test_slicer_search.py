@@ -267,17 +267,17 @@ def test_lane_reads_a_settled_input_at_the_first_edge_after_a_small_step():
     assert len(lane.session.advanced) == 1
 
 
-@pytest.mark.parametrize("change", ["code", "pad"])
-def test_lane_reads_a_second_edge_after_a_new_code_or_a_large_step(change):
+def test_lane_reads_a_second_edge_after_a_large_step_and_not_after_a_new_code():
     lane = scripted_lane(lambda time: 1, lambda time: 0.05)
-    if change == "code":
-        lane.set_code("de", 5)
-    else:
-        lane.set_pad(0.2)
+    lane.set_code("de", 5)
     lane.evaluate("de")
-    assert len(lane.session.advanced) == 2
+    assert len(lane.session.advanced) == 1
+    lane.set_pad(0.2)
     lane.evaluate("de")
     assert len(lane.session.advanced) == 3
+    lane.set_pad(0.21)
+    lane.evaluate("de")
+    assert len(lane.session.advanced) == 4
 
 
 def test_lane_reads_again_while_the_input_settles_and_keeps_the_last_reading():
