@@ -24,7 +24,7 @@ CLOCK_START = 0.3e-9
 READ_AFTER_EDGE = 0.55e-9
 SETTLE = 0.45e-9
 INPUT_BEFORE_EDGE = 30e-12
-LARGE_STEP = 40e-3
+LARGE_STEP = 0.5
 STEADY = 0.25e-3
 STEADY_EDGES = 3
 WARM_PERIODS = 1
@@ -135,9 +135,9 @@ class Lane:
         """Run to the next decision of slicers that share a clock and read each: the decision and
         the differential at its input just before it sampled. Returns {slicer: Reading}.
 
-        A large step of the pads overshoots at the summer and settles over several clock periods,
-        and a decision made on an input still moving that fast disagrees with the input read
-        30 ps before it. So after a pad step beyond LARGE_STEP, and while any input then differs
+        A pad step of a volt or more, as from code +63 to code -8, drives the CTLE out of its
+        linear range, and the first decision after it disagreed with the input read 30 ps before
+        it by several millivolts. So after a pad step beyond LARGE_STEP, and while any input then differs
         by more than STEADY from its value one clock period before, the decision at the next edge
         is read in its place, up to STEADY_EDGES more edges. The summer's output ripples by about
         0.4 mV within a period even when settled, so the input is compared at the same point of

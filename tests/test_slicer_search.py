@@ -272,10 +272,10 @@ def test_lane_reads_a_second_edge_after_a_large_step_and_not_after_a_new_code():
     lane.set_code("de", 5)
     lane.evaluate("de")
     assert len(lane.session.advanced) == 1
-    lane.set_pad(0.2)
+    lane.set_pad(0.8)
     lane.evaluate("de")
     assert len(lane.session.advanced) == 3
-    lane.set_pad(0.21)
+    lane.set_pad(0.6)
     lane.evaluate("de")
     assert len(lane.session.advanced) == 4
 

@@ -28,18 +28,18 @@ A case that the configuration can express, a locked corner at another temperatur
 | levels | summer output level | 1.424 V | 1.331 V | 1.415 V | 1.340 V | 1.3 to 1.45 V |
 | levels | stage 1 tail and follower sink above Vdsat | 158, 214 mV | 183, 214 mV | **89, 69 mV** | 360, 506 mV | 100 mV (plan) |
 | levels | stage 2 and summer tails above Vdsat | 221, 275 mV | 219, 231 mV | **96**, 208 mV | 453, 237 mV | 100 mV |
-| clk_buf_tran | ck0 against ck180 | **no clock** | −1.69 ps | −3.31 ps | −2.68 ps | 30 ps |
+| clk_buf_tran | ck0 against ck180 | −3.92 ps | −1.69 ps | −3.31 ps | −2.68 ps | 30 ps |
 | slicer_dac_step | monotonic, reach at +63 and −63 | no clock | yes, 313.0, 316.7 mV | yes, 425.6, 448.3 mV | yes, 426.5, 417.9 mV | 262 and 87 mV |
-| slicer_tap | clock to tap | no clock | 309.9 ps | 415.3 ps | not run | 550 ps (plan) |
+| slicer_tap | clock to tap | 443.9 ps | 309.9 ps | 415.3 ps | 292.2 ps | 550 ps (plan) |
 | deser_tran | PRBS7 errors, lane powered down at the start | no clock | **12 of 57** | **18 of 57** | **35 of 57** | 0 |
-| deser_tran | PRBS7 errors, lane awake from the start | not run | 0 of 57 | 0 of 57 | 0 of 57 | 0 |
+| deser_tran | PRBS7 errors, lane awake from the start | 0 of 57 | 0 of 57 | 0 of 57 | 0 of 57 | 0 |
 
 The bias, termination and summer figures come from runs on the netlist with the CTLE before its low-frequency shelf, and the levels and ctle_ac figures from runs with it. The slicer, clock and deserialiser figures come from runs on the netlist with the measured trim DAC. At all four, h2 at the summer fell through zero once, between codes 9 and 12, with h1 there from −0.6 to 13.6 mV. At ff_hot_low the smallest h2 at an end of the code table was 0.93 mV and the highest boost 11.9 dB.
 
 ## What failed
 
 - Stage 1's output level follows the supply and the bias current, and leaves the plan's window at three crossed corners. At ss_low_rc its tails, its follower sinks and the stage 2 tails keep less than the plan's 100 mV above Vdsat. The boost rows still hold there. The row stage1_common_mode_crossed keeps the case at ff, 125 °C and 1.71 V, and the design failure note on stage 1 at the crossed corners gives the cause.
-- clk_buf's receivers give no clock at ss_cold, so every bench behind them stops. Low-threshold devices in the receivers made it clock there (phase error −3.92 ps), but they moved the clock against the trim DAC search of the characterisation, which then failed at tt and ss, so they were taken out again. The row clock_phase_cold keeps the case at ss and −40 °C, and stays pending.
-- deser_tran found bit errors at the three crossed corners where the clock runs, with positive deserialiser margins. The cause was the bench, which released pd at its start and checked words while the summers' level loops were still settling. The bench now starts with the lane awake, as the lane bench does. The row deser_errors_crossed keeps the case at ff, 125 °C and 1.71 V. The runs of the lower deser_tran row were made with the low-threshold clock receivers in the netlist.
+- clk_buf's receivers gave no clock at ss_cold, so every bench behind them stopped. Low-threshold devices in the receivers make it clock there, with a phase error of −3.92 ps. They were taken out for a while because the trim DAC search then failed at tt and ss, but that failure was the search's own and showed on the standard receivers too. With the search mended they are back in the cell, and the row clock_phase_cold keeps the case at ss and −40 °C. The ss_cold runs of slicer_tap, deser_tran and slicer_dac_step and the ff_high_rc run of slicer_tap were made on this netlist.
+- deser_tran found bit errors at the three crossed corners where the clock runs, with positive deserialiser margins. The cause was the bench, which released pd at its start and checked words while the summers' level loops were still settling. The bench now starts with the lane awake, as the lane bench does. The row deser_errors_crossed keeps the case at ff, 125 °C and 1.71 V. The runs of the lower deser_tran row were made with the low-threshold clock receivers in the netlist, which the cell now has.
 
 The design failure notes on the clock receiver at ss and −40 °C and on the deser_tran errors at the crossed corners say what was seen, what was changed and what was run. Whatever of these is not mended stands in `signoff/pending` with its figure.
