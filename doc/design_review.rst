@@ -291,8 +291,8 @@ plan was changed as the fix column says.
      - The characterisation measures each DAC's threshold at 17 codes and the model
        interpolates it monotonically. rx_adapt flags a code at its rail.
      - slicer_dac_step at every corner; lane bench on trained codes; model_assertions.
-     - Run in CI. slicer_dac_step is monotonic at every corner where the clock runs, and its
-       reach covers trim and the largest dLev.
+     - Run in CI. slicer_dac_step is monotonic at tt, ss and ff and at the four crossed corners,
+       and its reach covers trim and the largest dLev.
    * - DR25
      - CTLE, summer and slicer resistors used widths that the kit's Magic generator does not
        draw, and one was under the minimum length.

@@ -29,9 +29,9 @@ A case that the configuration can express, a locked corner at another temperatur
 | levels | stage 1 tail and follower sink above Vdsat | 158, 214 mV | 183, 214 mV | **89, 69 mV** | 360, 506 mV | 100 mV (plan) |
 | levels | stage 2 and summer tails above Vdsat | 221, 275 mV | 219, 231 mV | **96**, 208 mV | 453, 237 mV | 100 mV |
 | clk_buf_tran | ck0 against ck180 | −3.92 ps | −1.69 ps | −3.31 ps | −2.68 ps | 30 ps |
-| slicer_dac_step | monotonic, reach at +63 and −63 | no clock | yes, 313.0, 316.7 mV | yes, 425.6, 448.3 mV | yes, 426.5, 417.9 mV | 262 and 87 mV |
+| slicer_dac_step | monotonic, reach at +63 and −63 | yes, 355.0, 358.0 mV | yes, 313.0, 316.7 mV | yes, 425.6, 448.3 mV | yes, 426.5, 417.9 mV | 262 and 87 mV |
 | slicer_tap | clock to tap | 443.9 ps | 309.9 ps | 415.3 ps | 292.2 ps | 550 ps (plan) |
-| deser_tran | PRBS7 errors, lane powered down at the start | no clock | **12 of 57** | **18 of 57** | **35 of 57** | 0 |
+| deser_tran | PRBS7 errors, lane powered down at the start | not run | **12 of 57** | **18 of 57** | **35 of 57** | 0 |
 | deser_tran | PRBS7 errors, lane awake from the start | 0 of 57 | 0 of 57 | 0 of 57 | 0 of 57 | 0 |
 
 The bias, termination and summer figures come from runs on the netlist with the CTLE before its low-frequency shelf, and the levels and ctle_ac figures from runs with it. The slicer, clock and deserialiser figures come from runs on the netlist with the measured trim DAC. At all four, h2 at the summer fell through zero once, between codes 9 and 12, with h1 there from −0.6 to 13.6 mV. At ff_hot_low the smallest h2 at an end of the code table was 0.93 mV and the highest boost 11.9 dB.
