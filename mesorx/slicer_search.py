@@ -105,9 +105,11 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
     The bracket is kept at the input and not at the level because the input lags the level. The
     CTLE's low-frequency shelf makes a step at the pads overshoot at the slicer and settle over
     several clock periods, so that a level once read as a one may later read as a zero. The next
-    level is aimed at the middle of the bracket from the latest reading, through gain, the slope
-    from level to input that the caller measured or expects. A slope fitted to the readings
-    themselves was tried and fails, as the first readings after a large step carry the overshoot.
+    level is aimed at the middle of the bracket from the later of the bracket's two readings,
+    through gain, the slope from level to input that the caller measured or expects. Aiming from
+    the latest reading failed when two slicers' brackets lay apart, as each jump between them
+    missed by a share of its length, and a slope fitted to the readings themselves failed as the
+    first readings after a large step carry the overshoot.
     """
     if not names:
         raise SearchError("there is no slicer to search")
@@ -129,10 +131,14 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
                 raise SearchError(f"level {level:.4g} gave no usable reading for {name}")
         readings.append((level, found))
 
-    def bracket(name):
-        zeros = [found[name].input for _, found in readings if found[name].decision == 0]
-        ones = [found[name].input for _, found in readings if found[name].decision == 1]
+    def ends(name):
+        zeros = [(found[name].input, index) for index, (_, found) in enumerate(readings) if found[name].decision == 0]
+        ones = [(found[name].input, -index) for index, (_, found) in enumerate(readings) if found[name].decision == 1]
         return (max(zeros) if zeros else None), (min(ones) if ones else None)
+
+    def bracket(name):
+        below, above = ends(name)
+        return (below[0] if below else None), (above[0] if above else None)
 
     run(first)
     while True:
@@ -151,8 +157,8 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
         else:
             if widest is None:
                 break
-            below, above = bracket(widest)
-            level, found = readings[-1]
+            (below, first), (above, second) = ends(widest)
+            level, found = readings[max(first, -second)]
             target = level + ((below + above) / 2 - found[widest].input) / gain
             run(min(max(target, low_bound), high_bound))
     result = {}

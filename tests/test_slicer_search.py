@@ -297,3 +297,18 @@ def test_lane_reads_again_after_an_undecided_slicer_and_refuses_one_that_stays_s
     with pytest.raises(SimulationError):
         lane.evaluate("de")
     assert len(lane.session.advanced) == 1 + STEADY_EDGES
+
+
+@pytest.mark.parametrize("data, error", [(-0.3e-3, -6.6e-3), (2e-3, -9e-3), (-6.6e-3, -0.3e-3)])
+def test_shared_search_closes_two_brackets_that_lie_apart(data, error):
+    state = {"level": 0.0, "excess": 0.0}
+
+    def evaluate(level):
+        state["excess"] = state["excess"] * 0.5 + 0.03 * 0.25 * (level - state["level"])
+        state["level"] = level
+        value = -8.6e-3 + 0.25 * level + state["excess"]
+        return {name: Reading(int(value > threshold), value) for name, threshold in (("data", data), ("error", error))}
+
+    found = shared_thresholds(evaluate, ["data", "error"], 0.0, 6e-3 / 0.24, 1e-3, 14, (-3, 3), 0.24)
+    assert found["data"] == pytest.approx(data, abs=0.5e-3)
+    assert found["error"] == pytest.approx(error, abs=0.5e-3)
