@@ -12,4 +12,6 @@ Two more effects came out while the search was mended. After a pad step of 1.5 V
 
 The bracket is now kept at the slicer input, from the highest input that read a zero to the lowest that read a one. The next level is aimed at the middle of that bracket from the latest reading, through the pad gain that `slicer_dac` measures at its start. A fitted gain was tried first and failed a test with an overshooting input, because the first readings after a large step carry the overshoot. After a pad step of more than 0.5 V, a decision is read again at the next edge until the input differs by at most 0.25 mV from its value one period before, and any decision is read again while the slicer is still between the rails, up to three more edges. A first version checked the input after every step, which nearly doubled the readings, as the comparison with the period before took in the step itself. The steps between neighbouring codes, 130 to 240 mV at the pads, overshoot by about 2 mV at the slicer, which the bracket at the input allows for. Tests with an overshooting and compressing input, in both directions of the first guess, and with a stand-in session, cover each part.
 
+The first whole sign-off run with this search then failed slicer_trim in one of its 20 samples (sample 8, "slicers do, eo: no threshold within 14 levels"). There the shared search bracketed the odd data and error slicers 6 mV apart. Each level was aimed from the latest reading, which lay at the other slicer's bracket, and every jump between the two missed its target by a share of the jump, so neither bracket closed. The next level is now aimed from the later of the bracket's own two readings, and a test with two slicers apart covers it.
+
 `signoff sim signoff/mesorx.toml slicer_dac_step --corner ss` then met every code on the schematic, with a reach of 277.6 mV positive and 276.8 mV negative, and at tt with the low-threshold clock receivers 353.3 and 352.2 mV.
