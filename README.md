@@ -33,13 +33,13 @@ met or not built yet are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 136 | stopped | 0 of 136 | 0 of at least 127 | schematic | lane |
-| Eye height at the summer outputs | 181.1 mV | stopped | 143.4 mV | 40 mV at ss | schematic | lane |
-| Eye width at the summer outputs | 0.974 UI | stopped | 0.934 UI | 0.35 UI at ss | schematic | lane |
-| Receive energy, all supplies | 12.60 pJ/bit | stopped | 16.60 pJ/bit | 30 pJ/bit at tt | schematic | lane |
-| Error bits against the summer output | 0 of 69 wrong | stopped | 0 of 69 wrong | 0 | schematic | lane |
-| Model eye height against the transistors | 5.1 % | stopped | 2.0 % | 20 % | model and schematic | lane |
-| Trained boost, tap, dLev even and odd | 11, 6, 24, 25 | stopped | 12, 7, 17, 16 | | model | lane |
+| PRBS7 errors, bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | schematic | lane |
+| Eye height at the summer outputs | 189.7 mV | 222.7 mV | 139.3 mV | 40 mV at ss | schematic | lane |
+| Eye width at the summer outputs | 0.998 UI | 0.958 UI | 0.974 UI | 0.35 UI at ss | schematic | lane |
+| Receive energy, all supplies | 12.65 pJ/bit | 9.89 pJ/bit | 16.73 pJ/bit | 30 pJ/bit at tt | schematic | lane |
+| Error bits against the summer output | 0 of 69 wrong | 0 of 69 wrong | 0 of 69 wrong | 0 | schematic | lane |
+| Model eye height against the transistors | 1.2 % | 4.1 % | 0.3 % | 20 % | model and schematic | lane |
+| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 10, 2, 30, 30 | 12, 7, 16, 17 | | model | lane |
 | CTLE boost at code 0, −40 and 125 °C | 1.70, 2.25 dB | 2.75, 3.25 dB | 0.89, 1.64 dB | 5 dB at most | schematic | ctle_ac at −40 and 125 °C |
 | CTLE boost at code 15, −40 and 125 °C | 14.32, 14.03 dB | 16.31, 15.84 dB | 12.28, 12.09 dB | 11 dB at least | schematic | ctle_ac |
 | Largest boost step over both temperatures | 1.19 dB | 1.37 dB | 1.13 dB | 2 dB | schematic | ctle_ac |
@@ -47,28 +47,24 @@ met or not built yet are listed in `signoff/pending`.
 | Boost codes either side of h2's zero at the summer | 10 to 11 | 9 | 11 to 12 | inside the table | schematic | ctle_ac |
 | h1 at that code | 5.0 to 11.9 mV | −0.55 to 6.9 mV | 7.4 to 14.0 mV | −40 to 50 mV | schematic | ctle_ac |
 | Return loss, 10 MHz to 800 MHz | 30.58 dB | 20.94 dB | 21.00 dB | 12 dB | schematic | return_loss |
-| Slicer trim DAC reach at +63 and −63 | 362.5, 364.6 mV | 273.6, 277.8 mV | not run | 262 and 87 mV | schematic | slicer_dac_step |
-| Slicer trim DAC step near code 0 | 4.10 mV | 4.93 mV | not run | 4 mV (plan) | schematic | slicer_dac_step |
-| Slicer offset after trim, worst of 20 mismatch samples | 9.81 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
+| Slicer trim DAC reach at +63 and −63 | 349.8, 351.8 mV | 279.9, 283.3 mV | 502.8, 497.3 mV | 262 and 87 mV | schematic | slicer_dac_step |
+| Slicer trim DAC step near code 0 | 4.00 mV | 4.58 mV | 3.79 mV | 4 mV (plan) | schematic | slicer_dac_step |
+| Slicer offset after trim, worst of 20 mismatch samples | 9.99 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
 | Wake to lock after 20 µs idle and the wake step | 0.47 µs | 0.47 µs | 0.47 µs | 2 µs | model | model |
 | Errors after wake lock, bits checked | 0 of 10^6 | 0 of 10^6 | 0 of 10^6 | 0 of at least 10^6 | model | model |
-| Largest code distance from a fresh training | 0 | 1 | 1 | 1 | model | model |
+| Largest code distance from a fresh training | 1 | 1 | 1 | 1 | model | model |
 | Model assertion failures | 0 | 0 | 0 | 0 | model | model |
-| Estimated margin at 1e-12 | 79.0 mV | 101.7 mV | 55.4 mV | above 0 (stretch) | model, stated noise and jitter | model |
+| Estimated margin at 1e-12 | 78.2 mV | 99.8 mV | 54.6 mV | above 0 (stretch) | model, stated noise and jitter | model |
 | Logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 6, 0 | model and RTL | logic |
 
-The lane figures at tt come from one run on the present netlist, and those at ff from the lane
-bench of the last sign-off run on a clean clone (the lane manual gives the tt run in full, with earlier runs at ss and ff on the netlist before the CTLE's low-frequency shelf). At ss
-the lane bench of the last sign-off run stopped in its characterisation, whose trim DAC search
-found no threshold for code 16 (see the design failure notes). The
-lane sends 160 bits of PRBS7 and compares 136 of them, so its 0 errors show that the eye is open
-and the bit order is right, and say nothing about a low error rate. The model bench figures come
-from runs with the specification's nominal trim DAC curve, before the characterisation measured
-the transistor DAC. The 10^6 bits of the wake rows are a model count, and the margin at 1e-12 is
-an estimate from the noise and jitter that the model manual states. The return loss comes from
-`signoff run signoff/mesorx.toml` on a clean clone of this design, the CTLE figures from
-`signoff sim signoff/mesorx.toml ctle_ac --corner tt,ss,ff --at temp=-40,125`, and the slicer
-figures from the slicer manual's runs. The crossed corners are in `doc/crossed_corners.md`.
+The lane, model, slicer_dac_step, slicer_trim, logic and return loss figures come from
+`signoff run signoff/mesorx.toml` in `.ci/run` on a clean clone of this design (commit
+5f7a284). The lane manual gives earlier runs in full. The lane sends 160 bits of PRBS7 and
+compares 136 of them, so its 0 errors show that the eye is open and the bit order is right, and
+say nothing about a low error rate. The 10^6 bits of the wake rows are a model count, and the
+margin at 1e-12 is an estimate from the noise and jitter that the model manual states. The CTLE
+figures come from `signoff sim signoff/mesorx.toml ctle_ac --corner tt,ss,ff --at temp=-40,125`.
+The crossed corners are in `doc/crossed_corners.md`.
 
 ## Running
 
