@@ -17,9 +17,8 @@ OUTPUTS = [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 # The bench clock's first rising edge; how long after a slicer's clock edge its decision is
 # read, which leaves the other half's edge untouched; how long a new code or pad level is given
 # to settle before a slicer samples it; where the slicer's input is read, just before it
-# samples; the pad step beyond which the input must be seen to settle; and how little it may
-# then differ from its value one clock period before, for how many
-# more edges at most.
+# samples; the pad step beyond which the input must be seen to settle; how little it may then
+# differ from its value one clock period before; and for how many more edges at most.
 CLOCK_START = 0.3e-9
 READ_AFTER_EDGE = 0.55e-9
 SETTLE = 0.45e-9
@@ -137,13 +136,13 @@ class Lane:
 
         A pad step of a volt or more, as from code +63 to code -8, drives the CTLE out of its
         linear range, and the first decision after it disagreed with the input read 30 ps before
-        it by several millivolts. So after a pad step beyond LARGE_STEP, and while any input then differs
-        by more than STEADY from its value one clock period before, the decision at the next edge
-        is read in its place, up to STEADY_EDGES more edges. The summer's output ripples by about
-        0.4 mV within a period even when settled, so the input is compared at the same point of
-        the clock. A slicer whose output is still between the rails
-        when it is read, as one can be at ss and 125 C with its input within microvolts of its
-        threshold, is read again at the next edge in the same way."""
+        it by several millivolts. So after a pad step beyond LARGE_STEP, and while any input then
+        differs by more than STEADY from its value one clock period before, the decision at the
+        next edge is read in its place, up to STEADY_EDGES more edges. The summer's output
+        ripples by about 0.4 mV within a period even when settled, so the input is compared at
+        the same point of the clock. A slicer whose output is still between the rails when it is
+        read, as one can be at ss and 125 C with its input within microvolts of its threshold, is
+        read again at the next edge in the same way."""
         for attempt in range(STEADY_EDGES + 1):
             edge = self.next_edge(slicers)
             stop = edge + READ_AFTER_EDGE
