@@ -157,8 +157,8 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
         else:
             if widest is None:
                 break
-            (below, first), (above, second) = ends(widest)
-            level, found = readings[max(first, -second)]
+            (below, zero_index), (above, one_index) = ends(widest)
+            level, found = readings[max(zero_index, -one_index)]
             target = level + ((below + above) / 2 - found[widest].input) / gain
             run(min(max(target, low_bound), high_bound))
     result = {}
