@@ -10,7 +10,8 @@ import numpy as np
 
 from . import measure, parameters, rational
 from .channel import DELAY, END_CAPACITANCE, IMPEDANCE, LADDER_DELAY, Stripline
-from .lane import CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, UNIT_INTERVAL, ctle_banks
+from .lane import CLOCK_PERIOD, GEARBOX_CLOCK, UNIT_INTERVAL, ctle_banks
+from .lane_parts import deser_loads, lane_elements, lane_part
 from .slicer_dac import thresholds
 from .spice import SimulationError, read_wrdata, run
 
@@ -48,42 +49,9 @@ WAKE_COMMON_TOLERANCE = 50e-3
 WAKE_FINAL = 5e-9
 WAKE_MARGIN = 20e-9
 
-GROUPS = {
-    "pad": {"xesd", "cpadp", "cpadn", "xterm"},
-    "ctle": {"xctle", "cctlep", "cctlen"},
-    "summers": {"xsume", "xsumo", "csumep", "csumen", "csumop", "csumon"},
-    "slicers": {"xde", "xee", "xdo", "xeo", "cdeq", "cdeqb", "cdoq", "cdoqb", "ceeq", "ceoq"},
-    "deser": {"xdesde", "xdesdo", "xdesee", "xdeseo"},
-    "clock": {"xclk", "cck0", "cck180", "cckshift", "cck400", "cclkword"},
-    "bias": {"xbias", "cibctle1", "cibctle2", "cibsume", "cibsumo", "cibde", "cibdo", "cibee", "cibeo"},
-}
 BANKS = [f"{bank}{i}" for bank, width in (("rs", 4), ("cs", 2), ("rd", 2), ("peak", 2)) for i in range(width)]
 TAPS = [f"tap{i}" for i in range(6)]
 TRIMS = [f"trim_{slicer}{i}" for slicer in ("de", "do", "ee", "eo") for i in range(7)]
-
-
-def lane_elements():
-    """The element lines of the lane level, each under its instance name."""
-    elements = {}
-    for line in re.sub(r"\n\+", " ", (ROOT / "spice" / "rx_lane.spice").read_text()).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].lower().startswith((".subckt", ".ends")):
-            continue
-        elements[words[0].lower()] = line
-    known = set().union(*GROUPS.values())
-    if unknown := set(elements) - known:
-        raise SimulationError(f"spice/rx_lane.spice has elements that no bench group holds: {sorted(unknown)}")
-    return elements
-
-
-def lane_part(name, groups, ports):
-    """A subcircuit of the lane level that holds only the named groups, with its wire estimates."""
-    elements = lane_elements()
-    lines = [elements[instance] for group in groups for instance in sorted(GROUPS[group]) if instance in elements]
-    nets = {word for line in lines for word in line.split()[1:]}
-    if missing := [port for port in ports if port not in nets]:
-        raise SimulationError(f"{name} has no net for ports {missing}")
-    return "\n".join([f".subckt {name} " + " ".join(ports), *lines, f".ends {name}"]) + "\n"
 
 
 def point_header(header, folder, temperature, vdd):
@@ -453,8 +421,7 @@ def analyse_long_runs(folder, sections):
     return result
 
 
-CLOCKED_PORTS = ["ckp", "ckn", "pd", "rst", "sume_p", "sume_n", "sumo_p", "sumo_n", *TRIMS, "clk_word",
-                 *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8)), "vdda", "vddd", "vddc", "vss"]
+CLOCKED_PORTS = ["ckp", "ckn", "pd", "rst", "sume_p", "sume_n", "sumo_p", "sumo_n", *TRIMS, "clk_word", "vdda", "vddd", "vddc", "vss"]
 
 
 def clock_stop_time():
@@ -476,9 +443,8 @@ def clock_deck(point, netlist, common):
     stop = clock_stop_time()
     even = slicer_input(CLOCK_PHASE + CLOCK_PERIOD / 2, stop, common, 1)
     odd = slicer_input(CLOCK_PHASE + CLOCK_PERIOD, stop, common, 1)
-    outputs = [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
     lines = header_lines("mesorx model characterisation, clock path and word clock release", point, netlist,
-                         [lane_part("clocked", ["slicers", "deser", "clock", "bias"], CLOCKED_PORTS)])
+                         [lane_part("clocked", ["slicers", "deser", "clock", "bias"], CLOCKED_PORTS, deser_loads(netlist))])
     lines += [
         "vddc vddc 0 {vdd}",
         "* bench clock, 800 MHz through 50 ohm a side",
@@ -497,7 +463,6 @@ def clock_deck(point, netlist, common):
         f"vson sumo_n 0 pwl({odd[1]})",
         *sources(TRIMS, {name: 0 for name in TRIMS}),
         "xclocked " + " ".join(CLOCKED_PORTS[:-1]) + " 0 clocked",
-        *(f"cgear_{port} {port} 0 {GEARBOX_INPUT:g}" for port in outputs),
         f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         f".tran 5p {stop:.6e} 0 20p",
         ".control",

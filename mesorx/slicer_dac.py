@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .slicer_deck import Lane
-from .slicer_search import SearchError, monotonic, shared_thresholds, step_near_zero
+from .slicer_search import SPREAD, SearchError, monotonic, shared_thresholds, step_near_zero
 from .spice import SimulationError
 
 CODES = [-63, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63]
@@ -63,7 +63,8 @@ def thresholds(header, netlist, folder, vdd, codes):
     symmetric DAC meets within a few millivolts. The bench transmitter's DC level then steps out
     from the guess until the slicer's decision changes, and bisects, one decision a clock period
     in one running transient, until the bracket is narrower than 1 mV or 1 % of the threshold at
-    the slicer's input. The threshold is the input midway across the bracket.
+    the slicer's input. The threshold is the input midway across the bracket, or across an
+    overlap of a zero above a one within SPREAD.
     Returns {code: threshold in volts}; a search that cannot end raises SimulationError.
     """
     codes = list(codes)
@@ -89,7 +90,7 @@ def thresholds(header, netlist, folder, vdd, codes):
             step = (tolerance if mirrored else max(STEP, 2 * RELATIVE * abs(expected))) / gain
             try:
                 found[code] = shared_thresholds(evaluate, [SLICER], (expected - offset) / gain, step, tolerance, LEVELS,
-                                                (-PAD_LIMIT, PAD_LIMIT), gain)[SLICER]
+                                                (-PAD_LIMIT, PAD_LIMIT), gain, max(tolerance, SPREAD))[SLICER]
             except SearchError as error:
                 raise SimulationError(f"code {code}: {error}") from None
     finally:

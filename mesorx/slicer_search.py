@@ -4,6 +4,11 @@ from dataclasses import dataclass, field
 TRIM_LOW = -63
 TRIM_HIGH = 63
 
+# A slicer's decisions at one code repeat to about 1.5 mV at its input. In the 40 mismatch
+# samples of two slicer_trim runs on the lane a zero lay up to 1.56 mV above a one, so the
+# searches accept overlaps up to SPREAD and end at their middle.
+SPREAD = 2e-3
+
 
 class SearchError(ValueError):
     pass
@@ -90,7 +95,7 @@ class Reading:
     input: float
 
 
-def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, gain):
+def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, gain, spread=None):
     """The thresholds of slicers that decide on one stimulus, found together from their decisions.
 
     evaluate(level) applies a stimulus level and returns {name: Reading}: each slicer's decision
@@ -100,7 +105,9 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
     lowest that gave a one, and the widest bracket is halved until every bracket is narrower than
     tolerance. Every level serves every slicer. A threshold is the input midway across its final
     bracket. limit counts levels; bounds limits the levels that may be applied; gain is the
-    expected slope from level to input.
+    expected slope from level to input. A zero may lie above a one at the input by up to spread
+    (the tolerance unless given), which then ends that slicer's search at the middle of the
+    overlap; beyond it the readings are refused.
 
     The bracket is kept at the input and not at the level because the input lags the level. The
     CTLE's low-frequency shelf makes a step at the pads overshoot at the slicer and settle over
@@ -116,6 +123,7 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
     if not step > 0 or not tolerance > 0 or not gain > 0:
         raise SearchError("a threshold search needs a positive step, tolerance and gain")
     low_bound, high_bound = bounds
+    spread = tolerance if spread is None else spread
     readings = []
     stride = {name: step for name in names}
 
@@ -150,7 +158,7 @@ def shared_thresholds(evaluate, names, first, step, tolerance, limit, bounds, ga
                 run(min(max(levels) + stride[name], high_bound) if above is None else max(min(levels) - stride[name], low_bound))
                 stride[name] *= 2
                 break
-            if below - above > tolerance:
+            if below - above > spread:
                 raise SearchError(f"{name} gave a zero {(below - above) * 1e3:.3g} mV above a one at its input")
             if above - below > width:
                 widest, width = name, above - below

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .slicer_deck import Lane
-from .slicer_search import SearchError, offset_steps, shared_thresholds, worst
+from .slicer_search import SPREAD, SearchError, offset_steps, shared_thresholds, worst
 from .spice import SimulationError
 
 # The searches of one slicer on each clock share the clock periods: de with do, then ee with eo.
@@ -66,7 +66,8 @@ def thresholds(lane, slicers, first, step, readings):
         return readings[level]
 
     try:
-        return shared_thresholds(evaluate, list(slicers), first, step, TOLERANCE, LEVELS, (-PAD_LIMIT, PAD_LIMIT), PAD_GAIN)
+        return shared_thresholds(evaluate, list(slicers), first, step, TOLERANCE, LEVELS, (-PAD_LIMIT, PAD_LIMIT), PAD_GAIN,
+                                 SPREAD)
     except SearchError as error:
         raise SimulationError(f"slicers {', '.join(slicers)}: {error}") from None
 

@@ -312,3 +312,37 @@ def test_shared_search_closes_two_brackets_that_lie_apart(data, error):
     found = shared_thresholds(evaluate, ["data", "error"], 0.0, 6e-3 / 0.24, 1e-3, 14, (-3, 3), 0.24)
     assert found["data"] == pytest.approx(data, abs=0.5e-3)
     assert found["error"] == pytest.approx(error, abs=0.5e-3)
+
+
+def test_shared_search_ends_at_the_middle_of_an_overlap_within_its_spread():
+    readings = iter([Reading(1, 0.0), Reading(0, 1.5e-3)])
+    found = shared_thresholds(lambda level: {"data": next(readings)}, ["data"], 0.0, 0.01, 1e-3, 8, (-3, 3), 0.24, 2e-3)
+    assert found["data"] == pytest.approx(0.75e-3)
+    readings = iter([Reading(1, 0.0), Reading(0, 2.5e-3)])
+    with pytest.raises(SearchError, match="above a one"):
+        shared_thresholds(lambda level: {"data": next(readings)}, ["data"], 0.0, 0.01, 1e-3, 8, (-3, 3), 0.24, 2e-3)
+
+
+# The first threshold search of de and ee in a slicer_trim mismatch sample at tt, as the input
+# in mV that both read and the decisions of de and ee, in the order read
+RECORDED = [(37.872, 0, 0), (44.218, 1, 1), (40.725, 1, 1), (39.279, 0, 1), (40.106, 0, 1), (38.549, 1, 1)]
+
+
+def replay(readings):
+    """A stand-in that gives the recorded readings in order, whatever level is asked for."""
+    remaining = iter(readings)
+
+    def evaluate(level):
+        value, data, error = next(remaining)
+        return {"de": Reading(data, value * 1e-3), "ee": Reading(error, value * 1e-3)}
+
+    return evaluate
+
+
+def test_shared_search_takes_a_recorded_overlap_within_its_spread():
+    with pytest.raises(SearchError, match="de gave a zero 1.56 mV above a one"):
+        shared_thresholds(replay(RECORDED), ["de", "ee"], 0.0, 0.025, 1e-3, 14, (-3, 3), 0.25)
+    more = RECORDED + [(37.7, 0, 0)]
+    found = shared_thresholds(replay(more), ["de", "ee"], 0.0, 0.025, 1e-3, 14, (-3, 3), 0.25, 2e-3)
+    assert found["de"] == pytest.approx((40.106 + 38.549) / 2 * 1e-3)
+    assert found["ee"] == pytest.approx((37.872 + 38.549) / 2 * 1e-3)

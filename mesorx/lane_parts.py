@@ -1,0 +1,102 @@
+import re
+from pathlib import Path
+
+from .spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GROUPS = {
+    "pad": {"xesd", "cpadp", "cpadn", "xterm"},
+    "ctle": {"xctle", "cctlep", "cctlen"},
+    "summers": {"xsume", "xsumo", "csumep", "csumen", "csumop", "csumon"},
+    "slicers": {"xde", "xee", "xdo", "xeo", "cdeq", "cdeqb", "cdoq", "cdoqb", "ceeq", "ceoq"},
+    "deser": {"xdesde", "xdesdo", "xdesee", "xdeseo"},
+    "clock": {"xclk", "cck0", "cck180", "cckshift", "cck400", "cclkword"},
+    "bias": {"xbias", "cibctle1", "cibctle2", "cibsume", "cibsumo", "cibde", "cibdo", "cibee", "cibeo"},
+}
+
+
+def lane_elements():
+    """The element lines of the lane level, each under its instance name."""
+    elements = {}
+    for line in re.sub(r"\n\+", " ", (ROOT / "spice" / "rx_lane.spice").read_text()).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower().startswith((".subckt", ".ends")):
+            continue
+        elements[words[0].lower()] = line
+    known = set().union(*GROUPS.values())
+    if unknown := set(elements) - known:
+        raise SimulationError(f"spice/rx_lane.spice has elements that no bench group holds: {sorted(unknown)}")
+    return elements
+
+
+def subcircuit(netlist, cell):
+    """A cell's ports and element lines from a netlist file, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends\b", text)
+    if not found:
+        raise SimulationError(f"{netlist} holds no subcircuit {cell}")
+    ports = [word for word in found.group(1).split() if "=" not in word]
+    lines = [line for line in found.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return ports, lines
+
+
+def element_nodes(line):
+    """The nodes of an element line: every word after the name up to the model or value."""
+    words = line.split()
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if words[0][0].lower() == "x":
+        return words[1:end - 1]
+    return words[1:3]
+
+
+def input_load(netlist, cell, inputs, supplies=("vdd", "vss")):
+    """The load that a cell puts on its inputs: a subcircuit of the cell's own elements that touch
+    an input port, with the input ports and the supplies as its ports."""
+    ports, lines = subcircuit(netlist, cell)
+    if missing := [port for port in (*inputs, *supplies) if port not in ports]:
+        raise SimulationError(f"{cell} has no ports {missing}")
+    kept = [line for line in lines if set(element_nodes(line)) & set(inputs)]
+    if not kept:
+        raise SimulationError(f"no element of {cell} touches its inputs {list(inputs)}")
+    name = f"{cell}_inputs"
+    return name, [*inputs, *supplies], "\n".join([f".subckt {name} " + " ".join([*inputs, *supplies]), *kept, f".ends {name}"]) + "\n"
+
+
+def deser_loads(netlist):
+    """The deserialisers as the load of the slicers and the clock buffer: their input and clock
+    inverters. The shift registers behind them took about 40 % of a slicer bench's time and drive
+    nothing that those benches read."""
+    return {"deser": (netlist, "deser_1to4", ("d", "ck", "ckshift", "ckw"))}
+
+
+def lane_part(name, groups, ports, loads=None):
+    """A subcircuit of the lane level that holds only the named groups, with its wire estimates.
+
+    loads maps a group to (netlist, cell, inputs): each instance of that cell in the group is
+    replaced by the load of the cell's elements that touch those inputs, so that a bench that
+    needs a block only as the load of the stage before it does not simulate the whole block.
+    """
+    elements = lane_elements()
+    lines, definitions = [], []
+    for group in groups:
+        for instance in sorted(GROUPS[group]):
+            if instance not in elements:
+                continue
+            line = elements[instance]
+            if loads and group in loads:
+                netlist, cell, inputs = loads[group]
+                words = line.split()
+                if words[-1].lower() != cell:
+                    raise SimulationError(f"{instance} is not an instance of {cell}")
+                cell_ports, _ = subcircuit(netlist, cell)
+                load, load_ports, text = input_load(netlist, cell, inputs)
+                if text not in definitions:
+                    definitions.append(text)
+                nodes = dict(zip(cell_ports, words[1:-1]))
+                line = " ".join([instance, *(nodes[port] for port in load_ports), load])
+            lines.append(line)
+    nets = {word for line in lines for word in line.split()[1:]}
+    if missing := [port for port in ports if port not in nets]:
+        raise SimulationError(f"{name} has no net for ports {missing}")
+    return "".join(definitions) + "\n".join([f".subckt {name} " + " ".join(ports), *lines, f".ends {name}"]) + "\n"

@@ -240,7 +240,7 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 | unequal_error_offsets | DR31 | every trim DAC on the cubic through the design review's transistor figures at tt (62 mV at code 16, 160 mV at 32, 350 mV at 48), and offsets of +30 mV on ee and −30 mV on eo | dLev of the even half 3 or more codes above the odd one, between 0.3 and 0.7 of each half's data ones above its error threshold, and 20,000 error-free bits |
 | charge_sequence | DR21, DR4 | power-up with the charge at its reset length | charge high from reset for 80 to 80.5 µs and never again through training, idle and wake, no calibration during the charge, every calibrated trim within one DAC step of cancelling its slicer's offset, 20,000 error-free bits, lock after wake |
 
-`tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update.
+`tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update. Sign-off catches it with `make logic-tests`, whose rx_adapt test reports that the tap did not reach its code. On a patched copy that test trained the tap to −31 where it expects +12 for an h1 of 24 mV, in 19 CPU seconds. Sign-off caught it with the logic bench before, at about 15 CPU minutes a run, most of it the characterisation.
 
 The last run of the bench, `signoff sim signoff/mesorx.toml logic` (tt, 27 °C, 1.8 V, schematic netlist, the measured DAC curve, the CTLE with its low-frequency shelf), passed every case and printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 260.4 ps only, trained boost codes of 8 to 14 at the error-free phases, and the cases ran at 572.9 ps. The bench took 986 CPU seconds, of which the characterisation with the DAC search took most, and the cases 23 s.
 
@@ -261,4 +261,4 @@ An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed e
 
 A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
 
-`tests/faults/summer_tap_sign.patch` is the circuit fault aimed at the logic bench. It swaps the sign steering of the summer's tap current in the schematic, so the model characterised from it has the tap weights of the other sign. A patched copy failed 7 of the 8 cases with the tap at +31, in a run made while negative_tap's echo was a tenth of the pulse.
+`tests/faults/summer_tap_sign.patch` is a circuit fault. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. Sign-off catches it with the row summer_tap_polarity of summer_ac, whose step at tap code +31 was +54.6 mV at tt on a patched copy against −54.6 mV on the clean one. The logic bench fails on it too, as the model characterised from it has the tap weights of the other sign. A patched copy failed 7 of the 8 cases with the tap at +31, in a run made while negative_tap's echo was a tenth of the pulse.
