@@ -82,9 +82,9 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | ac | as operating, the pads driven by 50 Ω a side through 10 nF | each code's transfer from the pad to each summer output from 10 MHz to 20 GHz, the pad's differential impedance, and the summer's output noise |
 | taps | as operating, zero differential at the pads | both summers' outputs at every tap code of both signs, a DC sweep |
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
-| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers and four deserialisers on bias_gen, gearbox loads, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
+| clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers on bias_gen loaded by the deserialisers' input and clock inverters, the gearbox's word clock load, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
-| slicer DAC | the whole lane from the pads on bias_gen, clocked by clk_buf, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
+| slicer DAC | the lane from the pads to the slicers on bias_gen, clocked by clk_buf, the deserialisers' input and clock inverters as their load, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
 
 The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
 

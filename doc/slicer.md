@@ -1,6 +1,6 @@
 # Slicer benches
 
-Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers, the four deserialisers with the gearbox loads, and clk_buf from the 800 MHz bench clock through 50 Ω a side. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
+Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers and clk_buf from the 800 MHz bench clock through 50 Ω a side. slicer_tap loads the slicers with the four deserialisers and the gearbox. The two command benches load them, and clk_buf, with the deserialisers' input and clock inverters alone, taken from the deserialiser's own netlist, because the shift registers behind those inverters drive nothing that the benches read. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
 
 | Bench | Kind | What it measures |
 |---|---|---|
@@ -22,7 +22,7 @@ Each is also `signoff sim signoff/mesorx.toml BENCH --corner CORNER`, and slicer
 
 The two command benches run the lane as one ngspice transient in pipe mode (`mesorx/slicer_deck.py`). The transient pauses after each decision that a search asks for, the codes and the transmitter's DC level are changed with `alter`, and it resumes. A change is given 0.45 ns to settle before the slicer's next clock edge, and the decision is read 0.55 ns after that edge. The input is read at the summer output 30 ps before the edge. After a step of 0.5 V or more at the pads, which takes the CTLE out of its linear range, the decision at the next edge is read in its place until the input lies within 0.25 mV of its value one period before. A slicer still between the rails when it is read, as one can be at ss and 125 °C with its input within microvolts of its threshold, is read again the same way, up to three more edges in all.
 
-A threshold is found from the slicer's decisions alone (`shared_thresholds` in `mesorx/slicer_search.py`). From a first level the transmitter's level steps outwards, doubling, until the decision changes. The bracket is then kept at the slicer's input, from the highest input that read a zero to the lowest that read a one, and the next level is aimed at its middle from the latest reading through the gain from pad to input. The search ends when the bracket is narrower than the tolerance, and the threshold is the input midway across it. The bracket is kept at the input and not at the pad because the CTLE's low-frequency shelf makes each pad step overshoot at the summer and settle over several periods, so that one pad level can read a one at first and a zero later. Slicers on one clock are searched together, and each level serves all of them. A search that needs more than 14 levels, a level beyond ±3 V at the pads, or a zero read more than the tolerance above a one at the input fails the bench.
+A threshold is found from the slicer's decisions alone (`shared_thresholds` in `mesorx/slicer_search.py`). From a first level the transmitter's level steps outwards, doubling, until the decision changes. The bracket is then kept at the slicer's input, from the highest input that read a zero to the lowest that read a one, and the next level is aimed at its middle from the latest reading through the gain from pad to input. The search ends when the bracket is narrower than the tolerance, and the threshold is the input midway across it. A slicer's decisions at one code repeat to about 1.5 mV at its input, so a zero read up to 2 mV (the spread) above a one also ends that slicer's search, at the middle of the overlap. The bracket is kept at the input and not at the pad because the CTLE's low-frequency shelf makes each pad step overshoot at the summer and settle over several periods, so that one pad level can read a one at first and a zero later. Slicers on one clock are searched together, and each level serves all of them. A search that needs more than 14 levels, a level beyond ±3 V at the pads, or a zero read more than the spread above a one at the input (or more than the tolerance, where that is larger) fails the bench.
 
 ## slicer_dac_step
 
