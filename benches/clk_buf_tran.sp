@@ -60,6 +60,8 @@ cgearclk clk_word 0 30f
 
 .control
 set num_threads=1
+* KLU gave the default solver's figures at tt, ss and ff in about half of its time
+option klu
 save v(ckp) v(ckn) v(xlane.ck0) v(xlane.ck180) v(xlane.ckshift) v(xlane.ck400) v(clk_word) v(vddc) i(vddc)
 tran 25p 45n
 

@@ -33,6 +33,8 @@ xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 
 .control
 set num_threads=1
+* KLU gave the default solver's figures at tt, ss and ff in about half of its time
+option klu
 
 * spice/ctle_codes.csv is the source of this table and the lane reads it; a test checks that these rows agree
 compose rstable values 0 0 0 0 0 0 0 1 2 3 5 7 9 11 13 15
