@@ -21,11 +21,11 @@ This was run only in scratch copies of the levels decks written by `signoff sim 
 
 | Point | Stage 1 level | Stage 1 tails | Follower sinks | Loop sinks | ctle swing on long runs |
 |---|---|---|---|---|---|
-| tt, -40 C | 1.256 V | 266 mV | 332 mV | | 170.5 mV (154.6 before) |
-| ff, 125 C | 1.209 V | 314 mV | 325 mV | | 150.2 mV (131.3 before) |
-| ff, 125 C, 1.71 V, low R and C | 1.189 V | 215 mV | 302 mV | | 138.7 mV (132.7 before) |
+| tt, -40 C | 1.256 V | 266 mV | 332 mV | not read | 170.5 mV (154.6 before) |
+| ff, 125 C | 1.209 V | 314 mV | 325 mV | not read | 150.2 mV (131.3 before) |
+| ff, 125 C, 1.71 V, low R and C | 1.189 V | 215 mV | 302 mV | 247 mV | 138.7 mV (132.7 before) |
 | ss, 125 C, 1.71 V, low R and C | 1.234 V | 125 mV | 233 mV | 51 mV | 152.9 mV (156.6 before) |
-| ff, -40 C, 1.89 V, high R and C | 1.232 V | 365 mV | 386 mV | | 160.4 mV (147.9 before) |
+| ff, -40 C, 1.89 V, high R and C | 1.232 V | 365 mV | 386 mV | not read | 160.4 mV (147.9 before) |
 
 The level stayed between 1.189 and 1.262 V at all nine points (tt, ss and ff at both temperature ends and the three crossed corners), and the tails and the follower sinks kept 125 mV or more. Two faults remained. The loop's sinks sit at the load gate, which at ss 125 C with low R and C falls to 0.20 V once the level is held at 1.23 V, because the triode load then needs more source-gate voltage. With long runs they kept 51 mV. The ctle's swing on long runs also rose, by up to 1.2 dB at ff 125 C, so every boost would fall by about as much. Part of the rise comes from the load's new operating point, and part from the output conductance of the loop's current sources, which shunts the gate through the 20 kohm at low frequencies and so lowers the load's transconductance there. A first version of the same loop with 0.35 um sinks and a 0.5 um PMOS source held the same level and gave 178.5 mV at tt -40 C. The loop's stability and wake were not simulated. The attempt was not taken into the cell.
 
