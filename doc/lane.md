@@ -83,6 +83,23 @@ Each row below is one transistor run of the lane on the schematic netlist at the
 
 Both solvers took the same time points and gave the same bits, eye and error bits at each corner, and the same checker result at ss and ff, so the bench keeps KLU, which takes 45 to 55 % of the default solver's CPU.
 
+## Largest time step
+
+The transient's largest step is 20 ps. It was 10 ps until the sign-off run at commit a71a348, whose transistor decks were run again outside CI at 20 and 25 ps on the same codes and phase, and analysed by the bench's own `analyse`. All are schematic runs under KLU.
+
+| Corner | Largest step | Errors | Eye height | Eye width | Energy |
+|---|---|---|---|---|---|
+| tt | 10 ps | 0 of 136 | 189.70 mV | 0.998 UI | 12.651 pJ/bit |
+| tt | 25 ps | 0 of 136 | 189.78 mV | 0.995 UI | 12.672 pJ/bit |
+| ss | 10 ps | 0 of 136 | 222.65 mV | 0.958 UI | 9.886 pJ/bit |
+| ss | 20 ps | 0 of 136 | 224.04 mV | 0.955 UI | 9.877 pJ/bit |
+| ss | 25 ps | 0 of 136 | 225.17 mV | 0.954 UI | 9.874 pJ/bit |
+| ff | 10 ps | 0 of 136 | 139.34 mV | 0.974 UI | 16.734 pJ/bit |
+| ff | 20 ps | 0 of 136 | 138.06 mV | 0.974 UI | 16.755 pJ/bit |
+| ff | 25 ps | 0 of 136 | 135.75 mV | 0.976 UI | 16.749 pJ/bit |
+
+At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the bench takes 20 ps. In a 20 ns run of the tt deck, 25 ps took 1,226 time points against 2,244 at 10 ps. The whole bench at tt then took 532 CPU seconds for its transistor run against 904 s at 10 ps in the sign-off run (`signoff sim signoff/mesorx.toml lane --corner tt`, run beside other work).
+
 ## Results
 
 `signoff sim signoff/mesorx.toml lane --corner tt`, run on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.

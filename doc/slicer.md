@@ -125,6 +125,10 @@ Most residuals lie on the positive side, up to 9.81 mV where a DAC step is about
 
 ## CPU time
 
-Every session parses the lane, whose 1,765 transistors each carry their own copy of the kit's 48 model bins, and finds its operating point. At tt this cost 106 CPU seconds before the first clock period, of which 93 were the parse alone (the lane deck of these benches at tt run to its operating point, and run again with the analysis removed). Each clock period then costs about 3 to 4 CPU seconds under KLU.
+Every session parses its deck and finds its operating point before the first clock period. With the whole lane this once took 106 CPU seconds at tt, most of it the parse. On this machine now, a run of each deck to its operating point and one 25 ps step took 11.4 CPU seconds for the whole lane with its deserialisers and 6.7 s for the deck of these benches, whose deserialisers are their input and clock inverters alone.
 
-The 20 samples of slicer_trim at tt took 83.8 CPU minutes in all, 4.2 minutes a sample, for 42 to 54 clock periods each (46.7 on average). About 1.8 minutes of each sample is the parse and operating point, so a sample of about 1.5 CPU minutes needs a smaller deck than the whole lane, not a shorter search.
+Each clock period costs about 3 to 4 CPU seconds on the whole lane under KLU. The deserialisers' shift registers took about 40 % of that. Run side by side at tt, 15 ns of the whole lane took 56.9 s and 15 ns of the deck with the inverters alone 32.6 s, with the same 850 time points.
+
+The 20 samples of slicer_trim at tt took 83.8 CPU minutes on the whole lane, 4.2 minutes a sample, for 42 to 54 clock periods each (46.7 on average). On the deck with the inverters alone, 20 samples took 3,017 CPU seconds, 2.5 minutes a sample, for 45 to 53 periods. Two of them failed their search before the spread was allowed (design failure note on the search's overlapping decisions), and the four samples run again after it passed.
+
+The change of deck moved no figure beyond the searches' own spread. At tt the clock bench of the characterisation gave the same clock delays within 0.01 ps and a slicer delay of 164.3 ps against 165.2 ps. slicer_dac_step at tt gave the same thresholds within 0.03 mV from code −8 to +40, within 1.7 mV at −16 and −32, and within 4.4 mV at ±48 and beyond. At code +48 the two decks' slicers decided differently at the same input, so the threshold there moved by 2 to 4 mV, under 2 % of it. slicer_trim draws other mismatch samples on the new deck, because the deserialisers' devices no longer take their share of the random draws, and its worst offset over 18 samples was 9.23 mV against 9.99 mV over 20 on the whole lane.
