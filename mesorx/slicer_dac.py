@@ -55,16 +55,16 @@ def thresholds(header, netlist, folder, vdd, codes):
     vdd: the supply in volts, as the header sets it.
     codes: the signed trim codes to measure, each from -63 to +63.
 
-    The even data slicer is measured on the whole lane from the pads (bias_gen, the CTLE, both
-    summers and all four slicers, the deserialisers, clk_buf from the 800 MHz bench clock),
-    with the other slicers at code 0 and the tap off. Codes are taken from 0 outwards, the
-    positive side first, each from a guess that the codes before it give. A negative code whose
-    positive twin is known starts from that twin's threshold mirrored about code 0, which the
-    symmetric DAC meets within a few millivolts. The bench transmitter's DC level then steps out
-    from the guess until the slicer's decision changes, and bisects, one decision a clock period
-    in one running transient, until the bracket is narrower than 1 mV or 1 % of the threshold at
-    the slicer's input. The threshold is the input midway across the bracket, or across an
-    overlap of a zero above a one within SPREAD.
+    The even data slicer is measured on the lane from the pads (bias_gen, the CTLE, both summers
+    and all four slicers, the deserialisers' input and clock inverters, clk_buf from the 800 MHz
+    bench clock), with the other slicers at code 0 and the tap off. Codes are taken from 0
+    outwards, the positive side first, each from a guess that the codes before it give. A
+    negative code whose positive twin is known starts from that twin's threshold mirrored about
+    code 0, which the symmetric DAC meets within a few millivolts. The bench transmitter's DC
+    level then steps out from the guess until the slicer's decision changes, and bisects, one
+    decision a clock period in one running transient, until the bracket is narrower than 1 mV or
+    1 % of the threshold at the slicer's input. The threshold is the input midway across the
+    bracket, or across an overlap of a zero above a one within SPREAD.
     Returns {code: threshold in volts}; a search that cannot end raises SimulationError.
     """
     codes = list(codes)

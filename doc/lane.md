@@ -98,7 +98,7 @@ The transient's largest step is 20 ps. It was 10 ps until the sign-off run at co
 | ff | 20 ps | 0 of 136 | 138.06 mV | 0.974 UI | 16.755 pJ/bit |
 | ff | 25 ps | 0 of 136 | 135.75 mV | 0.976 UI | 16.749 pJ/bit |
 
-At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the bench takes 20 ps. In a 20 ns run of the tt deck, 25 ps took 1,226 time points against 2,244 at 10 ps. The whole bench at tt then took 532 CPU seconds for its transistor run against 904 s at 10 ps in the sign-off run (`signoff sim signoff/mesorx.toml lane --corner tt`, run beside other work).
+At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the bench takes 20 ps. In a 20 ns run of the tt deck, 25 ps took 1,226 time points against 2,244 at 10 ps. The whole bench at tt then took 532 CPU seconds for its transistor run against 904 s at 10 ps in the sign-off run (`signoff sim signoff/mesorx.toml lane --corner tt`, run beside other work). In the sign-off run at commit ff6ad22 the transistor runs took 633, 602 and 889 CPU seconds at tt, ss and ff, against 904, 848 and 905 s at 10 ps in the run at a71a348.
 
 ## Results
 

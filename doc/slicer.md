@@ -40,7 +40,7 @@ The needed reach on the positive side is the largest one level at the summer out
 
 ## slicer_trim
 
-Each sample is one mismatch draw of the whole lane. The pads sit at zero differential, as in electrical idle.
+Each sample is one mismatch draw of the bench's deck. The pads sit at zero differential, as in electrical idle.
 
 1. The search of rx_offset_cal runs over the four slicers with one decision for each density, since a transient has no noise. The searches of de and do share their clock periods, then those of ee and eo. The two halves meet only through the tap pairs, whose current is off at tap code 0, so each search sees what it would see in the order de, do, ee, eo.
 2. After two clock periods of settling, the thresholds of de and ee are found together from pad levels around zero, then those of do and eo. The tolerance is 1 mV. Each slicer's residual offset is its threshold less the input at zero differential.
