@@ -44,6 +44,9 @@ CLOCK_SKIP = 3e-9
 
 # The AC deck keeps the default solver, because its noise analyses print no figure under KLU.
 KLU_NOTE = "* KLU gave the default solver's outputs to within 10 nV at tt, ss and ff"
+OPERATING_KLU_NOTE = ("* KLU gave the default solver's node voltages to within 60 uV at tt, ss and ff, except the error"
+                      " slicers' latches, which no control holds. At tt KLU settled them at a rail and the default solver"
+                      " at their balance point, and the tap, long-run and AC decks seeded from either moved by under 0.2 uV.")
 
 WAKE_INPUT = 0.05
 WAKE_STOP = 300e-9
@@ -145,7 +148,8 @@ def operating_point_deck(point, netlist, vdd):
     lines = header_lines("mesorx model characterisation, operating point of the front", point, netlist,
                          [lane_part("front", ["pad", "ctle", "summers", "slicers", "bias"], FRONT_PORTS)])
     lines += [*front_sources(vdd), "vdrive drivep driven 0", *sources(BANKS + TAPS + TRIMS, levels(TAP_CODE)),
-              KLU_NOTE, ".control", "set num_threads=1", "option klu", "set filetype=ascii", "tran 1p 2p", "write operating.raw",
+              OPERATING_KLU_NOTE, ".control", "set num_threads=1", "option klu", "set filetype=ascii", "tran 1p 2p",
+              "write operating.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,7 @@ Twelve characterisations made up about 156 of the 373 minutes, and in each the t
 2. The DAC search was cut from about 10 decisions a code to about 6, by waiting for the summer only after pad steps of half a volt or more. The characterisations of the lane and logic benches took 947 to 982 s in the sign-off run before and 701 to 789 s after.
 3. A characterisation shared between the lane, model and logic benches at the same point was built and would have saved 5 of the 12. It was taken out again, as the plan's model section has each bench characterise its own points with nothing cached between benches.
 4. The slicer benches and the characterisation's clock deck load the slicers and clk_buf with the deserialisers' input and clock inverters, taken from the deserialiser's netlist, in place of the whole deserialisers. 15 ns of the deck took 32.6 CPU s against 56.9 s at tt, with the same time points. The figures that moved are in the slicer manual's section on CPU time.
-5. The operating point, tap, long-run and wake decks of the characterisation, ctle_ac and clk_buf_tran run under KLU. Each gave the default solver's outputs at tt, ss and ff, within 10 nV for the characterisation's decks and within 0.0003 dB and 0.01 ps for the two benches. At ff and −40 °C the default solver fell back from dynamic to true gmin stepping at each of ctle_ac's 33 operating points, and the bench took 384 s against 167 s under KLU. The AC and noise deck keeps the default solver, because its noise analyses print no figure under KLU.
+5. The operating point, tap, long-run and wake decks of the characterisation, ctle_ac and clk_buf_tran run under KLU. Each gave the default solver's outputs at tt, ss and ff, within 10 nV for the tap, long-run and wake decks and within 0.0003 dB and 0.01 ps for the two benches. The operating point deck gave the same node voltages within 60 uV, except the error slicers' latches, which no control holds. At tt they settled at a rail under KLU and at their balance point under the default solver, and the tap, long-run and AC decks seeded from either operating point moved by under 0.2 uV. At ff and −40 °C the default solver fell back from dynamic to true gmin stepping at each of ctle_ac's 33 operating points, and the bench took 384 s against 167 s under KLU. The AC and noise deck keeps the default solver, because its noise analyses print no figure under KLU.
 6. The transistor lane's largest time step went from 10 to 20 ps, which moved the eye height by under 1 % at ss and ff (lane manual, largest time step).
 7. The two faults are caught by short checks, tap_sign by rx_adapt's own test in `make logic-tests` and summer_tap_sign by the row summer_tap_polarity of summer_ac, where each ran the whole logic bench before.
 
