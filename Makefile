@@ -12,11 +12,16 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
+.PHONY: all netlist models lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
-all: netlist
+all: netlist models
 
 netlist: $(NETLISTS)
+
+# the model's two testbenches, built once for every bench and test that runs them; each is
+# rebuilt only when one of its sources is newer
+models:
+	$(PYTHON) -m mesorx.executables
 
 # xschem exits 0 with no netlist where HOME has no .xschem folder, and may cut a
 # netlist short when many start at once, so make the folder and check the result
@@ -25,7 +30,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ || { echo "xschem gave no complete netlist for $*"; exit 1; }
 
-lane: netlist
+lane: netlist models
 	signoff sim signoff/mesorx.toml lane --corner $(CORNER)
 
 slicer-tap: netlist
@@ -54,21 +59,21 @@ crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
 
 # characterise the model at the corner's own temperature and supply, build it and run it open loop, outside CI
-model: netlist
+model: netlist models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
 
 # the model bench at one corner: characterisation of both ends of the wake step, phase sweep,
 # training and the wake case, outside CI
-wake: netlist
+wake: netlist models
 	signoff sim signoff/mesorx.toml model --corner $(CORNER)
 
 # the model's summer eye against a short transistor run of the same bits
-agreement: netlist
+agreement: netlist models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
 
-test: netlist lint reset-test logic-tests
+test: netlist models lint reset-test logic-tests
 	$(PYTHON) -m pytest -q tests
 
 # the boost decoder is generated from the CTLE code table, which is its only source
@@ -92,7 +97,7 @@ reset-test: $(BOOST_TABLE)
 	grep -q '^reset_unknown_outputs = 0$$' build/rtl/reset_test.log
 
 # the self-checking logic bench, closed around the model characterised at tt, and the reset test
-logic-bench: netlist
+logic-bench: netlist models
 	signoff sim signoff/mesorx.toml logic --corner tt
 
 logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt

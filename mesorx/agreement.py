@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, measure, model
+from . import characterise, executables, measure, model
 from .channel import END_CAPACITANCE, IMPEDANCE, Stripline, differential_spice
 from .lane import UNIT_INTERVAL, pwl, transmitter
 from .prbs import prbs
@@ -81,7 +81,7 @@ def agreement(header, netlist, folder, temperature, vdd, parameters=None):
         from . import parameters as parameter_file
         parameter_file.write(parameters, values)
     sent = prbs(ORDER, BITS + TAIL_BITS, 1)
-    executable = model.build(folder / "build")
+    executable = executables.built("tb_open")
     phase = model.centred_phase(executable, folder / "centre", parameters, CODE)
     model.open_loop(executable, folder / "model", parameters, CODE, phase, BITS + TAIL_BITS, order=ORDER, idle=IDLE_UI,
                     noise=False, waves=True)

@@ -379,7 +379,9 @@ def main(argv=None):
     parser.add_argument("--prbs", type=int, choices=(7, 31), default=31)
     parser.add_argument("--seed", type=int, default=1)
     options = parser.parse_args(argv)
-    executable = build(options.folder / "build")
+    # executables imports this module, so it is imported here
+    from . import executables
+    executable = executables.built("tb_closed")
     training = train(executable, options.folder, options.parameters, options.phases, options.bits,
                      order=options.prbs, seed=options.seed)
     for point in training.sweep:

@@ -12,7 +12,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -440,24 +439,22 @@ def bench(options):
         ctle = ROOT / "benches" / "standin" / "ctle.spice"
 
     # These modules take this one's constants when they load, so they are loaded here.
-    from . import characterise, closed_loop, model, parameters
+    from . import characterise, closed_loop, executables, model, parameters
 
     spent = {"start": cpu_seconds()}
     figures = {}
     if options.trained is None:
+        try:
+            closed_executable, open_executable = executables.built("tb_closed"), executables.built("tb_open")
+        except model.ModelError as error:
+            raise SystemExit(f"lane: {error}") from None
+
         # model at the corner's own point
         values, summary = characterise.characterise(header, netlist, folder / "characterise", temperature, vdd)
         parameter_path = folder / "parameters.txt"
         parameters.write(parameter_path, values)
         characterise.report(values, summary)
         spent["characterise"] = cpu_seconds()
-
-        # both testbenches, one compiler each
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            closed_build = pool.submit(closed_loop.build, folder / "build_closed", 1)
-            open_build = pool.submit(model.build, folder / "build_open", jobs=1)
-            closed_executable, open_executable = closed_build.result(), open_build.result()
-        spent["build"] = cpu_seconds()
 
         # training on the model
         training = train(closed_executable, folder / "training", parameter_path)

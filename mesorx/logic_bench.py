@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import boost_table, characterise, closed_loop, model, parameters
+from . import boost_table, characterise, closed_loop, executables, model, parameters
 from .closed_loop import STATES, ClosedLoopError, Script, power_up
 
 ROOT = model.ROOT
@@ -588,7 +588,8 @@ def main():
     started = cpu_now()
     try:
         folder, header, netlist, temperature, vdd = typical_corner()
-    except BenchError as error:
+        executable = executables.built("tb_closed")
+    except (BenchError, model.ModelError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     nominal = folder / "parameters.txt"
@@ -596,10 +597,6 @@ def main():
     parameters.write(nominal, model_values)
     characterise.report(model_values, summary)
     print(f"characterise_cpu_s = {cpu_now() - started:.0f}")
-
-    mark = cpu_now()
-    executable = closed_loop.build(folder / "build")
-    print(f"build_cpu_s = {cpu_now() - mark:.0f}")
 
     points, sweep_cpu, _ = closed_loop.sweep(executable, folder / "sweep", nominal, SWEEP_PHASES, SWEEP_BITS)
     for point in points:

@@ -170,7 +170,9 @@ def bench(bits, boost):
     path = folder / "parameters.txt"
     parameters.write(path, values)
     characterise.report(values, summary)
-    executable = build(folder / "build")
+    # executables imports this module, so it is imported here
+    from . import executables
+    executable = executables.built("tb_open")
     phase = centred_phase(executable, folder / "centre", path, boost)
     result = open_loop(executable, folder / "run", path, boost, phase, bits, order=31, waves=False)
     print(f"model_phase_ps = {phase * PICO:.1f}")
@@ -188,7 +190,7 @@ def main(argv=None):
     on_corner = commands.add_parser("bench", help="characterise, build and run open loop, under signoff sim")
     on_corner.add_argument("--boost", type=int, default=8)
     on_corner.add_argument("--bits", type=int, default=100000)
-    runs = commands.add_parser("run", help="build and run open loop from a parameter file")
+    runs = commands.add_parser("run", help="run the open-loop testbench that make models built from a parameter file")
     runs.add_argument("parameters", type=Path, help="parameter file of point a")
     runs.add_argument("--parameters-b", type=Path, default=None, help="parameter file of point b")
     runs.add_argument("--blend", type=float, default=0.0)
@@ -209,7 +211,9 @@ def main(argv=None):
     if options.command == "bench":
         result = bench(options.bits, options.boost)
     else:
-        executable = build(options.folder)
+        # executables imports this module, so it is imported here
+        from . import executables
+        executable = executables.built("tb_open")
         trims = dict(zip(("de", "do", "ee", "eo"), options.trim))
         phase = options.phase / PICO if options.phase is not None else \
             centred_phase(executable, options.folder / "centre", options.parameters, options.boost, options.tap, trims)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, closed_loop, model, parameters, wake
+from . import characterise, closed_loop, executables, model, parameters, wake
 from .closed_loop import CONTROL_RESET, PICO, ClosedLoopError, Script
 from .prbs import TAPS
 
@@ -167,6 +167,10 @@ def bench(sweep_phases=SWEEP_PHASES):
     folder = Path(os.environ["SIGNOFF_DIR"])
     spent = {"start": cpu_seconds()}
     failures = []
+    try:
+        executable = executables.built("tb_closed")
+    except model.ModelError as error:
+        raise SystemExit(f"model bench: {error}") from None
 
     # both ends of the wake step
     points = []
@@ -183,8 +187,6 @@ def bench(sweep_phases=SWEEP_PHASES):
     (first, first_values), (second, _) = points
 
     # phase sweep with the loops closed, at the first point
-    executable = closed_loop.build(folder / "build")
-    spent["build"] = cpu_seconds()
     sweep, _, parts = closed_loop.sweep(executable, folder / "sweep", first, sweep_phases, SWEEP_BITS, seed=SEED)
     spent["sweep"] = cpu_seconds()
     phase = closed_loop.centre([point["phase"] for point in sweep], [point["errors"] == 0 and point["tracked"] for point in sweep])

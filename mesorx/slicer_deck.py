@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from .lane import CLOCK_PERIOD, GEARBOX_CLOCK, control_levels, ctle_banks
-from .lane_parts import deser_loads, lane_part
+from .lane import CLOCK_PERIOD, control_levels, ctle_banks
+from .lane_parts import lane_part, slicer_loads
 from .slicer_search import Reading
 from .spice import Session, SimulationError
 
@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SLICERS = ("de", "do", "ee", "eo")
 CLOCK = {"de": "ck0", "ee": "ck0", "do": "ck180", "eo": "ck180"}
 SUMMER = {"de": "sume", "ee": "sume", "do": "sumo", "eo": "sumo"}
-PORTS = ["rxp", "rxn", "ckp", "ckn", "pd", "rst", "charge", "rs0", "rs1", "rs2", "rs3", "cs0", "cs1", "rd0", "rd1", "peak0",
-         "peak1", *(f"tap{i}" for i in range(6)), *(f"trim_{s}{i}" for s in ("de", "do", "ee", "eo") for i in range(7)),
-         "clk_word", "vdda", "vddd", "vddc", "0"]
+PORTS = ["rxp", "rxn", "ckp", "ckn", "pd", "charge", "rs0", "rs1", "rs2", "rs3", "cs0", "cs1", "rd0", "rd1", "peak0", "peak1",
+         *(f"tap{i}" for i in range(6)), *(f"trim_{s}{i}" for s in ("de", "do", "ee", "eo") for i in range(7)), "vdda", "vddd",
+         "vddc", "0"]
 SUPPLIES = ["vdda", "vddd", "vddc"]
 
 # The bench clock's first rising edge; how long after a slicer's clock edge its decision is
@@ -35,14 +35,15 @@ def deck(header, cells, title, boost=0):
     """A plain deck of the lane from the pads to the slicers, without the channel: the bench
     transmitter held at a DC differential from 50 ohm a side, the 800 MHz bench clock from 50 ohm
     with real edges, and every control on its own source so that a search can alter it. The
-    deserialisers are there as the load of their input and clock inverters."""
+    deserialisers are there as the load of their input and clock inverters, and the clock buffer
+    as the part of it that drives ck0, ck180 and ckshift."""
     levels = control_levels({"tap": 0, **{f"trim_{name}": 0 for name in SLICERS}}, ctle_banks(boost))
     lines = [
         title,
         f".include {header}",
         f".include {cells}",
         f".include {ROOT / 'spice' / 'ctle.spice'}",
-        lane_part("lane", ["pad", "ctle", "summers", "slicers", "deser", "clock", "bias"], [*PORTS[:-1], "vss"], deser_loads(cells)),
+        lane_part("lane", ["pad", "ctle", "summers", "slicers", "deser", "clock", "bias"], [*PORTS[:-1], "vss"], slicer_loads(cells)),
         "",
         "* bench transmitter, DC-coupled at the termination's common mode",
         "vpadp rxp_open 0 {2*vdd/3}",
@@ -58,12 +59,9 @@ def deck(header, cells, title, boost=0):
         "",
         "* supplies and codes",
         *(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES),
-        *(f"vc_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()),
+        *(f"vc_{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items() if name in PORTS),
         "",
         "xlane " + " ".join(PORTS) + " lane",
-        "",
-        "* gearbox clock input",
-        f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         "",
         ".options klu noinit",
         ".end",

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mesorx import closed_loop
+from mesorx import closed_loop, executables
 from mesorx.closed_loop import ClosedLoopError, Script
 from model_point import UNIT_INTERVAL, write
 
@@ -106,8 +106,8 @@ def test_centre_refuses_a_sweep_it_cannot_decide(clean):
 
 
 @pytest.fixture(scope="module")
-def executable(tmp_path_factory):
-    return closed_loop.build(tmp_path_factory.mktemp("closed"))
+def executable():
+    return executables.built("tb_closed")
 
 
 def test_training_on_a_clean_channel_counts_the_sent_bits(executable, tmp_path):

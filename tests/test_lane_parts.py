@@ -1,6 +1,6 @@
 import pytest
 
-from mesorx.lane_parts import element_nodes, input_load, lane_part
+from mesorx.lane_parts import element_nodes, input_load, lane_part, output_drivers
 from mesorx.spice import SimulationError
 
 CELL = """* a two-stage buffer
@@ -55,6 +55,49 @@ XMw w_b ckw vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 .ends
 """)
     text = lane_part("part", ["deser"], ["de_q", "ck180", "ckshift", "clk_word", "vddd", "vss"],
-                     {"deser": (cells, "deser_1to4", ("d", "ck", "ckshift", "ckw"))})
+                     {"deser": (cells, "deser_1to4", ("d", "ck", "ckshift", "ckw"), input_load)})
     assert "xdesde de_q ck180 ckshift clk_word vddd vss deser_1to4_inputs" in text
     assert "XMshift" not in text and text.count(".subckt deser_1to4_inputs") == 1
+
+
+DIVIDER = """* a clock buffer with a divider behind it
+.subckt clocks ckin rst ck ckdiv vdd vss
+XMbp ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMbn ckb ckin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMdp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
+XMdn ck ckb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
+XMtp tap ckb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMtn tap ckb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMlatch div tap rstx vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMrst rstx rst vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+XMop ckdiv div vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+cck ck vss 3f
+.ends
+"""
+
+
+def test_output_drivers_keep_the_cone_of_the_outputs_and_the_gates_on_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    name, ports, text = output_drivers(netlist, "clocks", ("ck",))
+    kept = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert name == "clocks_drivers" and ports == ["ckin", "ck", "vdd", "vss"]
+    assert kept == ["XMbp", "XMbn", "XMdp", "XMdn", "XMtp", "XMtn", "cck"]
+
+
+def test_output_drivers_refuse_a_missing_output(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    with pytest.raises(SimulationError):
+        output_drivers(netlist, "clocks", ("ck400",))
+
+
+def test_lane_part_leaves_out_the_loads_of_nets_that_a_cut_leaves_undriven(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DIVIDER.replace(".subckt clocks ckin rst ck ckdiv vdd vss",
+                                     ".subckt clk_buf ckp ckn pd rst ck0 ck180 ckshift ck400 clk_word vdd vss")
+                     .replace("ckin", "ckp").replace("ckdiv", "clk_word").replace(" ck ", " ck0 ").replace("cck ck ", "cck ck0 "))
+    text = lane_part("part", ["clock"], ["ckp", "ck0", "vddc", "vss"],
+                     {"clock": (cells, "clk_buf", ("ck0",), output_drivers)})
+    assert "xclk ckp ck0 vddc vss clk_buf_drivers" in text
+    assert "cclkword" not in text and "cck400" not in text and "cck0 ck0 vss" in text

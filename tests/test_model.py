@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from mesorx import model, rational
+from mesorx import executables, model, rational
 from mesorx.prbs import prbs
 from model_point import DAC_CODES, SAMPLES, UNIT_INTERVAL, dac_curve, write
 
@@ -12,8 +12,8 @@ AMPLITUDE = 0.1
 PHASE = 0.5 * UNIT_INTERVAL - 100e-12
 
 @pytest.fixture(scope="module")
-def executable(tmp_path_factory):
-    return model.build(tmp_path_factory.mktemp("model"))
+def executable():
+    return executables.built("tb_open")
 
 
 def low_pass():

@@ -77,11 +77,15 @@ signed off. Until then every open item is listed in `signoff/pending`, with its 
 On a fresh machine:
 
 ```
+make                    # the cells' netlists and the model's two testbenches
 make test               # netlist, lint, the Icarus reset test, the RTL tests and the pytest tests
 make lane CORNER=tt     # characterise, train on the model and run the transistor lane at one corner
 ```
 
-`make netlist` writes the SPICE netlist of every xschem cell to `build/xschem`. Any bench of
+`make netlist` writes the SPICE netlist of every xschem cell to `build/xschem`. `make models`
+builds the model's open- and closed-loop testbenches under Verilator into `build/model`, once for
+every bench and test that runs them, and again only when a source is newer. A bench given an
+executable older than its sources stops and asks for `make models`. Any bench of
 `signoff/mesorx.toml` runs with `signoff sim signoff/mesorx.toml BENCH --corner CORNER`, and
 `.ci/run` is the whole CI run. Other targets:
 

@@ -5,7 +5,7 @@ The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the tr
 ## Steps
 
 1. Characterisation of the model at `SIGNOFF_TEMP` and `SIGNOFF_VDD`, with the benches of the model manual (Characterisation), and at that point only.
-2. Build of the closed-loop testbench with `rx_core` and of the open-loop testbench, one compiler process each, both at once.
+2. The closed-loop testbench with `rx_core` and the open-loop testbench, as `make models` built them. The bench checks that each is newer than its sources before it characterises.
 3. Phase sweep with the loops closed (`mesorx.closed_loop.sweep`). At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared, in two processes. The phase is the centre of the longest run of error-free phases. The logic then trains from reset once more at that phase, 20,000 bits are compared, and the bench reads CAL_DE, CAL_DO, CAL_EE and CAL_EO.
 4. Transistor run of 160 bits of PRBS7 (seed 1) after 4 ns of electrical idle, on the trained codes and the lane's phase below, under KLU. The run stops 20 ns and one word after the last bit.
 5. Direct comparison of dout with the bits sent, the summers' eye, the eout check and the energy, as below.
@@ -63,7 +63,7 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 | model_phase_ps, phase_correction_ps, clock_phase_ps | trained phase, its correction and the lane's bench clock delay |
 | clock_delay_ps, model_clock_delay_ps | bench clock edge to ck0, in the lane and in the model |
 | training_errors, training_bits, training_clean_phases | last training and the sweep |
-| characterise_cpu_s, build_cpu_s, training_cpu_s, transistors_cpu_s, gearbox_cpu_s, model_eye_cpu_s, lane_cpu_s | CPU seconds of each step and of the bench, children included |
+| characterise_cpu_s, training_cpu_s, transistors_cpu_s, gearbox_cpu_s, model_eye_cpu_s, lane_cpu_s | CPU seconds of each step and of the bench, children included |
 | cpu_s_per_bit | CPU seconds of the transistor run over the 160 bits sent |
 
 ## Solver

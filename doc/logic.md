@@ -225,7 +225,7 @@ The timing at 100 MHz was only estimated, with commands run by hand that are not
 
 ### Logic bench
 
-The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, builds the testbench, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the error-free range, each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
+The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, takes the testbench that `make models` built, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the error-free range, each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
 
 Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and −12 mV (de, do, ee, eo), about one sigma of the path offset that the design review estimates, with both signs, so every calibration has a whole path's offset to trim out (DR4). A register write shortens the charge to two units except in the charge case, and a case that does not depend on them shortens the LEVEL, TRAIN and LOCK time-outs to 100 units. Each case checks its own expectations and counts one failure when it misses any of them. A case that cannot run or cannot be decided, or in which the model's assertions fail or a register access finds no clock, counts as a failure too. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 

@@ -84,7 +84,7 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | runs | as operating, long runs of ±355 mV at the pad joined by the channel's step, from a behavioural source | a transient at codes 15 and 0 |
 | clock | clk_buf from the bench clock (50 Ω a side, 50 ps edges), four slicers on bias_gen loaded by the deserialisers' input and clock inverters, the gearbox's word clock load, slicer inputs at the summers' common mode from ac with their sign changing between samples | clock delays, slicer delay, rise time of ck0, the word clock after pd falls |
 | wake | pad, CTLE, summers and bias_gen, +50 mV at the pads, pd falling at 0.4 ns | summer settling |
-| slicer DAC | the lane from the pads to the slicers on bias_gen, clocked by clk_buf, the deserialisers' input and clock inverters as their load, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
+| slicer DAC | the lane from the pads to the slicers on bias_gen, clocked by the part of clk_buf that drives ck0, ck180 and ckshift, the deserialisers' input and clock inverters as their load, the bench transmitter at a DC differential, as in the slicer_dac_step bench (`mesorx.slicer_dac.thresholds`) | the even data slicer's threshold at 17 codes from -63 to +63, each from the slicer's decisions, one a clock period |
 
 The fit is a rational function with three zeros and six poles, the form of the inductive-load CTLE of the reference paper (Gaggatur and Thulasiraman, "A power efficient active inductor-based receiver front end for 20 Gb/s high speed serial link", Section 2.2, Eq. 4) with stage 2's zero and pole pair and the summer's pole added. It is fitted in magnitude and phase by Sanathanan-Koerner iteration and refined by least squares on the logarithm of the response. A fit that misses by more than 0.5 dB or 3° rms fails the characterisation. The whole function is taken to discrete time by first-order hold at 32 samples a unit interval and factored into three second-order sections. A pole whose decay over one sample step exceeds 50 is left out first, because it is 1 over every frequency of the model and spoils the roots of the held polynomial, and a section that is not stable fails the characterisation. A first-order hold is exact for an input that is linear between samples and adds no delay, where a zero-order hold adds half a sample and section-by-section holds lose their roll-off one after another.
 
@@ -110,11 +110,11 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 ## Running
 
-`make model CORNER=tt` characterises the model at the corner's own temperature and supply, builds it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
+`make model CORNER=tt` characterises the model at the corner's own temperature and supply, runs it with `model/tb_open.sv`, centres the phase on the summers' eye and runs 100,000 PRBS31 bits at boost code 8. `make agreement CORNER=tt` runs the agreement check below. Both run through a configuration under `build/model`, outside CI. Another point of a corner, such as an end of its wake step, is characterised by `python3 -m mesorx.model configure --temp 57 --vdd 1.71` and then `signoff sim build/model/mesorx.toml model_point --corner tt`.
 
 `make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.41, 6.56, 6.71, 6.91 and 6.96 dB (schematic, code table with the low-frequency shelf).
 
-`python3 -m mesorx.model run FILE` builds and runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module, so that a bench can add the logic and its own testbench. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+`python3 -m mesorx.model run FILE` runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module. `make models` (`python3 -m mesorx.executables`) builds the open- and closed-loop testbenches with it into `build/model` once, and every bench and test takes them from there through `mesorx.executables.built`, which refuses an executable older than any of its sources. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
 
 ## Characterised figures
 
@@ -225,7 +225,7 @@ The boost code settles next to the code where the summers' second post-cursor fa
 
 ## Model bench
 
-The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) runs the wake case of the specification on the model at the corner being run. `make wake CORNER=tt` runs it outside CI. It characterises the two ends of the corner's wake step and only those, each with the benches above, and builds the closed-loop testbench with the logic.
+The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) runs the wake case of the specification on the model at the corner being run. `make wake CORNER=tt` runs it outside CI. It characterises the two ends of the corner's wake step and only those, each with the benches above, and runs the closed-loop testbench with the logic that `make models` built.
 
 | Corner | First point | Second point |
 |---|---|---|

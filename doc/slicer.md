@@ -1,6 +1,6 @@
 # Slicer benches
 
-Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers and clk_buf from the 800 MHz bench clock through 50 Ω a side. slicer_tap loads the slicers with the four deserialisers and the gearbox. The two command benches load them, and clk_buf, with the deserialisers' input and clock inverters alone, taken from the deserialiser's own netlist, because the shift registers behind those inverters drive nothing that the benches read. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
+Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers and clk_buf from the 800 MHz bench clock through 50 Ω a side. slicer_tap loads the slicers with the four deserialisers and the gearbox. The two command benches load them, and clk_buf, with the deserialisers' data, bit clock and shift clock inverters alone, taken from the deserialiser's own netlist, because the shift registers behind those inverters drive nothing that the benches read. In the same way they run clk_buf as the part of its own netlist that drives ck0, ck180 and ckshift, with the gates of the rest on those nets as its load. Its start-up register and its dividers drive only ck400 and clk_word, which the deserialisers' word inverters alone read, so those are left out with them. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
 
 | Bench | Kind | What it measures |
 |---|---|---|
@@ -131,4 +131,6 @@ Each clock period costs about 3 to 4 CPU seconds on the whole lane under KLU. Th
 
 The 20 samples of slicer_trim at tt took 83.8 CPU minutes on the whole lane, 4.2 minutes a sample, for 42 to 54 clock periods each (46.7 on average). On the deck with the inverters alone, 20 samples took 3,017 CPU seconds, 2.5 minutes a sample, for 45 to 53 periods. Two of them failed their search before the spread was allowed (design failure note on the search's overlapping decisions), and the four samples run again after it passed.
 
-The change of deck moved no figure beyond the searches' own spread. At tt the clock bench of the characterisation gave the same clock delays within 0.01 ps and a slicer delay of 164.3 ps against 165.2 ps. slicer_dac_step at tt gave the same thresholds within 0.03 mV from code −8 to +40, within 1.7 mV at −16 and −32, and within 4.4 mV at ±48 and beyond. At code +48 the two decks' slicers decided differently at the same input, so the threshold there moved by 2 to 4 mV, under 2 % of it. slicer_trim draws other mismatch samples on the new deck, because the deserialisers' devices no longer take their share of the random draws, and its worst offset over 18 samples was 9.23 mV against 9.99 mV over 20 on the whole lane.
+The clock buffer's start-up register and dividers, 412 of its 458 transistors and about a third of the elements of the deck, were left out later in the same way (`mesorx.lane_parts.output_drivers`). The tt run of slicer_dac_step took 254 CPU seconds on the deck with the whole clock buffer and 164 s without them, both replayed from the same ngspice commands. The replay gave the same clock edges within 0.23 ps and the same inputs at the slicer within 0.11 mV. 18 of its 86 decisions came out the other way, each at an input within 1 % of its code's threshold, where the slicer's decisions at one input already disagree on either deck. Run as a bench, slicer_dac_step at tt then gave the same thresholds within 0.5 mV from code −16 to +24 and moved them by up to 9.8 mV (2.8 %) at ±63. The 20 samples of slicer_trim at tt took 2,149 CPU seconds against 3,752 s just before, and the worst offset was 9.76 mV against 9.23 mV. The clock buffer's devices no longer take their share of the random draws, so the bias generator's mismatch is drawn anew in each sample.
+
+The change to the deserialisers' inverters moved no figure beyond the searches' own spread. At tt the clock bench of the characterisation gave the same clock delays within 0.01 ps and a slicer delay of 164.3 ps against 165.2 ps. slicer_dac_step at tt gave the same thresholds within 0.03 mV from code −8 to +40, within 1.7 mV at −16 and −32, and within 4.4 mV at ±48 and beyond. At code +48 the two decks' slicers decided differently at the same input, so the threshold there moved by 2 to 4 mV, under 2 % of it. slicer_trim draws other mismatch samples on the new deck, because the deserialisers' devices no longer take their share of the random draws, and its worst offset over 18 samples was 9.23 mV against 9.99 mV over 20 on the whole lane.

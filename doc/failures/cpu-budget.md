@@ -22,7 +22,10 @@ Twelve characterisations made up about 156 of the 373 minutes, and in each the t
 6. The transistor lane's largest time step went from 10 to 20 ps, which moved the eye height by under 1 % at ss and ff (lane manual, largest time step).
 7. The two faults are caught by short checks, tap_sign by rx_adapt's own test in `make logic-tests` and summer_tap_sign by the row summer_tap_polarity of summer_ac, where each ran the whole logic bench before.
 
-With these, `signoff sim signoff/mesorx.toml logic` took 638 CPU s against 856 s, and `signoff sim signoff/mesorx.toml lane --corner tt` 1,239 s against 1,936 s, both before attempt 5.
+8. The model's open- and closed-loop testbenches are built once by `make models`, before the sign-off, and the lane, model and logic benches and the pytest tests take them from `build/model`, refusing an executable older than its sources. Each of those benches and the tests had built its own, 203 to 206 CPU s in each lane bench and about 100 s in each model and logic bench in the run at ff6ad22. `make models` took 210 CPU s. The lane at tt took 1,021 CPU s against 1,404 s, with the same figures.
+9. The slicer benches and the characterisation's DAC search run clk_buf as the part that drives ck0, ck180 and ckshift, leaving out its start-up register and dividers, whose only loads are the deserialisers' word inverters (slicer manual, CPU time). The replayed tt run of slicer_dac_step took 164 CPU s against 254 s, and the 20 samples of slicer_trim 2,149 s against 3,752 s.
+
+With the first seven, `signoff sim signoff/mesorx.toml logic` took 638 CPU s against 856 s, and `signoff sim signoff/mesorx.toml lane --corner tt` 1,239 s against 1,936 s, both before attempt 5.
 
 ## Result
 
