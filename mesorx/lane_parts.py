@@ -107,9 +107,9 @@ def deser_loads(netlist):
 def slicer_loads(netlist):
     """The deserialisers and the clock buffer as the slicer benches need them. The deserialisers
     are the load of their data and bit clock inverters. The clock buffer is the part that drives
-    ck0, ck180 and ckshift, with its divider and start-up register left out. Those took about 40 %
-    of the elements of a slicer bench and drive only clk_word and ck400, which the deserialisers'
-    word inverters alone read."""
+    ck0, ck180 and ckshift, with its dividers and start-up register left out. Those are about a
+    third of the elements of a slicer bench and drive only clk_word and ck400, which there only
+    the deserialisers' word inverters read."""
     return {"deser": (netlist, "deser_1to4", ("d", "ck", "ckshift"), input_load),
             "clock": (netlist, "clk_buf", ("ck0", "ck180", "ckshift"), output_drivers)}
 

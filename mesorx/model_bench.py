@@ -20,6 +20,7 @@ IDLE_NS = 20000
 BLEND_STEPS = 20
 LOCK_LIMIT_NS = 20000
 CODES_AFTER_WAKE_NS = 50000
+CODE_WINDOW_NS = 10240
 WAKE_BITS = 1_000_000
 MARGIN_NS = 10000
 MARGIN_SETTLE_NS = 500
@@ -209,13 +210,20 @@ def bench(sweep_phases=SWEEP_PHASES):
                                           figures["wake_count_bits"], figures["wake_count_synced"] == 1)
     errors = max(errors, drops)
     after_wake = wake.codes_at(run.trace, figures["wake_ns"] + CODES_AFTER_WAKE_NS)
+    after_wake_centres = wake.code_centres(run.trace, figures["wake_ns"] + CODES_AFTER_WAKE_NS - CODE_WINDOW_NS,
+                                           figures["wake_ns"] + CODES_AFTER_WAKE_NS)
 
     # fresh training at the second point with the held source phase
     fresh = closed_loop.run(executable, folder / "fresh", fresh_script(phase), second, phase=phase, seed=SEED)
     model_failures += int(fresh.figures["assertion_failures"])
     failures += run_failures(fresh, "fresh", "fresh_track")
     fresh_codes = closed_loop.codes_of(fresh.figures, "fresh")
-    steps, worst = wake.code_distance(after_wake, fresh_codes)
+    fresh_centres = wake.code_centres(fresh.trace, fresh.figures["fresh_track_ns"] - CODE_WINDOW_NS,
+                                      fresh.figures["fresh_track_ns"])
+    # Compare the codes that the loops dither about, over four updates at the training rate, since
+    # two single instants of the dithering loops can lie a step either side of the same code.
+    steps, worst = wake.code_distance(after_wake_centres, fresh_centres)
+    snapshot_steps, _ = wake.code_distance(after_wake, fresh_codes)
 
     # margin at 1e-12 at the trained codes and phase of the first point
     window = run.figures["train_track_ns"] + MARGIN_SETTLE_NS
@@ -246,6 +254,8 @@ def bench(sweep_phases=SWEEP_PHASES):
     print_codes("trained", closed_loop.codes_of(figures, "trained"))
     print_codes("after_wake", after_wake)
     print_codes("fresh", fresh_codes)
+    print_codes("after_wake_centre", {name: f"{value:.2f}" for name, value in after_wake_centres.items()})
+    print_codes("fresh_centre", {name: f"{value:.2f}" for name, value in fresh_centres.items()})
     print(f"wake_code_worst = {closed_loop.TRAINED.index(worst)}")
     print(f"wake_lock_us = {lock_us:.3f}")
     print(f"wake_errors = {errors}")
@@ -253,7 +263,8 @@ def bench(sweep_phases=SWEEP_PHASES):
     print(f"wake_checker_errors = {int(figures['wake_checker_errors'])}")
     print(f"wake_compared_errors = {int(figures['wake_count_errors'])}")
     print(f"wake_lock_drops = {drops}")
-    print(f"wake_code_steps = {steps}")
+    print(f"wake_code_steps = {steps:.2f}")
+    print(f"wake_code_snapshot_steps = {snapshot_steps:.0f}")
     print(f"model_assertion_failures = {model_failures}")
     print(f"bench_assertion_failures = {len(failures)}")
     print(f"assertion_failures = {model_failures + len(failures)}")

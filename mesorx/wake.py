@@ -71,12 +71,33 @@ def codes_at(trace, time_ns):
     return {name: int(trace[name][row]) for name in TRAINED}
 
 
+def code_centres(trace, start_ns, end_ns):
+    """Every trained code's mean over the window from start_ns to end_ns, each trace row holding
+    until the next. The loops dither by a step or two about their settled code, and this is the
+    code they dither about."""
+    times = np.asarray(trace.get("time_ns", []), float)
+    if times.size == 0:
+        raise WakeError("the trace has no rows")
+    if not start_ns < end_ns:
+        raise WakeError(f"the window from {start_ns:.0f} to {end_ns:.0f} ns is empty")
+    if start_ns < times[0] or end_ns > times[-1]:
+        raise WakeError(f"{start_ns:.0f} to {end_ns:.0f} ns lies outside the trace, {times[0]:.0f} to {times[-1]:.0f} ns")
+    missing = [name for name in TRAINED if name not in trace]
+    if missing:
+        raise WakeError(f"the trace has no {', '.join(missing)}")
+    first = int(np.searchsorted(times, start_ns, side="right")) - 1
+    last = int(np.searchsorted(times, end_ns, side="left"))
+    edges = np.concatenate([[start_ns], times[first + 1:last], [end_ns]])
+    weights = np.diff(edges) / (end_ns - start_ns)
+    return {name: float(np.dot(np.asarray(trace[name], float)[first:last], weights)) for name in TRAINED}
+
+
 def code_distance(first, second):
     """The largest distance in steps between two sets of trained codes, and the code that gives it."""
     missing = [name for name in TRAINED if name not in first or name not in second]
     if missing:
         raise WakeError(f"no {', '.join(missing)} to compare")
-    steps = {name: abs(int(first[name]) - int(second[name])) for name in TRAINED}
+    steps = {name: abs(float(first[name]) - float(second[name])) for name in TRAINED}
     worst = max(steps, key=steps.get)
     return steps[worst], worst
 

@@ -63,6 +63,34 @@ def test_codes_from_an_empty_or_cut_trace_fail():
         wake.codes_at(rows, 0.0)
 
 
+def test_code_centres_weigh_each_row_by_the_time_it_holds():
+    rows = trace([row(0.0, tap=30), row(100.0, tap=32), row(200.0, tap=30), row(300.0, tap=31)])
+    assert wake.code_centres(rows, 50.0, 250.0)["tap"] == pytest.approx(31.0)
+    assert wake.code_centres(rows, 100.0, 200.0)["tap"] == pytest.approx(32.0)
+    assert wake.code_centres(rows, 0.0, 300.0)["tap"] == pytest.approx(92 / 3)
+    assert wake.code_centres(rows, 150.0, 300.0)["tap"] == pytest.approx(31.0 - 1 / 3)
+    assert wake.code_centres(rows, 0.0, 300.0)["boost"] == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("start_ns, end_ns", [(-1.0, 100.0), (100.0, 300.1), (200.0, 200.0), (250.0, 100.0)])
+def test_code_centres_outside_the_trace_or_over_no_time_fail(start_ns, end_ns):
+    with pytest.raises(WakeError):
+        wake.code_centres(trace([row(0.0), row(300.0)]), start_ns, end_ns)
+
+
+def test_code_centres_of_a_cut_trace_fail():
+    rows = trace([row(0.0), row(300.0)])
+    del rows["tap"]
+    with pytest.raises(WakeError, match="tap"):
+        wake.code_centres(rows, 0.0, 100.0)
+
+
+def test_code_distance_between_centres_in_either_order():
+    first, second = codes(tap=4.25, boost=9.5), codes(tap=4.75, boost=10.75)
+    assert wake.code_distance(first, second) == (pytest.approx(1.25), "boost")
+    assert wake.code_distance(second, first) == (pytest.approx(1.25), "boost")
+
+
 def test_code_distance_is_the_worst_code_in_either_order():
     first, second = codes(), codes(boost=10, tap=1, trim_eo=29)
     assert wake.code_distance(first, second) == (3, "tap")

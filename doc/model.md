@@ -249,7 +249,8 @@ The transmitter sends PRBS31 from cal_done on, through idle, so the pattern runs
 | wake_lock_us | from the fall of the idle pin to lock. A lock not seen within 20 µs gives 20. |
 | wake_errors | after lock, the largest of the checker's ERROR_COUNT, the testbench's own count against the bits sent, and the number of times lock fell. A comparison that never finds the pattern counts every bit. |
 | wake_bits | the smaller of the checker's BIT_COUNT and the testbench's compared bits, at least 10^6 |
-| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the codes 50 µs after the idle pin falls (from the trace) and those of the fresh training |
+| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the codes' means over the 10.24 µs up to 50 µs after the idle pin falls and over the fresh training's last 10.24 µs before TRACK, both from the traces. Each window holds four updates of every loop at the training rate. |
+| wake_code_snapshot_steps | the same distance between the codes at the single instant 50 µs after the idle pin falls and those at the fresh training's entry to TRACK, printed only. The loops dither a step either side of their code, so two instants can lie two steps apart about the same code. |
 | assertion_failures | the model's own count over every run, plus one for each failed check of the testbench below |
 | margin_1e12_mv | estimated vertical margin at a bit error ratio of 10^-12, below |
 

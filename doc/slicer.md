@@ -1,6 +1,6 @@
 # Slicer benches
 
-Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers and clk_buf from the 800 MHz bench clock through 50 Ω a side. slicer_tap loads the slicers with the four deserialisers and the gearbox. The two command benches load them, and clk_buf, with the deserialisers' data, bit clock and shift clock inverters alone, taken from the deserialiser's own netlist, because the shift registers behind those inverters drive nothing that the benches read. In the same way they run clk_buf as the part of its own netlist that drives ck0, ck180 and ckshift, with the gates of the rest on those nets as its load. Its start-up register and its dividers drive only ck400 and clk_word, which the deserialisers' word inverters alone read, so those are left out with them. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
+Three benches measure the slicer on the lane netlist from the pads. Each runs bias_gen with pd low, the CTLE at boost code 0 from `spice/ctle.spice`, both summers, all four slicers and clk_buf from the 800 MHz bench clock through 50 Ω a side. slicer_tap loads the slicers with the four deserialisers and the gearbox. The two command benches load them, and clk_buf, with the deserialisers' data, bit clock and shift clock inverters alone, taken from the deserialiser's own netlist, because the shift registers behind those inverters drive nothing that the benches read. In the same way they run clk_buf as the part of its own netlist that drives ck0, ck180 and ckshift, with the gates of the rest on those nets as its load. Its start-up register and its dividers drive only ck400 and clk_word, which in these decks only the deserialisers' word inverters read, so those inverters are left out with them. The bench transmitter is DC-coupled at the termination's common mode through 50 Ω a side. The tap is off unless stated.
 
 | Bench | Kind | What it measures |
 |---|---|---|
