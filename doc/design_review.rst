@@ -339,8 +339,8 @@ plan was changed as the fix column says.
        the wake step. The DAC is measured at 17 codes. The turn-on time comes from a short
        wake deck of ``bias_gen``, the CTLE and the summers.
      - CPU minutes of the whole sign-off.
-     - Run in CI. The whole CI run took 264 CPU minutes, 373 before, over the aim of about
-       200 (pending, with the attempts in the design failure note on the CPU budget).
+     - Run in CI. The whole CI run took 190 CPU minutes, 373 at first, against the aim of
+       about 200 (design failure note on the CPU budget).
    * - DR31
      - One dLev added to two trims about 6 codes apart leaves one error slicer reading
        constant 0 and the other constant 1 at ss.

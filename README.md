@@ -34,12 +34,12 @@ met or not built yet are listed in `signoff/pending`.
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | schematic | lane |
-| Eye height at the summer outputs | 190.3 mV | 224.0 mV | 138.1 mV | 40 mV at ss | schematic | lane |
-| Eye width at the summer outputs | 0.997 UI | 0.955 UI | 0.974 UI | 0.35 UI at ss | schematic | lane |
-| Receive energy, all supplies | 12.65 pJ/bit | 9.88 pJ/bit | 16.76 pJ/bit | 30 pJ/bit at tt | schematic | lane |
+| Eye height at the summer outputs | 190.3 mV | 224.1 mV | 138.1 mV | 40 mV at ss | schematic | lane |
+| Eye width at the summer outputs | 0.997 UI | 0.957 UI | 0.974 UI | 0.35 UI at ss | schematic | lane |
+| Receive energy, all supplies | 12.65 pJ/bit | 9.84 pJ/bit | 16.76 pJ/bit | 30 pJ/bit at tt | schematic | lane |
 | Error bits against the summer output | 0 of 69 wrong | 0 of 69 wrong | 0 of 77 wrong | 0 | schematic | lane |
-| Model eye height against the transistors | 0.9 % | 3.4 % | 0.6 % | 20 % | model and schematic | lane |
-| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 10, 2, 30, 30 | 12, 7, 16, 17 | | model | lane |
+| Model eye height against the transistors | 0.9 % | 4.6 % | 0.6 % | 20 % | model and schematic | lane |
+| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 9, 2, 31, 31 | 12, 7, 16, 17 | | model | lane |
 | CTLE boost at code 0, −40 and 125 °C | 1.70, 2.25 dB | 2.75, 3.25 dB | 0.89, 1.64 dB | 5 dB at most | schematic | ctle_ac at −40 and 125 °C |
 | CTLE boost at code 15, −40 and 125 °C | 14.32, 14.03 dB | 16.31, 15.84 dB | 12.28, 12.09 dB | 11 dB at least | schematic | ctle_ac |
 | Largest boost step over both temperatures | 1.19 dB | 1.37 dB | 1.13 dB | 2 dB | schematic | ctle_ac |
@@ -48,19 +48,19 @@ met or not built yet are listed in `signoff/pending`.
 | h1 at that code | 5.0 to 11.9 mV | −0.55 to 6.9 mV | 7.4 to 14.0 mV | −40 to 50 mV | schematic | ctle_ac |
 | Return loss, 10 MHz to 800 MHz | 30.58 dB | 20.94 dB | 21.00 dB | 12 dB | schematic | return_loss |
 | Summer output step at tap code +31, previous decision a one | −54.6 mV | −53.6 mV | −50.1 mV | below 0 | schematic | summer_ac |
-| Slicer trim DAC reach at +63 and −63 | 351.1, 355.2 mV | 279.6, 283.0 mV | 502.2, 496.6 mV | 262 and 87 mV | schematic | slicer_dac_step |
-| Slicer trim DAC step near code 0 | 4.00 mV | 4.58 mV | 3.79 mV | 4 mV (plan) | schematic | slicer_dac_step |
-| Slicer offset after trim, worst of 20 mismatch samples | 9.23 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
+| Slicer trim DAC reach at +63 and −63 | 343.6, 345.4 mV | 271.9, 276.2 mV | 499.8, 494.1 mV | 262 and 87 mV | schematic | slicer_dac_step |
+| Slicer trim DAC step near code 0 | 4.01 mV | 4.62 mV | 3.79 mV | 4 mV (plan) | schematic | slicer_dac_step |
+| Slicer offset after trim, worst of 20 mismatch samples | 9.76 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
 | Wake to lock after 20 µs idle and the wake step | 0.47 µs | 0.47 µs | 0.47 µs | 2 µs | model | model |
 | Errors after wake lock, bits checked | 0 of 10^6 | 0 of 10^6 | 0 of 10^6 | 0 of at least 10^6 | model | model |
-| Largest code distance from a fresh training | 1 | 1 | 1 | 1 | model | model |
+| Largest distance of the codes' means from a fresh training | 0.17 | 0.58 | 0.00 | 1 | model | model |
 | Model assertion failures | 0 | 0 | 0 | 0 | model | model |
-| Estimated margin at 1e-12 | 78.2 mV | 102.0 mV | 54.6 mV | above 0 (stretch) | model, stated noise and jitter | model |
+| Estimated margin at 1e-12 | 78.2 mV | 102.8 mV | 56.4 mV | above 0 (stretch) | model, stated noise and jitter | model |
 | Logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 6, 0 | model and RTL | logic |
 
 The lane, model, slicer_dac_step, slicer_trim, logic, return loss and summer_ac figures come
 from `signoff run signoff/mesorx.toml` in `.ci/run` on a clean clone of this design (commit
-ff6ad22). That run took 2,850 s of wall time and 264 CPU minutes on eight cores. The lane manual gives earlier runs in full. The lane sends 160 bits of PRBS7 and
+9001e1d). That run took 2,038 s of wall time and 190 CPU minutes on eight cores. The lane manual gives earlier runs in full. The lane sends 160 bits of PRBS7 and
 compares 136 of them, so its 0 errors show that the eye is open and the bit order is right, and
 say nothing about a low error rate. The 10^6 bits of the wake rows are a model count, and the
 margin at 1e-12 is an estimate from the noise and jitter that the model manual states. The CTLE

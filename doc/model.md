@@ -294,6 +294,22 @@ The calibration codes of all four slicers ended at 0 in every run, because the n
 
 The boost code settles at 9 to 12, next to the code where h2 at the summer falls through zero, which the ctle_ac bench puts between codes 9 and 12 over the corners and both temperature ends. It then steps by one code either side while tracking. The tap stays between 1 and 8, so neither loop reaches a rail and model_assertions is met at every corner. Before the CTLE had its low-frequency shelf both codes ended at their rails (see the design failure notes on the boost and tap held at their rails and on the depth of the shelf).
 
+In the sign-off run at commit 9001e1d, with the DAC curve measured by the characterisation and the loops compared by their means, the model bench gave the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trained boost, tap, dLev even and odd | 11, 6, 24, 25 | 9, 2, 30, 30 | 12, 7, 18, 17 |
+| Codes 50 µs after wake | 11, 4, 24, 23 | 9, 2, 31, 32 | 12, 8, 16, 17 |
+| Fresh training at the second point | 11, 5, 23, 23 | 10, 2, 31, 30 | 12, 9, 16, 17 |
+| Means over the four updates to 50 µs after wake | 11.00, 4.42, 23.50, 23.50 | 9.25, 0.67, 30.75, 31.08 | 12.00, 8.50, 16.50, 16.50 |
+| Means over the fresh training's last four updates | 11.00, 4.25, 23.50, 23.50 | 9.50, 1.25, 30.75, 30.75 | 12.00, 8.50, 16.50, 16.50 |
+| wake_code_steps | 0.17 (tap) | 0.58 (tap) | 0.00 |
+| wake_code_snapshot_steps | 1 | 2 | 1 |
+| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 |
+| margin_1e12_mv (estimate) | 78.25 | 102.85 | 56.37 |
+
+The run before it, at c47220d, compared the codes at single instants and failed wake_codes at ss with the 2 steps in the table (design failure note, wake_codes compared two instants of dithering loops).
+
 ![training and wake at tt](plots/training_tt.png)
 
 The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the boost and tap moving by one step around their equilibrium after the step.

@@ -38,3 +38,13 @@ The whole `.ci/run` on a clean clone with an empty HOME at commit ff6ad22, with 
 | logic | 1 | 649 s | characterisation 478 s |
 
 The lane, model and logic benches took 150 of the 264 minutes, and slicer_trim, slicer_dac_step, the deck benches, the faults, the build and the tests the other 114. The faults check took 142 s of wall time against 545 s. The aim stays unmet. A machine with two cores would need about 132 minutes for this CPU time, over CI's 120. Ten characterisations still take about 90 minutes, and the trim DAC search about half of each. A Verilator build of the closed-loop model took 98 CPU s with g++ at -Os, 92 s at -O1 and 88 s with Verilator's own -O0 as well, so the builds leave little to gain.
+
+With attempts 8 and 9 as well, the whole `.ci/run` on a clean clone with an empty HOME at commit 9001e1d passed with 2,038 s of wall time on eight cores and 190 CPU minutes (user 11,169 s, system 202 s). The run at c47220d before it, the same but for the comparison of the wake codes, took 1,995 s and 181 CPU minutes, and failed only wake_codes (design failure note, wake_codes compared two instants of dithering loops).
+
+| Bench | Runs | CPU each | Of which |
+|---|---|---|---|
+| lane | tt, ss, ff | 1,023 to 1,335 s | characterisation 377 to 426 s, transistor lane 569 to 875 s |
+| model | tt, ss, ff | 877 to 928 s | two characterisations, 387 to 449 s each |
+| logic | 1 | 464 s | characterisation 393 s |
+
+The lane, model and logic benches took 110 of the 190 minutes, and slicer_trim, slicer_dac_step, the deck benches, the faults, the build and the tests the other 80. slicer_trim alone took 2,149 CPU s at tt in the run of attempt 9. A machine with two cores would need about 95 minutes for this CPU time, inside CI's 120.
