@@ -72,11 +72,13 @@ def output_drivers(netlist, cell, outputs, supplies=("vdd", "vss")):
     if missing := [port for port in (*outputs, *supplies) if port not in ports]:
         raise SimulationError(f"{cell} has no ports {missing}")
 
+    # A body on a net other than a supply is kept driven as a channel node is, so that no well
+    # of a kept device floats.
     def roles(line):
         nodes = element_nodes(line)
         if line.split()[0][0].lower() == "x" and len(nodes) == 4:
-            drain, gate, source, _ = nodes
-            return {drain, source} - set(supplies), {gate} - set(supplies)
+            drain, gate, source, body = nodes
+            return {drain, source, body} - set(supplies), {gate} - set(supplies)
         return set(nodes) - set(supplies), set()
 
     nets, kept = set(outputs), []

@@ -85,6 +85,12 @@ def code_centres(trace, start_ns, end_ns):
     missing = [name for name in TRAINED if name not in trace]
     if missing:
         raise WakeError(f"the trace has no {', '.join(missing)}")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise WakeError("the trace's time is not finite or runs backwards")
+    for name in TRAINED:
+        values = np.asarray(trace[name], float)
+        if values.shape != times.shape or not np.all(np.isfinite(values)):
+            raise WakeError(f"the trace's {name} is cut or not a number")
     first = int(np.searchsorted(times, start_ns, side="right")) - 1
     last = int(np.searchsorted(times, end_ns, side="left"))
     edges = np.concatenate([[start_ns], times[first + 1:last], [end_ns]])
@@ -98,6 +104,8 @@ def code_distance(first, second):
     if missing:
         raise WakeError(f"no {', '.join(missing)} to compare")
     steps = {name: abs(float(first[name]) - float(second[name])) for name in TRAINED}
+    if not all(np.isfinite(value) for value in steps.values()):
+        raise WakeError(f"a code to compare is not a number: {first} against {second}")
     worst = max(steps, key=steps.get)
     return steps[worst], worst
 

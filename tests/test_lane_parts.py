@@ -101,3 +101,15 @@ def test_lane_part_leaves_out_the_loads_of_nets_that_a_cut_leaves_undriven(tmp_p
                      {"clock": (cells, "clk_buf", ("ck0",), output_drivers)})
     assert "xclk ckp ck0 vddc vss clk_buf_drivers" in text
     assert "cclkword" not in text and "cck400" not in text and "cck0 ck0 vss" in text
+
+
+def test_output_drivers_keep_the_driver_of_a_body_off_the_supplies(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt well ckin ck vdd vss
+XMbias nwell ckin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+XMdp ck ckin vdd nwell sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1
+XMdn ck ckin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1
+.ends
+""")
+    _, _, text = output_drivers(netlist, "well", ("ck",))
+    assert [line.split()[0] for line in text.splitlines()[1:-1]] == ["XMbias", "XMdp", "XMdn"]

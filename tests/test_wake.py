@@ -85,6 +85,25 @@ def test_code_centres_of_a_cut_trace_fail():
         wake.code_centres(rows, 0.0, 100.0)
 
 
+def test_code_centres_of_a_garbled_trace_fail():
+    rows = trace([row(0.0), row(100.0), row(300.0)])
+    rows["tap"][1] = np.nan
+    with pytest.raises(WakeError, match="tap"):
+        wake.code_centres(rows, 0.0, 200.0)
+    rows = trace([row(0.0), row(200.0), row(100.0), row(300.0)])
+    with pytest.raises(WakeError, match="backwards"):
+        wake.code_centres(rows, 0.0, 250.0)
+    rows = trace([row(0.0), row(100.0), row(300.0)])
+    rows["boost"] = rows["boost"][:2]
+    with pytest.raises(WakeError, match="boost"):
+        wake.code_centres(rows, 0.0, 200.0)
+
+
+def test_code_distance_refuses_a_code_that_is_not_a_number():
+    with pytest.raises(WakeError):
+        wake.code_distance(codes(tap=float("nan")), codes())
+
+
 def test_code_distance_between_centres_in_either_order():
     first, second = codes(tap=4.25, boost=9.5), codes(tap=4.75, boost=10.75)
     assert wake.code_distance(first, second) == (pytest.approx(1.25), "boost")
