@@ -58,7 +58,7 @@ endif
 crossed: netlist
 	$(PYTHON) -m mesorx.crossed $(BENCH)
 
-# characterise the model at the corner's own temperature and supply, build it and run it open loop, outside CI
+# characterise the model at the corner's own temperature and supply and run it open loop, outside CI
 model: netlist models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)

@@ -187,7 +187,7 @@ def main(argv=None):
     configure = commands.add_parser("configure", help="write build/model/mesorx.toml for signoff sim")
     configure.add_argument("--temp", type=float, default=None, help="temperature of the bench model_point")
     configure.add_argument("--vdd", type=float, default=None, help="supply of the bench model_point")
-    on_corner = commands.add_parser("bench", help="characterise, build and run open loop, under signoff sim")
+    on_corner = commands.add_parser("bench", help="characterise and run open loop, under signoff sim")
     on_corner.add_argument("--boost", type=int, default=8)
     on_corner.add_argument("--bits", type=int, default=100000)
     runs = commands.add_parser("run", help="run the open-loop testbench that make models built from a parameter file")
