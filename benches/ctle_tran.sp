@@ -109,7 +109,7 @@ foreach code 00 15
 
 * lowest Vds - Vdsat of each stage 1 group over the settled part of both runs
 * samples outside the windows are lifted by 10 V so that vecmin skips them
-* the load PMOS is expected to read negative, because its gate sits a follower Vgs below the output
+* ngspice reports a PMOS's vds and vdsat as positive numbers, so every margin is vds - vdsat
   let window = highwindow + lowwindow
   let first = @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
   let second = @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
@@ -127,8 +127,8 @@ foreach code 00 15
   let second = @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_sink_mv_c$code = $&lowest"
-  let first = @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] + 10*(1 - window)
+  let first = @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - window)
+  let second = @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - window)
   let lowest = 1000*vecmin((first + second - abs(first - second))/2)
   echo "margin_load_mv_c$code = $&lowest"
 end

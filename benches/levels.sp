@@ -92,11 +92,11 @@ foreach level 0.355 -0.355
     let lowest[3] = margin
   end
   * stage 1 load
-  let margin = 1000 * (@m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds])
+  let margin = 1000 * (@m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < lowest[4]
     let lowest[4] = margin
   end
-  let margin = 1000 * (@m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds])
+  let margin = 1000 * (@m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < lowest[4]
     let lowest[4] = margin
   end
