@@ -75,3 +75,15 @@ The follower sinks at ss 125 C with low R and C now keep 157 mV, and the stage 2
 The stage 1 level is set from vdd: vdd minus the load's source-gate voltage plus the follower's gate-source voltage, with nothing tied to vss but the tails' output conductance. At ff 125 C it moved 170 mV for the 180 mV between 1.71 and 1.89 V, in the cell before Attempt 3 (1.106 and 1.276 V) and after it (1.115 and 1.285 V). The window is 150 mV wide, so stage1_common_mode_crossed at 1.71 V and stage1_common_mode at 1.89 V can't both be met by any size of load, follower or tail, nor by a bias current, which does not depend on the supply. Only a loop that holds the level against a reference from vss, as in Attempt 1, can meet both, and it must keep the boost of every code. The same holds between ss at -40 C and 1.71 V and ff at -40 C and 1.89 V with high R and C (1.169 and 1.351 V after Attempt 3).
 
 The follower sinks sit at the load gate, the level minus the follower's gate-source voltage. With the nfet_01v8 follower and the level held at 1.15 V or more at ss 125 C with low R and C, the gate was near 0.2 V. An lvt follower lifts it by its lower gate-source voltage, and in Attempt 3 the sinks there kept 157 mV at a level of 1.117 V. A loop like that of Attempt 1 could start from that gate, which was not simulated. The stage 1 tails at that corner keep 91 mV whatever the load, because their Vds is the pad common mode less the pair's gate-source voltage at the corner's current. Less current there, or a wider pair or tails, would raise it, and each moves the boost of every code, where boost_h2_ends at ff 125 C keeps 0.3 mV over its limit (0.25 mV with Attempt 3).
+
+## The load margin judged again
+
+The load margins quoted above were read as vdsat - vds, the negative of the better side's margin (see the note on the PMOS margin read with the wrong sign). Attempts 2 and 3 were run again on the levels bench at code 0 with the margin taken as vds - vdsat, the worst over both sides and both polarities of long runs, in scratch copies of the stage 1 netlist, on the schematic at tt, ss and ff at -40 and 125 C. Attempt 1 was not run again.
+
+| Cell | Load margin at 125 C, tt, ss, ff | Load margin at -40 C |
+|---|---|---|
+| Cell as it stood | -65.1, -67.9, -45.1 mV | 165 to 179 mV |
+| Attempt 2, shorter tails and follower sinks | -54.2, -56.2, -35.5 mV | 169 to 181 mV |
+| Attempt 3, a wider load with an lvt follower | -46.5, -57.1, -12.0 mV | 195 to 219 mV |
+
+The 149 mV that ctle_tran gave for Attempt 3 at tt was the better side's margin, in saturation, against 125 mV before, so Attempt 3 moved the load out of triode, not further into it. On the true figure it is still in triode at 125 C, by 57 mV at ss. That reason for leaving Attempt 3 out of the cell was wrong, and the others stand: the level at the crossed corners, the lower DC gain at ff and the smaller swing on long runs. Attempt 2 changed the load's margin by about 10 mV and was left out for the boost rows, which does not change. Attempt 1 held the level at 1.23 V by pulling the load gate down, to 0.20 V at ss 125 C with low R and C, which raises the load's vdsat while its vds stays at the supply less the level, so it can only have moved the load further into triode there. The note on the load PMOS in triode when hot has the figures of the cell.
