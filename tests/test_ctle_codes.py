@@ -37,6 +37,10 @@ def test_ctle_ac_carries_the_whole_table():
     assert deck_tables(ROOT / "benches" / "ctle_ac.sp") == code_table(ROOT / "spice" / "ctle_codes.csv")
 
 
+def test_levels_carries_the_whole_table():
+    assert deck_tables(ROOT / "benches" / "levels.sp") == code_table(ROOT / "spice" / "ctle_codes.csv")
+
+
 def test_ctle_tran_carries_codes_0_and_15():
     table = code_table(ROOT / "spice" / "ctle_codes.csv")
     expected = {bank: [values[0], values[15]] for bank, values in table.items()}
