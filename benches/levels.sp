@@ -52,7 +52,7 @@ compose rdtable values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose peaktable values 0 1 2 3 2 1 2 2 2 2 2 2 2 2 2 2
 
 * made before any analysis, in the const plot, so that every later plot sees them
-let lowest = vector(13)
+let lowest = vector(14)
 let lowest = 0 * lowest + 10000
 let where = 0 * lowest - 1
 let largestdrop = vector(2)
@@ -65,6 +65,11 @@ let levellowwhere = 0 * levellow - 1
 let levelhighwhere = 0 * levellow - 1
 let points = vector(2)
 let points = 0 * points
+let sharemax = vector(4)
+let sharemax = 0 * sharemax - 1
+let capacitancemax = 0 * sharemax - 1
+let cggmin = vector(2)
+let cggmin = 0 * cggmin + 1
 let k = 0
 
 op
@@ -82,6 +87,8 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let peak = peaktable[k]
   let bit0 = peak - 2*floor(peak/2)
   let bit1 = floor(peak/2)
+  let on0 = 1 - (rd - 2*floor(rd/2))
+  let on1 = 1 - floor(rd/2)
   alter vrs0 dc = $supply*(rs - 2*floor(rs/2))
   alter vrs1 dc = $supply*(floor(rs/2) - 2*floor(rs/4))
   alter vrs2 dc = $supply*(floor(rs/4) - 2*floor(rs/8))
@@ -232,6 +239,28 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
         let where[10] = k
       end
     end
+    * each side's rd string: the share of the switches that are on, and the switches' capacitance on
+    * the string's inner nodes against the load's cgg; the follower source, a low-impedance node, is left out
+    foreach side p n
+      let r0 = @r.xpath.xctle.xstage1.xrd{$side}0.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}0.rhead[resistance]
+      let r1 = @r.xpath.xctle.xstage1.xrd{$side}1.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}1.rhead[resistance]
+      let fixed = @r.xpath.xctle.xstage1.xrd{$side}.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}.rhead[resistance]
+      let switches = on0 / @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[gds] + on1 / @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[gds]
+      let share = 100 * switches / (fixed + (1 - on0) * r0 + (1 - on1) * r1 + switches)
+      if share > sharemax[rd]
+        let sharemax[rd] = share
+      end
+      let inner = abs(@m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[cgso]
+      let inner = inner + abs(@m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cdd]) + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[capbd] + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cgdo]
+      let inner = inner + abs(@m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cgso]
+      if 1e15 * inner > capacitancemax[rd]
+        let capacitancemax[rd] = 1e15 * inner
+      end
+      let cgg = @m.xpath.xctle.xstage1.xml{$side}.msky130_fd_pr__pfet_01v8[cgg]
+      if cgg < cggmin[0]
+        let cggmin[0] = cgg
+      end
+    end
     * peaking tails of peak0 and the switches under them, or their dummies when it is low
     if bit0 > 0.5
       * peak0 tails
@@ -240,6 +269,13 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
         if margin < lowest[11]
           let lowest[11] = margin
           let where[11] = k
+        end
+      end
+      foreach device xctle.xstage2.xmxp0 xctle.xstage2.xmxn0
+        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+        if margin < lowest[13]
+          let lowest[13] = margin
+          let where[13] = k
         end
       end
       foreach device xctle.xstage2.xmwp0 xctle.xstage2.xmwn0
@@ -274,6 +310,13 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
         if margin < lowest[11]
           let lowest[11] = margin
           let where[11] = k
+        end
+      end
+      foreach device xctle.xstage2.xmxp1 xctle.xstage2.xmxn1
+        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+        if margin < lowest[13]
+          let lowest[13] = margin
+          let where[13] = k
         end
       end
       foreach device xctle.xstage2.xmwp1 xctle.xstage2.xmwn1
@@ -361,6 +404,10 @@ let stage2_dummy_tail_margin_mv = lowest[12]
 let stage2_dummy_tail_margin_code = where[12]
 echo "stage2_dummy_tail_margin_mv = $&stage2_dummy_tail_margin_mv"
 echo "stage2_dummy_tail_margin_code = $&stage2_dummy_tail_margin_code"
+let stage2_cross_pair_margin_mv = lowest[13]
+let stage2_cross_pair_margin_code = where[13]
+echo "stage2_cross_pair_margin_mv = $&stage2_cross_pair_margin_mv"
+echo "stage2_cross_pair_margin_code = $&stage2_cross_pair_margin_code"
 let stage2_peak_switch_drop_mv = largestdrop[0]
 let stage2_peak_switch_drop_code = dropwhere[0]
 echo "stage2_peak_switch_drop_mv = $&stage2_peak_switch_drop_mv"
@@ -405,5 +452,50 @@ echo "summer_source_low_v = $&summer_source_low_v"
 echo "summer_source_low_code = $&summer_source_low_code"
 echo "summer_source_high_v = $&summer_source_high_v"
 echo "summer_source_high_code = $&summer_source_high_code"
+let load_cgg_ff = 1e15 * cggmin[0]
+echo "load_cgg_ff = $&load_cgg_ff"
+let worstshare = vecmax(sharemax)
+let worstratio = vecmax(capacitancemax) / load_cgg_ff
+let settings = 0
+* each rd setting that the table uses, the worst over codes, sides and long-run polarities
+if sharemax[0] > -0.5
+  let settings = settings + 1
+  let rd0_switch_share_pct = sharemax[0]
+  let rd0_switch_capacitance_ff = capacitancemax[0]
+  let rd0_switch_cgg_ratio = capacitancemax[0] / load_cgg_ff
+  echo "rd0_switch_share_pct = $&rd0_switch_share_pct"
+  echo "rd0_switch_capacitance_ff = $&rd0_switch_capacitance_ff"
+  echo "rd0_switch_cgg_ratio = $&rd0_switch_cgg_ratio"
+end
+if sharemax[1] > -0.5
+  let settings = settings + 1
+  let rd1_switch_share_pct = sharemax[1]
+  let rd1_switch_capacitance_ff = capacitancemax[1]
+  let rd1_switch_cgg_ratio = capacitancemax[1] / load_cgg_ff
+  echo "rd1_switch_share_pct = $&rd1_switch_share_pct"
+  echo "rd1_switch_capacitance_ff = $&rd1_switch_capacitance_ff"
+  echo "rd1_switch_cgg_ratio = $&rd1_switch_cgg_ratio"
+end
+if sharemax[2] > -0.5
+  let settings = settings + 1
+  let rd2_switch_share_pct = sharemax[2]
+  let rd2_switch_capacitance_ff = capacitancemax[2]
+  let rd2_switch_cgg_ratio = capacitancemax[2] / load_cgg_ff
+  echo "rd2_switch_share_pct = $&rd2_switch_share_pct"
+  echo "rd2_switch_capacitance_ff = $&rd2_switch_capacitance_ff"
+  echo "rd2_switch_cgg_ratio = $&rd2_switch_cgg_ratio"
+end
+if sharemax[3] > -0.5
+  let settings = settings + 1
+  let rd3_switch_share_pct = sharemax[3]
+  let rd3_switch_capacitance_ff = capacitancemax[3]
+  let rd3_switch_cgg_ratio = capacitancemax[3] / load_cgg_ff
+  echo "rd3_switch_share_pct = $&rd3_switch_share_pct"
+  echo "rd3_switch_capacitance_ff = $&rd3_switch_capacitance_ff"
+  echo "rd3_switch_cgg_ratio = $&rd3_switch_cgg_ratio"
+end
+echo "rd_settings = $&settings"
+echo "rd_switch_share_pct = $&worstshare"
+echo "rd_switch_cgg_ratio = $&worstratio"
 .endc
 .end
