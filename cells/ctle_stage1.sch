@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 2300 930 0 1 {name=l54 sig_type=std_logic lab=followp}
 C {devices/lab_pin.sym} 2260 960 0 0 {name=l55 sig_type=std_logic lab=rd0bar}
 C {devices/lab_pin.sym} 2300 990 0 1 {name=l56 sig_type=std_logic lab=rdp1}
 C {devices/lab_pin.sym} 2300 960 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {shorts rd0 when rd0 is low, the string sits at 0.3 to 0.6 V where an nmos alone conducts} 2340 1005 0 0 0.2 0.2 {}
+T {shorts rd0 when rd0 is low, under a tenth of the string with rd1 in, the string sits at 0.3 to 0.6 V where an nmos alone conducts} 2340 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MRDP1
-W=4.5
+W=6
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l58 sig_type=std_logic lab=rdp1}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l59 sig_type=std_logic lab=rd1bar}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l60 sig_type=std_logic lab=rdp2}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {shorts rd1 when rd1 is low, about 0.4 kohm at ss 125 C, a tenth of the string with rd0 in} 60 1245 0 0 0.2 0.2 {}
+T {shorts rd1 when rd1 is low, under a tenth of the string with rd0 in at every corner on long runs, two fingers as one 5 um finger is slower hot} 60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 1200 0 0 {name=RDN0
 W=0.69
 L=5.21
@@ -270,11 +270,11 @@ C {devices/lab_pin.sym} 20 1410 0 1 {name=l71 sig_type=std_logic lab=follown}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l72 sig_type=std_logic lab=rd0bar}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l73 sig_type=std_logic lab=rdn1}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {shorts rd0 when rd0 is low, the string sits at 0.3 to 0.6 V where an nmos alone conducts} 60 1485 0 0 0.2 0.2 {}
+T {shorts rd0 when rd0 is low, under a tenth of the string with rd1 in, the string sits at 0.3 to 0.6 V where an nmos alone conducts} 60 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 1440 0 0 {name=MRDN1
-W=4.5
+W=6
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 780 1410 0 1 {name=l75 sig_type=std_logic lab=rdn1}
 C {devices/lab_pin.sym} 740 1440 0 0 {name=l76 sig_type=std_logic lab=rd1bar}
 C {devices/lab_pin.sym} 780 1470 0 1 {name=l77 sig_type=std_logic lab=rdn2}
 C {devices/lab_pin.sym} 780 1440 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {shorts rd1 when rd1 is low, about 0.4 kohm at ss 125 C, a tenth of the string with rd0 in} 820 1485 0 0 0.2 0.2 {}
+T {shorts rd1 when rd1 is low, under a tenth of the string with rd0 in at every corner on long runs, two fingers as one 5 um finger is slower hot} 820 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 1440 0 0 {name=MPRD0
 W=1
 L=0.15

@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 20 690 0 1 {name=l34 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l36 sig_type=std_logic lab=crossp0}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.65 at ff -40 C} 60 765 0 0 0.2 0.2 {}
+T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.64 at ff -40 C} 60 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 720 0 0 {name=MXN0
 W=1
 L=0.25
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 780 690 0 1 {name=l38 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 740 720 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 750 0 1 {name=l40 sig_type=std_logic lab=crossn0}
 C {devices/lab_pin.sym} 780 720 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.65 at ff -40 C} 820 765 0 0 0.2 0.2 {}
+T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.64 at ff -40 C} 820 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 720 0 0 {name=CX0P model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 690 0 1 {name=l42 sig_type=std_logic lab=crossp0}
 C {devices/lab_pin.sym} 1520 750 0 1 {name=l43 sig_type=std_logic lab=crossn0}
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1540 1410 0 1 {name=l86 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1500 1440 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1540 1470 0 1 {name=l88 sig_type=std_logic lab=crossp1}
 C {devices/lab_pin.sym} 1540 1440 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.65 at ff -40 C} 1580 1485 0 0 0.2 0.2 {}
+T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.64 at ff -40 C} 1580 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1440 0 0 {name=MXN1
 W=2
 L=0.25
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 2300 1410 0 1 {name=l90 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2260 1440 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l92 sig_type=std_logic lab=crossn1}
 C {devices/lab_pin.sym} 2300 1440 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.65 at ff -40 C} 2340 1485 0 0 0.2 0.2 {}
+T {lvt, so the peaking tails keep 100 mV at 125 C with peak 3, L 0.25 keeps gm RL at 0.64 at ff -40 C} 2340 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=CX1P model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1650 0 1 {name=l94 sig_type=std_logic lab=crossp1}
 C {devices/lab_pin.sym} 0 1710 0 1 {name=l95 sig_type=std_logic lab=crossn1}
