@@ -55,9 +55,9 @@ setplot const
 * codes 0 and 15 of spice/ctle_codes.csv, which is the source, so these rows must agree with it
 * keep the loop vectors in the const plot, because every analysis makes a new current plot
 compose rstable values 0 15
-compose cstable values 0 2
+compose cstable values 0 3
 compose rdtable values 0 0
-compose peaktable values 0 2
+compose peaktable values 0 1
 let k = 0
 
 foreach code 00 15
