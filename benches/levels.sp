@@ -29,8 +29,12 @@ xpath padp padn ctlep ctlen sume_p sume_n sumo_p sumo_n clk
 + rs0 rs1 rs2 rs3 cs0 cs1 rd0 rd1 peak0 peak1 low low low low low low
 + do_q do_qb de_q de_qb de_q de_qb do_q do_qb vdd vdd vdd 0 rx_path
 
-* Start the four slicers near the state that they hold with no input. Without these guesses every
-* operating point at ff -40 C falls back to gmin stepping, about 1,000 iterations against 40.
+* Start the four slicers near the state that they hold with no input, the stage 1 load gates near
+* their level and the sources of stage 2's switched tails between their two states. Without these
+* guesses operating points at ff -40 C and ss 125 C fall back to gmin stepping, several hundred
+* iterations against about 40.
+.nodeset v(xpath.xctle.xstage1.gatep)={vdd-1.3} v(xpath.xctle.xstage1.gaten)={vdd-1.3}
+.nodeset v(xpath.xctle.xstage2.peakp0)=0.3 v(xpath.xctle.xstage2.peakn0)=0.3 v(xpath.xctle.xstage2.peakp1)=0.3 v(xpath.xctle.xstage2.peakn1)=0.3
 .nodeset v(xpath.xde.latchp)=0.82 v(xpath.xde.set)=1.46 v(xpath.xde.reset)=1.48 v(xpath.xde.tail)=0 v(xpath.xde.sump)=0.015 v(xpath.xde.source4)=0
 + v(xpath.xde.steerp)={vdd} v(xpath.xde.steerpb)=0 v(xpath.xde.steern)=0 v(xpath.xde.steernb)={vdd} v(xpath.xde.trim4b)=0 v(xpath.xde.zerohigha)=0.39 v(xpath.xde.zerolowa)={vdd}
 .nodeset v(xpath.xdo.latchp)=0.82 v(xpath.xdo.set)=1.46 v(xpath.xdo.reset)=1.48 v(xpath.xdo.tail)=0 v(xpath.xdo.sump)=0.015 v(xpath.xdo.source4)=0
@@ -46,10 +50,10 @@ set num_threads=1
 option klu
 
 * spice/ctle_codes.csv is the source of this table; a test checks that these rows agree
-compose rstable values 0 0 0 0 0 0 0 1 2 3 5 7 9 11 13 15
-compose cstable values 0 0 0 0 1 2 2 2 2 2 2 2 2 2 2 2
-compose rdtable values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose peaktable values 0 1 2 3 2 1 2 2 2 2 2 2 2 2 2 2
+compose rstable values 0 0 0 1 1 0 0 1 2 3 5 8 10 10 10 15
+compose cstable values 0 0 1 1 0 0 1 1 1 1 1 1 1 2 3 3
+compose rdtable values 0 0 0 0 1 2 0 0 0 0 0 0 0 0 0 0
+compose peaktable values 0 1 0 0 1 0 3 3 3 3 3 3 3 2 1 1
 
 * made before any analysis, in the const plot, so that every later plot sees them
 let lowest = vector(14)
