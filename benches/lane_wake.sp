@@ -20,7 +20,7 @@ vrxn rxn_open 0 {2 * vdd / 3 - 0.05}
 rrxp rxp_open rxp 50
 rrxn rxn_open rxn 50
 
-* boost code 8 (rs 6, cs 2, rd 0, peak 3), tap and trims at 0
+* boost banks at rs 6, cs 2, rd 0, peak 3, a mid-range setting that is no row of the code table, tap and trims at 0
 vhigh high 0 {vdd}
 vlow low 0 0
 xlane rxp rxn ckp ckn pd rst charge

@@ -87,3 +87,16 @@ The load margins quoted above were read as vdsat - vds, the negative of the bett
 | Attempt 3, a wider load with an lvt follower | -46.5, -57.1, -12.0 mV | 195 to 219 mV |
 
 The 149 mV that ctle_tran gave for Attempt 3 at tt was the better side's margin, in saturation, against 125 mV before, so Attempt 3 moved the load out of triode, not further into it. On the true figure it is still in triode at 125 C, by 57 mV at ss. That reason for leaving Attempt 3 out of the cell was wrong, and the others stand: the level at the crossed corners, the lower DC gain at ff and the smaller swing on long runs. Attempt 2 changed the load's margin by about 10 mV and was left out for the boost rows, which does not change. Attempt 1 held the level at 1.23 V by pulling the load gate down, to 0.20 V at ss 125 C with low R and C, which raises the load's vdsat while its vds stays at the supply less the level, so it can only have moved the load further into triode there. The note on the load PMOS in triode when hot has the figures of the cell.
+
+## The crossed corners over the whole code table
+
+The levels bench now steps through every row of the code table. `python3 -m mesorx.crossed levels` on the cell at 5a3d4d6 (run one corner at a time with its own output folder) gave these figures on the schematic, each the worst over the codes, both sides and both polarities of long runs.
+
+| Corner | Stage 1 level | Stage 1 tails | Stage 1 follower sinks | Stage 2 tails | Stage 2 level loop tails | Summer level loop tails | Stage 1 load |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, high R and C | 1.162 V | 144 mV | 219 mV | 224 mV | 130 mV | 133 mV | 168 mV |
+| ff, 125 C, 1.71 V, low R and C | 1.106 V | 173 mV | 221 mV | 222 mV | 106 mV | 110 mV | -39 mV |
+| ss, 125 C, 1.71 V, low R and C | 1.055 V | 79 mV | 76 mV | 100 mV | 94 mV | 99 mV | -30 mV |
+| ff, -40 C, 1.89 V, high R and C | 1.374 V | 346 mV | 510 mV | 455 mV | 142 mV | 146 mV | 164 mV |
+
+At ss 125 C with low R and C the stage 1 tails fall from 89 to 79 mV and the follower sinks move from 69 to 76 mV against the code 0 figures above, the tails at code 15 and the sinks at code 6. Stage 2's and the summer's level loop tails keep 94 and 99 mV there.
