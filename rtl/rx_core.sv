@@ -306,6 +306,8 @@ module rx_core (
                         tracking ? pinned : 4'b0000};
 
     // lane controls
+    // The tap is driven to 0 while calibration runs, because the other half's decisions are then
+    // nearly constant and a trained tap would be trimmed into the data slicers.
     always_ff @(posedge clk_core or negedge core_rst_n) begin
         if (!core_rst_n) begin
             {rs, cs, rd, peak} <= boost_banks(BOOST_RESET);
@@ -316,7 +318,7 @@ module rx_core (
             trim_eo            <= '0;
         end else if (code_enable) begin
             {rs, cs, rd, peak} <= boost_banks(boost);
-            tap                <= {tap_code < 0, tap_code < 0 ? 5'(-tap_code) : tap_code[4:0]};
+            tap                <= calibration_run ? 6'd0 : {tap_code < 0, tap_code < 0 ? 5'(-tap_code) : tap_code[4:0]};
             trim_de            <= sign_magnitude(cal_de);
             trim_do            <= sign_magnitude(cal_do);
             trim_ee            <= sign_magnitude(error_even);

@@ -273,12 +273,19 @@ module rx_core_test;
         wait_state(TRACK, 60, "wake window");
         check(lock && cal_done, "no lock after wake");
 
-        // idle during calibration restarts it from the first slicer
+        // a restart calibrates with the lane's tap at 0 and keeps the trained tap for adaptation
         write(6'h10, 16'd2);
+        write(6'h0a, 16'd9);
         write(6'h00, 16'h003d);
         wait_state(CALIBRATE, 5, "restart");
         check(!cal_done, "cal_done kept through a restart");
+        repeat (4) @(negedge clk_core);
+        read(6'h0a, value);
+        check(tap == 6'd0 && value == 9, $sformatf("tap %b driven while calibrating, or tap code %0d lost", tap, value));
+
+        // idle during calibration restarts it from the first slicer
         while (dut.offset_cal.slicer != 2'd1) @(negedge clk_core);
+        check(tap == 6'd0, "tap driven while calibrating");
         repeat (100) @(negedge clk_core);
         idle = 1'b1;
         wait (pd);
@@ -287,6 +294,9 @@ module rx_core_test;
         wait_state(CALIBRATE, 5, "wake into calibration");
         repeat (4) @(negedge clk_core);
         check(dut.offset_cal.slicer == 2'd0 && dut.offset_cal.busy, "calibration not restarted from de");
+        wait_state(LEVEL, 200, "level after the restarted calibration");
+        repeat (4) @(negedge clk_core);
+        check(tap == 6'd9, $sformatf("tap %b, not the held 9, once adaptation runs", tap));
         wait_state(TRACK, 1500, "training after the restarted calibration");
         check(cal_done && lock, "no lock after the restarted calibration");
 
