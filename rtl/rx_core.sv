@@ -91,6 +91,7 @@ module rx_core (
     logic              level_ramping;
     logic              equaliser_ramping;
     logic              discarded;
+    logic              signal_lost;
     logic [3:0]        pinned;
 
     logic              prbs_lock;
@@ -167,6 +168,7 @@ module rx_core (
         .cal_fail                  (cal_fail),
         .alarm_set                 (alarm_set),
         .discarded                 (discarded),
+        .signal_lost               (signal_lost),
         .cal_de                    (cal_de),
         .cal_do                    (cal_do),
         .cal_ee                    (cal_ee),
@@ -263,6 +265,7 @@ module rx_core (
         .level_ramping       (level_ramping),
         .equaliser_ramping   (equaliser_ramping),
         .discarded           (discarded),
+        .lost                (signal_lost),
         .pinned              (pinned)
     );
 

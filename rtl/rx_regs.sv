@@ -45,6 +45,7 @@ module rx_regs (
     input  logic [3:0]        cal_fail,
     input  logic [11:0]       alarm_set,
     input  logic              discarded,
+    input  logic              signal_lost,
     input  logic signed [6:0] cal_de,
     input  logic signed [6:0] cal_do,
     input  logic signed [6:0] cal_ee,
@@ -191,8 +192,8 @@ module rx_regs (
         case (reg_addr)
             CONTROL:                   read_value = {8'd0, counter_hold, 1'b0, prbs31, boost_loop, tap_loop,
                                                      level_loop, skip_calibration, 1'b0};
-            STATUS:                    read_value = {6'd0, cal_fail != 4'd0, pd, charge, lock, calibrating,
-                                                     cal_done, state};
+            STATUS:                    read_value = {5'd0, signal_lost, cal_fail != 4'd0, pd, charge, lock,
+                                                     calibrating, cal_done, state};
             CALIBRATION_FAIL:          read_value = {12'd0, cal_fail};
             ALARMS:                    read_value = {4'd0, alarms};
             CAL_DE:                    read_value = 16'(cal_de);

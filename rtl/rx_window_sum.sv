@@ -5,7 +5,8 @@ module rx_window_sum (
     input  logic              fresh,
     input  logic [15:0]       threshold,
     input  logic signed [5:0] value,
-    output logic              above
+    output logic              above,
+    output logic [17:0]       sum
 );
 
     // The sum starts at -(threshold + 1), which is the complement of the threshold, so that the
@@ -30,6 +31,7 @@ module rx_window_sum (
     assign start_up   = start_high + 13'sd1;
     assign start_down = start_high - 13'sd1;
     assign above      = !high[12];
+    assign sum        = {high, low};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

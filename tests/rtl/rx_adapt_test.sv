@@ -28,6 +28,7 @@ module rx_adapt_test;
     logic              level_ramping;
     logic              equaliser_ramping;
     logic              discarded;
+    logic              lost;
     logic [3:0]        pinned;
 
     rx_adapt dut (.*);
@@ -40,10 +41,11 @@ module rx_adapt_test;
     localparam real H0_EVEN = 100.0;
     localparam real H0_ODD  = 80.0;
 
-    typedef enum int {NORMAL, ALTERNATE, CONSTANT} pattern_t;
+    typedef enum int {NORMAL, ALTERNATE, CONSTANT, SILENT} pattern_t;
 
     real         h1 = 0.0;
     real         h2 = 0.0;
+    real         gain = 1.0;
     pattern_t    pattern = NORMAL;
     bit          force_error = 1'b0;
     logic [30:0] source = 31'h1;
@@ -57,6 +59,11 @@ module rx_adapt_test;
     logic [11:0] previous_levels = '0;
     int          pinned_tap = 0;
     int          pinned_boost = 0;
+    int          boost_steps = 0;
+    int          starts [2] = '{15, 11};
+    logic [3:0]  previous_boost = 4'd8;
+    int          lowest_even = 63;
+    int          lowest_odd = 63;
     int          failures = 0;
 
     function automatic real noise();
@@ -77,8 +84,9 @@ module rx_adapt_test;
                 CONSTANT:  a = 1.0;
                 default:   a = next ? 1.0 : -1.0;
             endcase
-            y = ((i % 2 == 0) ? H0_EVEN : H0_ODD) * a + h1 * a1 + (h2 - 2.0 * (real'(boost) - 8.0)) * a2
+            y = gain * ((i % 2 == 0) ? H0_EVEN : H0_ODD) * a + h1 * a1 + (h2 - 2.0 * (real'(boost) - 8.0)) * a2
                 - 2.0 * real'(tap) * d1 + noise();
+            if (pattern == SILENT) y = noise();
             level = 4.0 * real'((i % 2 == 0) ? level_even : level_odd);
             data_word[i]  <= y > 0.0;
             error_word[i] <= force_error || y > level;
@@ -95,6 +103,10 @@ module rx_adapt_test;
         previous_levels <= {level_even, level_odd};
         if (pinned[2]) pinned_tap++;
         if (pinned[3]) pinned_boost++;
+        if (boost != previous_boost) boost_steps++;
+        previous_boost <= boost;
+        if (int'(level_even) < lowest_even) lowest_even = int'(level_even);
+        if (int'(level_odd) < lowest_odd) lowest_odd = int'(level_odd);
     end
 
     task automatic windows(input int count);
@@ -161,6 +173,7 @@ module rx_adapt_test;
 
     initial begin
         logic [15:0] held;
+        logic [21:0] held_codes;
         int          before_updates;
 
         #12 rst_n = 1'b1;
@@ -168,6 +181,49 @@ module rx_adapt_test;
         // loop signs, residual h1 and h2 of both signs
         train(24.0, -8.0, 12, 4);
         train(-16.0, 10.0, -8, 13);
+
+        // With h2 at +10.6 mV the optimum lies at boost 13.3. Boost settles on 13 from above and
+        // from below and holds there.
+        h2 = 10.6;
+        foreach (starts[start]) begin
+            write(3, starts[start]);
+            windows(40);
+            boost_steps = 0;
+            windows(20);
+            check(boost == 13 && boost_steps == 0,
+                  $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows", starts[start], boost, boost_steps));
+        end
+
+        // A partner that stops driving leaves the error slicers silent. dLev walks down a few steps,
+        // comes back, and every code holds.
+        @(posedge update);
+        repeat (4) @(negedge clk);
+        held_codes  = {level_even, level_odd, tap, boost};
+        lowest_even = 63;
+        lowest_odd  = 63;
+        pattern     = SILENT;
+        windows(12);
+        check(lost, "loss of signal not flagged");
+        check(near(level_even, int'(held_codes[21:16])) && near(level_odd, int'(held_codes[15:10]))
+              && {tap, boost} == held_codes[9:0], $sformatf("codes %h after the silence, not near the held %h",
+                                                            {level_even, level_odd, tap, boost}, held_codes));
+        check(int'(held_codes[21:16]) - lowest_even <= 5 && int'(held_codes[15:10]) - lowest_odd <= 5,
+              $sformatf("dLev walked down to %0d and %0d in the silence", lowest_even, lowest_odd));
+        held_codes = {level_even, level_odd, tap, boost};
+        windows(20);
+        check({level_even, level_odd, tap, boost} == held_codes, "codes moved while the partner was silent");
+        pattern = NORMAL;
+        windows(3);
+        check(!lost && near(level_even, 25) && near(level_odd, 20), "codes lost after the partner came back");
+
+        // A real fall of the one level below dLev is followed, and so is its return.
+        gain = 0.7;
+        windows(80);
+        check(near(level_even, 18) && near(level_odd, 14), "dLev did not follow a fall of the one level");
+        gain = 1.0;
+        windows(20);
+        check(near(level_even, 25) && near(level_odd, 20), "dLev did not follow the one level back");
+        h2 = 10.0;
 
         // alternating and constant bits freeze every loop
         @(posedge update);
@@ -201,14 +257,17 @@ module rx_adapt_test;
         windows(2);
         check(level_steps == 0 && {level_even, level_odd} == held[15:4], "partial sums of a frozen window were kept");
 
-        // the same bias over a whole window does step dLev
+        // The same bias over a whole window does step dLev. The bias runs for two windows, because
+        // the window it starts in also holds unbiased words.
         @(posedge update);
         @(negedge clk);
         force_error = 1'b1;
-        windows(1);
+        windows(2);
         force_error = 1'b0;
         @(negedge clk);
-        check(level_even == held[15:10] + 6'd1 && level_odd == held[9:4] + 6'd1, "a biased window did not step dLev");
+        check(level_even > held[15:10] && level_even <= held[15:10] + 6'd2 && level_odd > held[9:4]
+              && level_odd <= held[9:4] + 6'd2, $sformatf("a biased window did not step dLev up from %0d and %0d",
+                                                          held[15:10], held[9:4]));
         level_threshold = 16'd32;
 
         // a code at its rail is held there and flagged
@@ -242,8 +301,8 @@ module rx_adapt_test;
 
     // watchdog
     initial begin
-        #500us;
-        $fatal(1, "FAIL rx_adapt, no result after 500 us");
+        #1ms;
+        $fatal(1, "FAIL rx_adapt, no result after 1 ms");
     end
 
 endmodule
