@@ -32,6 +32,9 @@ REGISTERS = {
     "ERROR_COUNT": 0x20, "BIT_COUNT_LOW": 0x21, "BIT_COUNT_HIGH": 0x22, "DISCARDED_WINDOWS": 0x23,
 }
 CONTROL_RESET = 0x003c
+RESTART_BIT = 0x0001
+TAP_LOOP_BIT = 0x0008
+BOOST_LOOP_BIT = 0x0010
 PRBS31_BIT = 0x0020
 SOURCES = ("auto", "prbs", "idle", "one", "zero", "alternate")
 TRACE = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo",
@@ -39,6 +42,7 @@ TRACE = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de
 CODES = ("time_ns", "state", "boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo", "lock",
          "cal_done", "calibration_fail", "alarms", "error_count", "bit_count", "discarded", "pd", "charge", "word_edges")
 TRAINED = ("boost", "tap", "level_even", "level_odd", "trim_de", "trim_do", "trim_ee", "trim_eo")
+RAILS = {"boost": (0, 15), "tap": (-31, 31), "level_even": (0, 63), "level_odd": (0, 63)}
 ENDING = ("trace_rows", "bench_failures", "script_done", "assertion_failures")
 LABEL = re.compile(r"[a-z][a-z0-9_]*\Z")
 
@@ -76,6 +80,11 @@ class Script:
     def write(self, register, value):
         address = REGISTERS[register] if isinstance(register, str) else int(register)
         self.lines.append(f"write {address} {int(value) & 0xffff}")
+
+    def add(self, register, delta):
+        """Read a register and write it back with delta added, in 16 bits."""
+        address = REGISTERS[register] if isinstance(register, str) else int(register)
+        self.lines.append(f"add {address} {int(delta)}")
 
     def read(self, label, register):
         address = REGISTERS[register] if isinstance(register, str) else int(register)
@@ -270,6 +279,16 @@ class Training:
     run: Run
 
 
+def railed(codes):
+    """The loops whose code ended at a rail."""
+    return [name for name, ends in RAILS.items() if codes[name] in ends]
+
+
+def clean(point):
+    """A point of a sweep that trained, tracked and counted no error, with no loop at a rail."""
+    return point["errors"] == 0 and point["tracked"] and not railed(point)
+
+
 def point_errors(figures, label, bits):
     """Errors of one trained point, all its bits when it never reached TRACK or never synchronised."""
     if figures[f"{label}_track_met"] != 1 or figures[f"{label}_count_synced"] != 1:
@@ -327,7 +346,10 @@ def sweep_script(points, bits, order=31):
 
 
 def sweep(executable, folder, parameters, phases=SWEEP_PHASES, bits=SWEEP_BITS, workers=2, offset=0.0, **options):
-    """Train from reset at each of a count of phases over one unit interval, and count errors at each."""
+    """Train from reset at each of a count of phases over one unit interval, and count errors at each.
+    A phase at the edge of the eye may train a loop to its rail, which the sweep reports in the
+    point instead of as a model assertion."""
+    options["plusargs"] = {"rail_checks": 0, **options.get("plusargs", {})}
     order = options.get("order", 31)
     points = offset + UNIT_INTERVAL * np.arange(phases) / phases
     shares = [list(range(worker, phases, workers)) for worker in range(workers)]
@@ -354,7 +376,7 @@ def train(executable, folder, parameters, phases=SWEEP_PHASES, bits=SWEEP_BITS, 
     """Sweep the phase over one unit interval, take the centre of the error-free range, and train there from reset."""
     folder = Path(folder)
     points, cpu, _ = sweep(executable, folder / "sweep", parameters, phases, bits, workers, **options)
-    phase = centre([point["phase"] for point in points], [point["errors"] == 0 and point["tracked"] for point in points])
+    phase = centre([point["phase"] for point in points], [clean(point) for point in points])
     final = train_at(executable, folder / "final", parameters, phase, bits, **options)
     final.sweep = points
     final.run.cpu_seconds += cpu
@@ -365,7 +387,7 @@ def report(training, prefix="training"):
     lines = [f"{prefix}_phase_ps = {training.phase * PICO:.1f}"]
     lines += [f"{prefix}_{name} = {value}" for name, value in training.codes.items()]
     lines += [f"{prefix}_errors = {training.errors}", f"{prefix}_bits = {training.bits}",
-              f"{prefix}_clean_phases = {sum(point['errors'] == 0 and point['tracked'] for point in training.sweep)}",
+              f"{prefix}_clean_phases = {sum(clean(point) for point in training.sweep)}",
               f"{prefix}_phases = {len(training.sweep)}", f"{prefix}_cpu_s = {training.run.cpu_seconds:.1f}"]
     print("\n".join(lines))
 

@@ -367,7 +367,7 @@ def train(executable, folder, parameter_path):
     from . import closed_loop
     points, _, parts = closed_loop.sweep(executable, folder / "sweep", parameter_path, SWEEP_PHASES, SWEEP_BITS,
                                          workers=2, seed=SEED)
-    clean = [point["errors"] == 0 and point["tracked"] for point in points]
+    clean = [closed_loop.clean(point) for point in points]
     phase = closed_loop.centre([point["phase"] for point in points], clean)
     script = closed_loop.training_script(phase, SWEEP_BITS)
     for slicer in TRIMS:

@@ -63,9 +63,10 @@ def _length(rule, values):
     return int(np.ravel(values["dac_points"])[0])
 
 
-def write(path, values):
-    """Write every record of RECORDS from values, a dict of sequences, in the model's order."""
-    lines = [f"{FORMAT} {VERSION}"]
+def write(path, values, comments=()):
+    """Write every record of RECORDS from values, a dict of sequences, in the model's order, after
+    comment lines that start with #."""
+    lines = [f"# {line}" for line in comments] + [f"{FORMAT} {VERSION}"]
     for name, rule in RECORDS:
         if name not in values:
             raise ParameterError(f"no value for {name}")
@@ -90,7 +91,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path} is missing")
-    words = path.read_text().split()
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    words = "\n".join(lines).split()
     if words[:2] != [FORMAT, str(VERSION)]:
         raise ParameterError(f"{path} does not start with '{FORMAT} {VERSION}'")
     position = 2

@@ -149,6 +149,18 @@ module rx_lane_model (
     end
   endtask
 
+  // lines that start with # before the format line
+  task automatic skip_comments(input int fd);
+    int c;
+    string line;
+    forever begin
+      c = $fgetc(fd);
+      if (c != "#") break;
+      void'($fgets(line, fd));
+    end
+    void'($ungetc(c, fd));
+  endtask
+
   task automatic load(input int p, input string path);
     int fd;
     string word;
@@ -156,6 +168,7 @@ module rx_lane_model (
     real v [$];
     fd = $fopen(path, "r");
     if (fd == 0) fail(path, "cannot be opened");
+    skip_comments(fd);
     if ($fscanf(fd, "%s %d", word, version) != 2 || word != "mesorx_model" || version != 1)
       fail(path, "does not start with 'mesorx_model 1'");
     record(fd, path, "unit_interval", 1, v); unit_interval[p] = v[0] * PICO;

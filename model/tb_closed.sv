@@ -150,6 +150,42 @@ module tb_closed;
     end
   end
 
+  // physical ranges of the codes
+  // Each condition counts once when it arises, because it holds for many cycles.
+  localparam int LOCK_STATE = 4;
+  localparam int TRACK_STATE = 5;
+
+  bit rail_checks;
+  bit [5:0] out_of_range;
+
+  function automatic bit [5:0] range_faults();
+    int sum_even, sum_odd;
+    bit tracking;
+    sum_even = int'(core.cal_ee) + int'(core.level_even);
+    sum_odd = int'(core.cal_eo) + int'(core.level_odd);
+    tracking = rail_checks && (core.state == LOCK_STATE || core.state == TRACK_STATE);
+    return {core.code_enable && (sum_even > 63 || sum_even < -63),
+            core.code_enable && (sum_odd > 63 || sum_odd < -63),
+            tracking && (core.level_even == 0 || core.level_even == 63),
+            tracking && (core.level_odd == 0 || core.level_odd == 63),
+            tracking && (core.boost == 0 || core.boost == 15),
+            tracking && (core.tap_code == 31 || core.tap_code == -31)};
+  endfunction
+
+  always @(posedge clk_core) begin
+    bit [5:0] faults;
+    faults = range_faults();
+    if (faults[5] && !out_of_range[5])
+      lane.failure($sformatf("calibration code of ee %0d plus dLev %0d leaves the DAC's range", core.cal_ee, core.level_even));
+    if (faults[4] && !out_of_range[4])
+      lane.failure($sformatf("calibration code of eo %0d plus dLev %0d leaves the DAC's range", core.cal_eo, core.level_odd));
+    if (faults[3] && !out_of_range[3]) lane.failure($sformatf("dLev even at its rail %0d while tracking", core.level_even));
+    if (faults[2] && !out_of_range[2]) lane.failure($sformatf("dLev odd at its rail %0d while tracking", core.level_odd));
+    if (faults[1] && !out_of_range[1]) lane.failure($sformatf("boost at its rail %0d while tracking", core.boost));
+    if (faults[0] && !out_of_range[0]) lane.failure($sformatf("tap at its rail %0d while tracking", core.tap_code));
+    out_of_range = faults;
+  end
+
   // trace of the codes against time
   int       trace_file;
   int       trace_rows;
@@ -329,6 +365,9 @@ module tb_closed;
     clock_stop = 0;
     symbol = 0;
     bench_failures = 0;
+    out_of_range = '0;
+    rail_checks = 1;
+    if ($value$plusargs("rail_checks=%d", value)) rail_checks = value != 0;
     recent = 0;
     received_total = 0;
     count_mode = 0;
@@ -366,6 +405,12 @@ module tb_closed;
         "write": begin
           void'($fscanf(script, "%d %d", address, value));
           write_register(address, value);
+        end
+        "add": begin
+          int delta;
+          void'($fscanf(script, "%d %d", address, delta));
+          read_register(address, value);
+          if (edge_seen) write_register(address, value + delta);
         end
         "read": begin
           void'($fscanf(script, "%s %d", label, address));

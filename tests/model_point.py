@@ -14,19 +14,24 @@ def dac_curve(codes):
     return 4e-3 * codes * (1 + (codes / 40) ** 2)
 
 
+def code_table():
+    """The records of the current CTLE code table."""
+    banks = [ctle_banks(code) for code in range(16)]
+    return {f"bank_{bank}": [row[bank] for row in banks] for bank in ("rs", "cs", "rd", "peak")}
+
+
 def point(amplitude=0.1, start=2, length=2, clock_delay=100e-12, sections=None):
     """A synthetic parameter set: a rectangular pulse of one unit interval, no filtering, no noise."""
     pulse = np.zeros(length * SAMPLES)
     pulse[:SAMPLES] = amplitude
     identity = np.tile([1.0, 0, 0, 0, 0], 3)
-    banks = [ctle_banks(code) for code in range(16)]
     return {
         "unit_interval": UNIT_INTERVAL,
         "samples_per_ui": SAMPLES,
         "clock_period": 2 * UNIT_INTERVAL,
         "temperature": 27.0,
         "supply": 1.8,
-        **{f"bank_{bank}": [row[bank] for row in banks] for bank in ("rs", "cs", "rd", "peak")},
+        **code_table(),
         "pulse_start_ui": start,
         "pulse_length_ui": length,
         "pulse": np.tile(pulse, 16),

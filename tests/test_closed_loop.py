@@ -1,9 +1,13 @@
 import numpy as np
 import pytest
 
-from mesorx import closed_loop, executables
+from pathlib import Path
+
+from mesorx import closed_loop, executables, parameters
 from mesorx.closed_loop import ClosedLoopError, Script
-from model_point import UNIT_INTERVAL, write
+from model_point import UNIT_INTERVAL, code_table, point, write
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 ROW = "1000.000 5 8 -3 25 26 1 -2 26 24 1 0 512 0 0 1 0 0 0 -1"
 
@@ -147,3 +151,36 @@ def test_transmitter_stops_and_starts_at_set_times(executable, tmp_path):
     assert figures["lost_met"] == 1 and 300e3 < figures["lost_ns"] < 301e3
     assert figures["back_met"] == 1 and 350e3 < figures["back_ns"] < 352e3
     assert figures["started_synced"] == 1 and figures["started_errors"] == 0
+
+
+@pytest.mark.parametrize("small", [True, False])
+def test_an_error_slicer_beyond_the_dac_fires(executable, tmp_path, small):
+    values = parameters.read(CASES / "small_dac.txt") if small else point(amplitude=0.1)
+    path = tmp_path / "point.txt"
+    parameters.write(path, values | code_table())
+    script = Script()
+    closed_loop.power_up(script)
+    script.state("trained", "TRACK", 1e6)
+    script.wait(20e3)
+    script.codes("codes")
+    result = closed_loop.run(executable, tmp_path / "run", script, path, phase=0.5 * UNIT_INTERVAL - 100e-12, noise=False,
+                             offsets={"ee": -0.02})
+    fired = result.figures["assertion_failures"]
+    if small:
+        assert fired >= 1 and "calibration code of ee" in result.text
+    else:
+        assert fired == 0 and result.figures["trained_met"] == 1
+
+
+def test_add_steps_a_register_from_its_value(executable, tmp_path):
+    path = write(tmp_path / "point.txt", amplitude=0.1)
+    script = Script()
+    closed_loop.power_up(script)
+    script.write("TAP", -3)
+    script.add("TAP", 2)
+    script.read("tap", "TAP")
+    script.write("TAP", 0)
+    script.add("TAP", -2)
+    script.read("lower", "TAP")
+    result = closed_loop.run(executable, tmp_path / "run", script, path, noise=False)
+    assert result.figures["tap"] == 0xffff and result.figures["lower"] == 0xfffe

@@ -105,6 +105,16 @@ def test_model_refuses_a_garbled_parameter_file(executable, tmp_path, damage):
         model.run(executable, plusargs(path, tmp_path), tmp_path)
 
 
+def test_model_reads_leading_comments_and_refuses_a_later_one(executable, tmp_path):
+    path = write(tmp_path / "point.txt")
+    path.write_text("# a comment\n# another\n" + path.read_text())
+    text = model.run(executable, plusargs(path, tmp_path, bits=50), tmp_path)
+    assert model.printed(text, "assertion_failures") == 0
+    path.write_text(path.read_text().replace("jitter 1", "# late\njitter 1"))
+    with pytest.raises(model.ModelError, match="model parameters"):
+        model.run(executable, plusargs(path, tmp_path, bits=50), tmp_path)
+
+
 def test_boost_banks_outside_the_table_are_counted(executable, tmp_path):
     path = write(tmp_path / "point.txt")
     text = model.run(executable, plusargs(path, tmp_path, bits=50) | {"rs": 15, "cs": 3, "rd": 0, "peak": 0}, tmp_path)

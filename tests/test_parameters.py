@@ -39,3 +39,13 @@ def test_writer_refuses_a_record_of_the_wrong_length(tmp_path):
     values["noise_even"] = np.zeros(15)
     with pytest.raises(parameters.ParameterError, match="noise_even"):
         parameters.write(tmp_path / "point.txt", values)
+
+
+def test_leading_comments_are_skipped_and_a_later_one_is_refused(tmp_path):
+    path = tmp_path / "point.txt"
+    parameters.write(path, point(), comments=["generated for a test", "second line"])
+    assert path.read_text().startswith("# generated for a test\n# second line\nmesorx_model 1\n")
+    assert parameters.read(path)["dac_ee"] == pytest.approx(point()["dac_ee"])
+    path.write_text(path.read_text().replace("jitter 1", "# late\njitter 1"))
+    with pytest.raises(parameters.ParameterError):
+        parameters.read(path)
