@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import boost_table, characterise, closed_loop, executables, model, parameters
-from .closed_loop import STATES, ClosedLoopError, Script, power_up
+from . import boost_table, characterise, closed_loop, executables, model, parameters, wake
+from .closed_loop import (BOOST_LOOP_BIT, CONTROL_RESET, RESTART_BIT, STATES, TAP_LOOP_BIT, ClosedLoopError, Script,
+                          power_up)
 
 ROOT = model.ROOT
 UNIT_INTERVAL = closed_loop.UNIT_INTERVAL
@@ -43,6 +44,13 @@ CLEAN_BITS = 20000
 STOPPED_US = 25
 CHARGE_US = 80.0
 CHARGE_SLACK_US = 0.5
+TRACK_WINDOW_US = 10.24
+WAKE_WINDOW_US = 50.08
+CODES_AFTER_WAKE_US = 50
+SMALLEST_TAP = 3
+DENSITY_WORDS = 2000
+DENSITY_TOLERANCE = 0.05
+LOOP_BITS = 0x001c
 
 
 class BenchError(RuntimeError):
@@ -57,6 +65,7 @@ class Case:
     offsets: dict = field(default_factory=lambda: dict(PATH_OFFSETS))
     parameters: Path = None
     source: str = "auto"
+    rail_checks: bool = True
 
 
 # trace queries
@@ -140,6 +149,19 @@ class Checks:
     def codes(self, label):
         return closed_loop.codes_of(self.figures, label)
 
+    def trims(self, model_values, label, offsets):
+        """Each calibrated trim within one DAC step of cancelling its slicer's path offset."""
+        for slicer in SLICERS:
+            code = self.code(label, f"trim_{slicer}")
+            residue = dac_volts(model_values, slicer, code) + offsets[slicer]
+            step = abs(dac_volts(model_values, slicer, code + (1 if residue < 0 else -1)) - dac_volts(model_values, slicer, code))
+            self.expect(abs(residue) <= step, f"trim_{slicer} {code} leaves {residue * 1e3:.1f} mV of the path offset")
+
+    def near(self, found, wanted, what, steps=1):
+        """Each code of found within steps of the same code of wanted."""
+        far = [f"{name} {found[name]} against {wanted[name]}" for name in wanted if abs(found[name] - wanted[name]) > steps]
+        return self.expect(not far, f"{what}: " + ", ".join(far) + f", more than {steps} step{'s' if steps > 1 else ''} apart")
+
 
 # model variants
 def dac_volts(model_values, slicer, code):
@@ -206,7 +228,8 @@ def calibration_fail(model_values):
         return checks.missed
 
     offsets = dict(PATH_OFFSETS, do=offset_beyond_range(model_values, "do"))
-    return Case("calibration_fail", script, check, offsets=offsets)
+    # The lane is broken on purpose, so its loops may track at a rail.
+    return Case("calibration_fail", script, check, offsets=offsets, rail_checks=False)
 
 
 def trained(script, limit=TRAIN_LIMIT):
@@ -280,16 +303,21 @@ def clock_stopped(model_values):
 def transmitter_stops(model_values):
     script = Script()
     trained(script)
+    script.write("CONTROL", CONTROL_RESET & ~TAP_LOOP_BIT)
+    script.write("TAP", 0)
+    script.wait(4 * TRACK_WINDOW_US * MICROSECOND)
     script.count("before", CLEAN_BITS)
-    script.codes("trained_codes")
+    script.codes("held")
     script.source("idle")
     script.mark("stopped")
     script.wait(STOPPED_US * MICROSECOND)
     script.source("one")
+    script.mark("constant")
     script.wait(STOPPED_US * MICROSECOND)
     script.source("alternate")
     script.wait(STOPPED_US * MICROSECOND)
     script.source("idle")
+    script.mark("silent")
     script.idle(1)
     script.state("asleep", "IDLE", 2 * MICROSECOND)
     script.clock(0)
@@ -297,7 +325,8 @@ def transmitter_stops(model_values):
     script.clock(1)
     script.idle(0)
     script.state("woke", "WAKE_LEVEL", 5 * MICROSECOND)
-    script.wait(30 * MICROSECOND)
+    script.state("window_over", "TRACK", (WAKE_WINDOW_US + 5) * MICROSECOND)
+    script.wait(2 * TRACK_WINDOW_US * MICROSECOND)
     script.codes("late")
     script.source("auto")
     script.mark("started")
@@ -307,19 +336,106 @@ def transmitter_stops(model_values):
     def check(result):
         checks = Checks(result.figures)
         figures = result.figures
+        trace = result.trace
         if not checks.met("trained", "TRACK"):
             return checks.missed
         checks.clean("before", "before the transmitter stopped")
-        moved = walked(result.trace, figures["stopped_ns"] + 1 * MICROSECOND, figures["started_ns"])
+        held = checks.codes("held")
+        checks.expect(held["tap"] == 0, f"the tap is {held['tap']} after it was written to 0 with its loop off")
+        moved = walked(trace, figures["constant_ns"] + 1 * MICROSECOND, figures["silent_ns"])
         checks.expect(not moved, f"{', '.join(moved)} walked with the input constant or alternating")
-        checks.expect(checks.code("late", "discarded") > checks.code("trained_codes", "discarded"),
-                      "no adaptation window was discarded")
-        checks.met("woke", "WAKE_LEVEL after wake")
+        moved = walked(trace, figures["stopped_ns"] + 1 * MICROSECOND, figures["started_ns"],
+                       ("boost", "tap", "trim_de", "trim_do"))
+        checks.expect(not moved, f"{', '.join(moved)} walked while the transmitter was stopped")
+        checks.expect(checks.code("late", "discarded") > checks.code("held", "discarded"), "no adaptation window was discarded")
+        if checks.met("woke", "WAKE_LEVEL after wake") and checks.met("window_over", "TRACK at the end of the wake window"):
+            rows = in_force(trace, figures["window_over_ns"], figures["started_ns"])
+            for name in closed_loop.TRAINED:
+                found = trace[name][rows].astype(int)
+                worst = int(found[np.argmax(np.abs(found - held[name]))])
+                checks.expect(abs(worst - held[name]) <= 1, f"{name} at {worst} after the silent wake window, "
+                                                           f"against {held[name]} before the transmitter stopped")
         if checks.met("relocked", "lock after the transmitter started"):
             checks.clean("after", "after the late start")
         return checks.missed
 
     return Case("transmitter_stops", script, check)
+
+
+def restarted_calibration(model_values):
+    script = Script()
+    trained(script)
+    script.codes("trained_codes")
+    script.write("CONTROL", CONTROL_RESET | RESTART_BIT)
+    script.mark("restarted")
+    script.state("recalibrated", "LEVEL", 200 * MICROSECOND)
+    script.wait(1 * MICROSECOND)
+    script.codes("recalibrated_codes")
+    script.state("retrained", "TRACK", TRAIN_LIMIT)
+    script.count("after", CLEAN_BITS)
+
+    def check(result):
+        checks = Checks(result.figures)
+        figures = result.figures
+        trace = result.trace
+        if not checks.met("trained", "TRACK"):
+            return checks.missed
+        tap = checks.code("trained_codes", "tap")
+        if not checks.expect(abs(tap) >= SMALLEST_TAP, f"the trained tap is {tap}, too small to show in the trims"):
+            return checks.missed
+        if checks.met("recalibrated", "LEVEL after the restarted calibration"):
+            entry = first_entry(trace, "CALIBRATE", figures["restarted_ns"])
+            searching = in_force(trace, entry, figures["recalibrated_ns"])
+            searching = searching[trace["searching"][searching] >= 0]
+            taps = sorted(set(trace["tap"][searching].astype(int).tolist()))
+            checks.expect(taps == [0], f"the tap was {taps} while calibration ran, not 0")
+            checks.trims(model_values, "recalibrated_codes", PATH_OFFSETS)
+            back = checks.code("recalibrated_codes", "tap")
+            checks.expect(back == tap, f"the tap is {back} once adaptation runs again, not the trained {tap}")
+        if checks.met("retrained", "TRACK after the restart"):
+            checks.clean("after", "after the restart")
+        return checks.missed
+
+    return Case("restarted_calibration", script, check)
+
+
+def boost_above(model_values):
+    script = Script()
+    trained(script)
+    script.wait(2 * TRACK_WINDOW_US * MICROSECOND)
+    script.codes("fresh")
+    script.write("CONTROL", CONTROL_RESET & ~BOOST_LOOP_BIT)
+    script.add("BOOST", 1)
+    script.wait(6 * TRACK_WINDOW_US * MICROSECOND)
+    script.codes("raised")
+    script.idle(1)
+    script.state("asleep", "IDLE", 2 * MICROSECOND)
+    script.wait(5 * MICROSECOND)
+    script.idle(0)
+    script.mark("woke")
+    script.write("CONTROL", CONTROL_RESET)
+    script.state("waking", "WAKE_LEVEL", 5 * MICROSECOND)
+    script.wait((CODES_AFTER_WAKE_US + 2) * MICROSECOND)
+    script.count("after", CLEAN_BITS)
+
+    def check(result):
+        checks = Checks(result.figures)
+        figures = result.figures
+        if not checks.met("trained", "TRACK"):
+            return checks.missed
+        fresh, raised = checks.codes("fresh"), checks.codes("raised")
+        if not checks.expect(raised["boost"] == fresh["boost"] + 1,
+                             f"boost {raised['boost']} before idle, not one above the fresh {fresh['boost']}"):
+            return checks.missed
+        if checks.met("waking", "WAKE_LEVEL"):
+            woken = wake.codes_at(result.trace, figures["woke_ns"] + CODES_AFTER_WAKE_US * MICROSECOND)
+            checks.expect(woken["boost"] == fresh["boost"],
+                          f"boost {woken['boost']} {CODES_AFTER_WAKE_US} us after wake, not the fresh {fresh['boost']}")
+            checks.near({"tap": woken["tap"]}, {"tap": fresh["tap"]}, f"{CODES_AFTER_WAKE_US} us after wake")
+        checks.clean("after", "after wake")
+        return checks.missed
+
+    return Case("boost_above", script, check)
 
 
 def idle_in_calibration(model_values):
@@ -427,7 +543,7 @@ def all_zero(model_values):
                 checks.expect(int(figures["alarms"]) >> 11 & 1, "ALARMS bit 11 (LOCK timed out) is clear")
         return checks.missed
 
-    return Case("all_zero", script, check)
+    return Case("all_zero", script, check, rail_checks=False)
 
 
 def unequal_error_offsets(model_values, path):
@@ -435,8 +551,14 @@ def unequal_error_offsets(model_values, path):
     script = Script()
     trained(script)
     script.count("prbs", CLEAN_BITS)
+    script.wait(2 * TRACK_WINDOW_US * MICROSECOND)
     script.codes("codes")
-    script.density("levels", 2000)
+    script.density("levels", DENSITY_WORDS)
+    script.write("CONTROL", CONTROL_RESET & ~LOOP_BITS)
+    for label, step in (("below", -1), ("above", 2)):
+        script.add("LEVEL_EVEN", step)
+        script.add("LEVEL_ODD", step)
+        script.density(label, DENSITY_WORDS)
 
     def check(result):
         checks = Checks(result.figures)
@@ -448,9 +570,13 @@ def unequal_error_offsets(model_values, path):
         gap = even - odd if higher == "even" else odd - even
         checks.expect(gap >= 3, f"dLev even {even} and odd {odd}: the {higher} half, whose error slicer has the higher "
                                 f"offset, is not 3 or more codes above the other")
-        for half in ("even", "odd"):
-            share = density(result.figures, "levels", half)
-            checks.expect(0.3 <= share <= 0.7, f"{share:.2f} of the {half} half's ones are above its error threshold")
+        for half, code in (("even", even), ("odd", odd)):
+            shares = {code + step: density(result.figures, label, half)
+                      for label, step in (("below", -1), ("levels", 0), ("above", 1))}
+            nearest = min(shares, key=lambda key: abs(shares[key] - 0.5))
+            checks.expect(abs(shares[code] - 0.5) <= abs(shares[nearest] - 0.5) + DENSITY_TOLERANCE,
+                          f"dLev {half} holds {code}, where {shares[code]:.2f} of its ones are above the error threshold, "
+                          f"against {shares[nearest]:.2f} at {nearest}")
         return checks.missed
 
     offsets = dict(PATH_OFFSETS, **ERROR_OFFSETS)
@@ -494,11 +620,7 @@ def charge_sequence(model_values):
                       "calibration started during the charge")
         checks.met("calibrating", "CALIBRATE")
         if checks.met("calibrated", "LEVEL after the calibration"):
-            for slicer in SLICERS:
-                code = checks.code("calibrated_codes", f"trim_{slicer}")
-                residue = dac_volts(model_values, slicer, code) + PATH_OFFSETS[slicer]
-                step = abs(dac_volts(model_values, slicer, code + (1 if residue < 0 else -1)) - dac_volts(model_values, slicer, code))
-                checks.expect(abs(residue) <= step, f"trim_{slicer} {code} leaves {residue * 1e3:.1f} mV of the path offset")
+            checks.trims(model_values, "calibrated_codes", PATH_OFFSETS)
         if checks.met("trained", "TRACK"):
             checks.clean("use", "after power-up")
         checks.met("asleep", "IDLE")
@@ -521,6 +643,8 @@ def cases(model_values, folder):
         all_zero(model_values),
         unequal_error_offsets(model_values, folder / "cubic_dac.txt"),
         charge_sequence(model_values),
+        restarted_calibration(model_values),
+        boost_above(model_values),
     ]
 
 
@@ -528,7 +652,8 @@ def run_case(case, executable, folder, nominal, phase, seed):
     """Run one case and return the expectations it missed and its CPU seconds; a case that cannot run misses."""
     try:
         result = closed_loop.run(executable, Path(folder) / case.name, case.script, case.parameters or nominal,
-                                 phase=phase, seed=seed, offsets=case.offsets, source=case.source)
+                                 phase=phase, seed=seed, offsets=case.offsets, source=case.source,
+                                 plusargs={"rail_checks": int(case.rail_checks)})
     except (ClosedLoopError, model.ModelError, OSError) as error:
         return [f"could not run: {error}"], 0.0
     try:
@@ -600,9 +725,10 @@ def main():
 
     points, sweep_cpu, _ = closed_loop.sweep(executable, folder / "sweep", nominal, SWEEP_PHASES, SWEEP_BITS)
     for point in points:
-        print(f"sweep {point['phase'] * 1e12:6.1f} ps: errors {point['errors']}, boost {point['boost']}, tap {point['tap']}")
-    phase = closed_loop.centre([point["phase"] for point in points], [point["errors"] == 0 and point["tracked"]
-                                                                        for point in points])
+        rails = ", ".join(closed_loop.railed(point))
+        print(f"sweep {point['phase'] * 1e12:6.1f} ps: errors {point['errors']}, boost {point['boost']}, tap {point['tap']}"
+              + (f", at a rail: {rails}" if rails else ""))
+    phase = closed_loop.centre([point["phase"] for point in points], [closed_loop.clean(point) for point in points])
     print(f"phase_ps = {phase * 1e12:.1f}")
     print(f"sweep_cpu_s = {sweep_cpu:.0f}")
 

@@ -160,44 +160,124 @@ def test_a_case_that_cannot_run_is_a_miss(tmp_path):
     assert len(missed) == 1 and missed[0].startswith("could not run")
 
 
+HELD = {"boost": 11, "tap": 0, "level_even": 25, "level_odd": 24, "trim_de": -6, "trim_do": 8, "trim_ee": 20, "trim_eo": 27}
+
+
 def stopped_figures(**changes):
     figures = {"trained_met": 1, "before_synced": 1, "before_errors": 0, "before_bits": 20000, "stopped_ns": 1000.0,
-               "started_ns": 9000.0, "trained_codes_discarded": 0, "late_discarded": 5, "woke_met": 1, "relocked_met": 1,
+               "constant_ns": 4000.0, "silent_ns": 7000.0, "window_over_ns": 8000.0, "started_ns": 9000.0,
+               "held_discarded": 0, "late_discarded": 5, "woke_met": 1, "window_over_met": 1, "relocked_met": 1,
                "after_synced": 1, "after_errors": 0, "after_bits": 20000}
+    figures |= {f"held_{name}": value for name, value in HELD.items()}
     return figures | changes
 
 
-@pytest.mark.parametrize("walk_ns, words", [(1500, None), (5000, "tap walked"), (9500, None)])
-def test_transmitter_case_finds_a_code_that_walks(walk_ns, words):
-    case = logic_bench.transmitter_stops(point())
-    rows = trace([(0, {"tap": -20, "boost": 15}), (walk_ns, {"tap": -19})])
-    missed = case.check(result(stopped_figures(), rows))
-    assert missed == [] if words is None else missed == [f"{words} with the input constant or alternating"]
-
-
-def test_transmitter_case_needs_discarded_windows_and_clean_bits():
-    case = logic_bench.transmitter_stops(point())
-    rows = trace([(0, {"tap": -20})])
-    missed = case.check(result(stopped_figures(late_discarded=0, after_errors=3), rows))
-    assert missed == ["no adaptation window was discarded", "after the late start: 3 errors in 20000 bits"]
-
-
-def levels_figures(even, odd, even_above=2000, odd_above=2000):
-    return {"trained_met": 1, "prbs_synced": 1, "prbs_errors": 0, "prbs_bits": 20000, "codes_level_even": even,
-            "codes_level_odd": odd, "levels_even_ones": 4000, "levels_even_above": even_above, "levels_odd_ones": 4000,
-            "levels_odd_above": odd_above}
-
-
-@pytest.mark.parametrize("figures, count", [
-    (levels_figures(34, 25), 0),
-    (levels_figures(25, 34), 1),
-    (levels_figures(30, 30), 1),
-    (levels_figures(34, 25, even_above=400), 1),
-    (levels_figures(34, 25, odd_above=3600), 1),
+@pytest.mark.parametrize("walk_ns, column, value, words", [
+    (1500, "level_even", 23, None),
+    (5500, "level_even", 24, "level_even walked with the input constant or alternating"),
+    (1500, "boost", 12, "boost walked while the transmitter was stopped"),
+    (8500, "level_odd", 25, None),
+    (8500, "level_odd", 26, "level_odd at 26 after the silent wake window, against 24 before the transmitter stopped"),
+    (8500, "level_even", 23, "level_even at 23 after the silent wake window, against 25 before the transmitter stopped"),
+    (9500, "tap", 5, None),
 ])
-def test_error_level_case(tmp_path, figures, count):
+def test_transmitter_case_finds_a_code_that_walks(walk_ns, column, value, words):
+    case = logic_bench.transmitter_stops(point())
+    rows = trace(sorted([(0, HELD), (walk_ns, {column: value}), (7500, HELD)], key=lambda row: row[0]))
+    missed = case.check(result(stopped_figures(), rows))
+    assert missed == [] if words is None else missed == [words], missed
+
+
+def test_transmitter_case_needs_the_tap_at_zero_discarded_windows_and_clean_bits():
+    case = logic_bench.transmitter_stops(point())
+    rows = trace([(0, HELD)])
+    missed = case.check(result(stopped_figures(late_discarded=0, after_errors=3, held_tap=2), rows))
+    assert missed == ["the tap is 2 after it was written to 0 with its loop off", "no adaptation window was discarded",
+                      "tap at 0 after the silent wake window, against 2 before the transmitter stopped",
+                      "after the late start: 3 errors in 20000 bits"]
+
+
+def restart_figures(**changes):
+    figures = {"trained_met": 1, "trained_codes_tap": 6, "restarted_ns": 1000.0, "recalibrated_met": 1,
+               "recalibrated_ns": 5000.0, "recalibrated_codes_tap": 6, "retrained_met": 1, "after_synced": 1,
+               "after_errors": 0, "after_bits": 20000}
+    for slicer, code in zip(logic_bench.SLICERS, (-6, 8, -4, 3)):
+        figures[f"recalibrated_codes_trim_{slicer}"] = code
+    return figures | changes
+
+
+def restart_trace(tap_while_searching=0):
+    return trace([(0, {"state": TRACK, "tap": 6}), (1100, {"state": CALIBRATE, "tap": 0}),
+                  (1200, {"searching": 0, "tap": tap_while_searching}), (4900, {"searching": -1}),
+                  (5000, {"state": 2, "tap": 6})])
+
+
+def test_restart_case_passes_trims_that_cancel_the_offsets():
+    case = logic_bench.restarted_calibration(point())
+    assert case.check(result(restart_figures(), restart_trace())) == []
+
+
+@pytest.mark.parametrize("figures, rows, words", [
+    (restart_figures(recalibrated_codes_trim_do=10), restart_trace(), "trim_do 10 leaves"),
+    (restart_figures(), restart_trace(6), "the tap was [6] while calibration ran"),
+    (restart_figures(recalibrated_codes_tap=0), restart_trace(), "the tap is 0 once adaptation runs again"),
+    (restart_figures(trained_codes_tap=-2), restart_trace(), "too small"),
+])
+def test_restart_case_misses_a_bad_recalibration(figures, rows, words):
+    case = logic_bench.restarted_calibration(point())
+    missed = case.check(result(figures, rows))
+    assert any(words in item for item in missed), missed
+
+
+def boost_figures(**changes):
+    figures = {"trained_met": 1, "woke_ns": 1000.0, "waking_met": 1, "after_synced": 1, "after_errors": 0,
+               "after_bits": 20000}
+    figures |= {f"fresh_{name}": value for name, value in HELD.items()}
+    figures |= {f"raised_{name}": value for name, value in (HELD | {"boost": 12, "tap": 3}).items()}
+    return figures | changes
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([(0, HELD | {"boost": 12, "tap": 3}), (20000, HELD | {"tap": 1}), (60000, HELD)], None),
+    ([(0, HELD | {"boost": 12, "tap": 3}), (20000, HELD | {"tap": 2}), (60000, HELD)], "tap 2 against 0"),
+    ([(0, HELD | {"boost": 12, "tap": 3}), (52000, HELD)], "boost 12 50 us after wake, not the fresh 11"),
+    ([(0, HELD | {"boost": 12, "tap": 3}), (20000, HELD | {"boost": 10}), (60000, HELD)], "boost 10 50 us after wake"),
+])
+def test_boost_case_needs_the_fresh_boost_and_tap_50_us_after_wake(rows, words):
+    case = logic_bench.boost_above(point())
+    missed = case.check(result(boost_figures(), trace(rows)))
+    assert missed == [] if words is None else any(words in item for item in missed), missed
+
+
+def test_boost_case_needs_boost_one_above_before_idle():
+    case = logic_bench.boost_above(point())
+    missed = case.check(result(boost_figures(raised_boost=11), trace([(0, HELD)])))
+    assert missed == ["boost 11 before idle, not one above the fresh 11"]
+
+
+def levels_figures(even, odd, even_shares=(0.8, 0.45, 0.2), odd_shares=(0.7, 0.4, 0.1)):
+    """The codes and, for each half, the share of ones above the error threshold one code below,
+    at and one code above its dLev."""
+    figures = {"trained_met": 1, "prbs_synced": 1, "prbs_errors": 0, "prbs_bits": 20000, "codes_level_even": even,
+               "codes_level_odd": odd}
+    for half, shares in (("even", even_shares), ("odd", odd_shares)):
+        for label, share in zip(("below", "levels", "above"), shares):
+            figures |= {f"{label}_{half}_ones": 4000, f"{label}_{half}_above": round(4000 * share)}
+    return figures
+
+
+@pytest.mark.parametrize("figures, words", [
+    (levels_figures(34, 25), None),
+    (levels_figures(34, 25, odd_shares=(0.9, 0.6, 0.3)), None),
+    (levels_figures(25, 34), "is not 3 or more codes above"),
+    (levels_figures(30, 30), "is not 3 or more codes above"),
+    (levels_figures(34, 25, even_shares=(0.55, 0.25, 0.1)), "dLev even holds 34, where 0.25"),
+    (levels_figures(34, 25, odd_shares=(0.95, 0.8, 0.45)), "dLev odd holds 25, where 0.80"),
+])
+def test_error_level_case(tmp_path, figures, words):
     case = logic_bench.unequal_error_offsets(point(), tmp_path / "dac.txt")
-    assert len(case.check(result(figures, trace([(0, {})])))) == count
+    missed = case.check(result(figures, trace([(0, {})])))
+    assert missed == [] if words is None else len(missed) == 1 and words in missed[0], missed
 
 
 def test_all_zero_case_misses_a_checker_that_reports_zero_errors():
