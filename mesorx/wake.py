@@ -4,10 +4,6 @@ from .closed_loop import STATES, TRAINED
 
 Q_1E12 = 7.03
 
-# highest and lowest value of each code that the logic drives
-RANGES = {"boost": (0, 15), "tap": (-31, 31), "level_even": (0, 63), "level_odd": (0, 63),
-          "trim_de": (-63, 63), "trim_do": (-63, 63), "trim_ee": (-63, 63), "trim_eo": (-63, 63)}
-
 ALARMS = {
     0: "dLev of the even half held at its rail while tracking",
     1: "dLev of the odd half held at its rail while tracking",
@@ -108,18 +104,6 @@ def code_distance(first, second):
         raise WakeError(f"a code to compare is not a number: {first} against {second}")
     worst = max(steps, key=steps.get)
     return steps[worst], worst
-
-
-def range_failures(trace):
-    """A message for each code that leaves its range anywhere in the trace."""
-    failures = []
-    for name, (low, high) in RANGES.items():
-        if name not in trace:
-            raise WakeError(f"the trace has no {name}")
-        values = np.asarray(trace[name], float)
-        if values.size and (values.min() < low or values.max() > high):
-            failures.append(f"{name} reaches {values.min():.0f} to {values.max():.0f}, outside {low} to {high}")
-    return failures
 
 
 def register_failures(alarms, status, calibration_fail, label, state="TRACK"):

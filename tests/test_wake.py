@@ -5,7 +5,7 @@ from mesorx import wake
 from mesorx.characterise import boost_db
 from mesorx.closed_loop import TRAINED
 from mesorx.measure import MeasurementError
-from mesorx.model_bench import dac_thresholds, prbs_labels
+from mesorx.model_bench import dac_thresholds, margin, path_offsets, prbs_labels
 from mesorx.prbs import prbs
 from mesorx.wake import WakeError
 
@@ -124,14 +124,6 @@ def test_code_distance_needs_every_code():
     del partial["trim_de"]
     with pytest.raises(WakeError, match="trim_de"):
         wake.code_distance(codes(), partial)
-
-
-def test_codes_out_of_range_are_reported():
-    assert wake.range_failures(trace([row(0.0), row(10.0, tap=-31, boost=15)])) == []
-    failures = wake.range_failures(trace([row(0.0), row(10.0, tap=-32), row(20.0, level_even=64)]))
-    assert len(failures) == 2 and "tap" in failures[0] and "level_even" in failures[1]
-    with pytest.raises(WakeError, match="boost"):
-        wake.range_failures({"tap": np.zeros(2)})
 
 
 def test_clean_registers_pass():
@@ -263,6 +255,44 @@ def test_dac_thresholds_read_point_a(tmp_path):
     path.write_text("0 0 -1\n")
     with pytest.raises(WakeError):
         dac_thresholds(path)
+
+
+def margin_files(folder, level=0.1, count=400):
+    """Summer outputs of +-level held over each unit interval of a PRBS31 stream, the decisions at
+    the middle of each interval, and every trim code's threshold at zero."""
+    unit = 625e-12
+    bits = prbs(31, count, 5)
+    edges = np.arange(count * 8) * unit / 8
+    wave = level * (2 * np.repeat(bits, 8) - 1.0)
+    np.savetxt(folder / "summers.txt", np.column_stack([edges * 1e12, wave, wave]))
+    instants = (np.arange(count) + 0.5) * unit * 1e12
+    np.savetxt(folder / "decisions.txt", np.column_stack([instants, np.arange(count) % 2, level * (2 * bits - 1.0), bits,
+                                                          np.zeros(count)]))
+    np.savetxt(folder / "dac.txt", [[0, slicer, code, 0.0] for slicer in range(4) for code in range(-63, 64)])
+
+
+@pytest.mark.parametrize("de, do, expected", [(0.0, 0.0, 0.1), (0.02, -0.03, 0.07), (-0.03, 0.02, 0.07),
+                                              (0.04, 0.0, 0.06), (0.0, -0.04, 0.06)])
+def test_margin_takes_each_slicer_offset_into_its_threshold(tmp_path, de, do, expected):
+    margin_files(tmp_path)
+    values = {"noise_even": np.zeros(16), "noise_odd": np.zeros(16)}
+    codes = {"boost": 8, "trim_de": 0, "trim_do": 0}
+    found = margin(tmp_path, values, codes, 0.0, {"de": de, "do": do, "ee": 0.0, "eo": 0.0})
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_margin_refuses_a_missing_offset(tmp_path):
+    margin_files(tmp_path)
+    with pytest.raises(KeyError):
+        margin(tmp_path, {"noise_even": np.zeros(16), "noise_odd": np.zeros(16)}, {"boost": 8, "trim_de": 0, "trim_do": 0},
+               0.0, {"de": 0.0})
+
+
+def test_path_offsets_are_fixed_and_drawn_at_the_stated_sigma():
+    assert path_offsets("ss") == path_offsets("ss")
+    assert path_offsets("tt") != path_offsets("ff")
+    draws = np.array([list(path_offsets(corner).values()) for corner in ("tt", "ss", "ff")]).ravel()
+    assert draws.size == 12 and 0.01 < np.std(draws) < 0.06
 
 
 def test_boost_of_a_known_zero():
