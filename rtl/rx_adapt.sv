@@ -278,10 +278,10 @@ module rx_adapt #(
     assign step_down = want_down & {boost != 4'd0, tap != -6'sd31, level_odd != 6'd0, level_even != 6'd0};
 
     // A loop forgets the sum that took it to its code when its code is written or restored, when
-    // the window changes, and, for the tap, when boost steps and moves its optimum by several
-    // steps. dLev also forgets the sums of silent windows, which measure no signal.
+    // the window changes, and, for dLev and the tap, when boost steps and moves their optimum. dLev
+    // also forgets the sums of silent windows, which measure no signal.
     assign forget = {4{restart || retuned}} | load
-                  | {1'b0, step_up[3] || step_down[3], 2'b00}
+                  | {1'b0, {3{step_up[3] || step_down[3]}}}
                   | {2'b00, {2{clear_level || (apply && silent)}}};
 
     // code steps
