@@ -7,7 +7,7 @@ The receive logic is synthesisable SystemVerilog in `rtl/`. It takes the lane's 
 | rx_gearbox | clk_word divided by two to give clk_core, and the 2:1 gearbox from clk_word to clk_core |
 | rx_sequencer | power-up, calibration, adaptation, lock, tracking, idle and wake, with a time-out on every state that waits for an event |
 | rx_offset_cal | offset search of the four slicers in turn, with the link in electrical idle |
-| rx_adapt | sign-sign LMS with accumulate and dump on dLev of each half, the tap and the boost code |
+| rx_adapt | sign-sign LMS with accumulate and dump on dLev of each half, the tap and the boost code, which settles each loop on the nearer code either side of its optimum and holds every code when the partner stops driving |
 | rx_window_sum | one sum of rx_adapt, held against its threshold |
 | rx_prbs_check | self-synchronising PRBS7 and PRBS31 checker with error and bit counters |
 | rx_regs | register block on clk_core |
@@ -54,7 +54,7 @@ A loop counts as settled once SETTLE_UPDATES updates in a row have passed withou
 
 ## Offset calibration
 
-With the partner holding electrical idle, the whole path's offset is seen by each slicer. The four slicers are searched one at a time in the order de, do, ee, eo. A start sets all four calibration codes to 0, so the slicers not yet searched sit at 0 and a slicer already searched holds its result. After each code change CALIBRATION_SETTLE cycles pass before the ones of that slicer are counted over CALIBRATION_SAMPLES samples, rounded up to a multiple of 8 (each clk_core cycle brings 8 samples of each slicer). The count is kept as a balance of twice the ones less the samples, so a density of at most one half is a balance of at most zero.
+With the partner holding electrical idle, the whole path's offset is seen by each slicer. The lane's tap is driven to 0 while calibration runs, because the other half's decisions are then nearly constant and a trained tap would add its weight to each slicer's offset after a restart. The tap code is kept, and the lane's tap returns to it when the sequencer leaves CALIBRATE. The four slicers are searched one at a time in the order de, do, ee, eo. A start sets all four calibration codes to 0, so the slicers not yet searched sit at 0 and a slicer already searched holds its result. After each code change CALIBRATION_SETTLE cycles pass before the ones of that slicer are counted over CALIBRATION_SAMPLES samples, rounded up to a multiple of 8 (each clk_core cycle brings 8 samples of each slicer). The count is kept as a balance of twice the ones less the samples, so a density of at most one half is a balance of at most zero.
 
 The search over the signed range −63 to +63 is a bisection for the smallest code c whose ones density is at most one half. It starts with lo = −63 and hi = +63, and while hi > lo it measures mid = floor((lo + hi) / 2) and sets hi = mid if the density is at most one half, or lo = mid + 1 otherwise. It takes seven measurements and ends with c = lo. The densities at c and at c − 1 are both known from the bisection except at c = +63, which the bisection never measures, so +63 is measured once more. A slicer is at a rail, keeps c and sets its bit in CALIBRATION_FAIL when c = +63 with a density above one half, or c = −63 (whose density the bisection found at most one half). Otherwise the code whose density is nearer one half is kept, c on a tie. cal_done is set when eo is done, whether a slicer reached a rail or not. A calibration that is interrupted by idle starts again from de at wake.
 
@@ -71,9 +71,15 @@ rx_adapt uses only the samples whose data bit d[k] is 1. The sign s is +1 when t
 
 A window is TRAIN_PERIOD or TRACK_PERIOD words long, one word a clk_core cycle. At its end each enabled loop steps by one when its sum is above its threshold or below its negative, and every sum is dumped. The thresholds are absolute counts with one register for each period, because a window four times as long holds four times the samples. A positive tap cancels a positive h1, and a positive residual h2 raises the boost code.
 
+A step back toward the code that a loop came from is taken only when the window's sum also passes the sum that took the loop away from that code, or when every product of the window agrees. A loop whose optimum lies between two codes therefore settles on the nearer of them, from either side, and holds there instead of stepping between them. A loop forgets the sum of its last step when its code is written, when the window or its thresholds change, which happens on entry to LOCK, and at the start of LEVEL and WAKE_LEVEL. dLev and the tap also forget it when boost steps, because one boost code moves h1 by several tap steps and moves the one level, and dLev forgets it in a silent window (below). The sums are compared in the cycle after the window ends, and the steps are applied in the next.
+
+After each boost step, boost makes no decision until the tap has had a window in which it did not step or stepped back, so that boost always decides on a settled tap. The reset thresholds leave the boost loop a dead band under half of one code's effect on h2. In scratch runs of the closed-loop testbench on the model characterised at the first point of each corner's wake step, which held boost at each code for 60 µs with the other loops running, the training-window boost sums at the two codes either side of the h2 crossing were +444 and −72 at tt (codes 10 and 11), +139 and −369 at ss (9 and 10) and +432 and −27 at ff (11 and 12), against EQUALISER_THRESHOLD_TRAIN of 128.
+
 The products of a word are counted in one cycle and added in the next. Each loop keeps two sums in rx_window_sum, one that starts at −(threshold + 1) and adds the word's sum, and one that starts there and subtracts it. A sum has passed its threshold when it is not negative, so the decision is a sign bit and needs no comparison. Each sum is held as five low bits and a 13-bit up and down counter above them, which keeps every carry chain short at 100 MHz.
 
 A window is discarded, with no step and its sums dumped, when it holds 64 bits in a row that are constant or alternating, or when its last 16-bit word is constant or alternating. PRBS7 and PRBS31 never hold such a stretch, but a lane whose partner has stopped driving does, and its decisions would otherwise raise the tap and lower the boost. Each discarded window counts in DISCARDED_WINDOWS.
+
+A partner in electrical idle with a small tap leaves decisions that are noise, which no pattern reveals, but the error slicers then never fire. A window in which neither error slicer fires on a data one is silent. The tap and boost hold through a silent window. dLev may step down in up to four silent windows in a row, which follows a real fall of the one level below dLev. If the error slicers are still silent after that walk, the partner has stopped driving: both dLevs go back to their values after the last window that was not silent, every loop holds, and STATUS bit 10 is set. After 32 more silent windows dLev walks again, each time twice as deep, up to 64 steps, so that a one level that fell further than the walk is still found. A window that is not silent clears the hold and the walk's depth.
 
 A loop that is held at its rail while tracking (in LOCK or TRACK) sets its bit in ALARMS. Held means that the sum asked for a step beyond the rail, so a code that rests exactly on its rail with no push sets no alarm. The tap's rail is a magnitude of 31.
 
@@ -84,7 +90,7 @@ Each error slicer's code is the sum of its calibration code and its half's dLev,
 | trim_de, trim_do | calibration code |
 | trim_ee | calibration code of ee + dLev even, saturated at ±63 |
 | trim_eo | calibration code of eo + dLev odd, saturated at ±63 |
-| tap | adapted tap |
+| tap | adapted tap, or 0 while calibration runs |
 | rs, cs, rd, peak | boost code decoded by the CTLE code table |
 
 The lane takes codes in sign and magnitude. trim[5:0] and tap[4:0] hold the magnitude, and trim[6] and tap[5] are set for a negative value. The boost decoder is generated at build time from `spice/ctle_codes.csv`, the single source of the CTLE code table, by `python3 -m mesorx.boost_table` into `build/rtl/boost_table.svh`.
@@ -182,6 +188,7 @@ Other addresses read 0.
 | 7 | charge |
 | 8 | pd |
 | 9 | a slicer reached a rail in calibration |
+| 10 | the error slicers have fallen silent and every code is held |
 
 | ALARMS bit | Set when |
 |---|---|
@@ -207,10 +214,10 @@ These tests were run in this form, and each is a make target. Only the logic ben
 | Command | What it checks | Result |
 |---|---|---|
 | `make lint` | `verilator --lint-only -Wall` on rx_core | no warning |
-| `make synth` | Yosys with read_slang, generic gates, fails on a latch | 0 latches, 1050 flops, 7082 cells |
+| `make synth` | Yosys with read_slang, generic gates, fails on a latch | 0 latches, 1282 flops, 8590 cells |
 | `make reset-test` | Icarus, every output of rx_core in reset with no clock and after 100 clk_word cycles, pd, rst and charge in reset | reset_unknown_outputs = 0 |
 | `make logic-tests` | the five testbenches below, each self-checking | all pass |
-| `make logic-bench` | the logic bench below, closed around the model at tt, and the reset test | failures = 0, cases = 8, reset_unknown_outputs = 0 |
+| `make logic-bench` | the logic bench below, closed around the model at tt, and the reset test | failures = 0, cases = 10, reset_unknown_outputs = 0 |
 | `python3 -m pytest tests/test_boost_table.py tests/test_rtl_vectors.py` | the boost decoder generator and the PRBS vectors | all pass |
 
 | Testbench | Cases |
@@ -218,42 +225,48 @@ These tests were run in this form, and each is a make target. Only the logic ben
 | rx_gearbox_test | bit order with bit 0 the oldest, eout in the order of dout, capture on the rising edge (the data is unknown for 1 ns around each falling edge), clk_core at half clk_word |
 | rx_prbs_check_test | PRBS7 and PRBS31 from the bench's generator lock within 7 words with no error, one wrong bit gives three errors and clears lock, zero runs after lock are counted and keep lock clear, a dead lane never locks, the wrong order, reversed words and all ones never lock, counter hold |
 | rx_offset_cal_test | comparators with offsets of +20.3, −37.6, +0.5 and +62.8 codes give 20, −38, 1 and 63 with no rail, −62.6, +70, −70 and −0.5 give −63, 63 (rail), −63 (rail) and 0, order de, do, ee, eo with one slicer at a time, a restart during do starts again from de, a low enable stops the search |
-| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, a code at its rail is held and flagged, written codes are clamped |
-| rx_core_test | charge high for 80 µs after reset and low after, calibration then training to TRACK with lock, trims and dLev from the slicers' offsets, trim_ee and trim_eo equal to cal + dLev, every code written and read, all 16 boost codes against the CTLE code table, codes frozen in idle with the clock running, pd cleared by the pin with the clock stopped, no code enabled within 64 clk_word cycles of wake, wake from held codes, idle during calibration restarting from de, idle at reset release, calibration time-out to HALT, a slicer out of range flagged |
+| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, boost settles on 13 from 15 and from 11 for an optimum of 13.3 with no step in its last 20 windows, a silent partner lets dLev walk at most five steps and restores every code within one step and flags the hold, a fall of the one level by 30 % is followed and so is its return, a window biased over its whole length steps dLev, a code at its rail is held and flagged, written codes are clamped |
+| rx_core_test | charge high for 80 µs after reset and low after, calibration then training to TRACK with lock, trims and dLev from the slicers' offsets, trim_ee and trim_eo equal to cal + dLev, every code written and read, all 16 boost codes against the CTLE code table, codes frozen in idle with the clock running, pd cleared by the pin with the clock stopped, no code enabled within 64 clk_word cycles of wake, wake from held codes, a restart that calibrates with the lane's tap at 0 and keeps the tap code, which the lane gets back in LEVEL, idle during calibration restarting from de, idle at reset release, calibration time-out to HALT, a slicer out of range flagged |
 
-The timing at 100 MHz was only estimated, with commands run by hand that are not part of the repository. Yosys mapped rx_core to `sky130_fd_sc_hd__ss_100C_1v60` with ABC sizing and buffering (60,224 µm² of cells), and OpenSTA timed it with ideal clocks, no placement and no wires. clk_word met its 5 ns with 1.5 ns to spare, with the data and error inputs 0.5 ns after the falling edge. clk_core missed its 10 ns by 3.6 ns. On that path the first 5.6 ns are one flag of rx_adapt, which drives 130 flops through an inverter and two buffers, and the logic after it takes 7.7 ns. That leaves 2.0 ns for the flag's net once the flow has buffered it. This is not the flow's result, and the flow's slack rows stay open until it runs.
+The timing at 100 MHz was only estimated, with commands run by hand that are not part of the repository. Yosys mapped rx_core to `sky130_fd_sc_hd__ss_100C_1v60` with ABC sizing and buffering (60,224 µm² of cells), and OpenSTA timed it with ideal clocks, no placement and no wires. clk_word met its 5 ns with 1.5 ns to spare, with the data and error inputs 0.5 ns after the falling edge. clk_core missed its 10 ns by 3.6 ns. On that path the first 5.6 ns are one flag of rx_adapt, which drives 130 flops through an inverter and two buffers, and the logic after it takes 7.7 ns. That leaves 2.0 ns for the flag's net once the flow has buffered it. This is not the flow's result, and the flow's slack rows stay open until it runs. The estimate was made before rx_adapt compared each loop's sums with those of its last step and gained the hold on a loss of signal, and it was not repeated.
 
 ### Logic bench
 
-The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, takes the testbench that `make models` built, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the error-free range, each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
+The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, takes the testbench that `make models` built, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the range of clean phases (see the model manual, Training), each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
 
-Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and −12 mV (de, do, ee, eo), about one sigma of the path offset that the design review estimates, with both signs, so every calibration has a whole path's offset to trim out (DR4). A register write shortens the charge to two units except in the charge case, and a case that does not depend on them shortens the LEVEL, TRAIN and LOCK time-outs to 100 units. Each case checks its own expectations and counts one failure when it misses any of them. A case that cannot run or cannot be decided, or in which the model's assertions fail or a register access finds no clock, counts as a failure too. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
+Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and −12 mV (de, do, ee, eo), about one sigma of the path offset that the design review estimates, with both signs, so every calibration has a whole path's offset to trim out (DR4). A register write shortens the charge to two units except in the charge case, and a case that does not depend on them shortens the LEVEL, TRAIN and LOCK time-outs to 100 units. Each case checks its own expectations and counts one failure when it misses any of them. A case that cannot run or cannot be decided, or in which the model's assertions fail or a register access finds no clock, counts as a failure too. calibration_fail and all_zero break the lane on purpose, so they run without the assertions on loops at their rails while tracking. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 
 | Case | Review | Set-up | Expectations |
 |---|---|---|---|
 | calibration_fail | | the odd data slicer's offset half as large again as its whole DAC range | calibration completes with cal_done, CALIBRATION_FAIL reads 0b0010, STATUS bit 9 set, trim_do at −63 and no other slicer at a rail, lock never reported, LOCK times out with ALARMS bit 11 |
 | negative_tap | DR2 | every pulse response at the pad with an inverted echo of a quarter one unit interval later, the double reflection between two strong discontinuities of opposite sign about 4.5 cm apart | the trained tap is negative and 20,000 bits are error-free |
 | clock_stopped | DR1 | trained, then idle asserted, the bench clock stopped for 20 µs and restarted, and idle released | pd high in IDLE, no clk_word edge and no code change with the clock stopped, pd low once the pin falls, WAKE_LEVEL within 2 µs with the held codes, lock and 20,000 error-free bits after wake |
-| transmitter_stops | DR17 | trained, then the transmitter in electrical idle for 25 µs, a constant one for 25 µs and an alternating pattern for 25 µs, idle with the clock stopped, and the transmitter starting 30 µs after wake | no code changes from 1 µs after the transmitter stops until it starts, windows are discarded, lock and 20,000 error-free bits after it starts |
+| transmitter_stops | DR17, DR38 | trained, the tap written to 0 with its loop off and four tracking windows to settle, then the transmitter in electrical idle for 25 µs, a constant one for 25 µs and an alternating pattern for 25 µs, idle with the clock stopped, and the transmitter silent through the whole wake window and starting two tracking windows after it | no code changes while the input is constant or alternating, boost, the tap and the data slicers' trims unchanged from 1 µs after the transmitter stops until it starts, every code within one step of its value before the stop from the end of the wake window until the start, windows are discarded, lock and 20,000 error-free bits after it starts |
 | idle_in_calibration | DR20 | idle asserted 6 µs into calibration with the clock stopped, then idle asserted through a reset and released 5 µs after it | after each wake calibration searches de, do, ee and eo in that order and sets cal_done, idle after reset holds IDLE with pd and with charge and cal_done low, wake from it charges first, and each training gives 20,000 error-free bits |
 | all_zero | DR18 | trained, then a constant zero at the input, and a second training whose input is a constant zero from cal_done | lock never reported on the zero input, errors counted after lock, the testbench never matches the zero input to the pattern, and the checker never reports bits with no error |
-| unequal_error_offsets | DR31 | every trim DAC on the cubic through the design review's transistor figures at tt (62 mV at code 16, 160 mV at 32, 350 mV at 48), and offsets of +30 mV on ee and −30 mV on eo | dLev of the even half 3 or more codes above the odd one, between 0.3 and 0.7 of each half's data ones above its error threshold, and 20,000 error-free bits |
+| unequal_error_offsets | DR31 | every trim DAC on the cubic through the design review's transistor figures at tt (62 mV at code 16, 160 mV at 32, 350 mV at 48), and offsets of +30 mV on ee and −30 mV on eo | dLev of the even half 3 or more codes above the odd one, 20,000 error-free bits, and with the loops stopped two tracking windows later each dLev on the code, among it and its two neighbours, whose share of its half's data ones above the error threshold is nearest one half, within 0.05 |
 | charge_sequence | DR21, DR4 | power-up with the charge at its reset length | charge high from reset for 80 to 80.5 µs and never again through training, idle and wake, no calibration during the charge, every calibrated trim within one DAC step of cancelling its slicer's offset, 20,000 error-free bits, lock after wake |
+| restarted_calibration | DR37 | trained, then a restart from the CONTROL register | a trained tap of magnitude 3 or more, the lane's tap at 0 while the slicers are searched, every new trim within one DAC step of cancelling its slicer's offset, the trained tap back on the lane in LEVEL, 20,000 error-free bits after the new training |
+| boost_above | DR49 | trained and tracking for two windows, then boost one code above with its loop off and six tracking windows for the tap to follow, idle for 5 µs, and wake with every loop on | boost one code above before idle, then 50 µs after the pin falls boost at the code before the raise and the tap within one step of its code then, 20,000 error-free bits |
 
 `tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update. Sign-off catches it with `make logic-tests`, whose rx_adapt test reports that the tap did not reach its code. On a patched copy that test trained the tap to −31 where it expects +12 for an h1 of 24 mV, in 19 CPU seconds. Sign-off caught it with the logic bench before, at about 15 CPU minutes a run, most of it the characterisation.
 
-The last run of the bench, `signoff sim signoff/mesorx.toml logic` (tt, 27 °C, 1.8 V, schematic netlist, the measured DAC curve, the CTLE with its low-frequency shelf), passed every case and printed failures = 0, cases = 8 and reset_unknown_outputs = 0. The sweep found errors at 260.4 ps only, trained boost codes of 8 to 14 at the error-free phases, and the cases ran at 572.9 ps. The bench took 986 CPU seconds, of which the characterisation with the DAC search took most, and the cases 23 s.
+The last run of the bench, `signoff sim signoff/mesorx.toml logic` (tt, 27 °C, 1.8 V, schematic netlist, the measured DAC curve, the CTLE with its low-frequency shelf), passed every case and printed failures = 0, cases = 10 and reset_unknown_outputs = 0. The sweep found errors at 312.5 ps only, and the cases ran at 0.0 ps. The bench took 148 CPU seconds, of which the characterisation took 117 s, the sweep 15 s and the cases 15 s. A run of the bench before this version, on the same machine and characterisation, took 159 CPU seconds, 131 s of it the characterisation and 11 s its eight cases.
 
 | Case | Result | CPU s |
 |---|---|---|
-| calibration_fail | pass | 1.3 |
-| negative_tap | pass | 1.8 |
-| clock_stopped | pass | 4.0 |
-| transmitter_stops | pass | 4.2 |
-| idle_in_calibration | pass | 3.2 |
-| all_zero | pass | 3.7 |
-| unequal_error_offsets | pass | 1.6 |
-| charge_sequence | pass | 2.5 |
+| calibration_fail | pass | 0.5 |
+| negative_tap | pass | 0.9 |
+| clock_stopped | pass | 1.0 |
+| transmitter_stops | pass | 2.8 |
+| idle_in_calibration | pass | 1.8 |
+| all_zero | pass | 2.1 |
+| unequal_error_offsets | pass | 1.2 |
+| charge_sequence | pass | 1.4 |
+| restarted_calibration | pass | 2.0 |
+| boost_above | pass | 1.7 |
+
+In that run restarted_calibration restarted with the tap at +6 and calibrated to trims of −6, 8, −5 and 3, transmitter_stops held boost 10, the tap 0 and dLev 26 and 24 before the stop and 10, 0, 25 and 23 two tracking windows after the wake window, and boost_above raised boost from 11 to 12, where the tap held at 5. The same cases, run on the logic before the tap was driven to 0 in calibration and before the loops' changes, with the same characterisation and phase, failed transmitter_stops with dLev at 6 and 4 and boost at 14 after the wake window, restarted_calibration with the tap at 6 during calibration and trims that left −10.1, −10.0, −5.4 and −7.3 mV of the offsets, and boost_above with boost at 11 against the fresh 10, 50 µs after wake (see the design failure notes on the restart's trims, the silent partner and the loops that stepped between two codes).
 
 The run before it, with the echo of negative_tap at a tenth of the pulse, failed that case alone with a trained tap of 0 (see the design failure note on the echo's size). The bench prints the pass or fail of each case and its CPU, and the codes of each case only in its run folder.
 
@@ -261,4 +274,4 @@ An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed e
 
 A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
 
-`tests/faults/summer_tap_sign.patch` is a circuit fault. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. Sign-off catches it with the row summer_tap_polarity of summer_ac, whose step at tap code +31 was +54.6 mV at tt on a patched copy against −54.6 mV on the clean one. The logic bench fails on it too, as the model characterised from it has the tap weights of the other sign. A patched copy failed 7 of the 8 cases with the tap at +31, in a run made while negative_tap's echo was a tenth of the pulse.
+`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 140 CPU seconds and the build about 70. The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one.

@@ -172,6 +172,7 @@ The bench runs a script of steps, one a line, and prints each result as `LABEL_N
 | reset | rst_n low for 50 ns, then high | |
 | write ADDRESS VALUE | register write on clk_core | |
 | read LABEL ADDRESS | register read on clk_core | LABEL |
+| add ADDRESS DELTA | reads a register and writes it back with DELTA added, in 16 bits | |
 | wait NS | waits | |
 | state LABEL CODE NS | waits up to NS for the sequencer state | LABEL_met, LABEL_ns |
 | lock LABEL VALUE NS, cal_done LABEL VALUE NS | waits up to NS for lock or cal_done to take VALUE | LABEL_met, LABEL_ns |
@@ -196,8 +197,16 @@ A count that finds no match within 8,192 received bits, for a lane that is dead 
 | +source_stop_ns=NS, +source_start_ns=NS | electrical idle from one time, and auto again from another |
 | +phase=PS, +blend=VALUE | clock phase and blend at the start |
 | +limit_ns=NS | simulated time after which the run stops |
+| +rail_checks=0 | turns off the assertions on loops at their rails while tracking |
 
 The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the others) pass through.
+
+The testbench asserts on the physical ranges of the codes and counts each failure in the model's assertion_failures, once when it arises:
+
+- each error slicer's calibration code plus its half's dLev, before rx_core saturates it, outside −63 to +63, while the codes are enabled. An error slicer saturated at the DAC's end can't follow its one level.
+- dLev of either half at 0 or 63, boost at 0 or 15, or the tap at a magnitude of 31, while the sequencer is in LOCK or TRACK.
+
+The registers' own ranges are not asserted, since no code can leave them. `tests/test_closed_loop.py` trains on `tests/cases/small_dac.txt`, the synthetic point of the tests with every trim DAC scaled to 12 % of its reach (105 mV at code 63 against a one level of 100 mV), with an even error slicer offset of −20 mV, and requires the first assertion to fire. The same point with its whole DAC must train with none. `python3 tests/cases/small_dac.py` writes the file. A parameter file may begin with comment lines that start with `#`, which both readers skip.
 
 The trace holds one row each time a code, the sequencer state or a flag changes, sampled every 10 ns, and the error count at most once a microsecond. Its columns are the time in ns, the state, boost, tap, dLev of each half, trim_de, trim_do, trim_ee and trim_eo as signed codes, lock, ERROR_COUNT, the checker's bit count, charge, pd, cal_done, idle, clock_stop, the transmitter's mode (the index in the list above) and the slicer under offset search (0 to 3 for de to eo, −1 when none).
 
@@ -207,7 +216,7 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. The write waits 200 ns after rst_n rises, because the register block leaves reset two clk_core cycles after clk_word starts and an earlier write is lost. `power_up(script)` adds the same steps to a script of its own. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
 
-`train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of error-free phases, and trains again from reset at that phase. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no error-free phase, or with no phase that has errors, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
+`train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of clean phases, and trains again from reset at that phase. A clean phase reached TRACK, counted no error and ended with no loop at a rail. The sweep runs without the rail assertions, because a phase near the eye's edge can train a loop to its rail, and counts such a phase as not clean instead. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no clean phase, or with every phase clean, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
 At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file of the model bench's first point at tt (27 °C, 1.8 V, schematic netlist, the nominal DAC curve), with the code table of the low-frequency shelf, 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 234 to 286 ps only. The runs took 71 CPU seconds, the build not counted.
 
@@ -235,12 +244,20 @@ The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) run
 
 ### Steps
 
-1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of error-free phases.
+1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of clean phases.
 2. Wake case, one run with the first point as point a and the second as point b. The logic trains from reset at the first point, 20,000 bits are compared, and idle is asserted. Once the sequencer is in IDLE the bench clock stops and the blend moves from 0 to 1 in 20 steps of 1 µs, which is the temperature and supply step. The idle pin is then released and the clock restarts at the same source phase. The bench waits for lock, clears the checker's counters and compares 10^6 bits with those sent, then holds the counters and reads ERROR_COUNT, BIT_COUNT, ALARMS, STATUS and CALIBRATION_FAIL.
 3. Fresh training from reset at the second point alone, at the same phase, which ends when the sequencer reaches TRACK.
 4. Margin run, the training of the wake case repeated with the loops stopped once it tracks, and the summer outputs and decisions written over 10 µs.
 
 The transmitter sends PRBS31 from cal_done on, through idle, so the pattern runs on across the step. Every run uses seed 1.
+
+Every run of the bench carries slicer path offsets, the same in all four runs of a corner, so that the calibration codes are not zero and the held trims meet the DAC's change of volts per code across the step. They are drawn from a normal distribution of 29 mV sigma, the whole path's offset at the slicers that the design review estimates (about 28 mV from the CTLE and summers, with the slicer's own), with numpy's generator seeded 1 at tt, 2 at ss and 3 at ff. The bench prints the sigma as path_offset_sigma_mv and each offset as path_offset_de_mv and so on.
+
+| Corner | de | do | ee | eo |
+|---|---|---|---|---|
+| tt | +10.02 mV | +23.83 mV | +9.58 mV | −37.79 mV |
+| ss | +5.48 mV | −15.16 mV | −11.98 mV | −70.80 mV |
+| ff | +59.19 mV | −74.11 mV | +12.12 mV | −16.47 mV |
 
 ### Figures
 
@@ -249,16 +266,15 @@ The transmitter sends PRBS31 from cal_done on, through idle, so the pattern runs
 | wake_lock_us | from the fall of the idle pin to lock. A lock not seen within 20 µs gives 20. |
 | wake_errors | after lock, the largest of the checker's ERROR_COUNT, the testbench's own count against the bits sent, and the number of times lock fell. A comparison that never finds the pattern counts every bit. |
 | wake_bits | the smaller of the checker's BIT_COUNT and the testbench's compared bits, at least 10^6 |
-| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the codes' means over the 10.24 µs up to 50 µs after the idle pin falls and over the fresh training's last 10.24 µs before TRACK, both from the traces. Each window holds four updates of every loop at the training rate. |
-| wake_code_snapshot_steps | the same distance between the codes at the single instant 50 µs after the idle pin falls and those at the fresh training's entry to TRACK, printed only. The loops dither a step either side of their code, so two instants can lie two steps apart about the same code. |
+| wake_code_steps | the largest distance, over boost, tap, both dLevs and the four trims, between the code applied 50 µs after the idle pin falls and the fresh training's centre, each code's mean over the fresh training's last 10.24 µs before TRACK, both from the traces. That window holds four updates of every loop at the training rate. |
+| wake_code_mean_steps | the same distance with each code's mean over the 10.24 µs up to 50 µs after the idle pin falls in place of the applied code, printed only |
 | assertion_failures | the model's own count over every run, plus one for each failed check of the testbench below |
 | margin_1e12_mv | estimated vertical margin at a bit error ratio of 10^-12, below |
 
 The bench clears the checker's counters with a register write about 20 ns after it sees lock. The testbench's comparison starts at the same moment and must first match 64 received bits exactly, and a fall of lock in that gap counts as an error, so no bit after lock goes unchecked.
 
-The testbench's checks, each counted in assertion_failures:
+The model's own count holds the closed-loop testbench's assertions on each error slicer's unsaturated code and on the loops at their rails while tracking, in every run but the sweep, which counts a phase with a loop at its rail as not clean. The bench's own checks, each counted in assertion_failures:
 
-- every code in the trace of the wake run and of the fresh training within its range (boost 0 to 15, tap −31 to +31, dLev 0 to 63, trims −63 to +63);
 - training that reaches TRACK within 2.5 ms in both runs;
 - each set bit of ALARMS at the end of both runs: a loop held at its rail while tracking, a saturated error slicer code, and the time-outs of CALIBRATE, LEVEL, TRAIN and LOCK, which also cover the convergence of training;
 - STATUS at the end of both runs showing TRACK, cal_done and lock, pd low and no slicer at a rail, and CALIBRATION_FAIL at zero;
@@ -266,11 +282,33 @@ The testbench's checks, each counted in assertion_failures:
 
 ### Margin at 1e-12
 
-The margin run records the noise-free summer outputs at every sample and each decision of the 10 µs window (16,000 bits) at the first point, the trained codes and the trained phase. The sent bits are checked against the PRBS31 recursion, and a window with an error gives no margin. For each data slicer the margin is the smallest distance of a one above, or a zero below, its threshold at its trim code, taken at the sampling instant and at 7.03 jitter sigmas either side of it, less 7.03 times the summer output noise at the trained boost code. It assumes Gaussian noise and jitter of the sizes the model states (the summer's integrated output noise from the .noise run, and the kT/C estimate of the clock jitter, which is a lower bound), no slicer noise, offset or metastability, and the worst inner eye of the recorded PRBS31 window, which is not the worst pattern of the channel. The stretch row gates nothing.
+The margin run records the noise-free summer outputs at every sample and each decision of the 10 µs window (16,000 bits) at the first point, the trained codes and the trained phase. The sent bits are checked against the PRBS31 recursion, and a window with an error gives no margin. For each data slicer the margin is the smallest distance of a one above, or a zero below, its threshold (the DAC's threshold at its trim code plus its path offset), taken at the sampling instant and at 7.03 jitter sigmas either side of it, less 7.03 times the summer output noise at the trained boost code. It assumes Gaussian noise and jitter of the sizes the model states (the summer's integrated output noise from the .noise run, and the kT/C estimate of the clock jitter, which is a lower bound), no slicer noise or metastability, the trim's residue of the path offset as the only offset, and the worst inner eye of the recorded PRBS31 window, which is not the worst pattern of the channel. The stretch row gates nothing.
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist, with the nominal DAC curve and the code table of the low-frequency shelf. The runs took about 17 minutes of wall time each, with two at once, on a machine that other work shared, which also lengthens the CPU times.
+The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist with the DAC curve measured by the characterisation, the path offsets above, and the logic whose loops settle on the nearer code and hold through a loss of signal. The runs were made one after another on a machine that other work shared.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Clean phases of the sweep | 11 of 12 | 11 of 12 (the tap at +31 at 260.4 ps) | 8 of 12 (errors at 312.5 and 364.6 ps, boost at 15 at 416.7 and 468.7 ps) |
+| Trained phase | 0.0 ps | 572.9 ps | 78.1 ps |
+| Trained boost, tap, dLev even and odd | 11, 5, 26, 23 | 9, 2, 31, 27 | 12, 6, 18, 17 |
+| Trained trims de, do, ee, eo | −3, −6, 23, 32 | −2, 3, 33, 43 | −14, 18, 15, 21 |
+| Codes applied 50 µs after wake | 11, 4, 24, 23 | 9, 1, 32, 30 | 12, 7, 18, 16 |
+| Fresh training's centre | 11.00, 4.25, 24.50, 23.25 | 9.75, 0.75, 31.75, 29.25 | 12.00, 7.50, 17.75, 15.75 |
+| trim_do applied after wake and in the fresh training | −6, −6 | 3, 3 | 18, 16 |
+| wake_code_steps | 0.50 (dLev even) | 0.75 (dLev odd) | 2.00 (trim_do) |
+| wake_code_mean_steps | 0.50 | 0.75 | 2.00 |
+| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 |
+| assertion_failures | 0 | 0 | 0 |
+| margin_1e12_mv (estimate) | 78.55 | 101.97 | 54.34 |
+| CPU of the bench | 280 s | 287 s | 246 s |
+| of which the two characterisations | 124 s, 129 s | 136 s, 124 s | 99 s, 122 s |
+| of which the sweep and the other runs | 17 s, 10 s | 16 s, 10 s | 15 s, 10 s |
+
+wake_codes is missed at ff. The woken lane holds the calibration codes, and the odd data slicer, whose path offset is −74.1 mV there, was calibrated to +18 at −10 °C and 1.80 V, while the fresh training calibrates it to +16 at −40 °C and 1.89 V, where the trim DAC gives about 10 % more per code above code 8. No loop retrims a data slicer with data flowing (see the design failure note on the held data slicer trim). At ss the same drift moves the odd error slicer's calibration code by one, 16 held against 17 fresh, which dLev makes up, so dLev odd lies 0.75 codes from the fresh centre while trim_eo lies 0.25 from it. The same bench before the loops' changes, on the same characterisation, gave 0.50, 0.50 and 2.00, and without the path offsets and with the code applied 50 µs after wake against the fresh centre it gave 1.25 at ss (dLev odd 32 against 30.75), the figure of the design review's DR40.
+
+The earlier runs below had no slicer offsets and the loops that stepped between two codes. The first table used the nominal DAC curve and the code table of the low-frequency shelf. The runs took about 17 minutes of wall time each, with two at once, on a machine that other work shared, which also lengthens the CPU times.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -292,9 +330,9 @@ The figures below are from the model, each from one run of `signoff sim signoff/
 
 The calibration codes of all four slicers ended at 0 in every run, because the nominal DAC curve, zero at code 0, and the model's zero offsets leave nothing to trim, so trim_de and trim_do are 0 and trim_ee and trim_eo equal the dLev of their half.
 
-The boost code settles at 9 to 12, next to the code where h2 at the summer falls through zero, which the ctle_ac bench puts between codes 9 and 12 over the corners and both temperature ends. It then steps by one code either side while tracking. The tap stays between 1 and 8, so neither loop reaches a rail and model_assertions is met at every corner. Before the CTLE had its low-frequency shelf both codes ended at their rails (see the design failure notes on the boost and tap held at their rails and on the depth of the shelf).
+The boost code settled at 9 to 12, next to the code where h2 at the summer falls through zero, which the ctle_ac bench puts between codes 9 and 12 over the corners and both temperature ends. It then stepped by one code either side while tracking. The tap stays between 1 and 8, so neither loop reaches a rail and model_assertions is met at every corner. Before the CTLE had its low-frequency shelf both codes ended at their rails (see the design failure notes on the boost and tap held at their rails and on the depth of the shelf).
 
-In the sign-off run at commit 9001e1d, with the DAC curve measured by the characterisation and the loops compared by their means, the model bench gave the figures below.
+In the sign-off run at commit 9001e1d, with the DAC curve measured by the characterisation and wake_code_steps taken as the distance between the codes' means, the model bench gave the figures below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -303,8 +341,8 @@ In the sign-off run at commit 9001e1d, with the DAC curve measured by the charac
 | Fresh training at the second point | 11, 5, 23, 23 | 10, 2, 31, 30 | 12, 9, 16, 17 |
 | Means over the four updates to 50 µs after wake | 11.00, 4.42, 23.50, 23.50 | 9.25, 0.67, 30.75, 31.08 | 12.00, 8.50, 16.50, 16.50 |
 | Means over the fresh training's last four updates | 11.00, 4.25, 23.50, 23.50 | 9.50, 1.25, 30.75, 30.75 | 12.00, 8.50, 16.50, 16.50 |
-| wake_code_steps | 0.17 (tap) | 0.58 (tap) | 0.00 |
-| wake_code_snapshot_steps | 1 | 2 | 1 |
+| Distance of the means (then wake_code_steps) | 0.17 (tap) | 0.58 (tap) | 0.00 |
+| Distance of the single instants | 1 | 2 | 1 |
 | wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 |
 | margin_1e12_mv (estimate) | 78.25 | 102.85 | 56.37 |
 
@@ -312,13 +350,13 @@ The run before it, at c47220d, compared the codes at single instants and failed 
 
 ![training and wake at tt](plots/training_tt.png)
 
-The plot (`make plots`, from the tt run above) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the boost and tap moving by one step around their equilibrium after the step.
+The plot (`make plots`, from the tt run at 9001e1d) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops, and the boost and tap moving by one step around their equilibrium after the step.
 
 ## What the model leaves out
 
 - The slicers' clock-dependent input load and kickback. The benches hold the slicers in reset.
 - The slicers' own input noise, their aperture and metastability, and the dependence of the slicer delay on input size (it is measured with 50 mV at the input).
-- Offsets of the CTLE and summers, which a bench can put at the slicers with the offset plusargs.
+- Offsets of the CTLE and summers, which a bench puts at the slicers with the offset plusargs. The model bench draws them, and the logic bench sets them by case.
 - The shape of the tap term's transition, which is a step.
 - The transmitter's coupling capacitors, supply noise and crosstalk.
 - The deserialisers' exact word framing and latency.
