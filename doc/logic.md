@@ -274,4 +274,4 @@ An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed e
 
 A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
 
-`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 140 CPU seconds and the build about 70. The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one.
+`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 128 CPU seconds and the build 73 (user and system). The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one.
