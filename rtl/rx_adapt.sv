@@ -185,6 +185,9 @@ module rx_adapt #(
             retuned     <= period_last != ((period == '0) ? '0 : period - 12'd1)
                         || thresholds != {level_threshold, equaliser_threshold};
             decide      <= window_end;
+
+            // A window whose last word is constant or alternating is discarded too, so that a
+            // partner that stops just before the end of a window does not bias it.
             decide_bad  <= window_bad_next || pattern;
             if (restart) begin
                 remaining     <= period_last;
@@ -266,8 +269,6 @@ module rx_adapt #(
         end
     end
 
-    // A window whose last word is constant or alternating is discarded too, so that a partner
-    // that stops just before the end of a window does not bias it.
     assign walking     = !lost && walked < depth;
     assign loop_enable = {boost_enable && !silent && !boost_wait, tap_enable && !silent,
                           {2{level_enable && (!silent || walking)}}};

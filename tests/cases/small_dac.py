@@ -6,8 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from mesorx import parameters  # noqa: E402
-from model_point import point  # noqa: E402
+from mesorx import parameters
+from model_point import point
 
 # The synthetic point's one level is 100 mV. At 12 % of the point's DAC, code 63 reaches 105 mV, so
 # dLev alone can reach the one level but not on top of the calibration code of a slicer whose
