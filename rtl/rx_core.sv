@@ -91,6 +91,7 @@ module rx_core (
     logic              level_ramping;
     logic              equaliser_ramping;
     logic              discarded;
+    logic              signal_lost;
     logic [3:0]        pinned;
 
     logic              prbs_lock;
@@ -167,6 +168,7 @@ module rx_core (
         .cal_fail                  (cal_fail),
         .alarm_set                 (alarm_set),
         .discarded                 (discarded),
+        .signal_lost               (signal_lost),
         .cal_de                    (cal_de),
         .cal_do                    (cal_do),
         .cal_ee                    (cal_ee),
@@ -263,6 +265,7 @@ module rx_core (
         .level_ramping       (level_ramping),
         .equaliser_ramping   (equaliser_ramping),
         .discarded           (discarded),
+        .lost                (signal_lost),
         .pinned              (pinned)
     );
 
@@ -306,6 +309,8 @@ module rx_core (
                         tracking ? pinned : 4'b0000};
 
     // lane controls
+    // The tap is driven to 0 while calibration runs, because the other half's decisions are then
+    // nearly constant and a trained tap would be trimmed into the data slicers.
     always_ff @(posedge clk_core or negedge core_rst_n) begin
         if (!core_rst_n) begin
             {rs, cs, rd, peak} <= boost_banks(BOOST_RESET);
@@ -316,7 +321,7 @@ module rx_core (
             trim_eo            <= '0;
         end else if (code_enable) begin
             {rs, cs, rd, peak} <= boost_banks(boost);
-            tap                <= {tap_code < 0, tap_code < 0 ? 5'(-tap_code) : tap_code[4:0]};
+            tap                <= calibration_run ? 6'd0 : {tap_code < 0, tap_code < 0 ? 5'(-tap_code) : tap_code[4:0]};
             trim_de            <= sign_magnitude(cal_de);
             trim_do            <= sign_magnitude(cal_do);
             trim_ee            <= sign_magnitude(error_even);
