@@ -11,10 +11,13 @@ BOOST_TABLE := build/rtl/boost_table.svh
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
+LAYOUTS := ctle_stage1 ctle_stage2
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist models lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
+.PHONY: all netlist models gds layout lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
-all: netlist models
+all: netlist models gds
 
 netlist: $(NETLISTS)
 
@@ -29,6 +32,23 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ || { echo "xschem gave no complete netlist for $*"; exit 1; }
+
+# each drawn stage is built by its script in a folder of its own. Magic loads a cell that is
+# already on disk in place of a new one, so the folder is emptied first; it reports an error in a
+# script only in its log and stops there, so the GDS must exist afterwards.
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf $@ build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl >../$*.log 2>&1
+	@! grep -i 'error' build/layout/$*.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# DRC, LVS and extraction of both stages by signoff, and the picture of the layout
+layout: netlist gds
+	signoff run signoff/ctle.toml --only drc,lvs,pex
+	klayout -zz -r layout/plot.py -rd out=doc/plots/ctle_layout.png
 
 lane: netlist models
 	signoff sim signoff/mesorx.toml lane --corner $(CORNER)

@@ -651,7 +651,6 @@ wire m2 0.4 -19.2 $yinv [px xmppk0.e] $yinv
 set ytop [expr {$yvdd + 1.2}]
 ring -20.6 -0.4 20.6 $ytop
 
-puts "LEVELS yt $yt yp $yp yh2 $yh2 yk0 $yk0 yw0 $yw0 ymid $ymid yva $yva yvb $yvb yw1 $yw1 yk1 $yk1 yx1 $yx1 yh3 $yh3 yl $yl yvdd $yvdd ya $ya ym $ym yred $yred"
 
 # ties from tap rings to their supply: a contact row on the ring line, via1 to the bar beside it
 proc tie {x y ybar} {
@@ -740,5 +739,5 @@ pinlabel vss m1 -20.6 [expr {$yt}] 9
 select top cell
 save ctle_stage2
 writeall force
-gds write ctle_stage2
+gds write ../ctle_stage2.gds
 quit -noprompt
