@@ -186,6 +186,16 @@ proc cap {name x y w l} {
     set pin($name.area) [list [expr {$x - $w / 2.0 - 0.2}] [expr {$y - $l / 2.0 - 0.2}] [expr {$x + $w / 2.0 + 1.66}] [expr {$y + $l / 2.0 + 0.2}]]
 }
 
+# a tie from a tap ring to its supply: a contact on the ring line and via1 to the bar beside it
+proc tie {x y ybar} {
+    via mcon $x $y
+    via via1 $x $y
+    wire m2 0.32 $x $y $x $ybar
+}
+
+# an li bridge between stacked rings
+proc bridge {x ya yb} { rect li [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
+
 # centre of a pin
 proc px {p} { global pin ; return [expr {([lindex $pin($p) 0] + [lindex $pin($p) 2]) / 2.0}] }
 proc py {p} { global pin ; return [expr {([lindex $pin($p) 1] + [lindex $pin($p) 3]) / 2.0}] }
@@ -652,14 +662,6 @@ set ytop [expr {$yvdd + 1.2}]
 ring -20.6 -0.4 20.6 $ytop
 
 
-# ties from tap rings to their supply: a contact row on the ring line, via1 to the bar beside it
-proc tie {x y ybar} {
-    via mcon $x $y
-    via via1 $x $y
-    wire m2 0.32 $x $y $x $ybar
-}
-# li bridges between stacked rings of one column
-proc bridge {x ya yb} { rect li [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
 
 foreach s {-1 1} n {n p} {
     foreach c [list xx xb] {
