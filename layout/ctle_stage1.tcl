@@ -5,6 +5,7 @@ set bias_w 5
 set pair_w 5 ; set pair_l 0.15 ; set pair_nf 4
 set load_w 5 ; set load_l 0.15
 set follow_w 5 ; set follow_l 0.15 ; set follow_nf 2
+set load_nf 2
 set bank_h 20.0
 
 # drawing, in um
@@ -237,6 +238,104 @@ foreach x [list -$xs -$xo -$xi $xi $xo $xs] {
 set gt [lindex $pin(xmb.gy) 3]
 rect m1 -0.3 [expr {$gt - 0.115}] 0.3 [expr {$gt + 0.115}]
 via via1h [px xmb.o] $gt
+
+# input pair: XMIP in two halves at the ends, XMIN whole in the middle, lvt dummies outside
+set ppitch [expr {max($pair_l + 0.29, 0.48)}]
+set yp [expr {$bias_top + 0.5 + $bank_h + 0.785 + $pair_w / 2.0 + 1.0}]
+set xa [expr {$pair_nf * $ppitch / 2.0 * 2 + 1.0 + $pair_nf * $ppitch / 2.0}]
+set xdp [expr {$xa + $pair_nf * $ppitch / 2.0 + 1.0 + ($pair_l + 0.29) / 2.0}]
+mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l $pair_nf 0 left 0.5
+mos xpr nfet_01v8_lvt $xa $yp $pair_w $pair_l $pair_nf 0 right 0.5
+mos xpn nfet_01v8_lvt 0 $yp $pair_w $pair_l [expr {2 * $pair_nf}] 0 both 0.5
+dummy xpdl nfet_01v8_lvt -$xdp $yp $pair_w $pair_l
+dummy xpdr nfet_01v8_lvt $xdp $yp $pair_w $pair_l
+set pair_ring [expr {$xdp + ($pair_l + 0.29) / 2.0 + 0.57}]
+set pair_ry [expr {$pair_w / 2.0 + 0.785}]
+ring -$pair_ring [expr {$yp - $pair_ry}] $pair_ring [expr {$yp + $pair_ry}]
+foreach s {-1 1} {
+    rect m1 [expr {$s * ($xdp + 0.3)}] [expr {$yp - 0.3}] [expr {$s * $pair_ring}] [expr {$yp + 0.3}]
+}
+
+# followers over the pair and loads over them, each a mirrored pair with dummies outside: XMSN
+# and XMLN on the left with outn, XMSP and XMLP on the right with outp. The followers' gates face
+# the axis, where the outputs come up; the loads' gates face outward, to the RD strings.
+set fpitch [expr {max($follow_l + 0.29, 0.48)}]
+set yf [expr {$yp + $pair_ry + 2.4 + 0.785 + $follow_w / 2.0}]
+set xf [expr {$follow_nf * $fpitch + 1.0}]
+set xfd [expr {$xf + 2 * $fpitch + 1.0 + ($follow_l + 0.29) / 2.0}]
+mos xsn nfet_01v8 -$xf $yf $follow_w $follow_l [expr {2 * $follow_nf}] 0 right
+mos xsp nfet_01v8 $xf $yf $follow_w $follow_l [expr {2 * $follow_nf}] 0 left
+dummy xsdl nfet_01v8 -$xfd $yf $follow_w $follow_l
+dummy xsdr nfet_01v8 $xfd $yf $follow_w $follow_l
+set follow_ring [expr {$xfd + ($follow_l + 0.29) / 2.0 + 0.57}]
+set follow_ry [expr {$follow_w / 2.0 + 0.785}]
+ring -$follow_ring [expr {$yf - $follow_ry}] $follow_ring [expr {$yf + $follow_ry}]
+foreach s {-1 1} {
+    rect m1 [expr {$s * ($xfd + 0.3)}] [expr {$yf - 0.3}] [expr {$s * $follow_ring}] [expr {$yf + 0.3}]
+}
+set xout [lindex $pin(xsp.g) 0]
+set lpitch [expr {max($load_l + 0.29, 0.48)}]
+set yl [expr {$yf + $follow_ry + 2.4 + 0.83 + $load_w / 2.0}]
+set xl [expr {$xout + $load_nf * $lpitch / 2.0}]
+set xld [expr {$xl + $lpitch + 1.0 + ($load_l + 0.29) / 2.0}]
+mos xln pfet_01v8 -$xl $yl $load_w $load_l $load_nf 0 left
+mos xlp pfet_01v8 $xl $yl $load_w $load_l $load_nf 0 right
+dummy xldl pfet_01v8 -$xld $yl $load_w $load_l
+dummy xldr pfet_01v8 $xld $yl $load_w $load_l
+set load_ring [expr {$xld + ($load_l + 0.29) / 2.0 + 0.57}]
+set load_ry [expr {$load_w / 2.0 + 0.83}]
+ring -$load_ring [expr {$yl - $load_ry}] $load_ring [expr {$yl + $load_ry}] n
+foreach s {-1 1} {
+    rect m1 [expr {$s * ($xld + 0.3)}] [expr {$yl - 0.3}] [expr {$s * $load_ring}] [expr {$yl + 0.3}]
+}
+
+# outputs: outp straight up the axis side from XMIN to its follower's gate, outn from both XMIP
+# halves along the channel to its own; each then up to its load's drain in m3
+set yc1 [expr {$yp + $pair_ry + 1.2}]
+foreach d {xpl xpr} { via via2 [px $d.o] [py $d.o] ; wire m3 0.4 [px $d.o] [py $d.o] [px $d.o] $yc1 }
+wire m3 0.4 [px xpl.o] $yc1 [px xpr.o] $yc1
+foreach s {-1 1} d {xsn xsp} g {gr g} l {xln xlp} {
+    set gx [lindex $pin($d.$g) 0]
+    set gy [lindex $pin($d.$g) 1]
+    via via1 $gx $gy
+    if {$s < 0} {
+        wire m2 0.32 $gx $gy $gx $yc1
+        via via2 $gx $yc1
+        wire m3 0.4 $gx $yc1 $gx [py $l.e]
+    } else {
+        wire m2 0.4 $gx [expr {[lindex $pin(xpn.o) 1] + 0.2}] $gx $gy
+        via via2 $gx [expr {$yc1 + 0.8}]
+        wire m3 0.4 $gx [expr {$yc1 + 0.8}] $gx [py $l.e]
+    }
+    via via2 $gx [py $l.e]
+}
+
+
+# follower sources out to either side, load gates in from them
+set xrd [expr {$follow_ring + 1.2}]
+foreach s {-1 1} d {xsn xsp} l {xln xlp} g {g gr} {
+    wire m2 0.4 [px $d.e] [py $d.e] [expr {$s * $xrd}] [py $d.e]
+    set gx [lindex $pin($l.$g) 0]
+    via via1 $gx $yl
+    wire m2 0.4 $gx $yl [expr {$s * $xrd}] $yl
+}
+
+# vdd: the loads' sources to a rail over them, the followers' drains to a bar under the loads and
+# up beside them in m3
+set yvdd [expr {$yl + $load_ry + 1.0}]
+wire m2 1.0 -$xrd $yvdd $xrd $yvdd
+foreach d {xln xlp} { wire m2 0.4 [px $d.o] [py $d.o] [px $d.o] $yvdd }
+foreach x [list [expr {0.6 - $load_ring}] [expr {$load_ring - 0.6}]] { via via1 $x [expr {$yl + $load_ry}] ; wire m2 0.32 $x [expr {$yl + $load_ry}] $x $yvdd }
+set yfv [py xsn.o]
+wire m2 0.4 -$follow_ring $yfv $follow_ring $yfv
+foreach x [list -$follow_ring $follow_ring] {
+    via via2 $x $yfv
+    wire m3 0.4 $x $yfv $x $yvdd
+    via via2 $x $yvdd
+}
+
+select top cell
+property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_ry + 0.3}]] [um [expr {$pair_ring - 0.4}]] [um [expr {$yp + $pair_ry - 0.3}]]"
 
 select top cell
 save ctle_stage1
