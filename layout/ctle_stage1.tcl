@@ -22,6 +22,9 @@ proc wire {layer width args} {
     }
 }
 proc via {cut x y} {
+    # cuts on the 0.01 um grid, where Magic keeps contacts whole
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
     switch $cut {
         mcon {
             rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -49,6 +52,16 @@ proc via {cut x y} {
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
         m1m3 { via via1 $x $y ; via via2 $x $y }
+        via2x {
+            rect m2 [expr {$x - 0.385}] [expr {$y - 0.385}] [expr {$x + 0.385}] [expr {$y + 0.385}]
+            rect m3 [expr {$x - 0.365}] [expr {$y - 0.365}] [expr {$x + 0.365}] [expr {$y + 0.365}]
+            rect via2 [expr {$x - 0.34}] [expr {$y - 0.34}] [expr {$x + 0.34}] [expr {$y + 0.34}]
+        }
+        via3x {
+            rect m3 [expr {$x - 0.39}] [expr {$y - 0.39}] [expr {$x + 0.39}] [expr {$y + 0.39}]
+            rect m4 [expr {$x - 0.365}] [expr {$y - 0.365}] [expr {$x + 0.365}] [expr {$y + 0.365}]
+            rect via3 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+        }
     }
 }
 proc device {name cell x y args} {
@@ -187,9 +200,9 @@ proc tie {x y ybar} {
 # an li bridge between stacked rings
 proc bridge {x ya yb} { rect li [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
 
-# centre of a pin
-proc px {p} { global pin ; return [expr {([lindex $pin($p) 0] + [lindex $pin($p) 2]) / 2.0}] }
-proc py {p} { global pin ; return [expr {([lindex $pin($p) 1] + [lindex $pin($p) 3]) / 2.0}] }
+# centre of a pin, on the 0.01 um grid
+proc px {p} { global pin ; return [expr {round(([lindex $pin($p) 0] + [lindex $pin($p) 2]) * 50) / 100.0}] }
+proc py {p} { global pin ; return [expr {round(([lindex $pin($p) 1] + [lindex $pin($p) 3]) * 50) / 100.0}] }
 
 # a port label on a patch of the given metal at x y
 proc pinlabel {name layer x y n} {
@@ -304,8 +317,8 @@ foreach s {-1 1} d {xsn xsp} g {gr g} l {xln xlp} {
         wire m3 0.4 $gx $yc1 $gx [py $l.e]
     } else {
         wire m2 0.4 $gx [expr {[lindex $pin(xpn.o) 1] + 0.2}] $gx $gy
-        via via2 $gx [expr {$yc1 + 0.8}]
-        wire m3 0.4 $gx [expr {$yc1 + 0.8}] $gx [py $l.e]
+        via via2 $gx [expr {$yc1 + 0.9}]
+        wire m3 0.4 $gx [expr {$yc1 + 0.9}] $gx [py $l.e]
     }
     via via2 $gx [py $l.e]
 }

@@ -31,6 +31,9 @@ proc wire {layer width args} {
     }
 }
 proc via {cut x y} {
+    # cuts on the 0.01 um grid, where Magic keeps contacts whole
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
     switch $cut {
         mcon {
             rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -58,6 +61,16 @@ proc via {cut x y} {
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
         m1m3 { via via1 $x $y ; via via2 $x $y }
+        via2x {
+            rect m2 [expr {$x - 0.385}] [expr {$y - 0.385}] [expr {$x + 0.385}] [expr {$y + 0.385}]
+            rect m3 [expr {$x - 0.365}] [expr {$y - 0.365}] [expr {$x + 0.365}] [expr {$y + 0.365}]
+            rect via2 [expr {$x - 0.34}] [expr {$y - 0.34}] [expr {$x + 0.34}] [expr {$y + 0.34}]
+        }
+        via3x {
+            rect m3 [expr {$x - 0.39}] [expr {$y - 0.39}] [expr {$x + 0.39}] [expr {$y + 0.39}]
+            rect m4 [expr {$x - 0.365}] [expr {$y - 0.365}] [expr {$x + 0.365}] [expr {$y + 0.365}]
+            rect via3 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+        }
     }
 }
 proc device {name cell x y args} {
@@ -196,9 +209,9 @@ proc tie {x y ybar} {
 # an li bridge between stacked rings
 proc bridge {x ya yb} { rect li [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
 
-# centre of a pin
-proc px {p} { global pin ; return [expr {([lindex $pin($p) 0] + [lindex $pin($p) 2]) / 2.0}] }
-proc py {p} { global pin ; return [expr {([lindex $pin($p) 1] + [lindex $pin($p) 3]) / 2.0}] }
+# centre of a pin, on the 0.01 um grid
+proc px {p} { global pin ; return [expr {round(([lindex $pin($p) 0] + [lindex $pin($p) 2]) * 50) / 100.0}] }
+proc py {p} { global pin ; return [expr {round(([lindex $pin($p) 1] + [lindex $pin($p) 3]) * 50) / 100.0}] }
 
 # a port label on a patch of the given metal at x y
 proc pinlabel {name layer x y n} {
@@ -251,9 +264,9 @@ set pair_pitch [expr {max($pair_l + 0.29, 0.48)}]
 set yp [expr {$yt + 13.4}]
 set xa [expr {2 * $pair_pitch + 1.0 + $pair_pitch}]
 set xdp [expr {$xa + $pair_pitch + 1.0 + ($pair_l + 0.29) / 2.0}]
-mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l 2 0 left 0.5
-mos xpr nfet_01v8_lvt $xa $yp $pair_w $pair_l 2 0 right 0.5
-mos xpn nfet_01v8_lvt 0 $yp $pair_w $pair_l 4 0 both 0.5
+mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l 2 0 left 0.8
+mos xpr nfet_01v8_lvt $xa $yp $pair_w $pair_l 2 0 right 0.8
+mos xpn nfet_01v8_lvt 0 $yp $pair_w $pair_l 4 0 both 0.8
 dummy xpdl nfet_01v8_lvt -$xdp $yp $pair_w $pair_l
 dummy xpdr nfet_01v8_lvt $xdp $yp $pair_w $pair_l
 set pair_ring [expr {$xdp + ($pair_l + 0.29) / 2.0 + 0.57}]
@@ -307,16 +320,16 @@ wire m3 0.6 [lindex $pin(xcsp.area) 2] [expr {$yr - $cs_l / 2.0}] -6.8 [expr {$y
 wire m3 0.6 6.8 $yr [lindex $pin(xcsn.area) 0] $yr
 
 # output hub over the pair: outp on the lower bar, outn on the upper
-set yh1 [expr {$yp + 4.0}]
-set yh2 [expr {$yh1 + 0.7}]
+set yh1 [expr {$yp + 4.3}]
+set yh2 [expr {$yh1 + 1.2}]
 set hub 14.0
-wire m2 0.5 -$hub $yh1 $hub $yh1
-wire m2 0.5 -$hub $yh2 $hub $yh2
+wire m2 0.8 -$hub $yh1 $hub $yh1
+wire m2 0.8 -$hub $yh2 $hub $yh2
 wire m2 0.6 0 [expr {[lindex $pin(xpn.o) 3] - 0.2}] 0 $yh1
 foreach x [list -$xa $xa] {
-    via via2 $x [py xpl.o]
-    wire m3 0.4 $x [py xpl.o] $x $yh2
-    via via2 $x $yh2
+    via via2x $x [py xpl.o]
+    wire m3 0.6 $x [py xpl.o] $x $yh2
+    via via2x $x $yh2
 }
 
 # peaking branches, bit 0 above the lower hub and bit 1 turned over under the upper one; per side
@@ -327,15 +340,13 @@ set colw [expr {[lindex $ktail_nf 1] * $kpitch / 2.0 + 0.57}]
 set xx [expr {$gap + $colw}]
 set xb [expr {$gap + 3 * $colw}]
 set hw0 [expr {[lindex $switch_w 1] / 2.0}]
-set y0 [expr {$yh2 + 0.25 + 0.7 + [lindex $cross_w 0] / 2.0}]
+set y0 [expr {$yh2 + 0.4 + 0.3 + 0.55 + [lindex $cross_w 0] / 2.0}]
 set yk0 [expr {$y0 + [lindex $cross_w 0] / 2.0 + 0.785 + 0.5 + 0.785 + $ktail_w / 2.0}]
 set yw0 [expr {$yk0 + $ktail_w / 2.0 + 0.785 + 0.5 + 0.785 + [lindex $switch_w 0] / 2.0}]
 set ymid [expr {$yw0 + [lindex $switch_w 0] / 2.0 + 2.6}]
 set yw1 [expr {$ymid + 2.6 + [lindex $switch_w 1] / 2.0}]
 set yk1 [expr {$yw1 + [lindex $switch_w 1] / 2.0 + 0.785 + 0.5 + 0.785 + $ktail_w / 2.0}]
 set yx1 [expr {$yk1 + $ktail_w / 2.0 + 0.785 + 0.5 + 0.785 + [lindex $cross_w 1] / 2.0}]
-set yh3 [expr {$yx1 + [lindex $cross_w 1] / 2.0 + 0.25 + 0.95}]
-set yh4 [expr {$yh3 + 0.7}]
 foreach s {-1 1} n {n p} outer {left right} inner {right left} {
     foreach b {0 1} ys [list [list $y0 $yk0 $yw0] [list $yx1 $yk1 $yw1]] wside [list $outer $inner] {
         lassign $ys yx yk yw
@@ -358,7 +369,7 @@ foreach s {-1 1} n {n p} outer {left right} inner {right left} {
 
 # peaking capacitor halves on the axis by their branch's cross node: in the lower one the bottom
 # plate takes the left node, in the upper one the right node
-foreach b {0 1} yb [list [expr {$yh2 + 1.7}] [expr {$ymid + 3.6}]] {
+foreach b {0 1} yb [list [expr {$yh2 + 1.8}] [expr {$ymid + 3.6}]] {
     lassign [lindex $peak_cap $b] cw cl
     set lo [expr {$yb + $cl / 2.0}]
     set hi [expr {$lo + $cl + 1.6}]
@@ -380,10 +391,10 @@ foreach b {0 1} yb [list [expr {$yh2 + 1.7}] [expr {$ymid + 3.6}]] {
 
 
 # drains to the hubs, the near bar by a jumper and the far one over it in m3; cross gates likewise
-set yh3 [expr {$yx1 + [lindex $cross_w 1] / 2.0 + 0.25 + 0.95}]
-set yh4 [expr {$yh3 + 0.7}]
-wire m2 0.5 -$hub $yh3 $hub $yh3
-wire m2 0.5 -$hub $yh4 $hub $yh4
+set yh3 [expr {$yx1 + [lindex $cross_w 1] / 2.0 + 0.55 + 0.3 + 0.4}]
+set yh4 [expr {$yh3 + 1.2}]
+wire m2 0.8 -$hub $yh3 $hub $yh3
+wire m2 0.8 -$hub $yh4 $hub $yh4
 foreach s {-1 1} n {n p} g {g gr} {
     foreach d [list xmx${n}0.e xmd${n}0.e xmx${n}1.o xmd${n}1.o] near [list $yh2 $yh2 $yh3 $yh3] far [list $yh1 $yh1 $yh4 $yh4] {
         if {$s < 0} {
@@ -404,8 +415,8 @@ foreach s {-1 1} n {n p} g {g gr} {
     via via1 $gx $yg
 }
 foreach x {-12.5 12.5} y0 [list $yh2 $yh1] y1 [list $yh3 $yh4] {
-    foreach y [list $y0 $y1] { via via2 $x $y ; via via3 $x $y }
-    wire m4 0.6 $x $y0 $x $y1
+    foreach y [list $y0 $y1] { via via2x $x $y ; via via3x $x $y }
+    wire m4 0.8 $x $y0 $x $y1
 }
 
 # switch gates to the control tracks between the bands, sources to the vss bars either side
@@ -445,9 +456,9 @@ foreach s {-1 1} n {n p} g {g gr} {
 set yl [expr {$yh4 + 0.55 + 4.49}]
 res xrln 1p41 -4.5 $yl $load_l
 res xrlp 1p41 4.5 $yl $load_l
-via via2 -4.5 [py xrln.b]
-wire m3 0.4 -4.5 [py xrln.b] -4.5 $yh3
-via via2 -4.5 $yh3
+via via2x -4.5 [py xrln.b]
+wire m3 0.6 -4.5 [py xrln.b] -4.5 $yh3
+via via2x -4.5 $yh3
 wire m2 0.6 4.5 [py xrlp.b] 4.5 $yh4
 set yvdd [expr {$yl + 4.49 + 0.8}]
 wire m2 1.2 -16.0 $yvdd 16.0 $yvdd
@@ -735,8 +746,8 @@ pinlabel outn m2 13.0 $yh2 4
 pinlabel ibias m3 $xib [expr {$ya + 2.0}] 5
 pinlabel peak0 m2 [expr {$tx - 0.3}] [lindex $track 0] 6
 pinlabel peak1 m2 [expr {$tx - 0.3}] [lindex $track 3] 7
-pinlabel vdd m4 $xvdd [expr {$yt}] 8
-pinlabel vss m1 -20.6 [expr {$yt}] 9
+pinlabel vdd m2 0 $yvdd 8
+pinlabel vss m2 0 [py xtpr.e] 9
 
 select top cell
 save ctle_stage2
