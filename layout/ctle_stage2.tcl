@@ -2,11 +2,11 @@
 set tail_w 12.5 ; set tail_l 0.5 ; set tail_nf 4
 set pair_w 5 ; set pair_l 0.15
 set rs_code 0p69 ; set rs_l 2.79
-set cs_w 3 ; set cs_l 3
+set cs_w 2.12 ; set cs_l 2.12
 set cross_l 0.25 ; set cross_w {1 1} ; set cross_nf {1 2}
 set ktail_w 5 ; set ktail_l 0.5 ; set ktail_nf {1 2}
 set switch_l 0.15 ; set switch_w {1 2}
-set peak_cap {{3 3} {3 3}}
+set peak_cap {{2.12 2.12} {3 3}}
 set load_l 3.69
 set sense_l 39.2 ; set foot_l 30.8 ; set red_l 43.2
 set amp_w 7 ; set amp_l 0.35 ; set amp_nf 4
