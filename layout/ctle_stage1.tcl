@@ -6,7 +6,13 @@ set pair_w 5 ; set pair_l 0.15 ; set pair_nf 4
 set load_w 5 ; set load_l 0.15
 set follow_w 5 ; set follow_l 0.15 ; set follow_nf 2
 set load_nf 2
-set bank_h 20.0
+set rs_floor {0p69 1.07}
+set rs_seg {{5p73 1.40} {2p85 1.41} {1p41 1.44} {0p69 1.48}}
+set rs_switch_w 6 ; set rs_switch_nf {8 4 2 1}
+set inv_l 0.15 ; set invn_w 0.5 ; set invp_w 1
+set clf_w 15.56 ; set clf_l 15.56
+set cs_w 7 ; set cs_l 7 ; set cs_switch_w 4
+set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w 2
 
 # drawing, in um
 proc um {v} { return [expr {int(round($v * 200.0))}] }
@@ -50,6 +56,11 @@ proc via {cut x y} {
             rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
             rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        via3h {
+            rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+            rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
         m1m3 { via via1 $x $y ; via via2 $x $y }
         via2x {
@@ -178,6 +189,8 @@ proc res {name code x y l {nx 1}} {
             set pin($name.$t[expr {$nx > 1 ? $k : ""}]) [list [expr {$sx - $hw}] [expr {min($py0, $py1)}] [expr {$sx + $hw}] [expr {max($py0, $py1)}]]
         }
     }
+    set rx [expr {($nx - 1) * ($w + 0.48) / 2.0 + $w / 2.0 + 0.565}]
+    set pin($name.ring) [list [expr {$x - $rx}] [expr {$y - $reach - 2.725}] [expr {$x + $rx}] [expr {$y + $reach + 2.725}]]
 }
 
 # a MIM capacitor whose plate is centred at x y; its top plate is pin t and the metal4 strip
@@ -205,8 +218,8 @@ proc px {p} { global pin ; return [expr {round(([lindex $pin($p) 0] + [lindex $p
 proc py {p} { global pin ; return [expr {round(([lindex $pin($p) 1] + [lindex $pin($p) 3]) * 50) / 100.0}] }
 
 # a port label on a patch of the given metal at x y
-proc pinlabel {name layer x y n} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+proc pinlabel {name layer x y n {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name FreeSans 0 0 0 0 c $layer
     port make $n
@@ -254,7 +267,9 @@ via via1h [px xmb.o] $gt
 
 # input pair: XMIP in two halves at the ends, XMIN whole in the middle, lvt dummies outside
 set ppitch [expr {max($pair_l + 0.29, 0.48)}]
-set yp [expr {$bias_top + 0.5 + $bank_h + 0.785 + $pair_w / 2.0 + 1.0}]
+set ysn [expr {[lindex $pin(xtpr.o) 3] + 0.5}]
+set ysp [expr {$ysn + 1.0}]
+set yp [expr {$ysp + 0.3 + 0.3 + 0.65 + $pair_w / 2.0}]
 set xa [expr {$pair_nf * $ppitch / 2.0 * 2 + 1.0 + $pair_nf * $ppitch / 2.0}]
 set xdp [expr {$xa + $pair_nf * $ppitch / 2.0 + 1.0 + ($pair_l + 0.29) / 2.0}]
 mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l $pair_nf 0 left 0.5
@@ -347,8 +362,368 @@ foreach x [list -$follow_ring $follow_ring] {
     via via2 $x $yvdd
 }
 
+
+# RS bank under the bias row: per side the floor resistor and four segments, each a resistor over
+# its switch, mirrored about rscentre on the axis. In each unit the resistor's lower pad and the
+# switch's upper bar take the outer node, and a riser on the unit's inner edge takes the inner node
+# from the resistor's upper pad and the switch's lower bar; the next unit's outer node meets it.
+set rsw [expr {$rs_switch_w / 2.0 + 0.785}]
+set yrt [expr {$yb0 - 0.785 - 0.6}]
+set ysw [expr {$yrt - 2 * ((1.48 - 0.16) / 2.0 + 2.725) - 0.5 - $rsw}]
+set units [list [list floor $rs_floor 0] [list 0 [lindex $rs_seg 0] [lindex $rs_switch_nf 0]] [list 1 [lindex $rs_seg 1] [lindex $rs_switch_nf 1]] [list 2 [lindex $rs_seg 2] [lindex $rs_switch_nf 2]] [list 3 [lindex $rs_seg 3] [lindex $rs_switch_nf 3]]]
+set edge 0.5
+set unitx {}
+foreach u [lreverse $units] {
+    lassign $u k res nf
+    lassign $res code l
+    set rw [expr {[dict get {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} $code] / 2.0 + 0.565}]
+    set sw [expr {$nf > 0 ? $nf * max(0.15 + 0.29, $nf > 1 ? 0.48 : 0.44) / 2.0 + 0.57 : 0}]
+    set half [expr {max($rw, $sw)}]
+    set x [expr {$edge + 1.0 + $half}]
+    lappend unitx [list $k $code $l $nf $x $half]
+    set edge [expr {$x + $half}]
+}
+set yrs {}
+foreach s {-1 1} n {p n} side {left right} {
+    foreach u $unitx {
+        lassign $u k code l nf x half
+        set xc [expr {$s * $x}]
+        set reach [expr {($l - 0.16) / 2.0}]
+        set yr [expr {$yrt - $reach - 2.725}]
+        res xrs$k$n $code $xc $yr $l
+        if {$nf > 0} {
+            mos xmrs$k$n nfet_01v8 $xc $ysw $rs_switch_w 0.15 $nf 1 [expr {$s < 0 ? "left" : "right"}]
+            wire m2 0.4 $xc [py xrs$k$n.b] $xc [py xmrs$k$n.o]
+        }
+    }
+}
+
+
+# RS units joined: each riser in the gap on a unit's inner side, the centre riser on the axis
+set xsrc [expr {[lindex [lindex $unitx end] 4] + [lindex [lindex $unitx end] 5] + 0.7}]
+foreach s {-1 1} n {p n} {
+    set outer ""
+    foreach u [lreverse $unitx] {
+        lassign $u k code l nf x half
+        set xc [expr {$s * $x}]
+        set xin [expr {$k eq "3" ? 0 : $s * ($x - $half - 0.5)}]
+        if {$k eq "floor"} {
+            wire m2 0.4 $xc [py xrs$k$n.b] [expr {$s * $xsrc}] [py xrs$k$n.b]
+            set ylow [py xmrs0$n.o]
+        } else {
+            set ym [py xmrs$k$n.o]
+            wire m2 0.4 $xc $ym $outer $ym
+            via via2 $outer $ym
+            wire m2 0.4 [px xmrs$k$n.e] [py xmrs$k$n.e] $xin [py xmrs$k$n.e]
+            via via2 $xin [py xmrs$k$n.e]
+            set ylow [py xmrs$k$n.e]
+        }
+        wire m2 0.4 $xc [py xrs$k$n.a] $xin [py xrs$k$n.a]
+        via via2 $xin [py xrs$k$n.a]
+        wire m3 0.4 $xin [py xrs$k$n.a] $xin $ylow
+        set outer $xin
+    }
+}
+
+# switch gates down to one track a segment under the row, driven by the complements under them
+set ytr {}
+foreach k {0 1 2 3} { lappend ytr [expr {$ysw - $rsw - 0.7 - $k * 0.8}] }
+foreach k {0 1 2 3} {
+    foreach n {p n} g {g gr} {
+        lassign $pin(xmrs$k$n.$g) gx gy0
+        wire m1 0.14 $gx $gy0 $gx [lindex $ytr $k]
+        via m1m3 $gx [lindex $ytr $k]
+    }
+    wire m3 0.4 [lindex $pin(xmrs${k}p.g) 0] [lindex $ytr $k] [lindex $pin(xmrs${k}n.gr) 0] [lindex $ytr $k]
+}
+
+
+# sources between the bias row and the pair: sourcen on the axis to the inner tails, sourcep from
+# both XMIP halves to the outer tails, each on to its end of the RS bank
+set yo [py xtnr.o]
+set ye [expr {[lindex $pin(xpn.e) 1] + 0.2}]
+set xsa [expr {$xa + 0.3}]
+wire m2 0.6 0 $ye 0 $ysn
+wire m2 0.6 -$xi $yo -$xi $ysn $xi $ysn $xi $yo
+wire m2 0.6 -$xsa $ye -$xsa $ysp -$xsrc $ysp
+wire m2 0.6 -$xo $ysp -$xo $yo
+wire m2 0.6 $xsa $ye $xsa $ysp $xo $ysp $xo $yo
+foreach x [list -$xsa $xsa] { via via2 $x $ysp }
+wire m3 0.4 -$xsa $ysp $xsa $ysp
+via via2 $xi $ysn
+wire m3 0.4 $xi $ysn $xsrc $ysn
+via via2 $xsrc $ysn
+via via2 -$xsrc $ysp
+foreach s {-1 1} n {p n} y [list $ysp $ysn] {
+    via via2 [expr {$s * $xsrc}] [py xrsfloor$n.b]
+}
+
+
+# RS switch complements under their tracks, pmos over nmos, each output up to its track in m4
+set yvi [expr {[lindex $ytr 3] - 0.9}]
+set yip [expr {$yvi - 0.15 - 0.2 - $invp_w}]
+set yin [expr {$yip - $invp_w / 2.0 - 0.83 - 0.8 - 0.785 - $invn_w / 2.0}]
+foreach k {0 1 2 3} x {-4.5 4.5 -1.5 1.5} {
+    mos xmprs$k pfet_01v8 $x $yip $invp_w $inv_l 1 1 left
+    mos xmnrs$k nfet_01v8 $x $yin $invn_w $inv_l 1 1 left
+    wire m2 0.4 $x [py xmnrs$k.o] $x [py xmprs$k.e]
+    lassign $pin(xmnrs$k.g) gx gy0 gx gy1
+    wire m1 0.14 $gx $gy1 $gx [lindex $pin(xmprs$k.g) 1]
+    via via2 $x [py xmprs$k.e] ; via via3 $x [py xmprs$k.e]
+    wire m4 0.4 $x [py xmprs$k.e] $x [lindex $ytr $k]
+    via via3h $x [lindex $ytr $k]
+}
+rect nwell -5.6 [expr {$yip - 1.6}] 5.6 [expr {$yip + 1.6}]
+wire m2 0.4 -5.6 [py xmprs0.o] 5.6 [py xmprs0.o]
+set yvs [py xmnrs0.e]
+wire m2 0.4 -5.6 $yvs 5.6 $yvs
+
+# CLF halves under the complements: the left one's bottom plate on rsp0, the right one's on rsn0,
+# each top plate over to the other side's riser, one in m4 and one in m3
+set xrl [expr {[lindex [lindex $unitx end] 4] - [lindex [lindex $unitx end] 5] - 0.5}]
+set ycl1 [expr {$yvs - 1.0}]
+set ycl2 [expr {$ycl1 - 0.8}]
+set ycf [expr {$ycl2 - 0.2 - 1.34 - 0.2 - $clf_l / 2.0}]
+set xcl [expr {-($clf_w + 1.86 + 1.34) / 2.0 - 0.73}]
+set xcr [expr {$xcl + $clf_w + 1.86 + 1.34 + 0.2}]
+cap xclfn $xcl $ycf $clf_w $clf_l
+cap xclfp $xcr $ycf $clf_w $clf_l
+wire m3 0.4 -$xrl [py xrsfloorp.a] -$xrl $ycf [lindex $pin(xclfn.area) 0] $ycf
+wire m3 0.4 $xrl [py xrsfloorn.a] $xrl $ycf [lindex $pin(xclfp.area) 2] $ycf
+wire m4 0.4 [px xclfn.t] [py xclfn.t] [px xclfn.t] $ycl1 $xrl $ycl1
+via via3 $xrl $ycl1
+wire m4 0.4 [px xclfp.t] [py xclfp.t] [px xclfp.t] $ycl2
+via via3 [px xclfp.t] $ycl2
+wire m3 0.4 [px xclfp.t] $ycl2 -$xrl $ycl2
+
+
+# CS bank under the CLF halves: each column a sourcep capacitor over a sourcen one, bottom plates
+# towards the switch beside them; cs1's switch, twice the width, serves the two columns either
+# side of it. sourcep comes in over the bank in m4 and sourcen under it.
+set ycr1 [expr {$ycf - $clf_l / 2.0 - 1.1}]
+set ycp [expr {$ycr1 - 0.9 - $cs_l / 2.0}]
+set ycn [expr {$ycp - $cs_l - 1.6}]
+set ycs [expr {($ycp + $ycn) / 2.0}]
+set ycr2 [expr {$ycn - $cs_l / 2.0 - 0.9}]
+set pitch_c [expr {$cs_w + 1.86 + 0.3 + 1.58 + 1.34 + 0.2}]
+set xc0 [expr {-1.5 * $pitch_c + 0.2 + $cs_w / 2.0}]
+foreach c {0 1 2} {
+    set x [expr {$xc0 + $c * $pitch_c}]
+    cap xcsp$c $x $ycp $cs_w $cs_l
+    cap xcsn$c $x $ycn $cs_w $cs_l
+    wire m4 0.6 [px xcsp$c.t] [py xcsp$c.t] [px xcsp$c.t] $ycr1
+    wire m4 0.6 [px xcsn$c.t] [py xcsn$c.t] [px xcsn$c.t] $ycr2
+}
+foreach k {0 1} c {0 1} nf {1 2} {
+    set x [expr {[lindex $pin(xcsp$c.area) 2] + 0.3 + $nf * 0.22 + 0.57}]
+    mos xmcs$k nfet_01v8 $x $ycs $cs_switch_w 0.15 $nf 1 right
+    foreach p [list xcsp$c xcsn$c] bar [list xmcs$k.o xmcs$k.e] {
+        via via2 [px $bar] [py $bar]
+        wire m3 0.4 [lindex $pin($p.area) 2] [py $bar] [px $bar] [py $bar]
+    }
+}
+foreach p {xcsp2 xcsn2} bar {xmcs1.o xmcs1.e} {
+    wire m3 0.4 [px $bar] [py $bar] [lindex $pin($p.area) 0] [py $bar]
+}
+wire m4 0.8 -$xsrc $ycr1 [px xcsp2.t] $ycr1
+wire m4 0.8 [px xcsn0.t] $ycr2 $xsrc $ycr2
+foreach x [list -$xsrc $xsrc] y [list $ycr1 $ycr2] { via via3x $x $y }
+wire m3 0.6 -$xsrc $ysp -$xsrc $ycr1
+wire m3 0.6 $xsrc $ysn $xsrc $ycr2
+
+
+# RD strings either side of the followers and loads: each switched segment a resistor over its
+# transmission gate, nmos inside and pmos outside; the middle node takes the inner end and a riser
+# in the gap outside the unit takes the outer end, as in the RS bank; the fixed resistor, last,
+# returns the load gate in m3 over the string
+set yfb [py xsn.e]
+set ytg [expr {$yfb - 0.35 - 0.15 - $rd_switch_w / 2.0}]
+set tgw [expr {0.44 / 2.0 + 0.57}]
+set rdx {}
+set edge [expr {$pair_ring + 0.6}]
+foreach k {0 1 2} {
+    set xn [expr {$edge + $tgw}]
+    set xp [expr {$xn + 2 * $tgw + 0.6}]
+    lappend rdx [list $xn $xp [expr {($xn + $xp) / 2.0}] [expr {$xp + $tgw + 0.6}]]
+    set edge [expr {$xp + $tgw + 1.2}]
+}
+foreach s {-1 1} n {n p} inner {right left} outer {left right} {
+    foreach k {0 1 2} {
+        lassign [lindex $rdx $k] xn xp xr xg
+        lassign [expr {$k < 2 ? [lindex $rd_seg $k] : $rd_fixed}] code l
+        set reach [expr {($l - 0.16) / 2.0}]
+        set xr [expr {$k < 2 ? $s * $xr : $s * $xn}]
+        res xrd$k$n $code $xr [expr {$ytg + $rd_switch_w / 2.0 + 0.83 + 0.8 + $reach + 2.725}] $l
+        if {$k < 2} {
+            mos xmrd$k$n nfet_01v8 [expr {$s * $xn}] $ytg $rd_switch_w 0.15 1 1 $inner
+            mos xmpd$k$n pfet_01v8 [expr {$s * $xp}] $ytg $rd_switch_w 0.15 1 1 $outer
+            wire m2 0.4 [px xmrd$k$n.o] $yfb [px xmpd$k$n.o] $yfb
+            if {$k > 0} { wire m2 0.4 [px xmrd$k$n.o] $yfb [expr {$s * [lindex [lindex $rdx [expr {$k - 1}]] 3]}] $yfb }
+            wire m2 0.4 $xr $yfb $xr [py xrd$k$n.b]
+            set xrise [expr {$s * $xg}]
+            foreach d [list xmrd$k$n xmpd$k$n] {
+                via via2 [px $d.e] [py $d.e]
+                wire m3 0.4 [px $d.e] [py $d.e] $xrise [py $d.e]
+            }
+            wire m2 0.4 $xr [py xrd$k$n.a] $xrise [py xrd$k$n.a]
+            via via2 $xrise [py xrd$k$n.a]
+            wire m3 0.4 $xrise [py xrd$k$n.a] $xrise [py xmrd$k$n.e]
+            via via2 $xrise $yfb
+        } else {
+            wire m2 0.4 $xr [py xrd$k$n.b] $xr $yfb [expr {$s * [lindex [lindex $rdx 1] 3]}] $yfb
+        }
+    }
+    wire m2 0.4 [expr {$s * $xrd}] $yfb [px xmrd0$n.o] $yfb
+}
+
+
+# load gates back from the fixed resistors in m4 over the strings, follower sinks up in m4
+foreach s {-1 1} n {n p} {
+    set xr [px xrd2$n.a]
+    via via2 $xr [py xrd2$n.a] ; via via3 $xr [py xrd2$n.a]
+    set xg [expr {$s * ($xrd + 0.2)}]
+    wire m4 0.4 $xr [py xrd2$n.a] $xg [py xrd2$n.a] $xg $yl
+    via via3 $xg $yl ; via via2 $xg $yl
+    set xk [px xf$n.o]
+    via via2 $xk [py xf$n.o] ; via via3 $xk [py xf$n.o]
+    set xt [px xmrd0$n.o]
+    wire m4 0.4 $xk [py xf$n.o] $xk [expr {$yfb - 1.0}] $xt [expr {$yfb - 1.0}] $xt $yfb
+    via via3 $xt $yfb ; via via2 $xt $yfb
+}
+
+# inputs: each side's gates joined in m3 across the pair and out to the left edge
+set xedge -24.0
+set xag [lindex $pin(xpr.gr) 0]
+set xbg [lindex $pin(xpn.gr) 0]
+foreach x [list -$xag $xag] { via m1m3 $x [expr {$yp + 0.5}] }
+wire m3 0.4 -$xag [expr {$yp + 0.5}] $xag [expr {$yp + 0.5}]
+foreach x [list -$xbg $xbg] { via m1m3 $x [expr {$yp - 0.5}] }
+wire m3 0.4 -$xbg [expr {$yp - 0.5}] $xbg [expr {$yp - 0.5}]
+wire m3 0.4 -$xag [expr {$yp + 0.5}] $xedge [expr {$yp + 0.5}]
+wire m3 0.4 -$xbg [expr {$yp - 0.5}] $xedge [expr {$yp - 0.5}]
+
+
+# RD gates up to four tracks over the strings, rd0bar, rd0, rd1bar and rd1 upwards, with the two
+# complements between the strings over the loads
+set ytop_rd [expr {[lindex [ringbox xrd1n] 3] + 0.8}]
+set ytk {}
+foreach k {0 1 2 3} { lappend ytk [expr {$ytop_rd + $k * 0.8}] }
+foreach k {0 1} {
+    foreach s {-1 1} n {n p} gn {gr g} gp {g gr} {
+        foreach d [list xmrd$k$n xmpd$k$n] g [list $gn $gp] t [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            lassign $pin($d.$g) gx gy0 gx gy1
+            wire m1 0.14 $gx $gy1 $gx [lindex $ytk $t]
+            via m1m3 $gx [lindex $ytk $t]
+        }
+    }
+    foreach t [list [expr {2 * $k}] [expr {2 * $k + 1}]] d [list xmrd$k xmpd$k] g {gr g} {
+        wire m3 0.4 [lindex $pin(${d}n.$g) 0] [lindex $ytk $t] [lindex $pin(${d}p.[expr {$g eq "g" ? "gr" : "g"}]) 0] [lindex $ytk $t]
+    }
+}
+set yrp [expr {$yvdd + 0.5 + 0.4 + 0.55 + $invp_w / 2.0}]
+set yrn [expr {$yrp + $invp_w / 2.0 + 0.83 + 0.8 + 0.785 + $invn_w / 2.0}]
+foreach k {0 1} x {-1.5 1.5} {
+    mos xmprd$k pfet_01v8 $x $yrp $invp_w $inv_l 1 1 left
+    mos xmnrd$k nfet_01v8 $x $yrn $invn_w $inv_l 1 1 left
+    wire m2 0.4 $x [py xmprd$k.o] $x [py xmnrd$k.e]
+    wire m2 0.4 [px xmprd$k.e] [py xmprd$k.e] [px xmprd$k.e] $yvdd
+    lassign $pin(xmprd$k.g) gx gy0 gx gy1
+    wire m1 0.14 $gx $gy1 $gx [lindex $ytk [expr {2 * $k + 1}]]
+    via m1m3 $gx [lindex $ytk [expr {2 * $k + 1}]]
+    via via2 $x [py xmnrd$k.e] ; via via3 $x [py xmnrd$k.e]
+    wire m4 0.4 $x [py xmnrd$k.e] $x [lindex $ytk [expr {2 * $k}]]
+    via via3h $x [lindex $ytk [expr {2 * $k}]]
+}
+rect nwell -2.7 [expr {$yl + $load_ry}] 2.7 [expr {$yrp + 1.6}]
+
 select top cell
 property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_ry + 0.3}]] [um [expr {$pair_ring - 0.4}]] [um [expr {$yp + $pair_ry - 0.3}]]"
+
+# vdd: the load rail across the stage, m4 trunks down either edge to the transmission gates' bodies
+# and, on the right, to the RS complements
+set xvdd 24.2
+wire m2 1.0 -$xvdd $yvdd $xvdd $yvdd
+set ytv [expr {$ytg - $rd_switch_w / 2.0 - 0.83 - 0.69}]
+set yrv [py xmprs0.o]
+foreach s {-1 1} n {n p} {
+    set x [expr {$s * $xvdd}]
+    via via2x $x $yvdd ; via via3x $x $yvdd
+    via via2 $x $ytv ; via via3 $x $ytv
+    wire m2 0.4 $x $ytv [expr {$s * 9.6}] $ytv
+    foreach k {0 1} {
+        set xt [expr {[px xmpd$k$n.e] - $s * 0.79}]
+        tie $xt $ytg $ytv
+    }
+}
+wire m4 0.6 -$xvdd $yvdd -$xvdd $ytv
+wire m4 0.6 $xvdd $yvdd $xvdd $yrv
+via via2 $xvdd $yrv ; via via3 $xvdd $yrv
+wire m2 0.4 5.6 $yrv $xvdd $yrv
+foreach k {0 1 2 3} { tie [px xmprs$k.o] [lindex [ringbox xmprs$k] 3] $yrv }
+foreach k {0 1} { tie [px xmprd$k.e] [lindex [ringbox xmprd$k] 1] $yvdd }
+
+# frame: a substrate ring round the stage, tied to the bias row, the RS complements, the CS switches
+# and the RD complements; the other rings reach it through li bridges
+set yfb0 [expr {$ycr2 - 1.3}]
+set yft [expr {[lindex $ytk 3] + 1.2}]
+ring -24.6 $yfb0 24.6 $yft
+foreach s {-1 1} {
+    via via1 [expr {$s * $bias_ring}] 9.0
+    wire m2 0.4 [expr {$s * $bias_ring}] 9.0 [expr {$s * 24.6}] 9.0
+    via via1 [expr {$s * 24.6}] 9.0
+}
+foreach k {0 1 2 3} { tie [px xmnrs$k.e] [lindex [ringbox xmnrs$k] 1] $yvs }
+via via2 -5.4 $yvs ; via via3 -5.4 $yvs
+wire m4 0.4 -5.4 $yvs -24.6 $yvs
+via via1 -24.6 $yvs ; via via2 -24.6 $yvs ; via via3 -24.6 $yvs
+foreach k {0 1} {
+    set rb [ringbox xmcs$k]
+    tie [expr {[lindex $rb 0] + 0.0}] $ycs $yfb0
+    via via1 [lindex $rb 0] $yfb0
+    tie [px xmnrd$k.o] [lindex [ringbox xmnrd$k] 3] [py xmnrd$k.o]
+    wire m2 0.4 [px xmnrd$k.o] [py xmnrd$k.o] [px xmnrd$k.o] $yft
+    via via1 [px xmnrd$k.o] $yft
+}
+foreach s {-1 1} n {n p} {
+    bridge [expr {$s * 6.4}] [expr {$bias_top - 0.1}] [expr {$yp - $pair_ry + 0.1}]
+    bridge [expr {$s * 4.1}] [expr {$yp + $pair_ry - 0.1}] [expr {$yf - $follow_ry + 0.1}]
+    lassign [lindex $rdx 0] xn0 xp0 xr0 xg0
+    lassign [lindex $rdx 1] xn1 xp1 xr1 xg1
+    lassign [lindex $rdx 2] xn2
+    rect li [expr {$s * ($pair_ring - 0.085)}] [expr {$ytg - 1.785 - 0.085}] [expr {$s * ($xn0 - 0.705)}] [expr {$yp + $pair_ry + 0.085}]
+    bridge [expr {$s * ($xn0 + 0.59)}] [expr {$ytg + 1.785 - 0.1}] [expr {[lindex [ringbox xrd0$n] 1] + 0.1}]
+    set yl0 [expr {$ytg - 1.785 - 0.55}]
+    foreach xn [list $xn0 $xn1] { bridge [expr {$s * $xn}] [expr {$yl0 - 0.15}] [expr {$ytg - 1.785 + 0.1}] }
+    rect li [expr {$s * $xn0}] [expr {$yl0 - 0.15}] [expr {$s * $xn1}] [expr {$yl0 + 0.15}]
+    set yb [expr {[lindex [ringbox xrd0$n] 1] + 1.0}]
+    rect li [expr {$s * ($xr0 + 0.8)}] $yb [expr {$s * ($xr1 - 0.8)}] [expr {$yb + 0.3}]
+    rect li [expr {$s * ($xr1 + 0.8)}] $yb [expr {$s * ($xn2 - 1.17)}] [expr {$yb + 0.3}]
+    set prev ""
+    set r [expr {$s < 0 ? "p" : "n"}]
+    foreach u [lreverse $unitx] {
+        lassign $u k code l nf x half
+        set rb [ringbox xrs$k$r]
+        set outer [expr {$s < 0 ? [lindex $rb 0] + 0.1 : [lindex $rb 2] - 0.1}]
+        set inner [expr {$s < 0 ? [lindex $rb 2] - 0.1 : [lindex $rb 0] + 0.1}]
+        if {$prev ne ""} { rect li $prev [expr {$yrt - 0.3}] $outer $yrt }
+        set prev $inner
+        if {$nf > 0} { bridge [expr {$s * $x}] [expr {[lindex [ringbox xmrs$k$r] 3] - 0.1}] [expr {[lindex $rb 1] + 0.1}] }
+    }
+    rect li 0 [expr {$yrt - 0.3}] $prev $yrt
+    bridge [expr {$s * [lindex [lindex $unitx 0] 4]}] [expr {$yrt - 0.2}] [expr {$yb0 - 0.785 + 0.1}]
+}
+
+# ports, in the schematic's order
+pinlabel inp m3 [expr {$xedge + 0.2}] [expr {$yp + 0.5}] 1
+pinlabel inn m3 [expr {$xedge + 0.2}] [expr {$yp - 0.5}] 2
+pinlabel outp m3 [lindex $pin(xsp.g) 0] [expr {$yc1 + 1.4}] 3
+pinlabel outn m3 [lindex $pin(xsn.gr) 0] [expr {$yc1 + 1.4}] 4
+pinlabel ibias m1 [expr {-$xo - 2 * $tpitch - 0.42}] [lindex $pin(xtpr.gy) 1] 5 0.1
+foreach k {0 1 2 3} { pinlabel rs$k m1 [lindex $pin(xmnrs$k.g) 0] [expr {$yin + 1.5}] [expr {6 + $k}] }
+foreach k {0 1} { pinlabel cs$k m1 [lindex $pin(xmcs$k.gr) 0] $ycs [expr {10 + $k}] }
+foreach k {0 1} { pinlabel rd$k m3 0 [lindex $ytk [expr {2 * $k + 1}]] [expr {12 + $k}] }
+pinlabel vdd m2 0 $yvdd 14
+pinlabel vss m2 0 [py xtpr.e] 15
 
 select top cell
 save ctle_stage1

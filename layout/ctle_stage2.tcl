@@ -60,6 +60,11 @@ proc via {cut x y} {
             rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
+        via3h {
+            rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+            rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
         m1m3 { via via1 $x $y ; via via2 $x $y }
         via2x {
             rect m2 [expr {$x - 0.385}] [expr {$y - 0.385}] [expr {$x + 0.385}] [expr {$y + 0.385}]
@@ -187,6 +192,8 @@ proc res {name code x y l {nx 1}} {
             set pin($name.$t[expr {$nx > 1 ? $k : ""}]) [list [expr {$sx - $hw}] [expr {min($py0, $py1)}] [expr {$sx + $hw}] [expr {max($py0, $py1)}]]
         }
     }
+    set rx [expr {($nx - 1) * ($w + 0.48) / 2.0 + $w / 2.0 + 0.565}]
+    set pin($name.ring) [list [expr {$x - $rx}] [expr {$y - $reach - 2.725}] [expr {$x + $rx}] [expr {$y + $reach + 2.725}]]
 }
 
 # a MIM capacitor whose plate is centred at x y; its top plate is pin t and the metal4 strip
@@ -214,8 +221,8 @@ proc px {p} { global pin ; return [expr {round(([lindex $pin($p) 0] + [lindex $p
 proc py {p} { global pin ; return [expr {round(([lindex $pin($p) 1] + [lindex $pin($p) 3]) * 50) / 100.0}] }
 
 # a port label on a patch of the given metal at x y
-proc pinlabel {name layer x y n} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+proc pinlabel {name layer x y n {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name FreeSans 0 0 0 0 c $layer
     port make $n
