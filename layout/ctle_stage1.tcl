@@ -3,9 +3,9 @@ set tail_w 12.5 ; set tail_l 0.35 ; set tail_nf 4
 set sink_w 9 ; set sink_nf 2
 set bias_w 5
 set pair_w 5 ; set pair_l 0.15 ; set pair_nf 4
-set load_w 5 ; set load_l 0.15
+set load_w 2.5 ; set load_l 0.15
 set follow_w 5 ; set follow_l 0.15 ; set follow_nf 2
-set load_nf 2
+set load_nf 4
 set rs_floor {0p69 1.07}
 set rs_seg {{5p73 1.40} {2p85 1.41} {1p41 1.44} {0p69 1.48}}
 set rs_switch_w 6 ; set rs_switch_nf {8 4 2 1}
@@ -272,9 +272,9 @@ set ysp [expr {$ysn + 1.0}]
 set yp [expr {$ysp + 0.3 + 0.3 + 0.65 + $pair_w / 2.0}]
 set xa [expr {$pair_nf * $ppitch / 2.0 * 2 + 1.0 + $pair_nf * $ppitch / 2.0}]
 set xdp [expr {$xa + $pair_nf * $ppitch / 2.0 + 1.0 + ($pair_l + 0.29) / 2.0}]
-mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l $pair_nf 0 left 0.5
-mos xpr nfet_01v8_lvt $xa $yp $pair_w $pair_l $pair_nf 0 right 0.5
-mos xpn nfet_01v8_lvt 0 $yp $pair_w $pair_l [expr {2 * $pair_nf}] 0 both 0.5
+mos xpl nfet_01v8_lvt -$xa $yp $pair_w $pair_l $pair_nf 0 left 0.8
+mos xpr nfet_01v8_lvt $xa $yp $pair_w $pair_l $pair_nf 0 right 0.8
+mos xpn nfet_01v8_lvt 0 $yp $pair_w $pair_l [expr {2 * $pair_nf}] 0 both 0.8
 dummy xpdl nfet_01v8_lvt -$xdp $yp $pair_w $pair_l
 dummy xpdr nfet_01v8_lvt $xdp $yp $pair_w $pair_l
 set pair_ring [expr {$xdp + ($pair_l + 0.29) / 2.0 + 0.57}]
@@ -289,7 +289,7 @@ foreach s {-1 1} {
 # the axis, where the outputs come up; the loads' gates face outward, to the RD strings.
 set fpitch [expr {max($follow_l + 0.29, 0.48)}]
 set yf [expr {$yp + $pair_ry + 2.4 + 0.785 + $follow_w / 2.0}]
-set xf [expr {$follow_nf * $fpitch + 1.0}]
+set xf [expr {$follow_nf * $fpitch + 1.3}]
 set xfd [expr {$xf + 2 * $fpitch + 1.0 + ($follow_l + 0.29) / 2.0}]
 mos xsn nfet_01v8 -$xf $yf $follow_w $follow_l [expr {2 * $follow_nf}] 0 right
 mos xsp nfet_01v8 $xf $yf $follow_w $follow_l [expr {2 * $follow_nf}] 0 left
@@ -305,7 +305,7 @@ set xout [lindex $pin(xsp.g) 0]
 set lpitch [expr {max($load_l + 0.29, 0.48)}]
 set yl [expr {$yf + $follow_ry + 2.4 + 0.83 + $load_w / 2.0}]
 set xl [expr {$xout + $load_nf * $lpitch / 2.0}]
-set xld [expr {$xl + $lpitch + 1.0 + ($load_l + 0.29) / 2.0}]
+set xld [expr {$xl + $load_nf * $lpitch / 2.0 + 1.0 + ($load_l + 0.29) / 2.0}]
 mos xln pfet_01v8 -$xl $yl $load_w $load_l $load_nf 0 left
 mos xlp pfet_01v8 $xl $yl $load_w $load_l $load_nf 0 right
 dummy xldl pfet_01v8 -$xld $yl $load_w $load_l
@@ -320,7 +320,7 @@ foreach s {-1 1} {
 # outputs: outp straight up the axis side from XMIN to its follower's gate, outn from both XMIP
 # halves along the channel to its own; each then up to its load's drain in m3
 set yc1 [expr {$yp + $pair_ry + 1.2}]
-foreach d {xpl xpr} { via via2 [px $d.o] [py $d.o] ; wire m3 0.4 [px $d.o] [py $d.o] [px $d.o] $yc1 }
+foreach d {xpl xpr} { via via2x [px $d.o] [py $d.o] ; wire m3 0.6 [px $d.o] [py $d.o] [px $d.o] $yc1 }
 wire m3 0.4 [px xpl.o] $yc1 [px xpr.o] $yc1
 foreach s {-1 1} d {xsn xsp} g {gr g} l {xln xlp} {
     set gx [lindex $pin($d.$g) 0]
@@ -328,14 +328,15 @@ foreach s {-1 1} d {xsn xsp} g {gr g} l {xln xlp} {
     via via1 $gx $gy
     if {$s < 0} {
         wire m2 0.32 $gx $gy $gx $yc1
-        via via2 $gx $yc1
-        wire m3 0.4 $gx $yc1 $gx [py $l.e]
+        via via2x $gx $yc1
+        wire m3 0.6 $gx $yc1 $gx [expr {[py $l.e] - 0.2}]
     } else {
-        wire m2 0.4 $gx [expr {[lindex $pin(xpn.o) 1] + 0.2}] $gx $gy
-        via via2 $gx [expr {$yc1 + 0.9}]
-        wire m3 0.4 $gx [expr {$yc1 + 0.9}] $gx [py $l.e]
+        wire m2 0.4 $gx [expr {$yc1 + 0.9}] $gx $gy
+        wire m2 0.6 $gx [expr {[lindex $pin(xpn.o) 1] + 0.3}] $gx [expr {$yc1 + 0.9}]
+        via via2x $gx [expr {$yc1 + 0.9}]
+        wire m3 0.6 $gx [expr {$yc1 + 0.9}] $gx [expr {[py $l.e] - 0.2}]
     }
-    via via2 $gx [py $l.e]
+    via via2x $gx [expr {[py $l.e] - 0.2}]
 }
 
 
@@ -642,7 +643,7 @@ property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_
 # vdd: the load rail across the stage, m4 trunks down either edge to the transmission gates' bodies
 # and, on the right, to the RS complements
 set xvdd 24.2
-wire m2 1.0 -$xvdd $yvdd $xvdd $yvdd
+wire m2 1.4 -$xvdd $yvdd $xvdd $yvdd
 set ytv [expr {$ytg - $rd_switch_w / 2.0 - 0.83 - 0.69}]
 set yrv [py xmprs0.o]
 foreach s {-1 1} n {n p} {
