@@ -12,7 +12,7 @@ set rs_switch_w 6 ; set rs_switch_nf {8 4 2 1}
 set inv_l 0.15 ; set invn_w 0.5 ; set invp_w 1
 set clf_w 15.56 ; set clf_l 15.56
 set cs_w 7 ; set cs_l 7 ; set cs_switch_w 4
-set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w 2
+set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w {2 4.5}
 
 # drawing, in um
 proc um {v} { return [expr {int(round($v * 200.0))}] }
@@ -534,49 +534,43 @@ wire m3 0.6 $xsrc $ysn $xsrc $ycr2
 
 
 # RD strings either side of the followers and loads: each switched segment a resistor over its
-# transmission gate, nmos inside and pmos outside; the middle node takes the inner end and a riser
-# in the gap outside the unit takes the outer end, as in the RS bank; the fixed resistor, last,
-# returns the load gate in m3 over the string
+# switch; the middle node takes the inner end and a riser in the gap outside the unit takes the
+# outer end, as in the RS bank; the fixed resistor, last, returns the load gate in m4 over the string
 set yfb [py xsn.e]
-set ytg [expr {$yfb - 0.35 - 0.15 - $rd_switch_w / 2.0}]
-set tgw [expr {0.44 / 2.0 + 0.57}]
 set rdx {}
 set edge [expr {$pair_ring + 0.6}]
 foreach k {0 1 2} {
-    set xn [expr {$edge + $tgw}]
-    set xp [expr {$xn + 2 * $tgw + 0.6}]
-    lappend rdx [list $xn $xp [expr {($xn + $xp) / 2.0}] [expr {$xp + $tgw + 0.6}]]
-    set edge [expr {$xp + $tgw + 1.2}]
+    set w [lindex $rd_switch_w [expr {min($k, 1)}]]
+    set hw [expr {$k < 2 ? 0.44 / 2.0 + 0.57 : 1.41 / 2.0 + 0.565}]
+    set xn [expr {$edge + $hw}]
+    lappend rdx [list $xn [expr {$xn + $hw + 0.6}] [expr {$yfb - 0.5 - $w / 2.0}] $w]
+    set edge [expr {$xn + $hw + 1.2}]
 }
-foreach s {-1 1} n {n p} inner {right left} outer {left right} {
+set yrd0 [expr {$yfb - 0.5 + 0.785 + 0.8}]
+foreach s {-1 1} n {n p} inner {right left} {
     foreach k {0 1 2} {
-        lassign [lindex $rdx $k] xn xp xr xg
+        lassign [lindex $rdx $k] xn xg ytg w
         lassign [expr {$k < 2 ? [lindex $rd_seg $k] : $rd_fixed}] code l
         set reach [expr {($l - 0.16) / 2.0}]
-        set xr [expr {$k < 2 ? $s * $xr : $s * $xn}]
-        res xrd$k$n $code $xr [expr {$ytg + $rd_switch_w / 2.0 + 0.83 + 0.8 + $reach + 2.725}] $l
+        set xr [expr {$s * $xn}]
+        res xrd$k$n $code $xr [expr {$yrd0 + $reach + 2.725}] $l
         if {$k < 2} {
-            mos xmrd$k$n nfet_01v8 [expr {$s * $xn}] $ytg $rd_switch_w 0.15 1 1 $inner
-            mos xmpd$k$n pfet_01v8 [expr {$s * $xp}] $ytg $rd_switch_w 0.15 1 1 $outer
-            wire m2 0.4 [px xmrd$k$n.o] $yfb [px xmpd$k$n.o] $yfb
-            if {$k > 0} { wire m2 0.4 [px xmrd$k$n.o] $yfb [expr {$s * [lindex [lindex $rdx [expr {$k - 1}]] 3]}] $yfb }
-            wire m2 0.4 $xr $yfb $xr [py xrd$k$n.b]
+            mos xmrd$k$n nfet_01v8 $xr $ytg $w 0.15 1 1 $inner
+            wire m2 0.4 $xr [py xmrd$k$n.o] $xr [py xrd$k$n.b]
             set xrise [expr {$s * $xg}]
-            foreach d [list xmrd$k$n xmpd$k$n] {
-                via via2 [px $d.e] [py $d.e]
-                wire m3 0.4 [px $d.e] [py $d.e] $xrise [py $d.e]
-            }
+            via via2 [px xmrd$k$n.e] [py xmrd$k$n.e]
+            wire m3 0.4 [px xmrd$k$n.e] [py xmrd$k$n.e] $xrise [py xmrd$k$n.e]
             wire m2 0.4 $xr [py xrd$k$n.a] $xrise [py xrd$k$n.a]
             via via2 $xrise [py xrd$k$n.a]
             wire m3 0.4 $xrise [py xrd$k$n.a] $xrise [py xmrd$k$n.e]
             via via2 $xrise $yfb
+            if {$k > 0} { wire m2 0.4 [px xmrd$k$n.o] $yfb [expr {$s * [lindex [lindex $rdx [expr {$k - 1}]] 1]}] $yfb }
         } else {
-            wire m2 0.4 $xr [py xrd$k$n.b] $xr $yfb [expr {$s * [lindex [lindex $rdx 1] 3]}] $yfb
+            wire m2 0.4 $xr [py xrd$k$n.b] $xr $yfb [expr {$s * [lindex [lindex $rdx 1] 1]}] $yfb
         }
     }
     wire m2 0.4 [expr {$s * $xrd}] $yfb [px xmrd0$n.o] $yfb
 }
-
 
 # load gates back from the fixed resistors in m4 over the strings, follower sinks up in m4
 foreach s {-1 1} n {n p} {
@@ -596,32 +590,29 @@ foreach s {-1 1} n {n p} {
 set xedge -24.0
 set xag [lindex $pin(xpr.gr) 0]
 set xbg [lindex $pin(xpn.gr) 0]
-foreach x [list -$xag $xag] { via m1m3 $x [expr {$yp + 0.5}] }
-wire m3 0.4 -$xag [expr {$yp + 0.5}] $xag [expr {$yp + 0.5}]
-foreach x [list -$xbg $xbg] { via m1m3 $x [expr {$yp - 0.5}] }
-wire m3 0.4 -$xbg [expr {$yp - 0.5}] $xbg [expr {$yp - 0.5}]
-wire m3 0.4 -$xag [expr {$yp + 0.5}] $xedge [expr {$yp + 0.5}]
-wire m3 0.4 -$xbg [expr {$yp - 0.5}] $xedge [expr {$yp - 0.5}]
+set yinp [expr {$yp - 0.5}]
+set yinn [expr {$yp - 1.5}]
+foreach x [list -$xag $xag] { via m1m3 $x $yinp }
+wire m3 0.4 -$xag $yinp $xag $yinp
+foreach x [list -$xbg $xbg] { via m1m3 $x $yinn }
+wire m3 0.4 -$xbg $yinn $xbg $yinn
+wire m3 0.4 -$xag $yinp $xedge $yinp
+wire m3 0.4 -$xbg $yinn $xedge $yinn
 
 
-# RD gates up to four tracks over the strings, rd0bar, rd0, rd1bar and rd1 upwards, with the two
-# complements between the strings over the loads
+# RD switch gates up to a track a segment over the strings, rd0bar under rd1bar, each driven by
+# its complement between the strings over the loads
 set ytop_rd [expr {[lindex [ringbox xrd1n] 3] + 0.8}]
-set ytk {}
-foreach k {0 1 2 3} { lappend ytk [expr {$ytop_rd + $k * 0.8}] }
+set ytk [list $ytop_rd [expr {$ytop_rd + 0.9}]]
 foreach k {0 1} {
-    foreach s {-1 1} n {n p} gn {gr g} gp {g gr} {
-        foreach d [list xmrd$k$n xmpd$k$n] g [list $gn $gp] t [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
-            lassign $pin($d.$g) gx gy0 gx gy1
-            wire m1 0.14 $gx $gy1 $gx [lindex $ytk $t]
-            via m1m3 $gx [lindex $ytk $t]
-        }
+    foreach s {-1 1} n {n p} g {gr g} {
+        lassign $pin(xmrd$k$n.$g) gx gy0 gx gy1
+        wire m1 0.14 $gx $gy1 $gx [lindex $ytk $k]
+        via m1m3 $gx [lindex $ytk $k]
     }
-    foreach t [list [expr {2 * $k}] [expr {2 * $k + 1}]] d [list xmrd$k xmpd$k] g {gr g} {
-        wire m3 0.4 [lindex $pin(${d}n.$g) 0] [lindex $ytk $t] [lindex $pin(${d}p.[expr {$g eq "g" ? "gr" : "g"}]) 0] [lindex $ytk $t]
-    }
+    wire m3 0.4 [lindex $pin(xmrd${k}n.gr) 0] [lindex $ytk $k] [lindex $pin(xmrd${k}p.g) 0] [lindex $ytk $k]
 }
-set yrp [expr {$yvdd + 0.5 + 0.4 + 0.55 + $invp_w / 2.0}]
+set yrp [expr {$yvdd + 0.7 + 0.4 + 0.55 + $invp_w / 2.0}]
 set yrn [expr {$yrp + $invp_w / 2.0 + 0.83 + 0.8 + 0.785 + $invn_w / 2.0}]
 foreach k {0 1} x {-1.5 1.5} {
     mos xmprd$k pfet_01v8 $x $yrp $invp_w $inv_l 1 1 left
@@ -629,34 +620,18 @@ foreach k {0 1} x {-1.5 1.5} {
     wire m2 0.4 $x [py xmprd$k.o] $x [py xmnrd$k.e]
     wire m2 0.4 [px xmprd$k.e] [py xmprd$k.e] [px xmprd$k.e] $yvdd
     lassign $pin(xmprd$k.g) gx gy0 gx gy1
-    wire m1 0.14 $gx $gy1 $gx [lindex $ytk [expr {2 * $k + 1}]]
-    via m1m3 $gx [lindex $ytk [expr {2 * $k + 1}]]
+    wire m1 0.14 $gx $gy1 $gx [lindex $pin(xmnrd$k.g) 1]
     via via2 $x [py xmnrd$k.e] ; via via3 $x [py xmnrd$k.e]
-    wire m4 0.4 $x [py xmnrd$k.e] $x [lindex $ytk [expr {2 * $k}]]
-    via via3h $x [lindex $ytk [expr {2 * $k}]]
+    wire m4 0.4 $x [py xmnrd$k.e] $x [lindex $ytk $k]
+    via via3h $x [lindex $ytk $k]
 }
 rect nwell -2.7 [expr {$yl + $load_ry}] 2.7 [expr {$yrp + 1.6}]
 
-select top cell
-property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_ry + 0.3}]] [um [expr {$pair_ring - 0.4}]] [um [expr {$yp + $pair_ry - 0.3}]]"
-
-# vdd: the load rail across the stage, m4 trunks down either edge to the transmission gates' bodies
-# and, on the right, to the RS complements
+# vdd: the load rail across the stage, and an m4 trunk down the right edge to the RS complements
 set xvdd 24.2
 wire m2 1.4 -$xvdd $yvdd $xvdd $yvdd
-set ytv [expr {$ytg - $rd_switch_w / 2.0 - 0.83 - 0.69}]
 set yrv [py xmprs0.o]
-foreach s {-1 1} n {n p} {
-    set x [expr {$s * $xvdd}]
-    via via2x $x $yvdd ; via via3x $x $yvdd
-    via via2 $x $ytv ; via via3 $x $ytv
-    wire m2 0.4 $x $ytv [expr {$s * 9.6}] $ytv
-    foreach k {0 1} {
-        set xt [expr {[px xmpd$k$n.e] - $s * 0.79}]
-        tie $xt $ytg $ytv
-    }
-}
-wire m4 0.6 -$xvdd $yvdd -$xvdd $ytv
+via via2x $xvdd $yvdd ; via via3x $xvdd $yvdd
 wire m4 0.6 $xvdd $yvdd $xvdd $yrv
 via via2 $xvdd $yrv ; via via3 $xvdd $yrv
 wire m2 0.4 5.6 $yrv $xvdd $yrv
@@ -666,7 +641,7 @@ foreach k {0 1} { tie [px xmprd$k.e] [lindex [ringbox xmprd$k] 1] $yvdd }
 # frame: a substrate ring round the stage, tied to the bias row, the RS complements, the CS switches
 # and the RD complements; the other rings reach it through li bridges
 set yfb0 [expr {$ycr2 - 1.3}]
-set yft [expr {[lindex $ytk 3] + 1.2}]
+set yft [expr {[lindex $ytk 1] + 1.2}]
 ring -24.6 $yfb0 24.6 $yft
 foreach s {-1 1} {
     via via1 [expr {$s * $bias_ring}] 9.0
@@ -688,17 +663,15 @@ foreach k {0 1} {
 foreach s {-1 1} n {n p} {
     bridge [expr {$s * 6.4}] [expr {$bias_top - 0.1}] [expr {$yp - $pair_ry + 0.1}]
     bridge [expr {$s * 4.1}] [expr {$yp + $pair_ry - 0.1}] [expr {$yf - $follow_ry + 0.1}]
-    lassign [lindex $rdx 0] xn0 xp0 xr0 xg0
-    lassign [lindex $rdx 1] xn1 xp1 xr1 xg1
+    lassign [lindex $rdx 0] xn0 xg0 ytg0
+    lassign [lindex $rdx 1] xn1 xg1 ytg1
     lassign [lindex $rdx 2] xn2
-    rect li [expr {$s * ($pair_ring - 0.085)}] [expr {$ytg - 1.785 - 0.085}] [expr {$s * ($xn0 - 0.705)}] [expr {$yp + $pair_ry + 0.085}]
-    bridge [expr {$s * ($xn0 + 0.59)}] [expr {$ytg + 1.785 - 0.1}] [expr {[lindex [ringbox xrd0$n] 1] + 0.1}]
-    set yl0 [expr {$ytg - 1.785 - 0.55}]
-    foreach xn [list $xn0 $xn1] { bridge [expr {$s * $xn}] [expr {$yl0 - 0.15}] [expr {$ytg - 1.785 + 0.1}] }
-    rect li [expr {$s * $xn0}] [expr {$yl0 - 0.15}] [expr {$s * $xn1}] [expr {$yl0 + 0.15}]
-    set yb [expr {[lindex [ringbox xrd0$n] 1] + 1.0}]
-    rect li [expr {$s * ($xr0 + 0.8)}] $yb [expr {$s * ($xr1 - 0.8)}] [expr {$yb + 0.3}]
-    rect li [expr {$s * ($xr1 + 0.8)}] $yb [expr {$s * ($xn2 - 1.17)}] [expr {$yb + 0.3}]
+    set yrb [expr {$yfb - 0.5 - 0.785}]
+    rect li [expr {$s * ($pair_ring - 0.085)}] [expr {$yrb - 0.085}] [expr {$s * ($xn0 - 0.705)}] [expr {$yp + $pair_ry + 0.085}]
+    foreach k {0 1} { bridge [expr {$s * [lindex [lindex $rdx $k] 0]}] [expr {$yfb - 0.5 + 0.785 - 0.1}] [expr {$yrd0 + 0.1}] }
+    set yb [expr {$yrd0 + 1.0}]
+    rect li [expr {$s * ($xn0 + 0.8)}] $yb [expr {$s * ($xn1 - 0.8)}] [expr {$yb + 0.3}]
+    rect li [expr {$s * ($xn1 + 0.8)}] $yb [expr {$s * ($xn2 - 1.17)}] [expr {$yb + 0.3}]
     set prev ""
     set r [expr {$s < 0 ? "p" : "n"}]
     foreach u [lreverse $unitx] {
@@ -715,14 +688,14 @@ foreach s {-1 1} n {n p} {
 }
 
 # ports, in the schematic's order
-pinlabel inp m3 [expr {$xedge + 0.2}] [expr {$yp + 0.5}] 1
-pinlabel inn m3 [expr {$xedge + 0.2}] [expr {$yp - 0.5}] 2
+pinlabel inp m3 [expr {$xedge + 0.2}] $yinp 1
+pinlabel inn m3 [expr {$xedge + 0.2}] $yinn 2
 pinlabel outp m3 [lindex $pin(xsp.g) 0] [expr {$yc1 + 1.4}] 3
 pinlabel outn m3 [lindex $pin(xsn.gr) 0] [expr {$yc1 + 1.4}] 4
 pinlabel ibias m1 [expr {-$xo - 2 * $tpitch - 0.42}] [lindex $pin(xtpr.gy) 1] 5 0.1
 foreach k {0 1 2 3} { pinlabel rs$k m1 [lindex $pin(xmnrs$k.g) 0] [expr {$yin + 1.5}] [expr {6 + $k}] }
 foreach k {0 1} { pinlabel cs$k m1 [lindex $pin(xmcs$k.gr) 0] $ycs [expr {10 + $k}] }
-foreach k {0 1} { pinlabel rd$k m3 0 [lindex $ytk [expr {2 * $k + 1}]] [expr {12 + $k}] }
+foreach k {0 1} { pinlabel rd$k m1 [lindex $pin(xmprd$k.g) 0] [expr {([lindex $pin(xmprd$k.g) 3] + [lindex $pin(xmnrd$k.g) 1]) / 2.0}] [expr {12 + $k}] 0.07 }
 pinlabel vdd m2 0 $yvdd 14
 pinlabel vss m2 0 [py xtpr.e] 15
 

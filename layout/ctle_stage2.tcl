@@ -357,7 +357,7 @@ set yx1 [expr {$yk1 + $ktail_w / 2.0 + 0.785 + 0.5 + 0.785 + [lindex $cross_w 1]
 foreach s {-1 1} n {n p} outer {left right} inner {right left} {
     foreach b {0 1} ys [list [list $y0 $yk0 $yw0] [list $yx1 $yk1 $yw1]] wside [list $outer $inner] {
         lassign $ys yx yk yw
-        mos xmx$n$b nfet_01v8 [expr {$s * $xx}] $yx [lindex $cross_w $b] $cross_l [lindex $cross_nf $b] 1 $outer
+        mos xmx$n$b nfet_01v8_lvt [expr {$s * $xx}] $yx [lindex $cross_w $b] $cross_l [lindex $cross_nf $b] 1 $outer
         mos xmk$n$b nfet_01v8 [expr {$s * $xx}] $yk $ktail_w $ktail_l [lindex $ktail_nf $b] 1 $outer
         mos xmw$n$b nfet_01v8 [expr {$s * $xx}] $yw [lindex $switch_w $b] $switch_l 1 1 $wside
         mos xmd$n$b nfet_01v8 [expr {$s * $xb}] $yk $ktail_w $ktail_l [lindex $ktail_nf $b] 1 $outer
