@@ -455,7 +455,7 @@ via via2 $xi $ysn
 wire m3 0.4 $xi $ysn $xsrc $ysn
 via via2 $xsrc $ysn
 via via2 -$xsrc $ysp
-foreach s {-1 1} n {p n} y [list $ysp $ysn] {
+foreach s {-1 1} n {p n} {
     via via2 [expr {$s * $xsrc}] [py xrsfloor$n.b]
 }
 
