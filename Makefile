@@ -13,11 +13,12 @@ LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 LAYOUTS := ctle_stage1 ctle_stage2
 GDS := $(LAYOUTS:%=build/layout/%.gds)
+AROUND_CTLE := bias_gen dfe_summer rx_esd rx_term slicer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist models gds layout lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
-all: netlist models gds
+all: netlist models gds build/bench/around_ctle.spice
 
 netlist: $(NETLISTS)
 
@@ -44,6 +45,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl >../$*.log 2>&1
 	@! grep -i 'error' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# the cells that signoff/ctle.toml's bench runs around the drawn stages, as plain subcircuits:
+# a listed cell without a layout would leave its row met on the schematic only
+build/bench/around_ctle.spice: $(AROUND_CTLE:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ >$@
+	@test $$(grep -c '^\.subckt ' $@) -eq $(words $(AROUND_CTLE)) || { echo "$@ does not hold $(words $(AROUND_CTLE)) subcircuits"; exit 1; }
 
 # DRC, LVS and extraction of both stages by signoff, and the picture of the layout
 layout: netlist gds
