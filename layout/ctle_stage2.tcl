@@ -534,7 +534,7 @@ foreach s {-1 1} {
     rect m1 [expr {$s * ($xmd + 0.3)}] [expr {$ym - 0.3}] [expr {$s * $mirror_ring}] [expr {$ym + 0.3}]
 }
 select top cell
-property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_ry + 0.3}]] [um [expr {$pair_ring - 0.4}]] [um [expr {$yp + $pair_ry - 0.3}]] [um -[expr {$amp_ring - 0.4}]] [um [expr {$ya - $amp_ry + 0.3}]] [um [expr {$amp_ring - 0.4}]] [um [expr {$ya + $amp_ry - 0.3}]]"
+property MASKHINTS_LVTN "[um -[expr {$pair_ring - 0.4}]] [um [expr {$yp - $pair_ry + 0.3}]] [um [expr {$pair_ring - 0.4}]] [um [expr {$yp + $pair_ry - 0.3}]] [um -[expr {$amp_ring - 0.4}]] [um [expr {$ya - $amp_ry + 0.3}]] [um [expr {$amp_ring - 0.4}]] [um [expr {$ya + $amp_ry - 0.3}]] [um -[expr {$xx + 0.7}]] [um [expr {$y0 - 0.9}]] [um [expr {$xx + 0.7}]] [um [expr {$y0 + 0.9}]] [um -[expr {$xx + 0.95}]] [um [expr {$yx1 - 0.9}]] [um [expr {$xx + 0.95}]] [um [expr {$yx1 + 0.9}]]"
 
 
 # the level loop's wiring: drains down to the mirror, tail gates up the right of the tails
