@@ -421,9 +421,9 @@ foreach s {-1 1} n {n p} g {g gr} {
     wire m1 0.14 $gx $gy1 $gx $yg
     via via1 $gx $yg
 }
-foreach x {-12.5 12.5} y0 [list $yh2 $yh1] y1 [list $yh3 $yh4] {
-    foreach y [list $y0 $y1] { via via2x $x $y ; via via3x $x $y }
-    wire m4 0.8 $x $y0 $x $y1
+foreach x {-12.5 12.5} ylo [list $yh2 $yh1] yhi [list $yh3 $yh4] {
+    foreach y [list $ylo $yhi] { via via2x $x $y ; via via3x $x $y }
+    wire m4 0.8 $x $ylo $x $yhi
 }
 
 # switch gates to the control tracks between the bands, sources to the vss bars either side
