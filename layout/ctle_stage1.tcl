@@ -353,7 +353,7 @@ foreach s {-1 1} d {xsn xsp} l {xln xlp} g {g gr} {
 # up beside them in m3
 set yvdd [expr {$yl + $load_ry + 1.0}]
 wire m2 1.0 -$xrd $yvdd $xrd $yvdd
-foreach d {xln xlp} { wire m2 0.4 [px $d.o] [py $d.o] [px $d.o] $yvdd }
+foreach d {xln xlp} { wire m2 0.6 [px $d.o] [expr {[py $d.o] + 0.2}] [px $d.o] $yvdd }
 foreach x [list [expr {0.6 - $load_ring}] [expr {$load_ring - 0.6}]] { via via1 $x [expr {$yl + $load_ry}] ; wire m2 0.32 $x [expr {$yl + $load_ry}] $x $yvdd }
 set yfv [py xsn.o]
 wire m2 0.4 -$follow_ring $yfv $follow_ring $yfv
