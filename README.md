@@ -25,8 +25,8 @@ by the even one.
 
 Each figure below names its source and its run. Schematic figures come from transistor
 schematics netlisted from `cells/` with the kit's models, model figures from the real-number
-model characterised from those schematics at the same point. None comes from a layout, as none
-is drawn yet. The corners are tt at 1.8 V and 27 °C, ss at 1.71 V and 125 °C with high
+model characterised from those schematics at the same point. None comes from a layout. The drawn
+CTLE stages are signed off on their own, in `doc/ctle_layout.md`. The corners are tt at 1.8 V and 27 °C, ss at 1.71 V and 125 °C with high
 resistors and capacitors, and ff at 1.89 V and −40 °C with low ones, unless a temperature is
 given. A run named `BENCH` is `signoff sim signoff/mesorx.toml BENCH --corner CORNER`. Rows not
 met or not built yet are listed in `signoff/pending`.
@@ -100,6 +100,8 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | `make slicer-tap`, `make slicer-dac`, `make slicer-trim` | the slicer benches |
 | `make crossed BENCH=NAME` | one bench at the crossed corners, outside CI |
 | `make plots` | the plots in `doc/plots` |
+| `make gds` | the GDS of the two drawn CTLE stages from their Magic scripts in `layout/` |
+| `make layout` | the GDS, their DRC, LVS and extraction, and `doc/plots/ctle_layout.png` |
 
 ## Documents
 
@@ -110,6 +112,7 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | `doc/logic.md` | the logic, its ports and registers, and the logic bench |
 | `doc/slicer.md` | the slicer benches, the trim DAC and slicer_trim |
 | `doc/crossed_corners.md` | the block benches at the crossed corners |
+| `doc/ctle_layout.md` | the drawn CTLE stages, their floorplan, matching and sign-off |
 | `doc/design_review.rst` | the faults found in the plan and the first lane, and the runs that cover them |
 | `doc/failures` | one note for each design failure, with its cause and fix |
 
@@ -124,9 +127,11 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | benches | plain ngspice decks, one for each block bench; `benches/standin` holds bench-only behavioural blocks used to close the lane before the cells existed |
 | mesorx | the channel model, PRBS source, command benches, characterisation, measurements and plots |
 | tests | pytest tests, RTL testbenches and the planted faults |
+| layout | the Magic scripts of the drawn CTLE stages and the picture's generator |
 | doc | manuals, design review, design failures and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 
-The plots in `doc/plots` are written by `make plots`. The channel loss comes from the channel
+The plots in `doc/plots` are written by `make plots`, except `ctle_layout.png`, which `make layout`
+writes from the stages' GDS. The channel loss comes from the channel
 model, the eye from the waveforms that the last `make lane` left in `build/signoff`, and the
 training trace from the last `make wake`.
