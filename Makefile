@@ -21,7 +21,7 @@ netlist: $(NETLISTS)
 # the model's two testbenches, built once for every bench and test that runs them; each is
 # rebuilt only when one of its sources is newer
 models:
-	$(PYTHON) -m mesorx.executables
+	$(PYTHON) -m mesorx.build_testbenches
 
 # xschem exits 0 with no netlist where HOME has no .xschem folder, and may cut a
 # netlist short when many start at once, so make the folder and check the result

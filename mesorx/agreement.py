@@ -7,7 +7,8 @@ import numpy as np
 
 from . import characterise, executables, measure, model
 from .channel import END_CAPACITANCE, IMPEDANCE, Stripline, differential_spice
-from .lane import UNIT_INTERVAL, pwl, transmitter
+from .common import UNIT_INTERVAL
+from .lane import pwl, transmitter
 from .prbs import prbs
 from .spice import SimulationError, read_wrdata
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, parameters, rational
 from .channel import DELAY, END_CAPACITANCE, IMPEDANCE, LADDER_DELAY, Stripline
-from .lane import CLOCK_PERIOD, GEARBOX_CLOCK, UNIT_INTERVAL, ctle_banks
+from .common import CLOCK_PERIOD, GEARBOX_CLOCK, UNIT_INTERVAL, ctle_banks
 from .lane_parts import deser_loads, lane_elements, lane_part
 from .slicer_dac import thresholds
 from .spice import SimulationError, read_wrdata, run

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import boost_table, model
-from .lane import UNIT_INTERVAL
+from . import boost_table, executables, model
+from .common import UNIT_INTERVAL
 
 ROOT = model.ROOT
 TESTBENCH = ROOT / "model" / "tb_closed.sv"
@@ -379,8 +379,6 @@ def main(argv=None):
     parser.add_argument("--prbs", type=int, choices=(7, 31), default=31)
     parser.add_argument("--seed", type=int, default=1)
     options = parser.parse_args(argv)
-    # executables imports this module, so it is imported here
-    from . import executables
     executable = executables.built("tb_closed")
     training = train(executable, options.folder, options.parameters, options.phases, options.bits,
                      order=options.prbs, seed=options.seed)

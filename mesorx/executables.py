@@ -1,11 +1,7 @@
-import argparse
 import os
-import sys
-from pathlib import Path
 
-from . import closed_loop, model
+from .common import ROOT, ModelError
 
-ROOT = model.ROOT
 FOLDER = ROOT / "build" / "model"
 TOPS = ("tb_open", "tb_closed")
 
@@ -13,11 +9,11 @@ TOPS = ("tb_open", "tb_closed")
 def sources(top):
     """Every file that the executable of top is built from, the generator of the boost decoder
     and the build's own command line included."""
-    common = [model.MODEL, ROOT / "mesorx" / "model.py"]
+    common = [ROOT / "model" / "rx_lane_model.sv", ROOT / "mesorx" / "model.py"]
     if top == "tb_open":
-        return [*common, model.OPEN_LOOP]
+        return [*common, ROOT / "model" / "tb_open.sv"]
     if top == "tb_closed":
-        return [*common, closed_loop.TESTBENCH, ROOT / "mesorx" / "closed_loop.py", ROOT / "mesorx" / "boost_table.py",
+        return [*common, ROOT / "model" / "tb_closed.sv", ROOT / "mesorx" / "closed_loop.py", ROOT / "mesorx" / "boost_table.py",
                 ROOT / "spice" / "ctle_codes.csv", *sorted((ROOT / "rtl").glob("*.sv"))]
     raise ValueError(f"no model testbench is named {top}")
 
@@ -43,37 +39,5 @@ def built(top):
     their own, so that the sign-off compiles each testbench once."""
     reason = stale(top)
     if reason:
-        raise model.ModelError(f"{reason}; run make models")
+        raise ModelError(f"{reason}; run make models")
     return path(top)
-
-
-def make(top, jobs=2):
-    if top == "tb_open":
-        executable = model.build(FOLDER / top, jobs=jobs)
-    else:
-        executable = closed_loop.build(FOLDER / top, jobs=jobs)
-    # Verilator's make may leave an unchanged executable with its old time, so mark it built now.
-    executable.touch()
-    return executable
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mesorx.executables")
-    parser.add_argument("tops", nargs="*", metavar="TOP", help=f"one of {', '.join(TOPS)}; default both")
-    parser.add_argument("--jobs", type=int, default=2)
-    options = parser.parse_args(argv)
-    if unknown := set(options.tops) - set(TOPS):
-        parser.error(f"no model testbench is named {', '.join(sorted(unknown))}")
-    for top in options.tops or TOPS:
-        reason = stale(top)
-        if reason:
-            print(f"building {top}: {reason}")
-            make(top, options.jobs)
-            if stale(top):
-                print(f"{top} is still out of date after its build", file=sys.stderr)
-                return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

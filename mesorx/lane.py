@@ -7,7 +7,6 @@ are bench-only and never part of the lane that is signed off.
 """
 
 import argparse
-import csv
 import os
 import re
 import sys
@@ -17,15 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gearbox_check, measure
+from . import characterise, closed_loop, executables, gearbox_check, measure, model, parameters
 from .channel import END_CAPACITANCE, Stripline, differential_spice
+from .common import (BIT_RATE, CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, ROOT, TRIM_LIMIT, TRIMS, UNIT_INTERVAL, ModelError,
+                     control_levels, ctle_banks)
 from .prbs import prbs
 from .spice import SimulationError, read_wrdata, run
 
-ROOT = Path(__file__).resolve().parent.parent
-UNIT_INTERVAL = 625e-12
-BIT_RATE = 1 / UNIT_INTERVAL
-CLOCK_PERIOD = 2 * UNIT_INTERVAL
 WORD_BITS = 8
 IDLE = 4e-9
 BITS = 160
@@ -34,19 +31,12 @@ MINIMUM_BITS = 127
 SEED = 1
 CHANNEL_ALLOWANCE = 20e-9
 TAIL_WORDS = 1
-TRIM_LIMIT = 63
 SOLVERS = ("klu", "sparse")
-TRIMS = ("de", "do", "ee", "eo")
 SWEEP_PHASES = 12
 SWEEP_BITS = 20000
 MODEL_IDLE_MARGIN = 20e-9
 MODEL_TAIL_BITS = 16
 COMPARED_TAIL_BITS = 4
-
-# The gearbox takes each output on a sky130_fd_sc_hd__dfxtp_1 D pin (1.68 fF in the kit's
-# Liberty) at about 100 um of route, and clocks 16 of them directly (1.79 fF each) from clk_word.
-GEARBOX_INPUT = 10e-15
-GEARBOX_CLOCK = 30e-15
 
 CELLS = ["rx_esd", "rx_term", "ctle_stage1", "ctle_stage2", "dfe_summer", "slicer", "deser_1to4", "clk_buf", "bias_gen"]
 SUPPLIES = ["vdda", "vddd", "vddc"]
@@ -54,32 +44,6 @@ SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.
          *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 
 EOUT_MARGIN = 0.01
-
-
-def ctle_banks(code):
-    table = ROOT / "spice" / "ctle_codes.csv"
-    with table.open() as handle:
-        for row in csv.DictReader(handle):
-            if int(row["code"]) == code:
-                return {bank: int(row[bank]) for bank in ("rs", "cs", "rd", "peak")}
-    raise SimulationError(f"{table} has no row for boost code {code}")
-
-
-def signed_bits(name, magnitude, negative, width):
-    bits = {f"{name}{i}": (magnitude >> i) & 1 for i in range(width)}
-    bits[f"{name}{width}"] = int(negative)
-    return bits
-
-
-def control_levels(codes, banks):
-    levels = {"pd": 0, "rst": 0, "charge": 0}
-    for bank, width in (("rs", 4), ("cs", 2), ("rd", 2), ("peak", 2)):
-        levels |= {f"{bank}{i}": (banks[bank] >> i) & 1 for i in range(width)}
-    levels |= signed_bits("tap", abs(codes["tap"]), codes["tap"] < 0, 5)
-    for slicer in TRIMS:
-        trim = codes[f"trim_{slicer}"]
-        levels |= signed_bits(f"trim_{slicer}", abs(trim), trim < 0, 6)
-    return levels
 
 
 def lane_codes(trained, calibration):
@@ -364,7 +328,6 @@ class Training:
 def train(executable, folder, parameter_path):
     """Sweep the clock phase with the loops closed, take the centre of the error-free phases, and
     train from reset there, reading the four calibration codes at the end."""
-    from . import closed_loop
     points, _, parts = closed_loop.sweep(executable, folder / "sweep", parameter_path, SWEEP_PHASES, SWEEP_BITS,
                                          workers=2, seed=SEED)
     clean = [point["errors"] == 0 and point["tracked"] for point in points]
@@ -391,7 +354,6 @@ def model_idle(turn_on):
 def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     """The model's summer eye on the lane's bits, codes and phase, noise off, over the window that
     the comparison takes."""
-    from . import model
     sent = prbs(7, BITS + MODEL_TAIL_BITS, SEED)
     trims = {slicer: codes[f"trim_{slicer}"] for slicer in TRIMS}
     idle = model_idle(turn_on)
@@ -438,15 +400,12 @@ def bench(options):
     if not ctle.exists() and "ctle_stage1" in standins:
         ctle = ROOT / "benches" / "standin" / "ctle.spice"
 
-    # These modules take this one's constants when they load, so they are loaded here.
-    from . import characterise, closed_loop, executables, model, parameters
-
     spent = {"start": cpu_seconds()}
     figures = {}
     if options.trained is None:
         try:
             closed_executable, open_executable = executables.built("tb_closed"), executables.built("tb_open")
-        except model.ModelError as error:
+        except ModelError as error:
             raise SystemExit(f"lane: {error}") from None
 
         # model at the corner's own point

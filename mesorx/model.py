@@ -7,18 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .lane import UNIT_INTERVAL, ctle_banks
+from . import executables, measure
+from .common import UNIT_INTERVAL, ModelError, ctle_banks
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "rx_lane_model.sv"
 OPEN_LOOP = ROOT / "model" / "tb_open.sv"
 PICO = 1e12
 LATENCY_SEARCH = 256
-
-
-class ModelError(RuntimeError):
-    pass
 
 
 def build(folder, sources=(OPEN_LOOP,), top="tb_open", jobs=2, include=()):
@@ -170,8 +166,6 @@ def bench(bits, boost):
     path = folder / "parameters.txt"
     parameters.write(path, values)
     characterise.report(values, summary)
-    # executables imports this module, so it is imported here
-    from . import executables
     executable = executables.built("tb_open")
     phase = centred_phase(executable, folder / "centre", path, boost)
     result = open_loop(executable, folder / "run", path, boost, phase, bits, order=31, waves=False)
@@ -211,8 +205,6 @@ def main(argv=None):
     if options.command == "bench":
         result = bench(options.bits, options.boost)
     else:
-        # executables imports this module, so it is imported here
-        from . import executables
         executable = executables.built("tb_open")
         trims = dict(zip(("de", "do", "ee", "eo"), options.trim))
         phase = options.phase / PICO if options.phase is not None else \

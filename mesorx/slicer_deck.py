@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .lane import CLOCK_PERIOD, control_levels, ctle_banks
+from .common import CLOCK_PERIOD, control_levels, ctle_banks
 from .lane_parts import lane_part, slicer_loads
 from .slicer_search import Reading
 from .spice import Session, SimulationError

@@ -1,7 +1,7 @@
 import numpy as np
 
 from mesorx import parameters
-from mesorx.lane import ctle_banks
+from mesorx.common import ctle_banks
 
 UNIT_INTERVAL = 625e-12
 SAMPLES = 32

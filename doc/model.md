@@ -114,7 +114,7 @@ The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A 
 
 `make wake CORNER=tt` runs the model bench described below. `make ctle-ac CODE=5 CORNER=tt` runs the schematic's ctle_ac bench at −40, −10, 27, 95 and 125 °C and prints the boost of that code at each temperature. At tt, code 5 gave 6.41, 6.56, 6.71, 6.91 and 6.96 dB (schematic, code table with the low-frequency shelf).
 
-`python3 -m mesorx.model run FILE` runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module. `make models` (`python3 -m mesorx.executables`) builds the open- and closed-loop testbenches with it into `build/model` once, and every bench and test takes them from there through `mesorx.executables.built`, which refuses an executable older than any of its sources. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
+`python3 -m mesorx.model run FILE` runs the open-loop testbench from a parameter file, with options for the codes, phase, bit count and pattern, and `--eye` to print the summers' eye. `mesorx.model.build(folder, sources, top)` builds the model with other SystemVerilog files and another top module. `make models` (`python3 -m mesorx.build_testbenches`) builds the open- and closed-loop testbenches with it into `build/model` once, and every bench and test takes them from there through `mesorx.executables.built`, which refuses an executable older than any of its sources. `mesorx.model.open_loop` and `mesorx.model.summer_eye` run it and measure the eye with `mesorx.measure.eye`.
 
 ## Characterised figures
 
