@@ -2,8 +2,7 @@
 phase that the logic trains on the model at the same corner.
 
 Run by `signoff sim signoff/mesorx.toml lane`, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. --standin swaps named cells for the behavioural blocks in benches/standin, which
-are bench-only and never part of the lane that is signed off.
+SIGNOFF_DIR.
 """
 
 import argparse
@@ -38,7 +37,6 @@ MODEL_IDLE_MARGIN = 20e-9
 MODEL_TAIL_BITS = 16
 COMPARED_TAIL_BITS = 4
 
-CELLS = ["rx_esd", "rx_term", "ctle_stage1", "ctle_stage2", "dfe_summer", "slicer", "deser_1to4", "clk_buf", "bias_gen"]
 SUPPLIES = ["vdda", "vddd", "vddc"]
 SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.ck0", "xlane.ck180", "clk_word",
          *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
@@ -158,17 +156,6 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
     return "\n".join(lines) + "\n"
 
 
-def cell_netlist(netlist, standins, folder):
-    """The cells' netlist, less the subcircuits that stand-ins replace."""
-    text = Path(netlist).read_text()
-    for name in standins:
-        text = re.sub(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", "", text)
-        text += (ROOT / "benches" / "standin" / f"{name}.spice").read_text()
-    path = folder / "cells.spice"
-    path.write_text(text)
-    return path
-
-
 def summer_halves(time, value, vdd, bits, start, stop):
     """Each summer's differential wave, its sampling instants, and the sent bit due at each.
 
@@ -286,8 +273,7 @@ def window_eye(halves, sent, first, stop):
 
 
 def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop, solver="klu"):
-    standin = ctle.parent.name == "standin"
-    banks = {"rs": 0, "cs": 0, "rd": 0, "peak": 0} if standin else ctle_banks(codes["boost"])
+    banks = ctle_banks(codes["boost"])
     (folder / f"{name}.waves.txt").unlink(missing_ok=True)
     run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, solver), folder, name, minutes=50)
     return folder / f"{name}.waves.txt"
@@ -392,13 +378,7 @@ def bench(options):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    standins = [name for name in options.standin.split(",") if name]
-    if unknown := set(standins) - set(CELLS):
-        raise SystemExit(f"no stand-in for {sorted(unknown)}")
-    cells = cell_netlist(netlist, standins, folder)
     ctle = ROOT / "spice" / "ctle.spice"
-    if not ctle.exists() and "ctle_stage1" in standins:
-        ctle = ROOT / "benches" / "standin" / "ctle.spice"
 
     spent = {"start": cpu_seconds()}
     figures = {}
@@ -439,7 +419,7 @@ def bench(options):
     # transistor lane on the trained codes
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
-    path = simulate(header, cells, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
+    path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
     spent["transistors"] = cpu_seconds()
     transistor_cpu = spent["transistors"] - list(spent.values())[-2]
     result = analyse(path, bits, vdd, phase)
@@ -491,7 +471,6 @@ def bench(options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.lane")
-    parser.add_argument("--standin", default="", help="cells to replace by bench-only behavioural blocks, comma separated")
     parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice solver of the transistor run")
     parser.add_argument("--trained", type=Path, default=None,
                         help="output of an earlier run whose codes and phase to use, instead of training, outside CI")

@@ -121,7 +121,7 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | spice | hand-written levels above the cells (`rx_lane.spice`, `ctle.spice`) and the CTLE code table |
 | rtl | the SystemVerilog logic |
 | model | the real-number model and its open- and closed-loop testbenches |
-| benches | plain ngspice decks, one for each block bench; `benches/standin` holds bench-only behavioural blocks used to close the lane before the cells existed |
+| benches | plain ngspice decks, one for each block bench, and the Icarus bench that plays the lane's words into the gearbox |
 | mesorx | the channel model, PRBS source, command benches, characterisation, measurements and plots |
 | tests | pytest tests, RTL testbenches and the planted faults |
 | doc | manuals, design review, design failures and plots |
