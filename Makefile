@@ -12,25 +12,36 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I build/rtl
 LOGIC_TESTS := rx_gearbox rx_prbs_check rx_offset_cal rx_adapt rx_core
 LATCHES := t:$$*latch* t:$$_DLATCH* t:$$_DLATCHSR* t:$$_SR_* t:$$sr
 
-.PHONY: all netlist models lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
+.PHONY: all setup netlist models lane test slicer-tap slicer-dac slicer-trim ctle-ac crossed model agreement wake plots clean lint synth reset-test logic-tests logic-bench
 
 all: netlist models
+
+# The tools that the lane and the tests run, the kit, and the Python packages of
+# requirements.txt, which pip installs where one is missing. .ci/run installs the same list.
+TOOLS := signoff ngspice xschem verilator iverilog vvp
+
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on the PATH; install it as the README says"; exit 1; }; done
+	@test -f "$(XSCHEMRC)" || { echo "setup: no SKY130 kit at PDK_ROOT=$(PDK_ROOT) (no $(XSCHEMRC))"; exit 1; }
+	@$(PYTHON) -c 'import importlib.metadata as m; [m.version(name) for name in open("requirements.txt").read().split()]' 2>/dev/null || { \
+	  echo "setup: installing the Python packages of requirements.txt with pip"; \
+	  $(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt || { echo "setup: pip could not install the packages of requirements.txt; install them and run make again"; exit 1; }; }
 
 netlist: $(NETLISTS)
 
 # the model's two testbenches, built once for every bench and test that runs them; each is
 # rebuilt only when one of its sources is newer
-models:
+models: setup
 	$(PYTHON) -m mesorx.build_testbenches
 
 # xschem exits 0 with no netlist where HOME has no .xschem folder, and may cut a
 # netlist short when many start at once, so make the folder and check the result
-build/xschem/%.spice: cells/%.sch
+build/xschem/%.spice: cells/%.sch | setup
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@ || { echo "xschem gave no complete netlist for $*"; exit 1; }
 
-lane: netlist models
+lane: setup netlist models
 	signoff sim signoff/mesorx.toml lane --corner $(CORNER)
 
 slicer-tap: netlist
@@ -73,7 +84,7 @@ agreement: netlist models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
 
-test: netlist models lint reset-test logic-tests
+test: setup netlist models lint reset-test logic-tests
 	$(PYTHON) -m pytest -q tests
 
 # the boost decoder is generated from the CTLE code table, which is its only source
@@ -107,12 +118,14 @@ logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt
 	  grep -q "^PASS $$test" build/rtl/$$test.log; \
 	done
 
-# the eye comes from the waveforms of the last make lane at tt, the training trace from the
-# last make wake at tt
-LANE_RUN ?= build/signoff/mesorx/spec/lane/tt
+# the eye comes from the waveforms of the last make lane CORNER=tt, the training trace from the
+# last make wake CORNER=tt
+LANE_RUN ?= build/signoff/mesorx.sim.lane/spec/lane/tt
 MODEL_RUN ?= build/signoff/mesorx.sim.model/spec/model/tt
 
-plots:
+plots: setup
+	@test -f $(LANE_RUN)/lane.waves.txt || { echo "plots: no waveforms in $(LANE_RUN); run make lane CORNER=tt first"; exit 1; }
+	@test -f $(MODEL_RUN)/wake/trace.txt || { echo "plots: no trace in $(MODEL_RUN); run make wake CORNER=tt first"; exit 1; }
 	$(PYTHON) -m mesorx.plots channel
 	$(PYTHON) -m mesorx.plots eye $(LANE_RUN)
 	$(PYTHON) -m mesorx.plots trace $(MODEL_RUN)

@@ -70,24 +70,30 @@ The crossed corners are in `doc/crossed_corners.md`.
 ## Running
 
 The project needs the `signoff` command (the project's sign-off, see `signoff help`), ngspice,
-xschem, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`, and Python 3 with
-numpy, scipy, matplotlib, pytest and scikit-rf. Only a run whose last line is `SIGNOFF PASS` is
-signed off. Until then every open item is listed in `signoff/pending`, with its reason.
+xschem, Verilator, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pip.
+The Python packages it imports (numpy, scipy, matplotlib, pytest and scikit-rf) are listed once,
+in `requirements.txt`, which `.ci/run` installs too. Only a run whose last line is `SIGNOFF PASS`
+is signed off. Until then every open item is listed in `signoff/pending`, with its reason.
 
-On a fresh machine:
+On a fresh machine these two commands do the whole set-up and run:
 
 ```
-make                    # the cells' netlists and the model's two testbenches
-make test               # netlist, lint, the Icarus reset test, the RTL tests and the pytest tests
+make test               # netlists, the model's testbenches, lint, the Icarus reset test, the RTL tests and the pytest tests
 make lane CORNER=tt     # characterise, train on the model and run the transistor lane at one corner
 ```
 
-`make netlist` writes the SPICE netlist of every xschem cell to `build/xschem`. `make models`
-builds the model's open- and closed-loop testbenches under Verilator into `build/model`, once for
-every bench and test that runs them, and again only when a source is newer. A bench given an
-executable older than its sources stops and asks for `make models`. Any bench of
-`signoff/mesorx.toml` runs with `signoff sim signoff/mesorx.toml BENCH --corner CORNER`, and
-`.ci/run` is the whole CI run. Other targets:
+Each first runs `make setup`, which checks that signoff, ngspice, xschem, Verilator and Icarus
+Verilog are on the path and that the kit is under `$PDK_ROOT`, and stops with a plain message
+naming what is missing. It then installs the packages of `requirements.txt` with pip where any is
+missing. Yosys is needed only by `make synth` and the sign-off.
+
+`make` alone writes the netlists and builds the model's testbenches. `make netlist` writes the
+SPICE netlist of every xschem cell to `build/xschem`. `make models` builds the model's open- and
+closed-loop testbenches under Verilator into `build/model`, once for every bench and test that runs
+them, and again only when a source is newer. A bench given an executable older than its sources
+stops and asks for `make models`. Any bench of `signoff/mesorx.toml` runs with
+`signoff sim signoff/mesorx.toml BENCH --corner CORNER`, and `.ci/run` is the whole CI run. Other
+targets:
 
 | Target | What it runs |
 |---|---|
@@ -99,7 +105,7 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of the logic |
 | `make slicer-tap`, `make slicer-dac`, `make slicer-trim` | the slicer benches |
 | `make crossed BENCH=NAME` | one bench at the crossed corners, outside CI |
-| `make plots` | the plots in `doc/plots` |
+| `make plots` | the plots in `doc/plots`, from the last `make lane CORNER=tt` and `make wake CORNER=tt` |
 
 ## Documents
 
@@ -128,5 +134,8 @@ executable older than its sources stops and asks for `make models`. Any bench of
 | signoff | the sign-off configuration, the locked limits and the pending list |
 
 The plots in `doc/plots` are written by `make plots`. The channel loss comes from the channel
-model, the eye from the waveforms that the last `make lane` left in `build/signoff`, and the
-training trace from the last `make wake`.
+model, the eye from the schematic waveforms that the last `make lane CORNER=tt` left in
+`build/signoff/mesorx.sim.lane/spec/lane/tt`, and the training trace from the last
+`make wake CORNER=tt` in `build/signoff/mesorx.sim.model/spec/model/tt`. `make plots` stops with
+a message when either run is missing. The sign-off run writes its own folders under
+`build/signoff/mesorx`, which the plots do not read.
