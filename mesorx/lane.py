@@ -20,6 +20,7 @@ from .channel import END_CAPACITANCE, Stripline, differential_spice
 from .common import (BIT_RATE, CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, ROOT, TRIM_LIMIT, TRIMS, UNIT_INTERVAL, ModelError,
                      control_levels, ctle_banks)
 from .prbs import prbs
+from .slicer_deck import INPUT_BEFORE_EDGE
 from .spice import SimulationError, read_wrdata, run
 
 WORD_BITS = 8
@@ -41,7 +42,10 @@ SUPPLIES = ["vdda", "vddd", "vddc"]
 SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.ck0", "xlane.ck180", "clk_word",
          *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 
-EOUT_MARGIN = 0.01
+HALVES = (("even", "ee"), ("odd", "eo"))
+EOUT_SIGMAS = 3
+EOUT_MINIMUM = 8
+EYE_MINIMUM = 16
 
 
 def lane_codes(trained, calibration):
@@ -183,28 +187,59 @@ def summer_halves(time, value, vdd, bits, start, stop):
     return result, delay
 
 
-def error_samples(halves, eout, latency):
-    """The summer output at each error slicer instant, and the error bit that it gave."""
-    values, bits = [], []
-    for time, wave, instants, index in halves:
+def error_slicers(values, codes):
+    """Each error slicer's threshold and margin, even then odd.
+
+    The threshold is the DAC curve that the characterisation measured at this point, read at the
+    slicer's trim code, its calibration code plus its half's dLev. The margin is EOUT_SIGMAS times
+    the rms noise that the model states at the summer output at the trained boost code, which
+    both slicers of that half see. It is the summer's integrated output noise from the
+    characterisation's .noise run, and leaves out the slicers' own noise.
+    """
+    slicers = []
+    for half, slicer in HALVES:
+        if f"dac_{slicer}" not in values or f"noise_{half}" not in values or "dac_codes" not in values:
+            raise measure.MeasurementError(f"the model's parameters hold no DAC curve of {slicer} or noise of the {half} half")
+        threshold = measure.dac_threshold(values["dac_codes"], values[f"dac_{slicer}"], codes[f"trim_{slicer}"])
+        noise = np.asarray(values[f"noise_{half}"], float)
+        if not 0 <= codes["boost"] < noise.size or not np.isfinite(noise[codes["boost"]]) or noise[codes["boost"]] < 0:
+            raise measure.MeasurementError(f"the model states no noise of the {half} half at boost code {codes['boost']}")
+        slicers.append((threshold, EOUT_SIGMAS * float(noise[codes["boost"]])))
+    return slicers
+
+
+def error_check(halves, eout, latency, sent, slicers):
+    """Each error slicer's bits against the summer output before its clock edges, even then odd,
+    at the latency of the data. slicers holds the threshold and margin of each.
+
+    The summer output is read INPUT_BEFORE_EDGE before each edge, where the characterisation
+    reads it to measure the DAC curve, so that the kick of the slicers' own clock edge lies on
+    the same side of the comparison as it did for the curve."""
+    results = []
+    for (time, wave, instants, index), (threshold, margin) in zip(halves, slicers, strict=True):
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
-        values.append(np.interp(instants[inside], time, wave))
-        bits.append(eout[position[inside]])
-    return np.concatenate(values), np.concatenate(bits)
+        values = np.interp(instants[inside] - INPUT_BEFORE_EDGE, time, wave)
+        results.append(measure.error_bits(values, sent[index[inside]], eout[position[inside]], threshold, margin))
+    return results
 
 
-def error_check(halves, eout, latency):
-    """The error slicers' threshold as fitted to the summer output at their own instants, and
-    the error bits that disagree with it. The fit leaves out the DAC's accuracy, so what is left
-    is the order and alignment of eout. Error bits that can't be fitted, because they never
-    change or hold an unknown level, all count as disagreeing, with the reason."""
-    values, bits = error_samples(halves, eout, latency)
-    ones = int(np.count_nonzero(bits == 1))
-    try:
-        return measure.fit_threshold(values, bits, EOUT_MARGIN), ones, ""
-    except measure.MeasurementError as error:
-        return measure.Threshold(float("nan"), int(values.size), int(values.size)), ones, str(error)
+def error_figures(results, slicers):
+    """The eout figures of both error slicers, and the reason the check fails on too few bits, if it does."""
+    ones = sum(result.ones for result in results)
+    figures = {"eout_mismatches": sum(result.mismatches for result in results),
+               "eout_ones_compared": sum(result.ones_compared for result in results),
+               "eout_zeros_compared": sum(result.zeros_compared for result in results),
+               "eout_fewest_ones_compared": min(result.ones_compared for result in results),
+               "eout_fewest_zeros_compared": min(result.zeros_compared for result in results),
+               "eout_ones_above_fraction": f"{sum(result.ones_above for result in results) / ones:.3f}" if ones else "nan"}
+    for (half, _), (threshold, margin) in zip(HALVES, slicers):
+        figures |= {f"eout_threshold_{half}_mv": f"{threshold * 1e3:.2f}", f"eout_margin_{half}_mv": f"{margin * 1e3:.2f}"}
+    short = [f"{half} half {result.ones_compared} ones and {result.zeros_compared} zeros"
+             for (half, _), result in zip(HALVES, results)
+             if result.ones_compared < EOUT_MINIMUM or result.zeros_compared < EOUT_MINIMUM]
+    reason = f"eout compared the {', '.join(short)}, fewer than {EOUT_MINIMUM} of each" if short else ""
+    return figures, reason
 
 
 def clock_delay(time, ck0, vdd, phase, start):
@@ -221,7 +256,7 @@ def clock_delay(time, ck0, vdd, phase, start):
     return float(np.median(delays))
 
 
-def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
+def analyse(path, bits, vdd, phase, slicers, first_bit=SETTLE_BITS):
     names = SAVED + [f"i_{name}" for name in SUPPLIES]
     waves = read_wrdata(path, names)
     time = waves["clk_word"][0]
@@ -242,17 +277,16 @@ def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
     # eye at the summers
     halves, summer_delay = summer_halves(time, value, vdd, bits, IDLE, stop)
     pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
-    opening = measure.eye(pooled, UNIT_INTERVAL)
+    opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
-    threshold, ones, unfitted = error_check(halves, errors_out, comparison.latency)
+    checked = error_check(halves, errors_out, comparison.latency, bits, slicers)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
-    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold,
-            "eout_unfitted": unfitted, "eout_ones": ones, "halves": halves, "data_words": data_words.T,
-            "error_words": error_words.T,
+    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked,
+            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
@@ -269,7 +303,7 @@ def window_eye(halves, sent, first, stop):
     for time, wave, instants, index in halves:
         keep = (index >= first) & (index < stop)
         kept.append((time, wave, instants[keep], sent[index[keep]]))
-    return measure.eye(kept, UNIT_INTERVAL)
+    return measure.eye(kept, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
 
 def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop, solver="klu"):
@@ -415,15 +449,18 @@ def bench(options):
         codes = lane_codes({name: int(earlier[f"trained_{name}"]) for name in closed_loop.TRAINED},
                            {slicer: int(earlier[f"calibration_{slicer}"]) for slicer in TRIMS})
         phase = earlier["clock_phase_ps"] * 1e-12
+        values = parameters.read(options.parameters or options.trained.parent / "parameters.txt")
 
     # transistor lane on the trained codes
+    slicers = error_slicers(values, codes)
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
     path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
     spent["transistors"] = cpu_seconds()
     transistor_cpu = spent["transistors"] - list(spent.values())[-2]
-    result = analyse(path, bits, vdd, phase)
+    result = analyse(path, bits, vdd, phase, slicers)
     comparison, opening = result["comparison"], result["eye"]
+    eout, too_few = error_figures(result["eout"], slicers)
 
     # the same outputs through the gearbox and checker
     # Play no word past the last bit sent, since the transmitter then holds its level and the
@@ -446,22 +483,21 @@ def bench(options):
     figures |= {"lane_trim_ee": codes["trim_ee"], "lane_trim_eo": codes["trim_eo"],
                 "errors": comparison.errors, "bits": comparison.bits, "latency_ui": comparison.latency,
                 "checker_errors": checked.errors, "checker_bits": checked.bits, "checker_lock": int(checked.locked),
-                "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"],
-                "eout_mismatches": result["eout"].mismatches, "eout_compared": result["eout"].compared,
-                "eout_ones": result["eout_ones"],
+                "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"], **eout,
                 "eye_height_mv": f"{opening.height * 1e3:.2f}", "eye_width_ui": f"{opening.width:.3f}",
+                "eye_bits": opening.ones + opening.zeros,
                 "eye_centre_ps": f"{opening.centre * 1e12:.1f}", "clock_phase_ps": f"{phase * 1e12:.3f}",
                 "clock_delay_ps": f"{result['clock_delay'] * 1e12:.1f}",
                 "energy_pj_per_bit": f"{result['energy'] * 1e12:.2f}", "solver": options.solver}
-    if result["eout_unfitted"]:
-        print(f"eout: {result['eout_unfitted']}. Every compared error bit counts as a mismatch.")
-    else:
-        figures["eout_threshold_mv"] = f"{result['eout'].level * 1e3:.1f}"
     steps = list(spent.items())
     figures |= {f"{name}_cpu_s": f"{after - before:.0f}" for (_, before), (name, after) in zip(steps, steps[1:])}
     figures |= {"lane_cpu_s": f"{steps[-1][1] - steps[0][1]:.0f}", "cpu_s_per_bit": f"{transistor_cpu / BITS:.2f}"}
     print_figures(figures)
 
+    # Too few error bits fail the rows lane_eout_ones and lane_eout_zeros, and leave the bench's
+    # other figures standing.
+    if too_few:
+        print(f"lane: {too_few}", file=sys.stderr)
     if (comparison.errors == 0) != checked.clean:
         print(f"lane: the direct comparison found {comparison.errors} errors, but the checker {checked.errors} "
               f"with lock {int(checked.locked)} and {checked.drops} falls of lock", file=sys.stderr)
@@ -474,6 +510,8 @@ def main(argv=None):
     parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice solver of the transistor run")
     parser.add_argument("--trained", type=Path, default=None,
                         help="output of an earlier run whose codes and phase to use, instead of training, outside CI")
+    parser.add_argument("--parameters", type=Path, default=None,
+                        help="with --trained, the model's parameter file of that run, by default parameters.txt beside it")
     options = parser.parse_args(argv)
     try:
         return bench(options)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from mesorx import lane, measure
+from mesorx import executables, lane, measure, model, parameters
 from mesorx.spice import SimulationError
+from model_point import write
 
 UI = lane.UNIT_INTERVAL
 PERIOD = lane.CLOCK_PERIOD
@@ -173,26 +174,126 @@ def test_model_idle_outlasts_the_turn_on_in_whole_periods():
     assert (idle - 2) * UI < 95.8e-9 + lane.MODEL_IDLE_MARGIN
 
 
-def eout_case(errors):
-    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
-    halves = square_halves(sent, 0.12, -0.05)
-    return lane.error_check(halves, np.asarray(errors), 0)
+NOISE = 1.786e-3
+THRESHOLD = 0.1
 
 
-def test_error_check_finds_the_threshold_and_counts_a_wrong_bit():
-    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
-    threshold, ones, reason = eout_case(sent)
-    assert reason == "" and threshold.mismatches == 0 and -0.05 < threshold.level < 0.12
-    assert ones == np.count_nonzero(sent[1:-1] == 1)
-    wrong = sent.copy()
-    wrong[10] ^= 1
-    assert eout_case(wrong)[0].mismatches == 1
+def level_halves(levels):
+    """Both halves of a wave that holds levels[k] through unit interval k, sampled at the middle
+    of each, as summer_halves gives them."""
+    levels = np.asarray(levels, float)
+    time = np.arange(levels.size * 20) * UI / 20
+    wave = levels[(time // UI).astype(int)]
+    index = np.arange(1, levels.size - 1)
+    return [(time, wave, (index[index % 2 == half] + 0.5) * UI, index[index % 2 == half]) for half in (0, 1)]
 
 
-@pytest.mark.parametrize("errors", [np.zeros(64, int), np.ones(64, int), np.full(64, -1)])
-def test_error_bits_that_cannot_be_fitted_all_count(errors):
-    threshold, _, reason = eout_case(errors)
-    assert reason and threshold.mismatches == threshold.compared == 62
+def one_level(sent, spread, rng):
+    """The summer level of each bit: ones spread uniformly about the threshold, zeros 200 mV below."""
+    return np.where(sent == 1, THRESHOLD + rng.uniform(-spread, spread, sent.size), THRESHOLD - 0.2)
+
+
+def eout_figures(levels, sent, errors):
+    slicers = [(THRESHOLD, lane.EOUT_SIGMAS * NOISE)] * 2
+    return lane.error_figures(lane.error_check(level_halves(levels), np.asarray(errors), 0, sent, slicers), slicers)
+
+
+def test_error_bits_that_follow_the_threshold_pass():
+    sent = lane.prbs(7, 136, 1)
+    offsets = np.tile([-12e-3, -8e-3, 7e-3, 11e-3, 2e-3, -3e-3], 23)[:136]
+    levels = np.where(sent == 1, THRESHOLD + offsets, THRESHOLD - 0.2)
+    figures, reason = eout_figures(levels, sent, (levels > THRESHOLD).astype(int))
+    far = (sent[1:-1] == 1) & (np.abs(offsets[1:-1]) > lane.EOUT_SIGMAS * NOISE)
+    assert reason == "" and figures["eout_mismatches"] == 0
+    assert figures["eout_ones_compared"] == np.count_nonzero(far)
+    assert figures["eout_zeros_compared"] == np.count_nonzero(sent[1:-1] == 0)
+    assert figures["eout_fewest_ones_compared"] >= lane.EOUT_MINIMUM
+    above = np.count_nonzero((sent[1:-1] == 1) & (offsets[1:-1] > 0)) / np.count_nonzero(sent[1:-1] == 1)
+    assert float(figures["eout_ones_above_fraction"]) == pytest.approx(above, abs=1e-3)
+    assert figures["eout_threshold_even_mv"] == "100.00"
+    assert float(figures["eout_margin_odd_mv"]) == pytest.approx(lane.EOUT_SIGMAS * 1.786, abs=0.01)
+
+
+@pytest.mark.parametrize("draw", range(20))
+def test_random_error_bits_on_a_one_level_of_six_millivolts_fail(draw):
+    rng = np.random.default_rng(draw)
+    sent = lane.prbs(7, 136, 1)
+    errors = np.where(sent == 1, rng.integers(0, 2, sent.size), 0)
+    figures, reason = eout_figures(one_level(sent, 6e-3, rng), sent, errors)
+    assert figures["eout_mismatches"] > 0 or reason
+
+
+@pytest.mark.parametrize("draw", range(20))
+def test_random_error_bits_on_a_wider_one_level_are_mismatches(draw):
+    rng = np.random.default_rng(draw)
+    sent = lane.prbs(7, 136, 1)
+    errors = np.where(sent == 1, rng.integers(0, 2, sent.size), 0)
+    figures, _ = eout_figures(one_level(sent, 15e-3, rng), sent, errors)
+    assert figures["eout_mismatches"] > 0
+
+
+@pytest.mark.parametrize("errors", [lambda levels: np.zeros(levels.size, int), lambda levels: np.ones(levels.size, int),
+                                    lambda levels: np.roll((levels > THRESHOLD).astype(int), 1),
+                                    lambda levels: 1 - (levels > THRESHOLD).astype(int)])
+def test_stuck_shifted_or_inverted_error_bits_fail(errors):
+    sent = lane.prbs(7, 136, 1)
+    levels = one_level(sent, 15e-3, np.random.default_rng(1))
+    figures, _ = eout_figures(levels, sent, errors(levels))
+    assert figures["eout_mismatches"] > 0
+
+
+def test_too_few_error_bits_fail_and_say_so():
+    sent = lane.prbs(7, 136, 1)
+    levels = one_level(sent, 15e-3, np.random.default_rng(1))
+    figures, reason = eout_figures(levels, sent, (levels > THRESHOLD).astype(int)[:30])
+    assert figures["eout_mismatches"] == 0 and "fewer than" in reason
+
+
+@pytest.mark.parametrize("errors", [np.array([], int), np.full(136, 2)])
+def test_missing_or_garbled_error_bits_fail(errors):
+    sent = lane.prbs(7, 136, 1)
+    with pytest.raises(measure.MeasurementError):
+        eout_figures(one_level(sent, 15e-3, np.random.default_rng(1)), sent, errors)
+
+
+def slicer_values(**change):
+    codes = np.array([-63, -32, 0, 8, 32, 63])
+    values = {"dac_codes": codes, "dac_ee": 4e-3 * codes, "dac_eo": 5e-3 * codes, "noise_even": np.full(16, 1e-3),
+              "noise_odd": np.full(16, 2e-3)}
+    return values | change
+
+
+def test_error_slicers_read_the_dac_curve_and_the_stated_noise():
+    codes = {"boost": 10, "trim_ee": 25, "trim_eo": -24}
+    (even, even_margin), (odd, odd_margin) = lane.error_slicers(slicer_values(), codes)
+    assert (even, odd) == (pytest.approx(0.100), pytest.approx(-0.120))
+    assert (even_margin, odd_margin) == (pytest.approx(lane.EOUT_SIGMAS * 1e-3), pytest.approx(lane.EOUT_SIGMAS * 2e-3))
+
+
+@pytest.mark.parametrize("values, codes", [
+    (slicer_values(dac_eo=None), {"boost": 10, "trim_ee": 25, "trim_eo": 24}),
+    (slicer_values(), {"boost": 16, "trim_ee": 25, "trim_eo": 24}),
+    (slicer_values(noise_odd=np.full(16, np.nan)), {"boost": 10, "trim_ee": 25, "trim_eo": 24}),
+    (slicer_values(dac_codes=np.array([-48, -32, 0, 8, 32, 48])), {"boost": 10, "trim_ee": 50, "trim_eo": 24}),
+])
+def test_error_slicers_refuse_a_missing_curve_noise_or_code(values, codes):
+    values = {name: value for name, value in values.items() if value is not None}
+    with pytest.raises(measure.MeasurementError):
+        lane.error_slicers(values, codes)
+
+
+def test_error_slicers_take_the_models_own_threshold(tmp_path):
+    path = write(tmp_path / "point.txt")
+    executable = executables.built("tb_open")
+    arguments = {"model_a": path, "model_b": path, **model.code_plusargs(8), "phase": "0.0", "bits": 10, "prbs": 7,
+                 "noise": 0, "dump_dac": tmp_path / "dac.txt"}
+    model.run(executable, arguments, tmp_path)
+    table = np.loadtxt(tmp_path / "dac.txt")
+    for trims in ((25, 24), (-7, 61)):
+        slicers = lane.error_slicers(parameters.read(path), {"boost": 3, "trim_ee": trims[0], "trim_eo": trims[1]})
+        for (threshold, _), slicer, code in zip(slicers, (2, 3), trims):
+            row = table[(table[:, 0] == 0) & (table[:, 1] == slicer) & (table[:, 2] == code)]
+            assert threshold == pytest.approx(row[0, 3], abs=1e-12)
 
 
 def test_sent_words_end_by_the_last_bit_sent():

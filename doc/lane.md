@@ -40,7 +40,19 @@ The same words then go through `benches/lane_words.sv` in Icarus, which plays th
 
 The two must agree. A direct comparison with no error needs a checker that is locked at the end, never lost lock after its first lock and counted no error, and a direct comparison with errors needs a checker that did not. Otherwise the bench prints its figures and exits 1.
 
-The eout check fits the threshold that best explains the error bits against the summer output at their own sampling instants, and counts the error bits that disagree with it in `eout_mismatches`. Error bits that never change, or that hold an unknown level, can't be fitted, and then every compared error bit counts as a mismatch and the bench prints the reason. The project row lane_eout holds `eout_mismatches` at zero.
+## Error bits
+
+The eout check compares each error bit with the summer output of its half, at the latency of the data. The error slicer of the even half (ee) sits on sume and decides at ck0, that of the odd half (eo) on sumo at ck180.
+
+| Quantity | Source |
+|---|---|
+| Summer output | the differential 30 ps before each rising edge of the slicer's clock (the crossing of half the supply), where the characterisation reads the slicer's input when it measures the DAC curve, so that the kick of the slicers' own clock edge lies on the same side of the comparison as it did for the curve |
+| Threshold | the DAC curve that the characterisation measured at the corner's own point (`dac_ee`, `dac_eo`), read at the slicer's trim code, its calibration code plus its half's dLev, by the monotonic cubic curve that the model interpolates with |
+| Margin | three times the rms noise that the model states at the summer output for the trained boost code (`noise_even`, `noise_odd`), which both slicers of a half see. It is the summer's integrated output noise from 10 MHz to 20 GHz in the characterisation's .noise run, and leaves out the slicers' own noise, which the model does not state. |
+
+A summer output further than the margin above the threshold needs an error bit of one, and one further below needs a zero. Outputs within the margin are not compared. An error bit at no logic level counts as a mismatch wherever it lies. `eout_mismatches` counts the error bits that disagree, and the project row lane_eout holds it at zero.
+
+The trained dLev sits near the median of the one level, so most ones lie within a few millivolts of the threshold and only those beyond the margin are compared. The bench prints the ones and zeros it compared in both halves and in the half with fewest, and fails when either half compares fewer than 8 ones or 8 zeros, the rows lane_eout_ones and lane_eout_zeros. Random error bits among 8 compared ones pass with a chance of 1 in 256. It also prints the fraction of the sent ones whose error bit is one, which the LMS equilibrium of dLev puts near one half on the model.
 
 ## Model eye
 
@@ -54,8 +66,13 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 |---|---|
 | errors, bits | direct comparison of dout with the bits sent |
 | checker_errors, checker_bits, checker_lock, checker_lock_drops | rx_prbs_check after the gearbox |
-| eye_height_mv, eye_width_ui | summers' eye at the lane's sampling instants over the compared bits |
-| eout_mismatches, eout_compared, eout_ones, eout_threshold_mv | eout check |
+| eye_height_mv, eye_width_ui | summers' eye at the lane's sampling instants over the compared bits, over offsets of one unit interval about the instants, or two where the eye is still open at an end of one, from at least 16 ones and 16 zeros |
+| eout_mismatches | error bits that disagree with the summer output, both halves |
+| eout_ones_compared, eout_zeros_compared | ones and zeros compared, both halves |
+| eout_fewest_ones_compared, eout_fewest_zeros_compared | the same in the half with fewest |
+| eout_ones_above_fraction | sent ones whose error bit is one, over all sent ones in the window |
+| eout_threshold_even_mv, eout_threshold_odd_mv, eout_margin_even_mv, eout_margin_odd_mv | each error slicer's threshold and margin at the summer output |
+| eye_bits | summer instants that the eye pools, both halves |
 | energy_pj_per_bit | energy a bit from all supplies from 20 ns after the idle to the end |
 | model_eye_height_mv, compared_eye_height_mv | the model's and the transistors' eye over bits 24 to 155 |
 | model_eye_error_pct, model_eye_difference_pct | their difference, size and sign |
@@ -68,7 +85,7 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 
 ## Solver
 
-The transistor run uses KLU (`.options klu`). `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. Both solvers were run at each corner on the same codes and phase.
+The transistor run uses KLU (`.options klu`). `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. The eout check takes the DAC curve and noise from that run's `parameters.txt` beside FILE, or from `--parameters`. Both solvers were run at each corner on the same codes and phase.
 
 Each row below is one transistor run of the lane on the schematic netlist at the corner's own temperature and supply, with the codes and phase that the bench trained at that corner. The KLU rows at ss and ff are the transistor steps of the bench runs in the Results. At tt the KLU row is a `--trained` run on the codes and phase of the tt bench run, whose own transient had given the same waveforms within 0.01 mV. CPU is that of the ngspice run. The default solver's run at tt stopped at the eout check before it printed its CPU, so its figure was read from the process while it ran.
 
