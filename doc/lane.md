@@ -119,7 +119,27 @@ At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the 
 
 ## Results
 
-`signoff sim signoff/mesorx.toml lane --corner tt`, run on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
+The table below compares two runs of `signoff sim signoff/mesorx.toml lane --corner tt` on the schematic netlist, one on the checks of commit df3d6ac, whose eout check fitted a threshold to the error bits, and one on the checks described above (commit d19286e). Both trained the same codes and phase and gave the same transistor waveforms. The second missed lane_eout and lane_eout_ones, for the reasons in the design failure note on the error bits of ones near the error slicers' threshold. Its eye figures moved because the eye is now measured over two unit intervals where it is still open at an end of one. At one unit interval the summers' eye touched the window's end by a picosecond, and the model's eye lay 5.5 ps off centre. The model's eye now also takes the last three bits of the window, which its record had cut off.
+
+| Figure | df3d6ac | d19286e |
+|---|---|---|
+| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 10, 5, 25, 24 |
+| Errors and bits compared | 0 of 136 | 0 of 136 |
+| Checker errors, bits and lock | 0 of 80, locked | 0 of 80, locked |
+| Eye height and width at the summer outputs | 190.32 mV, 0.997 UI | 190.08 mV, 0.998 UI |
+| Model's eye height and width over bits 24 to 155 | 191.99 mV, 0.982 UI | 191.94 mV, 0.986 UI |
+| model_eye_error_pct | 0.87 % | 0.98 % |
+| Receive energy | 12.65 pJ/bit | 12.65 pJ/bit |
+| eout_mismatches | 0 of 69 compared, threshold fitted at 102.5 mV | 3 |
+| Ones and zeros compared, even and odd | | 6 and 35, 7 and 34 |
+| Thresholds and margin, even and odd | | 105.07 and 100.18 mV, 5.36 mV |
+| eout_ones_above_fraction | | 0.313 |
+| CPU of the bench | 447 s | 626 s |
+| of which characterisation, training and transistors | 143, 16 and 288 s | 265, 22 and 339 s |
+
+The two runs shared the machine with different loads, which accounts for the difference in CPU time.
+
+The run below, on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
 
 | Figure | tt |
 |---|---|
