@@ -15,6 +15,11 @@ TRIMS = ("de", "do", "ee", "eo")
 GEARBOX_INPUT = 10e-15
 GEARBOX_CLOCK = 30e-15
 
+# The lane and the DAC search run at a truncation error tolerance of 2 in place of ngspice's 7.
+# At 7 the transient placed a slicer's threshold up to 3.7 mV from the converged one at trim
+# code 24 at tt, by an amount that followed the phase of the slicer's clock.
+TRUNCATION = 2
+
 
 class ModelError(RuntimeError):
     pass

@@ -17,8 +17,8 @@ import numpy as np
 
 from . import characterise, closed_loop, executables, gearbox_check, measure, model, parameters
 from .channel import END_CAPACITANCE, Stripline, differential_spice
-from .common import (BIT_RATE, CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, ROOT, TRIM_LIMIT, TRIMS, UNIT_INTERVAL, ModelError,
-                     control_levels, ctle_banks)
+from .common import (BIT_RATE, CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, ROOT, TRIM_LIMIT, TRIMS, TRUNCATION, UNIT_INTERVAL,
+                     ModelError, control_levels, ctle_banks)
 from .prbs import prbs
 from .slicer_deck import INPUT_BEFORE_EDGE
 from .spice import SimulationError, read_wrdata, run
@@ -145,7 +145,7 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
         *(f"cgear_{port} {port} 0 {GEARBOX_INPUT:g}" for port in [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]),
         f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         "",
-        *([".options klu"] if solver == "klu" else []),
+        f".options {'klu ' if solver == 'klu' else ''}trtol={TRUNCATION}",
         "* A largest step of 20 ps in place of 10 ps gave the same bits and eye heights within 1 % at ss and ff.",
         f".tran 5p {stop:.6e} 0 20p",
         ".control",

@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from .common import TRUNCATION
 from .slicer_deck import Lane
 from .slicer_search import SPREAD, SearchError, monotonic, shared_thresholds, step_near_zero
 from .spice import SimulationError
@@ -64,13 +65,14 @@ def thresholds(header, netlist, folder, vdd, codes):
     level then steps out from the guess until the slicer's decision changes, and bisects, one
     decision a clock period in one running transient, until the bracket is narrower than 1 mV or
     1 % of the threshold at the slicer's input. The threshold is the input midway across the
-    bracket, or across an overlap of a zero above a one within SPREAD.
+    bracket, or across an overlap of a zero above a one within SPREAD. The transient runs at the
+    truncation error tolerance TRUNCATION.
     Returns {code: threshold in volts}; a search that cannot end raises SimulationError.
     """
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("thresholds needs a list of distinct codes")
-    lane = Lane(header, netlist, folder, vdd, "slicer_dac")
+    lane = Lane(header, netlist, folder, vdd, "slicer_dac", truncation=TRUNCATION)
     found = {}
     try:
         offset = lane.evaluate(SLICER)[SLICER].input

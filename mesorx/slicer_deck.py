@@ -31,12 +31,13 @@ SAVED = ["xlane.ck0", "xlane.ck180", "xlane.sume_p", "xlane.sume_n", "xlane.sumo
          *(f"xlane.{slicer}_q" for slicer in SLICERS)]
 
 
-def deck(header, cells, title, boost=0):
+def deck(header, cells, title, boost=0, truncation=None):
     """A plain deck of the lane from the pads to the slicers, without the channel: the bench
     transmitter held at a DC differential from 50 ohm a side, the 800 MHz bench clock from 50 ohm
     with real edges, and every control on its own source so that a search can alter it. The
     deserialisers are there as the load of their input and clock inverters, and the clock buffer
-    as the part of it that drives ck0, ck180 and ckshift."""
+    as the part of it that drives ck0, ck180 and ckshift. truncation, where given, is the
+    transient's truncation error tolerance in place of ngspice's."""
     levels = control_levels({"tap": 0, **{f"trim_{name}": 0 for name in SLICERS}}, ctle_banks(boost))
     lines = [
         title,
@@ -63,7 +64,7 @@ def deck(header, cells, title, boost=0):
         "",
         "xlane " + " ".join(PORTS) + " lane",
         "",
-        ".options klu noinit",
+        ".options klu noinit" + (f" trtol={truncation}" if truncation else ""),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -81,9 +82,9 @@ class Lane:
     """The lane deck run as one transient that pauses after each decision that a search asks
     for, so that codes and the pad level can be changed between one slicer's decisions."""
 
-    def __init__(self, header, cells, folder, vdd, name, boost=0):
+    def __init__(self, header, cells, folder, vdd, name, boost=0, truncation=None):
         self.vdd = vdd
-        self.session = Session(deck(header, cells, f"mesorx slicers on the lane front end, {name}", boost), folder, name)
+        self.session = Session(deck(header, cells, f"mesorx slicers on the lane front end, {name}", boost, truncation), folder, name)
         self.session.command("save " + " ".join(f"v({node})" for node in SAVED))
         self.codes = {slicer: 0 for slicer in SLICERS}
         self.pad = 0.0

@@ -159,12 +159,13 @@ def test_missing_or_garbled_earlier_figures_fail(tmp_path, text):
         lane.printed_figures(path, ["trained_boost", "clock_phase_ps"])
 
 
-def test_klu_only_when_asked(tmp_path):
+def test_klu_only_when_asked_and_the_tighter_truncation_always(tmp_path):
     codes = {"boost": 0, "tap": 0, "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
     banks = {"rs": 0, "cs": 0, "rd": 0, "peak": 0}
     arguments = ("header", "cells", "ctle", np.array([1, 0]), 0.0, codes, banks, 10e-9, tmp_path, "lane")
-    assert ".options klu" in lane.deck(*arguments, "klu").splitlines()
-    assert ".options klu" not in lane.deck(*arguments, "sparse")
+    assert ".options klu trtol=2" in lane.deck(*arguments, "klu").splitlines()
+    assert ".options trtol=2" in lane.deck(*arguments, "sparse").splitlines()
+    assert "klu" not in lane.deck(*arguments, "sparse")
 
 
 def test_model_idle_outlasts_the_turn_on_in_whole_periods():

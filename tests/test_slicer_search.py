@@ -346,3 +346,11 @@ def test_shared_search_takes_a_recorded_overlap_within_its_spread():
     found = shared_thresholds(replay(more), ["de", "ee"], 0.0, 0.025, 1e-3, 14, (-3, 3), 0.25, 2e-3)
     assert found["de"] == pytest.approx((40.106 + 38.549) / 2 * 1e-3)
     assert found["ee"] == pytest.approx((37.872 + 38.549) / 2 * 1e-3)
+
+
+def test_a_deck_runs_at_the_truncation_it_is_given_and_else_at_ngspice_s(monkeypatch):
+    from mesorx import slicer_deck
+    monkeypatch.setattr(slicer_deck, "lane_part", lambda *arguments: "")
+    monkeypatch.setattr(slicer_deck, "slicer_loads", lambda cells: {})
+    assert ".options klu noinit trtol=2" in slicer_deck.deck("header", "cells", "title", truncation=2).splitlines()
+    assert ".options klu noinit" in slicer_deck.deck("header", "cells", "title").splitlines()
