@@ -45,6 +45,11 @@ SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.
 HALVES = (("even", "ee"), ("odd", "eo"))
 EOUT_SIGMAS = 3
 EOUT_MINIMUM = 8
+KICK_MINIMUM = 4
+
+# The error slicer's effective sampling instant after its clock's crossing of half the supply,
+# from pad steps moved in time about the edge at tt (slicer manual, Effective sampling instant).
+SAMPLING_INSTANT = 39e-12
 EYE_MINIMUM = 16
 
 
@@ -208,23 +213,43 @@ def error_slicers(values, codes):
     return slicers
 
 
-def error_check(halves, eout, latency, sent, slicers):
-    """Each error slicer's bits against the summer output before its clock edges, even then odd,
-    at the latency of the data. slicers holds the threshold and margin of each.
+def steady_kick(time, wave, instants, index, sent):
+    """The change of a summer's output from INPUT_BEFORE_EDGE before its slicers' clock edges to
+    SAMPLING_INSTANT after them, over the sent ones whose neighbours are ones too, and how many
+    there were. Those ones hold still at the summer, so the change is the kick of the slicers' own
+    clock edge, which the DAC curve holds already because it was measured on a steady input."""
+    neighbours = (index >= 1) & (index < sent.size - 1)
+    steady = np.zeros(index.size, bool)
+    steady[neighbours] = (sent[index[neighbours]] == 1) & (sent[index[neighbours] - 1] == 1) & (sent[index[neighbours] + 1] == 1)
+    if np.count_nonzero(steady) < KICK_MINIMUM:
+        raise measure.MeasurementError(f"{np.count_nonzero(steady)} ones between ones, fewer than {KICK_MINIMUM}, "
+                                       "to find the kick of the slicers' clock edge from")
+    change = np.interp(instants[steady] + SAMPLING_INSTANT, time, wave) - np.interp(instants[steady] - INPUT_BEFORE_EDGE, time, wave)
+    return float(np.mean(change)), int(np.count_nonzero(steady))
 
-    The summer output is read INPUT_BEFORE_EDGE before each edge, where the characterisation
-    reads it to measure the DAC curve, so that the kick of the slicers' own clock edge lies on
-    the same side of the comparison as it did for the curve."""
-    results = []
+
+def error_check(halves, eout, latency, sent, slicers):
+    """Each error slicer's bits against the summer output at its effective sampling instant, even
+    then odd, at the latency of the data. slicers holds the threshold and margin of each.
+
+    The slicer decides on its input SAMPLING_INSTANT after its clock edge, where the kick of its
+    own clock edge moves the summer output by a few millivolts within picoseconds. The DAC curve
+    was measured on a steady input read INPUT_BEFORE_EDGE before the edge, so it holds the kick
+    already. Each summer output at the instant is therefore taken less its half's kick, found on
+    the steady ones of the same run. Returns the result and the kick of each half, with the count
+    of steady ones that gave it."""
+    results, kicks = [], []
     for (time, wave, instants, index), (threshold, margin) in zip(halves, slicers, strict=True):
+        kick, steady = steady_kick(time, wave, instants, index, sent)
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
-        values = np.interp(instants[inside] - INPUT_BEFORE_EDGE, time, wave)
+        values = np.interp(instants[inside] + SAMPLING_INSTANT, time, wave) - kick
         results.append(measure.error_bits(values, sent[index[inside]], eout[position[inside]], threshold, margin))
-    return results
+        kicks.append((kick, steady))
+    return results, kicks
 
 
-def error_figures(results, slicers):
+def error_figures(results, slicers, kicks):
     """The eout figures of both error slicers, and the reason the check fails on too few bits, if it does."""
     ones = sum(result.ones for result in results)
     figures = {"eout_mismatches": sum(result.mismatches for result in results),
@@ -233,8 +258,10 @@ def error_figures(results, slicers):
                "eout_fewest_ones_compared": min(result.ones_compared for result in results),
                "eout_fewest_zeros_compared": min(result.zeros_compared for result in results),
                "eout_ones_above_fraction": f"{sum(result.ones_above for result in results) / ones:.3f}" if ones else "nan"}
-    for (half, _), (threshold, margin) in zip(HALVES, slicers):
-        figures |= {f"eout_threshold_{half}_mv": f"{threshold * 1e3:.2f}", f"eout_margin_{half}_mv": f"{margin * 1e3:.2f}"}
+    for (half, _), (threshold, margin), (kick, steady) in zip(HALVES, slicers, kicks):
+        figures |= {f"eout_threshold_{half}_mv": f"{threshold * 1e3:.2f}", f"eout_margin_{half}_mv": f"{margin * 1e3:.2f}",
+                    f"eout_kick_{half}_mv": f"{kick * 1e3:.2f}", f"eout_steady_ones_{half}": steady}
+    figures["eout_instant_ps"] = f"{SAMPLING_INSTANT * 1e12:.0f}"
     short = [f"{half} half {result.ones_compared} ones and {result.zeros_compared} zeros"
              for (half, _), result in zip(HALVES, results)
              if result.ones_compared < EOUT_MINIMUM or result.zeros_compared < EOUT_MINIMUM]
@@ -280,12 +307,12 @@ def analyse(path, bits, vdd, phase, slicers, first_bit=SETTLE_BITS):
     opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
-    checked = error_check(halves, errors_out, comparison.latency, bits, slicers)
+    checked, kicks = error_check(halves, errors_out, comparison.latency, bits, slicers)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
-    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked,
+    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked, "kicks": kicks,
             "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
@@ -460,7 +487,7 @@ def bench(options):
     transistor_cpu = spent["transistors"] - list(spent.values())[-2]
     result = analyse(path, bits, vdd, phase, slicers)
     comparison, opening = result["comparison"], result["eye"]
-    eout, too_few = error_figures(result["eout"], slicers)
+    eout, too_few = error_figures(result["eout"], slicers, result["kicks"])
 
     # the same outputs through the gearbox and checker
     # Play no word past the last bit sent, since the transmitter then holds its level and the

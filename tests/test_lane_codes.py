@@ -194,9 +194,10 @@ def one_level(sent, spread, rng):
     return np.where(sent == 1, THRESHOLD + rng.uniform(-spread, spread, sent.size), THRESHOLD - 0.2)
 
 
-def eout_figures(levels, sent, errors):
+def eout_figures(levels, sent, errors, halves=None):
     slicers = [(THRESHOLD, lane.EOUT_SIGMAS * NOISE)] * 2
-    return lane.error_figures(lane.error_check(level_halves(levels), np.asarray(errors), 0, sent, slicers), slicers)
+    results, kicks = lane.error_check(halves or level_halves(levels), np.asarray(errors), 0, sent, slicers)
+    return lane.error_figures(results, slicers, kicks)
 
 
 def test_error_bits_that_follow_the_threshold_pass():
@@ -213,6 +214,66 @@ def test_error_bits_that_follow_the_threshold_pass():
     assert float(figures["eout_ones_above_fraction"]) == pytest.approx(above, abs=1e-3)
     assert figures["eout_threshold_even_mv"] == "100.00"
     assert float(figures["eout_margin_odd_mv"]) == pytest.approx(lane.EOUT_SIGMAS * 1.786, abs=0.01)
+    assert figures["eout_kick_even_mv"] == figures["eout_kick_odd_mv"] == "0.00"
+    assert figures["eout_steady_ones_even"] >= lane.KICK_MINIMUM
+
+
+def dense_halves(levels):
+    """level_halves at one point a picosecond, so that a kick a few picoseconds long is seen."""
+    levels = np.asarray(levels, float)
+    time = np.arange(levels.size * 625) * 1e-12
+    wave = levels[(time // UI).astype(int)]
+    index = np.arange(1, levels.size - 1)
+    return [(time, wave, (index[index % 2 == half] + 0.5) * UI, index[index % 2 == half]) for half in (0, 1)]
+
+
+def dense_kicked(levels, kick, moving=None):
+    """dense_halves with the kick of the slicers' clock edge about each instant, nothing up to
+    INPUT_BEFORE_EDGE before it and kick from then to twice SAMPLING_INSTANT after it, and where
+    moving is given each bit's own change from its instant on."""
+    halves = []
+    for time, wave, instants, index in dense_halves(levels):
+        wave = wave.copy()
+        for number, instant in enumerate(instants):
+            near = (time > instant - lane.INPUT_BEFORE_EDGE / 2) & (time < instant + 2 * lane.SAMPLING_INSTANT)
+            wave[near] += kick
+            if moving is not None:
+                wave[near & (time >= instant)] += moving[index[number]]
+        halves.append((time, wave, instants, index))
+    return halves
+
+
+def test_the_kick_of_the_clock_edge_is_taken_out_at_the_instant():
+    sent = lane.prbs(7, 136, 1)
+    levels = np.where(sent == 1, THRESHOLD + 8e-3, THRESHOLD - 0.2)
+    figures, _ = eout_figures(levels, sent, (levels > THRESHOLD).astype(int), dense_kicked(levels, -3e-3))
+    assert (figures["eout_kick_even_mv"], figures["eout_kick_odd_mv"]) == ("-3.00", "-3.00")
+    assert figures["eout_mismatches"] == 0
+    assert figures["eout_ones_compared"] == np.count_nonzero(sent[1:-1] == 1)
+
+
+def test_a_summer_output_still_moving_at_the_instant_is_read_there():
+    # Ones 4 mV above the threshold before the edge that rise to 8 mV above it by the instant,
+    # under a kick of -3 mV: only the read at the instant, less the kick, lies beyond the margin,
+    # and an error bit of zero there is a mismatch. Ones between ones hold still.
+    sent = lane.prbs(7, 136, 1)
+    levels = np.where(sent == 1, THRESHOLD + 4e-3, THRESHOLD - 0.2)
+    steady = np.zeros(sent.size, bool)
+    steady[1:-1] = (sent[1:-1] == 1) & (sent[:-2] == 1) & (sent[2:] == 1)
+    moving = np.where((sent == 1) & ~steady, 4e-3, 0.0)
+    halves = dense_kicked(levels, -3e-3, moving)
+    rising = (sent[1:-1] == 1) & ~steady[1:-1]
+    figures, _ = eout_figures(levels, sent, np.ones(sent.size, int) * (sent == 1), halves)
+    assert figures["eout_mismatches"] == 0 and figures["eout_ones_compared"] == np.count_nonzero(rising)
+    figures, _ = eout_figures(levels, sent, np.zeros(sent.size, int), halves)
+    assert figures["eout_mismatches"] == np.count_nonzero(rising)
+
+
+def test_too_few_steady_ones_to_find_the_kick_fail():
+    sent = np.tile([1, 1, 0, 0], 34)
+    levels = np.where(sent == 1, THRESHOLD + 8e-3, THRESHOLD - 0.2)
+    with pytest.raises(measure.MeasurementError):
+        eout_figures(levels, sent, (levels > THRESHOLD).astype(int))
 
 
 @pytest.mark.parametrize("draw", range(20))
