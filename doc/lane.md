@@ -46,13 +46,16 @@ The eout check compares each error bit with the summer output of its half, at th
 
 | Quantity | Source |
 |---|---|
-| Summer output | the differential 30 ps before each rising edge of the slicer's clock (the crossing of half the supply), where the characterisation reads the slicer's input when it measures the DAC curve, so that the kick of the slicers' own clock edge lies on the same side of the comparison as it did for the curve |
+| Summer output | the differential 39 ps after each rising edge of the slicer's clock (the crossing of half the supply), the error slicers' effective sampling instant at tt, less the kick of that half's clock edge |
+| Kick | the mean change of the half's summer output from 30 ps before the edge to 39 ps after it, over the sent ones whose neighbours are ones, which hold still at the summer. At least 4 are needed in each half, or the bench fails |
 | Threshold | the DAC curve that the characterisation measured at the corner's own point (`dac_ee`, `dac_eo`), read at the slicer's trim code, its calibration code plus its half's dLev, by the monotonic cubic curve that the model interpolates with |
 | Margin | three times the rms noise that the model states at the summer output for the trained boost code (`noise_even`, `noise_odd`), which both slicers of a half see. It is the summer's integrated output noise from 10 MHz to 20 GHz in the characterisation's .noise run, and leaves out the slicers' own noise, which the model does not state. |
 
+The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_instant` measures (slicer manual, Effective sampling instant). There the kick of the slicers' own clock edge moves the summer output by several millivolts within a few picoseconds. The characterisation measures the DAC curve on a steady input read 30 ps before the edge, before the kick starts, so the curve already holds the kick's effect on the decision, and the check takes the kick out of the summer output it reads at the instant. 39 ps is the mean of ee's and eo's instants at code 24 at tt, 40.3 and 37.4 ps, and is used at every corner. The instants at codes 16 and 32 lay within 1.5 ps of it.
+
 A summer output further than the margin above the threshold needs an error bit of one, and one further below needs a zero. Outputs within the margin are not compared. An error bit at no logic level counts as a mismatch wherever it lies. `eout_mismatches` counts the error bits that disagree, and the project row lane_eout holds it at zero.
 
-The trained dLev sits near the median of the one level, so most ones lie within a few millivolts of the threshold and only those beyond the margin are compared. The bench prints the ones and zeros it compared in both halves and in the half with fewest, and fails when either half compares fewer than 8 ones or 8 zeros, the rows lane_eout_ones and lane_eout_zeros. Random error bits among 8 compared ones pass with a chance of 1 in 256. It also prints the fraction of the sent ones whose error bit is one, which the LMS equilibrium of dLev puts near one half on the model.
+The trained dLev sits near the median of the one level, so most ones lie within a few millivolts of the threshold and only those beyond the margin are compared. The bench prints the ones and zeros it compared in both halves and in the half with fewest, and fails when either half compares fewer than 8 ones or 8 zeros, the rows lane_eout_ones and lane_eout_zeros. With n ones compared in a half, error bits drawn at random among them all agree with a chance of 2^−n, so 8 a half let random bits in one half pass 1 time in 256 and in both halves 1 time in 65,536. The count is set by that chance alone and not by what a run compares. It also prints the fraction of the sent ones whose error bit is one, which the LMS equilibrium of dLev puts near one half on the model.
 
 ## Model eye
 
@@ -72,6 +75,8 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 | eout_fewest_ones_compared, eout_fewest_zeros_compared | the same in the half with fewest |
 | eout_ones_above_fraction | sent ones whose error bit is one, over all sent ones in the window |
 | eout_threshold_even_mv, eout_threshold_odd_mv, eout_margin_even_mv, eout_margin_odd_mv | each error slicer's threshold and margin at the summer output |
+| eout_kick_even_mv, eout_kick_odd_mv, eout_steady_ones_even, eout_steady_ones_odd | each half's kick at the instant and the steady ones that gave it |
+| eout_instant_ps | the instant after the clock edge at which the summer output is read |
 | eye_bits | summer instants that the eye pools, both halves |
 | energy_pj_per_bit | energy a bit from all supplies from 20 ns after the idle to the end |
 | model_eye_height_mv, compared_eye_height_mv | the model's and the transistors' eye over bits 24 to 155 |
@@ -85,7 +90,7 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 
 ## Solver
 
-The transistor run uses KLU (`.options klu`). `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. The eout check takes the DAC curve and noise from that run's `parameters.txt` beside FILE, or from `--parameters`. Both solvers were run at each corner on the same codes and phase.
+The transistor run uses KLU (`.options klu`) at a truncation error tolerance of 2 in place of ngspice's 7, as the DAC search does. At 7 a slicer's decision near its threshold came out up to 3.7 mV from the converged one (design failure note on the error bits of ones near the error slicers' threshold). On the codes and phase of the tt run at commit d19286e, of the 200 error bits sampled 2 differed between trtol 2 and 1, and 19 between trtol 7 and 1, and the eye height moved from 190.08 mV at 7 to 189.20 mV at 2. On those of the tt run at commit 0460942, run side by side with `--trained`, the transistor run took 207 CPU seconds and 8,276 time points at trtol 7 and 280 s and 10,841 points at trtol 2, 11 error bits differed and the eye height was 191.90 and 193.21 mV. The data bits were the same in every run. `python3 -m mesorx.lane --solver sparse --trained FILE` runs the transistor part alone under ngspice's default solver on the codes and phase that an earlier run printed to FILE, outside CI, with the corner's header, netlist and `.spiceinit` of that run. The eout check takes the DAC curve and noise from that run's `parameters.txt` beside FILE, or from `--parameters`. Both solvers were run at each corner on the same codes and phase.
 
 Each row below is one transistor run of the lane on the schematic netlist at the corner's own temperature and supply, with the codes and phase that the bench trained at that corner. The KLU rows at ss and ff are the transistor steps of the bench runs in the Results. At tt the KLU row is a `--trained` run on the codes and phase of the tt bench run, whose own transient had given the same waveforms within 0.01 mV. CPU is that of the ngspice run. The default solver's run at tt stopped at the eout check before it printed its CPU, so its figure was read from the process while it ran.
 
@@ -119,25 +124,28 @@ At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the 
 
 ## Results
 
-The table below compares two runs of `signoff sim signoff/mesorx.toml lane --corner tt` on the schematic netlist, one on the checks of commit df3d6ac, whose eout check fitted a threshold to the error bits, and one on the checks described above (commit d19286e). Both trained the same codes and phase and gave the same transistor waveforms. The second missed lane_eout and lane_eout_ones, for the reasons in the design failure note on the error bits of ones near the error slicers' threshold. Its eye figures moved because the eye is now measured over two unit intervals where it is still open at an end of one. At one unit interval the summers' eye touched the window's end by a picosecond, and the model's eye lay 5.5 ps off centre. The model's eye now also takes the last three bits of the window, which its record had cut off.
+The table below compares three runs of `signoff sim signoff/mesorx.toml lane --corner tt` on the schematic netlist. The first is on the checks of commit df3d6ac, whose eout check fitted a threshold to the error bits. The second is on the check that read the summer output 30 ps before the edge, with the lane and the DAC search at ngspice's truncation error tolerance (commit d19286e). It missed lane_eout and lane_eout_ones, for the reasons in the design failure note on the error bits of ones near the error slicers' threshold. The third is on the checks described above, with both at trtol 2 (commit 0460942). The first two trained the same codes and phase and gave the same transistor waveforms. The third characterised another DAC curve, 103.71 mV at code 24 against 100.18 mV, and the logic trained other codes on it. The second's eye figures moved from the first's because the eye is now measured over two unit intervals where it is still open at an end of one. At one unit interval the summers' eye touched the window's end by a picosecond, and the model's eye lay 5.5 ps off centre. The model's eye now also takes the last three bits of the window, which its record had cut off.
 
-| Figure | df3d6ac | d19286e |
-|---|---|---|
-| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 10, 5, 25, 24 |
-| Errors and bits compared | 0 of 136 | 0 of 136 |
-| Checker errors, bits and lock | 0 of 80, locked | 0 of 80, locked |
-| Eye height and width at the summer outputs | 190.32 mV, 0.997 UI | 190.08 mV, 0.998 UI |
-| Model's eye height and width over bits 24 to 155 | 191.99 mV, 0.982 UI | 191.94 mV, 0.986 UI |
-| model_eye_error_pct | 0.87 % | 0.98 % |
-| Receive energy | 12.65 pJ/bit | 12.65 pJ/bit |
-| eout_mismatches | 0 of 69 compared, threshold fitted at 102.5 mV | 3 |
-| Ones and zeros compared, even and odd | | 6 and 35, 7 and 34 |
-| Thresholds and margin, even and odd | | 105.07 and 100.18 mV, 5.36 mV |
-| eout_ones_above_fraction | | 0.313 |
-| CPU of the bench | 447 s | 626 s |
-| of which characterisation, training and transistors | 143, 16 and 288 s | 265, 22 and 339 s |
+| Figure | df3d6ac | d19286e | 0460942 |
+|---|---|---|---|
+| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 10, 5, 25, 24 | 10, 6, 23, 23 |
+| Errors and bits compared | 0 of 136 | 0 of 136 | 0 of 136 |
+| Checker errors, bits and lock | 0 of 80, locked | 0 of 80, locked | 0 of 80, locked |
+| Eye height and width at the summer outputs | 190.32 mV, 0.997 UI | 190.08 mV, 0.998 UI | 193.21 mV, 0.998 UI |
+| Model's eye height and width over bits 24 to 155 | 191.99 mV, 0.982 UI | 191.94 mV, 0.986 UI | 195.39 mV, 0.986 UI |
+| model_eye_error_pct | 0.87 % | 0.98 % | 1.13 % |
+| Receive energy | 12.65 pJ/bit | 12.65 pJ/bit | 12.70 pJ/bit |
+| eout_mismatches | 0 of 69 compared, threshold fitted at 102.5 mV | 3 | 0 |
+| Ones and zeros compared, even and odd | | 6 and 35, 7 and 34 | 19 and 35, 19 and 34 |
+| Thresholds and margin, even and odd | | 105.07 and 100.18 mV, 5.36 mV | 98.78 and 98.78 mV, 5.36 mV |
+| Kick at the instant, even and odd | | | 1.89 and 1.78 mV, from 8 steady ones each |
+| eout_ones_above_fraction | | 0.313 | 0.881 |
+| CPU of the bench | 447 s | 626 s | 418 s |
+| of which characterisation, training and transistors | 143, 16 and 288 s | 265, 22 and 339 s | 104, 15 and 298 s |
 
-The two runs shared the machine with different loads, which accounts for the difference in CPU time.
+The runs shared the machine with different loads, which accounts for most of the difference in CPU time. Run one after the other on the same machine, the characterisation at tt took 98.8 CPU seconds at trtol 7 and 115.1 s at trtol 2.
+
+In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The model samples its summer output at the clock's crossing of half the supply plus its clock delay, with no kick, while the transistor slicers decide 39 ps later (model manual, Phase convention).
 
 The run below, on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
 

@@ -98,7 +98,7 @@ The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .no
 
 The turn-on time is the time from pd falling until both summers' differential outputs stay within 5 mV of their final values and their common modes within 50 mV. The differential settles in about 28 ns at the typical corner, and the common mode still creeps by a few millivolts after 100 ns. The word clock is measured from pd falling while the bench clock runs.
 
-The slicer DAC is measured by the search of the slicer_dac_step bench, described in the slicer bench manual, on the even data slicer, and its curve is given to all four slicers. It runs beside the other benches in the same pool of two, so it adds to the CPU time and little to the wall time. `signoff sim build/model/mesorx.toml model_point --corner tt` (27 °C, 1.8 V, schematic netlist) printed characterise_cpu_s = 649 and took 456 s of wall time, against 207 to 213 CPU seconds for the characterisations of the model bench at tt with the nominal curve. The search took 93 clock periods, and the threshold at code 0 came out at −0.06 mV, at +63 at 359.3 mV and at −63 at −362.4 mV.
+The slicer DAC is measured by the search of the slicer_dac_step bench, described in the slicer bench manual, on the even data slicer at a truncation error tolerance of 2, and its curve is given to all four slicers. At that tolerance the odd data slicer's curve, searched the same way, lay within 1.4 mV of it from code −24 to +24 at tt, ss and ff, and its differences at larger codes lay within the search's own repeatability there (design failure note on the error bits of ones near the error slicers' threshold). It runs beside the other benches in the same pool of two, so it adds to the CPU time and little to the wall time. `signoff sim build/model/mesorx.toml model_point --corner tt` (27 °C, 1.8 V, schematic netlist) printed characterise_cpu_s = 649 and took 456 s of wall time, against 207 to 213 CPU seconds for the characterisations of the model bench at tt with the nominal curve. The search took 93 clock periods, and the threshold at code 0 came out at −0.06 mV, at +63 at 359.3 mV and at −63 at −362.4 mV.
 
 ## Phase convention
 

@@ -6,6 +6,7 @@ Three benches measure the slicer on the lane netlist from the pads. Each runs bi
 |---|---|---|
 | slicer_tap | deck `benches/slicer_tap.sp` | clock to settled output and clock to tap of the even data slicer with 5 mV at its input |
 | slicer_dac_step | command `python3 -m mesorx.slicer_dac` | the even data slicer's threshold at 17 trim codes |
+| slicer_instant | command `python3 -m mesorx.slicer_instant`, outside CI | a slicer's effective sampling instant after its clock edge |
 | slicer_trim | command `python3 -m mesorx.slicer_trim` | the offset calibration search of rx_offset_cal with mismatch, and each slicer's offset after it |
 
 ## Running
@@ -24,6 +25,8 @@ The two command benches run the lane as one ngspice transient in pipe mode (`mes
 
 A threshold is found from the slicer's decisions alone (`shared_thresholds` in `mesorx/slicer_search.py`). From a first level the transmitter's level steps outwards, doubling, until the decision changes. The bracket is then kept at the slicer's input, from the highest input that read a zero to the lowest that read a one, and the next level is aimed at its middle from the latest reading through the gain from pad to input. The search ends when the bracket is narrower than the tolerance, and the threshold is the input midway across it. A slicer's decisions at one code repeat to about 1.5 mV at its input, so a zero read up to 2 mV (the spread) above a one also ends that slicer's search, at the middle of the overlap. The bracket is kept at the input and not at the pad because the CTLE's low-frequency shelf makes each pad step overshoot at the summer and settle over several periods, so that one pad level can read a one at first and a zero later. Slicers on one clock are searched together, and each level serves all of them. A search that needs more than 14 levels, a level beyond ±3 V at the pads, or a zero read more than the spread above a one at the input (or more than the tolerance, where that is larger) fails the bench.
 
+The DAC search runs its transient at a truncation error tolerance (trtol) of 2 in place of ngspice's 7. At 7 a slicer's threshold at code 24 came out up to 3.7 mV from the converged one, high on the odd slicers and low on the even ones, because the error followed the phase of each slicer's clock against the time steps (design failure note on the error bits of ones near the error slicers' threshold). slicer_trim keeps ngspice's tolerance, because its searches sit near code 0, where the two tolerances gave the same threshold within 0.02 mV.
+
 ## slicer_dac_step
 
 The even data slicer is measured at codes −63, −56, −48 and so on in steps of 8 to +56, and +63, with the other slicers at code 0. Code 0 is taken first, then the positive codes outwards and the negative codes outwards. Each positive code starts from an extrapolation of the codes before it. Each negative code starts from its positive twin's threshold mirrored about code 0 and steps by one tolerance. The tolerance is 1 mV or 1 % of the threshold, whichever is larger. The characterisation of the model calls the same function, `thresholds(header, netlist, folder, vdd, codes)`.
@@ -37,6 +40,35 @@ The even data slicer is measured at codes −63, −56, −48 and so on in steps
 | reach_positive_needed_mv, reach_negative_needed_mv | the reach that the plan needs, 262.4 and 87.4 mV |
 
 The needed reach on the positive side is the largest one level at the summer output (175 mV, at ss) with three sigma of the path's offset (the CTLE's 28 mV and the slicer's 8 mV), and on the negative side that offset alone. The rows slicer_dac_monotonic, slicer_dac_range and slicer_dac_range_negative hold these at every corner.
+
+## Effective sampling instant
+
+`python3 -m mesorx.slicer_instant --slicer ee --code 24` finds the instant after a slicer's clock edge at which its decision follows a moving input, outside CI. It runs on the slicer deck of slicer_dac_step with the header and netlist that signoff sim writes for a bench at the corner, given in SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, at trtol 2.
+
+1. The slicer's threshold at the code is searched as in slicer_dac_step, and the pad level at its middle is kept.
+2. One transient then runs trials two clock periods apart. In each, the bench transmitter steps from 8 mV below the threshold at the summer output to 8 mV above it, with 50 ps edges, at an offset from the slicer's clock edge from −16 to +16 ps in steps of 2 ps, and steps back 0.75 ns after the edge. The same trials then run with falling steps, and one trial of each direction steps 0.6 ns after its edge, which the slicer never sees.
+3. Each trial's summer output less that of the unseen trial of its direction is the step alone, since the kick of the clock edge drops out of the difference. The time at which it crosses half its height is taken from the clock's crossing of half the supply.
+4. The instant of each direction is the crossing time that best separates the steps the slicer saw from those it did not, with at most two steps on the wrong side. The effective instant is the mean of the rising and falling instants, which takes out the error of the centre level about the threshold.
+
+| Figure | Description |
+|---|---|
+| threshold_mv | the slicer's threshold at its input |
+| instant_rising_ps, instant_falling_ps, instant_ps | each direction's instant and their mean, after the clock's crossing of half the supply |
+| steps_misplaced | steps on the wrong side of their direction's instant |
+| kick_at_instant_mv | the unseen trials' summer output at the instant less its value 30 ps before the edge |
+
+These runs were made at tt on the schematic netlist of the lane bench's run:
+
+| Slicer and code | Threshold | Rising | Falling | Instant | Kick at the instant | CPU |
+|---|---|---|---|---|---|---|
+| de, 0 | 0.73 mV | 46.8 ps | 43.1 ps | 45.0 ps | 0.00 mV | 65 s |
+| ee, 16 | 65.63 mV | 39.7 ps | 40.9 ps | 40.3 ps | 1.51 mV | 70 s |
+| ee, 24 | 102.69 mV | 38.0 ps | 42.5 ps | 40.3 ps | 2.24 mV | 66 s |
+| ee, 32 | 142.68 mV | 31.3 ps | 50.1 ps | 40.7 ps | 2.59 mV | 72 s |
+| eo, 16 | 65.69 mV | 38.4 ps | 41.5 ps | 39.9 ps | 1.12 mV | 68 s |
+| eo, 24 | 103.55 mV | 35.7 ps | 39.2 ps | 37.4 ps | 1.77 mV | 68 s |
+
+One step lay on the wrong side in the run of ee at code 32, none in the others. The lane's eout check reads the summer output at 39 ps, the mean of ee's and eo's instants at code 24, the error code that the lane trains at tt (lane manual, Error bits). On the unseen trials of ee at code 24 the kick of the clock edge moved the summer output by −0.1 mV at −20 ps, −4.4 mV at the edge, −7.3 mV at +10 ps, 0.0 mV at +30 ps and +2.1 mV at +40 ps, against its value 30 ps before the edge.
 
 ## slicer_trim
 
@@ -61,6 +93,8 @@ The row slicer_offset holds offset_mv to 15 mV in each of 20 samples at tt. `--s
 ## Results
 
 ### slicer_dac_step
+
+The table below was run at trtol 7. At trtol 2, `signoff sim signoff/mesorx.toml slicer_dac_step --corner tt` gave −338.30, −287.92, −232.99, −185.94, −143.35, −102.23, −65.68, −31.75, 0.73, 33.38, 64.50, 103.71, 142.40, 187.13, 233.69, 289.09 and 338.10 mV from code −63 to +63, monotonic, a step of 4.07 mV near code 0 and reaches of 337.4 and 339.0 mV, in 89 CPU seconds. The same bench at trtol 7 on the same netlist took 56 s and gave the curve of the lane's characterisation at commit d19286e, 100.18 mV at code 24. Both ran beside other work. Run side by side, the search of the even data slicer took 51.1 CPU seconds at trtol 7 and 66.9 s at trtol 2.
 
 The tt and ss columns are `signoff sim signoff/mesorx.toml slicer_dac_step --corner tt` and `--corner ss`, the others `make crossed BENCH=slicer_dac_step`, all on the schematic netlist. Thresholds are in mV at the slicer input. At ss, −40 °C and 1.71 V with high resistors and capacitors the bench failed, because the clock receiver gives no clock there (see the design failure note on the silent clock receiver).
 

@@ -6,17 +6,39 @@
 
 ## Cause
 
-The trained dLev puts most ones within a few millivolts of the threshold, and three effects of about that size decide them. Each was measured outside CI on the same codes at tt.
+Three effects of a few millivolts each decided the ones near the threshold. All runs below are on the schematic at tt, outside CI, under the sign-off command's ngspice start-up file, on the slicer deck of slicer_dac_step (each slicer searched alone at trim code 24 with the others at code 0) unless another deck is named.
 
-| Run | Result |
-|---|---|
-| The summer output of the ones from 30 ps before the clock edge to the edge, in the bench's waveforms | falls by 1.5 to 2.1 mV after a zero and 4.4 to 5.0 mV after a one in both halves, with a spread of under 1 mV. All three mismatches follow a one, and lie 1.1 to 1.2 mV above the threshold at the edge. |
-| The error bits of the ones against the bit before | in the odd half, ones within 8 mV of the threshold read one 8 times in 14 after a zero and 2 times in 14 after a one, at mean levels of 1.5 and 4.4 mV above it |
-| The slicer deck of slicer_dac_step, each slicer searched at codes 24 and 25 with the others at code 0, under the sign-off command's ngspice settings | de and ee within 0.8 mV of the curve. do and eo 7.2 and 7.0 mV above it at code 24 (107.3 and 107.2 mV), and 6.8 and 7.7 mV above it at code 25. do at codes 16 and 32 reads 67.3 and 148.4 mV, 8 and 5 % beyond the curve, and at code 8 31.4 mV, 1.4 mV below it. |
-| The bench's transistor deck again with a largest step of 5 ps in place of 20 ps (779 CPU seconds) | the same data bits and latency, the ones' summer outputs near the threshold within 0.7 mV, and 20 of the 136 error bits changed. The check then found 2 mismatches and compared 7 ones in each half. |
+### The transient's truncation error
 
-The characterisation measures only the even data slicer's DAC curve and gives it to all four slicers, so the curve, the model and the check place the odd error slicer about 7 mV low at this code. The reading 30 ps before the edge, where the curve was measured with a steady input, misses the summer output's fall in the last 30 ps before the edge, which depends on the bit before. The error bits of ones within a few millivolts of the threshold are also not settled by the transient at a 20 ps step. None of the runs showed an error bit out of order or at no logic level.
+| Run | de | do | ee | eo |
+|---|---|---|---|---|
+| ngspice's truncation error tolerance, trtol 7 | 100.69 | 106.55 | 101.39 | 107.34 |
+| trtol 7 after 150 clock periods of warm-up | 100.74 | 105.85 | | |
+| trtol 7, the slicers' clocks exchanged between the halves | 106.65 | 99.90 | | |
+| trtol 7, the summers exchanged between the halves | 100.54 | 107.97 | | |
+| trtol 7, largest step 5 ps | 102.97 | 104.34 | | |
+| trtol 2 | 102.90 | 104.26 | 103.54 | 103.56 |
+| trtol 1 | 102.95 | 104.32 | 103.59 | 103.61 |
+| reltol 1e-5 | 102.98 | 104.35 | 103.62 | 103.64 |
+
+The thresholds are in mV at the slicer input. The odd slicers' 6 mV moved to the even slicers with their clocks and stayed with the clocks when the summers were exchanged, and a long warm-up left it in place. Yet in a 150 ns run with all four slicers at code 24, ck0 and ck180 at the slicers crossed every level from 0.1 to 1.7 V within 1.1 ps of each other about their crossings of half the supply, with 78 ps rising edges and high phases of 624.3 and 625.7 ps, and bias_gen's four slicer outputs sat at the same 821.74 mV. At trtol 7 the transient placed a slicer's decision near its threshold up to 3.7 mV from the converged one, by an amount that followed the phase of its clock against the time steps. At trtol 2 each slicer's threshold lay within 0.1 mV of its threshold at trtol 1 and at reltol 1e-5 (ngspice's default is 1e-3), and the four lay within 1.4 mV of each other, about the search's 1 mV bracket. The slicers are the same cell on the same loads, and no asymmetry between the halves was found that a cell change would mend.
+
+The lane's own transient had the same fault. Run again on the same codes and phase with trtol 2 and 1, its error bits differed in 2 of 200 between trtol 2 and 1 and in 19 of 200 between the sign-off run's trtol 7 and trtol 1. The earlier run at a largest step of 5 ps, which changed 20 error bits, met the same error by another route.
+
+### The halves' DAC curves
+
+At trtol 2 the whole curves of de and do (17 codes each) agreed within 1.2 mV from code −24 to +24 at tt, within 0.3 mV at ss and within 1.4 mV at ff. The largest differences, 4.0 mV at tt (code 48, 1.7 %), 9.7 mV at ss (code −48, 4.6 %) and 4.9 mV at ff (code 63, 1.0 %), came at codes of ±32 and beyond. At ss the same slicer searched at −48, −40 and +56 from other starting levels moved by 3.0, 7.3 and 1.8 mV (de) and 6.0, 2.7 and 4.1 mV (do), so the differences at those codes lie within the search's own repeatability there. The characterisation therefore keeps one curve, the even data slicer's, for all four slicers, now measured at trtol 2.
+
+### The comparison instant
+
+The StrongARM decides after its clock edge. `python3 -m mesorx.slicer_instant` (slicer manual, Effective sampling instant) moves a step of 16 mV at the summer output about the clock edge and finds where the decision follows it. At code 24 the error slicers' effective instant is 40.3 ps (ee) and 37.4 ps (eo) after their clock's crossing of half the supply, and 39.9 to 40.7 ps at codes 16 and 32. Around that instant the kick of the slicers' own clock edge moves the summer output by −8 to +2 mV within 50 ps, from nothing 30 ps before the edge. Reading the summer output 30 ps before the edge missed its own movement over the next 70 ps, which on the ones depends on the bits either side, and reading it at the instant without taking out the kick would add about 2 mV.
+
+On the waveforms of the lane's trtol 2 run with the curve at trtol 2, the check read 30 ps before the edge found 1 mismatch, and read 39 ps after the edge less the kick found none.
 
 ## Fix
 
-None yet, and the margin stays at three times the stated noise. The DAC curve of each slicer, or of one slicer of each half, in the characterisation, a summer output read nearer the clock edge with the curve measured there too, and a finer step around the clock edges in the lane's transient each address one of the causes above. The rows lane_eout and lane_eout_ones are pending with these figures.
+The lane's transient and the DAC search of the characterisation and of slicer_dac_step run at trtol 2 (`TRUNCATION` in `mesorx/common.py`). slicer_trim keeps ngspice's tolerance, because its searches sit near code 0, where trtol 7 and 2 gave the same threshold within 0.02 mV at code 0 and 0.5 mV at ±8, and trtol 2 added 31 % to the CPU time of the DAC search run beside the same search at trtol 7.
+
+The eout check reads each summer output 39 ps after its slicers' clock edge, the mean of ee's and eo's effective instants at code 24 at tt, less the kick of that half. The kick is the mean change of the summer output from 30 ps before the edge to the instant over the sent ones whose neighbours are ones, which hold still at the summer, and is printed as `eout_kick_even_mv` and `eout_kick_odd_mv`. The DAC curve holds the kick already, because it is measured on a steady input read 30 ps before the edge.
+
+The margin stays at three times the stated noise and the count of ones at 8 a half. With these changes `signoff sim signoff/mesorx.toml lane --corner tt` (schematic, commit 0460942) characterised 103.71 mV at code 24, trained boost 10, tap 6 and dLev 23 in both halves, and met every lane row at tt. The check compared 19 ones and 35 zeros in the even half and 19 ones and 34 zeros in the odd half against thresholds of 98.78 mV, with kicks of 1.89 and 1.78 mV from 8 steady ones in each half, and found no mismatch. The bench took 418 CPU seconds, of which 104 s characterisation and 298 s transistors. The lane manual (Results) gives its other figures.
