@@ -47,9 +47,12 @@ EOUT_SIGMAS = 3
 EOUT_MINIMUM = 8
 KICK_MINIMUM = 4
 
-# The error slicer's effective sampling instant after its clock's crossing of half the supply,
-# from pad steps moved in time about the edge at tt (slicer manual, Effective sampling instant).
-SAMPLING_INSTANT = 39e-12
+# The error slicers' effective sampling instant after their clock's crossing of half the supply
+# follows the characterised slicer delay. A line through the instants measured at the trained
+# error codes at tt, ss and ff (slicer manual, Effective sampling instant) misses each by under
+# 0.1 ps.
+INSTANT_SLOPE = 0.516
+INSTANT_OFFSET = -46.0e-12
 EYE_MINIMUM = 16
 
 
@@ -213,43 +216,52 @@ def error_slicers(values, codes):
     return slicers
 
 
-def steady_kick(time, wave, instants, index, sent):
+def sampling_instant(slicer_delay):
+    """The error slicers' effective sampling instant after their clock edge, from the slicer delay
+    that the characterisation measured at the same point."""
+    if not np.isfinite(slicer_delay) or not 0 < slicer_delay < CLOCK_PERIOD / 2:
+        raise measure.MeasurementError(f"a slicer delay of {slicer_delay * 1e12:.4g} ps gives no sampling instant")
+    return INSTANT_OFFSET + INSTANT_SLOPE * slicer_delay
+
+
+def steady_kick(time, wave, instants, index, sent, instant):
     """The change of a summer's output from INPUT_BEFORE_EDGE before its slicers' clock edges to
-    SAMPLING_INSTANT after them, over the sent ones whose neighbours are ones too, and how many
-    there were. Those ones hold still at the summer, so the change is the kick of the slicers' own
-    clock edge, which the DAC curve holds already because it was measured on a steady input."""
+    instant after them, over the sent ones whose neighbours are ones too, and how many there
+    were. Those ones hold still at the summer, so the change is the kick of the slicers' own clock
+    edge, which the DAC curve holds already because it was measured on a steady input."""
     neighbours = (index >= 1) & (index < sent.size - 1)
     steady = np.zeros(index.size, bool)
     steady[neighbours] = (sent[index[neighbours]] == 1) & (sent[index[neighbours] - 1] == 1) & (sent[index[neighbours] + 1] == 1)
     if np.count_nonzero(steady) < KICK_MINIMUM:
         raise measure.MeasurementError(f"{np.count_nonzero(steady)} ones between ones, fewer than {KICK_MINIMUM}, "
                                        "to find the kick of the slicers' clock edge from")
-    change = np.interp(instants[steady] + SAMPLING_INSTANT, time, wave) - np.interp(instants[steady] - INPUT_BEFORE_EDGE, time, wave)
+    change = np.interp(instants[steady] + instant, time, wave) - np.interp(instants[steady] - INPUT_BEFORE_EDGE, time, wave)
     return float(np.mean(change)), int(np.count_nonzero(steady))
 
 
-def error_check(halves, eout, latency, sent, slicers):
+def error_check(halves, eout, latency, sent, slicers, instant):
     """Each error slicer's bits against the summer output at its effective sampling instant, even
-    then odd, at the latency of the data. slicers holds the threshold and margin of each.
+    then odd, at the latency of the data. slicers holds the threshold and margin of each, and
+    instant the time after the clock edge.
 
-    The slicer decides on its input SAMPLING_INSTANT after its clock edge, where the kick of its
-    own clock edge moves the summer output by a few millivolts within picoseconds. The DAC curve
-    was measured on a steady input read INPUT_BEFORE_EDGE before the edge, so it holds the kick
-    already. Each summer output at the instant is therefore taken less its half's kick, found on
-    the steady ones of the same run. Returns the result and the kick of each half, with the count
-    of steady ones that gave it."""
+    The slicer decides on its input after its clock edge, where the kick of its own clock edge
+    moves the summer output by a few millivolts within some 20 ps. The DAC curve was measured on
+    a steady input read INPUT_BEFORE_EDGE before the edge, so it holds the kick already. Each
+    summer output at the instant is therefore taken less its half's kick, found on the steady
+    ones of the same run. Returns the result and the kick of each half, with the count of steady
+    ones that gave it."""
     results, kicks = [], []
     for (time, wave, instants, index), (threshold, margin) in zip(halves, slicers, strict=True):
-        kick, steady = steady_kick(time, wave, instants, index, sent)
+        kick, steady = steady_kick(time, wave, instants, index, sent, instant)
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
-        values = np.interp(instants[inside] + SAMPLING_INSTANT, time, wave) - kick
+        values = np.interp(instants[inside] + instant, time, wave) - kick
         results.append(measure.error_bits(values, sent[index[inside]], eout[position[inside]], threshold, margin))
         kicks.append((kick, steady))
     return results, kicks
 
 
-def error_figures(results, slicers, kicks):
+def error_figures(results, slicers, kicks, instant):
     """The eout figures of both error slicers, and the reason the check fails on too few bits, if it does."""
     ones = sum(result.ones for result in results)
     figures = {"eout_mismatches": sum(result.mismatches for result in results),
@@ -261,7 +273,7 @@ def error_figures(results, slicers, kicks):
     for (half, _), (threshold, margin), (kick, steady) in zip(HALVES, slicers, kicks):
         figures |= {f"eout_threshold_{half}_mv": f"{threshold * 1e3:.2f}", f"eout_margin_{half}_mv": f"{margin * 1e3:.2f}",
                     f"eout_kick_{half}_mv": f"{kick * 1e3:.2f}", f"eout_steady_ones_{half}": steady}
-    figures["eout_instant_ps"] = f"{SAMPLING_INSTANT * 1e12:.0f}"
+    figures["eout_instant_ps"] = f"{instant * 1e12:.1f}"
     short = [f"{half} half {result.ones_compared} ones and {result.zeros_compared} zeros"
              for (half, _), result in zip(HALVES, results)
              if result.ones_compared < EOUT_MINIMUM or result.zeros_compared < EOUT_MINIMUM]
@@ -283,7 +295,7 @@ def clock_delay(time, ck0, vdd, phase, start):
     return float(np.median(delays))
 
 
-def analyse(path, bits, vdd, phase, slicers, first_bit=SETTLE_BITS):
+def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     names = SAVED + [f"i_{name}" for name in SUPPLIES]
     waves = read_wrdata(path, names)
     time = waves["clk_word"][0]
@@ -307,7 +319,7 @@ def analyse(path, bits, vdd, phase, slicers, first_bit=SETTLE_BITS):
     opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
-    checked, kicks = error_check(halves, errors_out, comparison.latency, bits, slicers)
+    checked, kicks = error_check(halves, errors_out, comparison.latency, bits, slicers, instant)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
@@ -480,14 +492,15 @@ def bench(options):
 
     # transistor lane on the trained codes
     slicers = error_slicers(values, codes)
+    instant = sampling_instant(float(np.ravel(values["slicer_delay"])[0]))
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
     path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
     spent["transistors"] = cpu_seconds()
     transistor_cpu = spent["transistors"] - list(spent.values())[-2]
-    result = analyse(path, bits, vdd, phase, slicers)
+    result = analyse(path, bits, vdd, phase, slicers, instant)
     comparison, opening = result["comparison"], result["eye"]
-    eout, too_few = error_figures(result["eout"], slicers, result["kicks"])
+    eout, too_few = error_figures(result["eout"], slicers, result["kicks"], instant)
 
     # the same outputs through the gearbox and checker
     # Play no word past the last bit sent, since the transmitter then holds its level and the

@@ -194,10 +194,24 @@ def one_level(sent, spread, rng):
     return np.where(sent == 1, THRESHOLD + rng.uniform(-spread, spread, sent.size), THRESHOLD - 0.2)
 
 
+INSTANT = lane.sampling_instant(164.3e-12)
+
+
 def eout_figures(levels, sent, errors, halves=None):
     slicers = [(THRESHOLD, lane.EOUT_SIGMAS * NOISE)] * 2
-    results, kicks = lane.error_check(halves or level_halves(levels), np.asarray(errors), 0, sent, slicers)
-    return lane.error_figures(results, slicers, kicks)
+    results, kicks = lane.error_check(halves or level_halves(levels), np.asarray(errors), 0, sent, slicers, INSTANT)
+    return lane.error_figures(results, slicers, kicks, INSTANT)
+
+
+@pytest.mark.parametrize("delay, instant", [(164.3e-12, 38.8e-12), (209.4e-12, 62.1e-12), (123.1e-12, 17.5e-12)])
+def test_sampling_instant_follows_the_slicer_delay_as_measured(delay, instant):
+    assert lane.sampling_instant(delay) == pytest.approx(instant, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("delay", [float("nan"), 0.0, -100e-12, 700e-12])
+def test_a_slicer_delay_that_gives_no_instant_fails(delay):
+    with pytest.raises(measure.MeasurementError):
+        lane.sampling_instant(delay)
 
 
 def test_error_bits_that_follow_the_threshold_pass():
@@ -229,13 +243,13 @@ def dense_halves(levels):
 
 def dense_kicked(levels, kick, moving=None):
     """dense_halves with the kick of the slicers' clock edge about each instant, nothing up to
-    INPUT_BEFORE_EDGE before it and kick from then to twice SAMPLING_INSTANT after it, and where
-    moving is given each bit's own change from its instant on."""
+    INPUT_BEFORE_EDGE before it and kick from then to twice INSTANT after it, and where moving
+    is given each bit's own change from its instant on."""
     halves = []
     for time, wave, instants, index in dense_halves(levels):
         wave = wave.copy()
         for number, instant in enumerate(instants):
-            near = (time > instant - lane.INPUT_BEFORE_EDGE / 2) & (time < instant + 2 * lane.SAMPLING_INSTANT)
+            near = (time > instant - lane.INPUT_BEFORE_EDGE / 2) & (time < instant + 2 * INSTANT)
             wave[near] += kick
             if moving is not None:
                 wave[near & (time >= instant)] += moving[index[number]]
