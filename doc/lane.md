@@ -46,12 +46,13 @@ The eout check compares each error bit with the summer output of its half, at th
 
 | Quantity | Source |
 |---|---|
-| Summer output | the differential 39 ps after each rising edge of the slicer's clock (the crossing of half the supply), the error slicers' effective sampling instant at tt, less the kick of that half's clock edge |
-| Kick | the mean change of the half's summer output from 30 ps before the edge to 39 ps after it, over the sent ones whose neighbours are ones, which hold still at the summer. At least 4 are needed in each half, or the bench fails |
+| Summer output | the differential at the error slicers' effective sampling instant after each rising edge of the slicer's clock (the crossing of half the supply), less the kick of that half's clock edge |
+| Instant | 0.516 times the slicer delay that the characterisation measured at the point, less 46.0 ps, printed as `eout_instant_ps` |
+| Kick | the mean change of the half's summer output from 30 ps before the edge to the instant, over the sent ones whose neighbours are ones, which hold still at the summer. At least 4 are needed in each half, or the bench fails |
 | Threshold | the DAC curve that the characterisation measured at the corner's own point (`dac_ee`, `dac_eo`), read at the slicer's trim code, its calibration code plus its half's dLev, by the monotonic cubic curve that the model interpolates with |
 | Margin | three times the rms noise that the model states at the summer output for the trained boost code (`noise_even`, `noise_odd`), which both slicers of a half see. It is the summer's integrated output noise from 10 MHz to 20 GHz in the characterisation's .noise run, and leaves out the slicers' own noise, which the model does not state. |
 
-The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_instant` measures (slicer manual, Effective sampling instant). There the kick of the slicers' own clock edge moves the summer output by several millivolts within a few picoseconds. The characterisation measures the DAC curve on a steady input read 30 ps before the edge, before the kick starts, so the curve already holds the kick's effect on the decision, and the check takes the kick out of the summer output it reads at the instant. 39 ps is the mean of ee's and eo's instants at code 24 at tt, 40.3 and 37.4 ps, and is used at every corner. The instants at codes 16 and 32 lay within 1.5 ps of it.
+The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_instant` measures (slicer manual, Effective sampling instant). There the kick of the slicers' own clock edge moves the summer output by several millivolts within some 20 ps. The characterisation measures the DAC curve on a steady input read 30 ps before the edge, before the kick starts, so the curve already holds the kick's effect on the decision, and the check takes the kick out of the summer output it reads at the instant. The instant moves with the corner, from 17.5 ps at ff to 62.0 ps at ss, and follows the slicer's delay from its clock edge to its output, which the characterisation measures at every point (model manual, Characterisation). The line of the Instant row passes within 0.1 ps of the instants measured at the error codes that the lane trained at each corner (slicer manual, Effective sampling instant), and gives 38.8 ps at tt, 62.0 ps at ss and 17.5 ps at ff. At tt the instants at codes 16 and 32 lay within 1.9 ps of it.
 
 A summer output further than the margin above the threshold needs an error bit of one, and one further below needs a zero. Outputs within the margin are not compared. An error bit at no logic level counts as a mismatch wherever it lies. `eout_mismatches` counts the error bits that disagree, and the project row lane_eout holds it at zero.
 
@@ -76,7 +77,7 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 | eout_ones_above_fraction | sent ones whose error bit is one, over all sent ones in the window |
 | eout_threshold_even_mv, eout_threshold_odd_mv, eout_margin_even_mv, eout_margin_odd_mv | each error slicer's threshold and margin at the summer output |
 | eout_kick_even_mv, eout_kick_odd_mv, eout_steady_ones_even, eout_steady_ones_odd | each half's kick at the instant and the steady ones that gave it |
-| eout_instant_ps | the instant after the clock edge at which the summer output is read |
+| eout_instant_ps | the instant after the clock edge at which the summer output is read, from the slicer delay |
 | eye_bits | summer instants that the eye pools, both halves |
 | energy_pj_per_bit | energy a bit from all supplies from 20 ns after the idle to the end |
 | model_eye_height_mv, compared_eye_height_mv | the model's and the transistors' eye over bits 24 to 155 |
@@ -144,6 +145,8 @@ The table below compares three runs of `signoff sim signoff/mesorx.toml lane --c
 | of which characterisation, training and transistors | 143, 16 and 288 s | 265, 22 and 339 s | 104, 15 and 298 s |
 
 The runs shared the machine with different loads, which accounts for most of the difference in CPU time. Run one after the other on the same machine, the characterisation at tt took 98.8 CPU seconds at trtol 7 and 115.1 s at trtol 2.
+
+The check of commit ff1c204, which takes the instant from the slicer delay, gives the third run's waveforms the same figures at 38.8 ps, with kicks of 1.88 and 1.76 mV. `signoff sim signoff/mesorx.toml lane --corner ss` on that commit met every lane row, with 10 and 17 ones and 34 and 35 zeros compared at 62.0 ps and no mismatch. At ff the check of commit 0460942 at 39 ps found 9 mismatches, and that of ff1c204 at 17.5 ps finds 1 on the same waveforms, a steady one at the margin's edge (design failure note on the error bits of ones near the error slicers' threshold).
 
 In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The model samples its summer output at the clock's crossing of half the supply plus its clock delay, with no kick, while the transistor slicers decide 39 ps later (model manual, Phase convention).
 

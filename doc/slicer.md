@@ -46,7 +46,7 @@ The needed reach on the positive side is the largest one level at the summer out
 `python3 -m mesorx.slicer_instant --slicer ee --code 24` finds the instant after a slicer's clock edge at which its decision follows a moving input, outside CI. It runs on the slicer deck of slicer_dac_step with the header and netlist that signoff sim writes for a bench at the corner, given in SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, at trtol 2.
 
 1. The slicer's threshold at the code is searched as in slicer_dac_step, and the pad level at its middle is kept.
-2. One transient then runs trials two clock periods apart. In each, the bench transmitter steps from 8 mV below the threshold at the summer output to 8 mV above it, with 50 ps edges, at an offset from the slicer's clock edge from −16 to +16 ps in steps of 2 ps, and steps back 0.75 ns after the edge. The same trials then run with falling steps, and one trial of each direction steps 0.6 ns after its edge, which the slicer never sees.
+2. One transient then runs trials two clock periods apart. In each, the bench transmitter steps from 8 mV below the threshold at the summer output to 8 mV above it, with 50 ps edges, at an offset from the slicer's clock edge, by default from −16 to +16 ps in steps of 2 ps (`--first`, `--last` and `--spacing`), and steps back 0.75 ns after the edge. The same trials then run with falling steps, and one trial of each direction steps 0.6 ns after its edge, which the slicer never sees.
 3. Each trial's summer output less that of the unseen trial of its direction is the step alone, since the kick of the clock edge drops out of the difference. The time at which it crosses half its height is taken from the clock's crossing of half the supply.
 4. The instant of each direction is the crossing time that best separates the steps the slicer saw from those it did not, with at most two steps on the wrong side. The effective instant is the mean of the rising and falling instants, which takes out the error of the centre level about the threshold.
 
@@ -57,7 +57,7 @@ The needed reach on the positive side is the largest one level at the summer out
 | steps_misplaced | steps on the wrong side of their direction's instant |
 | kick_at_instant_mv | the unseen trials' summer output at the instant less its value 30 ps before the edge |
 
-These runs were made at tt on the schematic netlist of the lane bench's run:
+These runs were made on the schematic netlist of the lane bench, at tt and ff with the header of the lane bench's run at that corner, and at ss with a header of the kit's ss models, high R and C, 125 °C and 1.71 V, written in the same form:
 
 | Slicer and code | Threshold | Rising | Falling | Instant | Kick at the instant | CPU |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,11 @@ These runs were made at tt on the schematic netlist of the lane bench's run:
 | ee, 32 | 142.68 mV | 31.3 ps | 50.1 ps | 40.7 ps | 2.59 mV | 72 s |
 | eo, 16 | 65.69 mV | 38.4 ps | 41.5 ps | 39.9 ps | 1.12 mV | 68 s |
 | eo, 24 | 103.55 mV | 35.7 ps | 39.2 ps | 37.4 ps | 1.77 mV | 68 s |
+| ee, 29, ss | 123.10 mV | 69.9 ps | 54.1 ps | 62.0 ps | 1.86 mV | 99 s |
+| ee, 17, ff | 76.82 mV | 20.0 ps | 14.1 ps | 17.1 ps | −0.60 mV | 87 s |
+| eo, 17, ff | 76.85 mV | 22.3 ps | 13.3 ps | 17.8 ps | −0.28 mV | 88 s |
 
-One step lay on the wrong side in the run of ee at code 32, none in the others. The lane's eout check reads the summer output at 39 ps, the mean of ee's and eo's instants at code 24, the error code that the lane trains at tt (lane manual, Error bits). On the unseen trials of ee at code 24 the kick of the clock edge moved the summer output by −0.1 mV at −20 ps, −4.4 mV at the edge, −7.3 mV at +10 ps, 0.0 mV at +30 ps and +2.1 mV at +40 ps, against its value 30 ps before the edge.
+The rows without a corner are at tt. The ss run took offsets from −24 to +52 ps in steps of 4 ps and the ff runs from −30 to +10 ps in steps of 2 ps, so that each held its instant. One step lay on the wrong side in the runs of ee at code 32 and of eo at ff, none in the others. Each corner's error codes are at or next to those that the lane trains there. Their instants, 38.9 ps at tt (the mean of ee and eo), 62.0 ps at ss and 17.5 ps at ff, lie within 0.1 ps of a line in the slicer delay that the characterisation measures at the same point (164.3, 209.4 and 123.1 ps), 0.516 times the delay less 46.0 ps. The lane's eout check reads the summer output at that line's instant (lane manual, Error bits). On the unseen trials of ee at code 24 the kick of the clock edge moved the summer output by −0.1 mV at −20 ps, −4.4 mV at the edge, −7.3 mV at +10 ps, 0.0 mV at +30 ps and +2.1 mV at +40 ps, against its value 30 ps before the edge.
 
 ## slicer_trim
 

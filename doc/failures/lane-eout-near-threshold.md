@@ -31,14 +31,28 @@ At trtol 2 the whole curves of de and do (17 codes each) agreed within 1.2 mV fr
 
 ### The comparison instant
 
-The StrongARM decides after its clock edge. `python3 -m mesorx.slicer_instant` (slicer manual, Effective sampling instant) moves a step of 16 mV at the summer output about the clock edge and finds where the decision follows it. At code 24 the error slicers' effective instant is 40.3 ps (ee) and 37.4 ps (eo) after their clock's crossing of half the supply, and 39.9 to 40.7 ps at codes 16 and 32. Around that instant the kick of the slicers' own clock edge moves the summer output by −8 to +2 mV within 50 ps, from nothing 30 ps before the edge. Reading the summer output 30 ps before the edge missed its own movement over the next 70 ps, which on the ones depends on the bits either side, and reading it at the instant without taking out the kick would add about 2 mV.
+The StrongARM decides after its clock edge. `python3 -m mesorx.slicer_instant` (slicer manual, Effective sampling instant) moves a step of 16 mV at the summer output about the clock edge and finds where the decision follows it. At code 24 at tt the error slicers' effective instant is 40.3 ps (ee) and 37.4 ps (eo) after their clock's crossing of half the supply, and 39.9 to 40.7 ps at codes 16 and 32. Around that instant the kick of the slicers' own clock edge moves the summer output by −8 to +2 mV within 50 ps, from nothing 30 ps before the edge. Reading the summer output 30 ps before the edge missed its own movement over the next 70 ps, which on the ones depends on the bits either side, and reading it at the instant without taking out the kick would add about 2 mV.
 
-On the waveforms of the lane's trtol 2 run with the curve at trtol 2, the check read 30 ps before the edge found 1 mismatch, and read 39 ps after the edge less the kick found none.
+On the waveforms of the lane's trtol 2 run at tt with the curve at trtol 2, the check read 30 ps before the edge found 1 mismatch, and read 39 ps after the edge less the kick found none.
+
+The instant moves with the corner. The ff run of the lane on the check of commit 0460942, which read every corner at 39 ps, found 9 mismatches, all but one of them ones that followed a zero and rose through the threshold after the edge. At ff the error slicers' instant at code 17 is 17.1 ps (ee) and 17.8 ps (eo), and at ss at code 29 62.0 ps (ee).
 
 ## Fix
 
 The lane's transient and the DAC search of the characterisation and of slicer_dac_step run at trtol 2 (`TRUNCATION` in `mesorx/common.py`). slicer_trim keeps ngspice's tolerance, because its searches sit near code 0, where trtol 7 and 2 gave the same threshold within 0.02 mV at code 0 and 0.5 mV at ±8, and trtol 2 added 31 % to the CPU time of the DAC search run beside the same search at trtol 7.
 
-The eout check reads each summer output 39 ps after its slicers' clock edge, the mean of ee's and eo's effective instants at code 24 at tt, less the kick of that half. The kick is the mean change of the summer output from 30 ps before the edge to the instant over the sent ones whose neighbours are ones, which hold still at the summer, and is printed as `eout_kick_even_mv` and `eout_kick_odd_mv`. The DAC curve holds the kick already, because it is measured on a steady input read 30 ps before the edge.
+The eout check reads each summer output at the error slicers' effective instant after their clock edge, less the kick of that half. The instant is 0.516 times the slicer delay that the characterisation measures at the point, less 46.0 ps, a line that passes within 0.1 ps of the instants measured at tt, ss and ff. The kick is the mean change of the summer output from 30 ps before the edge to the instant over the sent ones whose neighbours are ones, which hold still at the summer, and is printed as `eout_kick_even_mv` and `eout_kick_odd_mv`. The DAC curve holds the kick already, because it is measured on a steady input read 30 ps before the edge.
 
-The margin stays at three times the stated noise and the count of ones at 8 a half. With these changes `signoff sim signoff/mesorx.toml lane --corner tt` (schematic, commit 0460942) characterised 103.71 mV at code 24, trained boost 10, tap 6 and dLev 23 in both halves, and met every lane row at tt. The check compared 19 ones and 35 zeros in the even half and 19 ones and 34 zeros in the odd half against thresholds of 98.78 mV, with kicks of 1.89 and 1.78 mV from 8 steady ones in each half, and found no mismatch. The bench took 418 CPU seconds, of which 104 s characterisation and 298 s transistors. The lane manual (Results) gives its other figures.
+The margin stays at three times the stated noise and the count of ones at 8 a half. These runs are on the schematic.
+
+| Run | Codes trained | Instant | Ones and zeros compared, even and odd | Mismatches, even and odd |
+|---|---|---|---|---|
+| `signoff sim signoff/mesorx.toml lane --corner tt`, check of commit 0460942 | boost 10, tap 6, dLev 23 and 23 | 39 ps | 19 and 35, 19 and 34 | 0 and 0 |
+| the same waveforms through `mesorx.lane.analyse` of commit ff1c204, outside CI | | 38.8 ps | 19 and 35, 19 and 34 | 0 and 0 |
+| `signoff sim signoff/mesorx.toml lane --corner ss`, check of commit ff1c204 | boost 10, tap 2, dLev 29 and 29 | 62.0 ps | 10 and 34, 17 and 35 | 0 and 0 |
+| `signoff sim signoff/mesorx.toml lane --corner ff`, check of commit 0460942 | boost 12, tap 7, dLev 17 and 17 | 39 ps | 22 and 35, 23 and 34 | 3 and 6 |
+| the same waveforms through `mesorx.lane.analyse` of commit ff1c204, outside CI | | 17.5 ps | 19 and 35, 15 and 34 | 1 and 0 |
+
+At tt the thresholds were 98.78 mV with kicks of 1.88 and 1.76 mV, at ss 121.13 mV with 1.18 and 1.33 mV, and at ff 74.33 mV with −0.67 and −0.45 mV, from 8 steady ones in each half. The tt and ss runs met every lane row.
+
+The mismatch left at ff is a one of the even half between two ones, 4.0 mV above the curve's 74.33 mV at code 17 before the edge and 4.5 mV at the instant less the kick, against a margin of 4.46 mV, whose error bit read zero. Code 17 lies between the curve's measured codes 16 and 24, and searches of ee at code 17 on the slicer deck gave 74.22 and 76.82 mV from two starting levels at boost code 0 and tap 0, and 79.92 mV at the lane's boost code 12 and tap 7. The threshold at a trained code in the lane therefore lies up to about 5 mV from the curve, by the curve's interpolation between measured codes, by the lane's operating point and by the search's own repeatability, none of which the margin holds. lane_eout at ff is on the pending list with this figure.
