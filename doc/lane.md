@@ -148,7 +148,7 @@ The runs shared the machine with different loads, which accounts for most of the
 
 The check of commit ff1c204, which takes the instant from the slicer delay, gives the third run's waveforms the same figures at 38.8 ps, with kicks of 1.88 and 1.76 mV. `signoff sim signoff/mesorx.toml lane --corner ss` on that commit met every lane row, with 10 and 17 ones and 34 and 35 zeros compared at 62.0 ps and no mismatch. At ff the check of commit 0460942 at 39 ps found 9 mismatches, and that of ff1c204 at 17.5 ps finds 1 on the same waveforms, a steady one at the margin's edge (design failure note on the error bits of ones near the error slicers' threshold).
 
-In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The model samples its summer output at the clock's crossing of half the supply plus its clock delay, with no kick, while the transistor slicers decide 39 ps later (model manual, Phase convention).
+In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The ones' median summer output at the instant less the kick lay at 104.97 and 104.81 mV, 6.2 and 6.0 mV above the threshold, and at ck0's and ck180's crossings of half the supply, kick included, at 99.89 and 99.45 mV. The model samples its summer output, which has no kick, at the bench clock edge plus its clock delay, that is at those crossings, while the transistor slicers decide 38.8 ps after them at tt (model manual, Phase convention).
 
 The run below, on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
 
