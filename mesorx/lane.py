@@ -2,12 +2,10 @@
 phase that the logic trains on the model at the same corner.
 
 Run by `signoff sim signoff/mesorx.toml lane`, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. --standin swaps named cells for the behavioural blocks in benches/standin, which
-are bench-only and never part of the lane that is signed off.
+SIGNOFF_DIR.
 """
 
 import argparse
-import csv
 import os
 import re
 import sys
@@ -17,15 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gearbox_check, measure
+from . import characterise, closed_loop, executables, gearbox_check, measure, model, parameters
 from .channel import END_CAPACITANCE, Stripline, differential_spice
+from .common import (BIT_RATE, CLOCK_PERIOD, GEARBOX_CLOCK, GEARBOX_INPUT, ROOT, TRIM_LIMIT, TRIMS, TRUNCATION, UNIT_INTERVAL,
+                     ModelError, control_levels, ctle_banks)
 from .prbs import prbs
+from .slicer_deck import INPUT_BEFORE_EDGE
 from .spice import SimulationError, read_wrdata, run
 
-ROOT = Path(__file__).resolve().parent.parent
-UNIT_INTERVAL = 625e-12
-BIT_RATE = 1 / UNIT_INTERVAL
-CLOCK_PERIOD = 2 * UNIT_INTERVAL
 WORD_BITS = 8
 IDLE = 4e-9
 BITS = 160
@@ -34,52 +31,29 @@ MINIMUM_BITS = 127
 SEED = 1
 CHANNEL_ALLOWANCE = 20e-9
 TAIL_WORDS = 1
-TRIM_LIMIT = 63
 SOLVERS = ("klu", "sparse")
-TRIMS = ("de", "do", "ee", "eo")
 SWEEP_PHASES = 12
 SWEEP_BITS = 20000
 MODEL_IDLE_MARGIN = 20e-9
-MODEL_TAIL_BITS = 16
+MODEL_TAIL_BITS = 20
 COMPARED_TAIL_BITS = 4
 
-# The gearbox takes each output on a sky130_fd_sc_hd__dfxtp_1 D pin (1.68 fF in the kit's
-# Liberty) at about 100 um of route, and clocks 16 of them directly (1.79 fF each) from clk_word.
-GEARBOX_INPUT = 10e-15
-GEARBOX_CLOCK = 30e-15
-
-CELLS = ["rx_esd", "rx_term", "ctle_stage1", "ctle_stage2", "dfe_summer", "slicer", "deser_1to4", "clk_buf", "bias_gen"]
 SUPPLIES = ["vdda", "vddd", "vddc"]
 SAVED = ["xlane.sume_p", "xlane.sume_n", "xlane.sumo_p", "xlane.sumo_n", "xlane.ck0", "xlane.ck180", "clk_word",
          *(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]
 
-EOUT_MARGIN = 0.01
+HALVES = (("even", "ee"), ("odd", "eo"))
+EOUT_SIGMAS = 3
+EOUT_MINIMUM = 8
+KICK_MINIMUM = 4
 
-
-def ctle_banks(code):
-    table = ROOT / "spice" / "ctle_codes.csv"
-    with table.open() as handle:
-        for row in csv.DictReader(handle):
-            if int(row["code"]) == code:
-                return {bank: int(row[bank]) for bank in ("rs", "cs", "rd", "peak")}
-    raise SimulationError(f"{table} has no row for boost code {code}")
-
-
-def signed_bits(name, magnitude, negative, width):
-    bits = {f"{name}{i}": (magnitude >> i) & 1 for i in range(width)}
-    bits[f"{name}{width}"] = int(negative)
-    return bits
-
-
-def control_levels(codes, banks):
-    levels = {"pd": 0, "rst": 0, "charge": 0}
-    for bank, width in (("rs", 4), ("cs", 2), ("rd", 2), ("peak", 2)):
-        levels |= {f"{bank}{i}": (banks[bank] >> i) & 1 for i in range(width)}
-    levels |= signed_bits("tap", abs(codes["tap"]), codes["tap"] < 0, 5)
-    for slicer in TRIMS:
-        trim = codes[f"trim_{slicer}"]
-        levels |= signed_bits(f"trim_{slicer}", abs(trim), trim < 0, 6)
-    return levels
+# The error slicers' effective sampling instant after their clock's crossing of half the supply
+# follows the characterised slicer delay. A line through the instants measured at the trained
+# error codes at tt, ss and ff (slicer manual, Effective sampling instant) misses each by under
+# 0.1 ps.
+INSTANT_SLOPE = 0.516
+INSTANT_OFFSET = -46.0e-12
+EYE_MINIMUM = 16
 
 
 def lane_codes(trained, calibration):
@@ -179,7 +153,7 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
         *(f"cgear_{port} {port} 0 {GEARBOX_INPUT:g}" for port in [*(f"dout{i}" for i in range(8)), *(f"eout{i}" for i in range(8))]),
         f"cgear_clk_word clk_word 0 {GEARBOX_CLOCK:g}",
         "",
-        *([".options klu"] if solver == "klu" else []),
+        f".options {'klu ' if solver == 'klu' else ''}trtol={TRUNCATION}",
         "* A largest step of 20 ps in place of 10 ps gave the same bits and eye heights within 1 % at ss and ff.",
         f".tran 5p {stop:.6e} 0 20p",
         ".control",
@@ -192,17 +166,6 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
     ]
     (folder / "channel.spice").write_text(differential_spice(Stripline()))
     return "\n".join(lines) + "\n"
-
-
-def cell_netlist(netlist, standins, folder):
-    """The cells' netlist, less the subcircuits that stand-ins replace."""
-    text = Path(netlist).read_text()
-    for name in standins:
-        text = re.sub(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", "", text)
-        text += (ROOT / "benches" / "standin" / f"{name}.spice").read_text()
-    path = folder / "cells.spice"
-    path.write_text(text)
-    return path
 
 
 def summer_halves(time, value, vdd, bits, start, stop):
@@ -232,28 +195,90 @@ def summer_halves(time, value, vdd, bits, start, stop):
     return result, delay
 
 
-def error_samples(halves, eout, latency):
-    """The summer output at each error slicer instant, and the error bit that it gave."""
-    values, bits = [], []
-    for time, wave, instants, index in halves:
+def error_slicers(values, codes):
+    """Each error slicer's threshold and margin, even then odd.
+
+    The threshold is the DAC curve that the characterisation measured at this point, read at the
+    slicer's trim code, its calibration code plus its half's dLev. The margin is EOUT_SIGMAS times
+    the rms noise that the model states at the summer output at the trained boost code, which
+    both slicers of that half see. It is the summer's integrated output noise from the
+    characterisation's .noise run, and leaves out the slicers' own noise.
+    """
+    slicers = []
+    for half, slicer in HALVES:
+        if f"dac_{slicer}" not in values or f"noise_{half}" not in values or "dac_codes" not in values:
+            raise measure.MeasurementError(f"the model's parameters hold no DAC curve of {slicer} or noise of the {half} half")
+        threshold = measure.dac_threshold(values["dac_codes"], values[f"dac_{slicer}"], codes[f"trim_{slicer}"])
+        noise = np.asarray(values[f"noise_{half}"], float)
+        if not 0 <= codes["boost"] < noise.size or not np.isfinite(noise[codes["boost"]]) or noise[codes["boost"]] < 0:
+            raise measure.MeasurementError(f"the model states no noise of the {half} half at boost code {codes['boost']}")
+        slicers.append((threshold, EOUT_SIGMAS * float(noise[codes["boost"]])))
+    return slicers
+
+
+def sampling_instant(slicer_delay):
+    """The error slicers' effective sampling instant after their clock edge, from the slicer delay
+    that the characterisation measured at the same point."""
+    if not np.isfinite(slicer_delay) or not 0 < slicer_delay < CLOCK_PERIOD / 2:
+        raise measure.MeasurementError(f"a slicer delay of {slicer_delay * 1e12:.4g} ps gives no sampling instant")
+    return INSTANT_OFFSET + INSTANT_SLOPE * slicer_delay
+
+
+def steady_kick(time, wave, instants, index, sent, instant):
+    """The change of a summer's output from INPUT_BEFORE_EDGE before its slicers' clock edges to
+    instant after them, over the sent ones whose neighbours are ones too, and how many there
+    were. Those ones hold still at the summer, so the change is the kick of the slicers' own clock
+    edge, which the DAC curve holds already because it was measured on a steady input."""
+    neighbours = (index >= 1) & (index < sent.size - 1)
+    steady = np.zeros(index.size, bool)
+    steady[neighbours] = (sent[index[neighbours]] == 1) & (sent[index[neighbours] - 1] == 1) & (sent[index[neighbours] + 1] == 1)
+    if np.count_nonzero(steady) < KICK_MINIMUM:
+        raise measure.MeasurementError(f"{np.count_nonzero(steady)} ones between ones, fewer than {KICK_MINIMUM}, "
+                                       "to find the kick of the slicers' clock edge from")
+    change = np.interp(instants[steady] + instant, time, wave) - np.interp(instants[steady] - INPUT_BEFORE_EDGE, time, wave)
+    return float(np.mean(change)), int(np.count_nonzero(steady))
+
+
+def error_check(halves, eout, latency, sent, slicers, instant):
+    """Each error slicer's bits against the summer output at its effective sampling instant, even
+    then odd, at the latency of the data. slicers holds the threshold and margin of each, and
+    instant the time after the clock edge.
+
+    The slicer decides on its input after its clock edge, where the kick of its own clock edge
+    moves the summer output by a few millivolts within some 20 ps. The DAC curve was measured on
+    a steady input read INPUT_BEFORE_EDGE before the edge, so it holds the kick already. Each
+    summer output at the instant is therefore taken less its half's kick, found on the steady
+    ones of the same run. Returns the result and the kick of each half, with the count of steady
+    ones that gave it."""
+    results, kicks = [], []
+    for (time, wave, instants, index), (threshold, margin) in zip(halves, slicers, strict=True):
+        kick, steady = steady_kick(time, wave, instants, index, sent, instant)
         position = index + latency
         inside = (position >= 0) & (position < eout.size)
-        values.append(np.interp(instants[inside], time, wave))
-        bits.append(eout[position[inside]])
-    return np.concatenate(values), np.concatenate(bits)
+        values = np.interp(instants[inside] + instant, time, wave) - kick
+        results.append(measure.error_bits(values, sent[index[inside]], eout[position[inside]], threshold, margin))
+        kicks.append((kick, steady))
+    return results, kicks
 
 
-def error_check(halves, eout, latency):
-    """The error slicers' threshold as fitted to the summer output at their own instants, and
-    the error bits that disagree with it. The fit leaves out the DAC's accuracy, so what is left
-    is the order and alignment of eout. Error bits that can't be fitted, because they never
-    change or hold an unknown level, all count as disagreeing, with the reason."""
-    values, bits = error_samples(halves, eout, latency)
-    ones = int(np.count_nonzero(bits == 1))
-    try:
-        return measure.fit_threshold(values, bits, EOUT_MARGIN), ones, ""
-    except measure.MeasurementError as error:
-        return measure.Threshold(float("nan"), int(values.size), int(values.size)), ones, str(error)
+def error_figures(results, slicers, kicks, instant):
+    """The eout figures of both error slicers, and the reason the check fails on too few bits, if it does."""
+    ones = sum(result.ones for result in results)
+    figures = {"eout_mismatches": sum(result.mismatches for result in results),
+               "eout_ones_compared": sum(result.ones_compared for result in results),
+               "eout_zeros_compared": sum(result.zeros_compared for result in results),
+               "eout_fewest_ones_compared": min(result.ones_compared for result in results),
+               "eout_fewest_zeros_compared": min(result.zeros_compared for result in results),
+               "eout_ones_above_fraction": f"{sum(result.ones_above for result in results) / ones:.3f}" if ones else "nan"}
+    for (half, _), (threshold, margin), (kick, steady) in zip(HALVES, slicers, kicks):
+        figures |= {f"eout_threshold_{half}_mv": f"{threshold * 1e3:.2f}", f"eout_margin_{half}_mv": f"{margin * 1e3:.2f}",
+                    f"eout_kick_{half}_mv": f"{kick * 1e3:.2f}", f"eout_steady_ones_{half}": steady}
+    figures["eout_instant_ps"] = f"{instant * 1e12:.1f}"
+    short = [f"{half} half {result.ones_compared} ones and {result.zeros_compared} zeros"
+             for (half, _), result in zip(HALVES, results)
+             if result.ones_compared < EOUT_MINIMUM or result.zeros_compared < EOUT_MINIMUM]
+    reason = f"eout compared the {', '.join(short)}, fewer than {EOUT_MINIMUM} of each" if short else ""
+    return figures, reason
 
 
 def clock_delay(time, ck0, vdd, phase, start):
@@ -270,7 +295,7 @@ def clock_delay(time, ck0, vdd, phase, start):
     return float(np.median(delays))
 
 
-def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
+def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     names = SAVED + [f"i_{name}" for name in SUPPLIES]
     waves = read_wrdata(path, names)
     time = waves["clk_word"][0]
@@ -291,17 +316,16 @@ def analyse(path, bits, vdd, phase, first_bit=SETTLE_BITS):
     # eye at the summers
     halves, summer_delay = summer_halves(time, value, vdd, bits, IDLE, stop)
     pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
-    opening = measure.eye(pooled, UNIT_INTERVAL)
+    opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
-    threshold, ones, unfitted = error_check(halves, errors_out, comparison.latency)
+    checked, kicks = error_check(halves, errors_out, comparison.latency, bits, slicers, instant)
 
     # energy over the data part of the run
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
-    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": threshold,
-            "eout_unfitted": unfitted, "eout_ones": ones, "halves": halves, "data_words": data_words.T,
-            "error_words": error_words.T,
+    return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked, "kicks": kicks,
+            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
@@ -318,12 +342,11 @@ def window_eye(halves, sent, first, stop):
     for time, wave, instants, index in halves:
         keep = (index >= first) & (index < stop)
         kept.append((time, wave, instants[keep], sent[index[keep]]))
-    return measure.eye(kept, UNIT_INTERVAL)
+    return measure.eye(kept, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
 
 def simulate(header, cells, ctle, bits, phase, codes, vdd, folder, name, stop, solver="klu"):
-    standin = ctle.parent.name == "standin"
-    banks = {"rs": 0, "cs": 0, "rd": 0, "peak": 0} if standin else ctle_banks(codes["boost"])
+    banks = ctle_banks(codes["boost"])
     (folder / f"{name}.waves.txt").unlink(missing_ok=True)
     run(deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, solver), folder, name, minutes=50)
     return folder / f"{name}.waves.txt"
@@ -364,7 +387,6 @@ class Training:
 def train(executable, folder, parameter_path):
     """Sweep the clock phase with the loops closed, take the centre of the error-free phases, and
     train from reset there, reading the four calibration codes at the end."""
-    from . import closed_loop
     points, _, parts = closed_loop.sweep(executable, folder / "sweep", parameter_path, SWEEP_PHASES, SWEEP_BITS,
                                          workers=2, seed=SEED)
     clean = [closed_loop.clean(point) for point in points]
@@ -391,7 +413,6 @@ def model_idle(turn_on):
 def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     """The model's summer eye on the lane's bits, codes and phase, noise off, over the window that
     the comparison takes."""
-    from . import model
     sent = prbs(7, BITS + MODEL_TAIL_BITS, SEED)
     trims = {slicer: codes[f"trim_{slicer}"] for slicer in TRIMS}
     idle = model_idle(turn_on)
@@ -430,23 +451,14 @@ def bench(options):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    standins = [name for name in options.standin.split(",") if name]
-    if unknown := set(standins) - set(CELLS):
-        raise SystemExit(f"no stand-in for {sorted(unknown)}")
-    cells = cell_netlist(netlist, standins, folder)
     ctle = ROOT / "spice" / "ctle.spice"
-    if not ctle.exists() and "ctle_stage1" in standins:
-        ctle = ROOT / "benches" / "standin" / "ctle.spice"
-
-    # These modules take this one's constants when they load, so they are loaded here.
-    from . import characterise, closed_loop, executables, model, parameters
 
     spent = {"start": cpu_seconds()}
     figures = {}
     if options.trained is None:
         try:
             closed_executable, open_executable = executables.built("tb_closed"), executables.built("tb_open")
-        except model.ModelError as error:
+        except ModelError as error:
             raise SystemExit(f"lane: {error}") from None
 
         # model at the corner's own point
@@ -476,15 +488,19 @@ def bench(options):
         codes = lane_codes({name: int(earlier[f"trained_{name}"]) for name in closed_loop.TRAINED},
                            {slicer: int(earlier[f"calibration_{slicer}"]) for slicer in TRIMS})
         phase = earlier["clock_phase_ps"] * 1e-12
+        values = parameters.read(options.parameters or options.trained.parent / "parameters.txt")
 
     # transistor lane on the trained codes
+    slicers = error_slicers(values, codes)
+    instant = sampling_instant(float(np.ravel(values["slicer_delay"])[0]))
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
-    path = simulate(header, cells, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
+    path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
     spent["transistors"] = cpu_seconds()
     transistor_cpu = spent["transistors"] - list(spent.values())[-2]
-    result = analyse(path, bits, vdd, phase)
+    result = analyse(path, bits, vdd, phase, slicers, instant)
     comparison, opening = result["comparison"], result["eye"]
+    eout, too_few = error_figures(result["eout"], slicers, result["kicks"], instant)
 
     # the same outputs through the gearbox and checker
     # Play no word past the last bit sent, since the transmitter then holds its level and the
@@ -507,22 +523,21 @@ def bench(options):
     figures |= {"lane_trim_ee": codes["trim_ee"], "lane_trim_eo": codes["trim_eo"],
                 "errors": comparison.errors, "bits": comparison.bits, "latency_ui": comparison.latency,
                 "checker_errors": checked.errors, "checker_bits": checked.bits, "checker_lock": int(checked.locked),
-                "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"],
-                "eout_mismatches": result["eout"].mismatches, "eout_compared": result["eout"].compared,
-                "eout_ones": result["eout_ones"],
+                "checker_lock_drops": checked.drops, "summer_delay_ui": result["summer_delay"], **eout,
                 "eye_height_mv": f"{opening.height * 1e3:.2f}", "eye_width_ui": f"{opening.width:.3f}",
+                "eye_bits": opening.ones + opening.zeros,
                 "eye_centre_ps": f"{opening.centre * 1e12:.1f}", "clock_phase_ps": f"{phase * 1e12:.3f}",
                 "clock_delay_ps": f"{result['clock_delay'] * 1e12:.1f}",
                 "energy_pj_per_bit": f"{result['energy'] * 1e12:.2f}", "solver": options.solver}
-    if result["eout_unfitted"]:
-        print(f"eout: {result['eout_unfitted']}. Every compared error bit counts as a mismatch.")
-    else:
-        figures["eout_threshold_mv"] = f"{result['eout'].level * 1e3:.1f}"
     steps = list(spent.items())
     figures |= {f"{name}_cpu_s": f"{after - before:.0f}" for (_, before), (name, after) in zip(steps, steps[1:])}
     figures |= {"lane_cpu_s": f"{steps[-1][1] - steps[0][1]:.0f}", "cpu_s_per_bit": f"{transistor_cpu / BITS:.2f}"}
     print_figures(figures)
 
+    # Too few error bits fail the rows lane_eout_ones and lane_eout_zeros, and leave the bench's
+    # other figures standing.
+    if too_few:
+        print(f"lane: {too_few}", file=sys.stderr)
     if (comparison.errors == 0) != checked.clean:
         print(f"lane: the direct comparison found {comparison.errors} errors, but the checker {checked.errors} "
               f"with lock {int(checked.locked)} and {checked.drops} falls of lock", file=sys.stderr)
@@ -532,10 +547,11 @@ def bench(options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mesorx.lane")
-    parser.add_argument("--standin", default="", help="cells to replace by bench-only behavioural blocks, comma separated")
     parser.add_argument("--solver", choices=SOLVERS, default="klu", help="ngspice solver of the transistor run")
     parser.add_argument("--trained", type=Path, default=None,
                         help="output of an earlier run whose codes and phase to use, instead of training, outside CI")
+    parser.add_argument("--parameters", type=Path, default=None,
+                        help="with --trained, the model's parameter file of that run, by default parameters.txt beside it")
     options = parser.parse_args(argv)
     try:
         return bench(options)
