@@ -12,7 +12,7 @@ set rs_switch_w 6 ; set rs_switch_nf {8 4 2 1}
 set inv_l 0.15 ; set invn_w 0.5 ; set invp_w 1
 set clf_w 15.56 ; set clf_l 15.56
 set cs_w 7 ; set cs_l 7 ; set cs_switch_w 4
-set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w {2 4.5}
+set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w {2 3} ; set rd_switch_nf {1 2}
 
 # drawing, in um
 proc um {v} { return [expr {int(round($v * 200.0))}] }
@@ -541,21 +541,22 @@ set rdx {}
 set edge [expr {$pair_ring + 0.6}]
 foreach k {0 1 2} {
     set w [lindex $rd_switch_w [expr {min($k, 1)}]]
-    set hw [expr {$k < 2 ? 0.44 / 2.0 + 0.57 : 1.41 / 2.0 + 0.565}]
+    set nf [lindex $rd_switch_nf [expr {min($k, 1)}]]
+    set hw [expr {$k < 2 ? $nf * ($nf > 1 ? 0.48 : 0.44) / 2.0 + 0.57 : 1.41 / 2.0 + 0.565}]
     set xn [expr {$edge + $hw}]
-    lappend rdx [list $xn [expr {$xn + $hw + 0.6}] [expr {$yfb - 0.5 - $w / 2.0}] $w]
+    lappend rdx [list $xn [expr {$xn + $hw + 0.6}] [expr {$yfb - 0.5 - $w / 2.0}] $w $nf]
     set edge [expr {$xn + $hw + 1.2}]
 }
 set yrd0 [expr {$yfb - 0.5 + 0.785 + 0.8}]
 foreach s {-1 1} n {n p} inner {right left} {
     foreach k {0 1 2} {
-        lassign [lindex $rdx $k] xn xg ytg w
+        lassign [lindex $rdx $k] xn xg ytg w nf
         lassign [expr {$k < 2 ? [lindex $rd_seg $k] : $rd_fixed}] code l
         set reach [expr {($l - 0.16) / 2.0}]
         set xr [expr {$s * $xn}]
         res xrd$k$n $code $xr [expr {$yrd0 + $reach + 2.725}] $l
         if {$k < 2} {
-            mos xmrd$k$n nfet_01v8 $xr $ytg $w 0.15 1 1 $inner
+            mos xmrd$k$n nfet_01v8 $xr $ytg $w 0.15 $nf 1 $inner
             wire m2 0.4 $xr [py xmrd$k$n.o] $xr [py xrd$k$n.b]
             set xrise [expr {$s * $xg}]
             via via2 [px xmrd$k$n.e] [py xmrd$k$n.e]
