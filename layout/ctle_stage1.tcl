@@ -639,6 +639,21 @@ wire m2 0.4 5.6 $yrv $xvdd $yrv
 foreach k {0 1 2 3} { tie [px xmprs$k.o] [lindex [ringbox xmprs$k] 3] $yrv }
 foreach k {0 1} { tie [px xmprd$k.e] [lindex [ringbox xmprd$k] 1] $yvdd }
 
+# outputs out to the right edge, where stage 2 abuts with its inputs at the same heights: in m4
+# over the right RD string between the sink and load gate lines, and under the vdd trunk in m3.
+# They end 0.2 um beyond the frame's implant, half the implant spacing, so that the implants of
+# the abutted stages keep their distance.
+set yop [expr {$yfb + 2.0}]
+set yon [expr {$yop + 1.0}]
+set xright [expr {24.6 + 0.085 + 0.125 + 0.2}]
+set xdrop [expr {$xvdd - 1.2}]
+foreach x [list $xout -$xout] y [list $yop $yon] {
+    via via3 $x $y
+    wire m4 0.4 $x $y $xdrop $y
+    via via3 $xdrop $y
+    wire m3 0.4 $xdrop $y [expr {$xright - 0.2}] $y
+}
+
 # frame: a substrate ring round the stage, tied to the bias row, the RS complements, the CS switches
 # and the RD complements; the other rings reach it through li bridges
 set yfb0 [expr {$ycr2 - 1.3}]
@@ -691,8 +706,8 @@ foreach s {-1 1} n {n p} {
 # ports, in the schematic's order
 pinlabel inp m3 [expr {$xedge + 0.2}] $yinp 1
 pinlabel inn m3 [expr {$xedge + 0.2}] $yinn 2
-pinlabel outp m3 [lindex $pin(xsp.g) 0] [expr {$yc1 + 1.4}] 3
-pinlabel outn m3 [lindex $pin(xsn.gr) 0] [expr {$yc1 + 1.4}] 4
+pinlabel outp m3 [expr {$xright - 0.2}] $yop 3
+pinlabel outn m3 [expr {$xright - 0.2}] $yon 4
 pinlabel ibias m1 [expr {-$xo - 2 * $tpitch - 0.42}] [lindex $pin(xtpr.gy) 1] 5 0.1
 foreach k {0 1 2 3} { pinlabel rs$k m1 [lindex $pin(xmnrs$k.g) 0] [expr {$yin + 1.5}] [expr {6 + $k}] }
 foreach k {0 1} { pinlabel cs$k m1 [lindex $pin(xmcs$k.gr) 0] $ycs [expr {10 + $k}] }

@@ -473,8 +473,13 @@ wire m2 0.6 -4.5 [py xrln.a] -4.5 $yvdd
 wire m2 0.6 4.5 [py xrlp.a] 4.5 $yvdd
 
 
-# inputs: each side's gates joined in m3 across the pair, out to the left edge in m4
-set xedge -18.6
+# inputs: each side's gates joined in m3 across the pair, out to the left edge in m4 and over the
+# frame in m3, at the heights and on the layer of stage 1's outputs at its right edge. They end
+# 0.2 um beyond the frame's implant, as stage 1's outputs do.
+set xedge -19.6
+set xleft [expr {-20.6 - 0.085 - 0.125 - 0.2}]
+set yip [expr {$yp + 2.0}]
+set yin [expr {$yip + 1.0}]
 set xag [lindex $pin(xpr.gr) 0]
 via m1m3 -$xag [expr {$yp + 0.5}]
 via m1m3 $xag [expr {$yp + 0.5}]
@@ -484,9 +489,13 @@ via m1m3 -$xg [expr {$yp - 0.5}]
 via m1m3 $xg [expr {$yp - 0.5}]
 wire m3 0.4 -$xg [expr {$yp - 0.5}] $xg [expr {$yp - 0.5}]
 via via3 -$xag [expr {$yp + 0.5}]
-wire m4 0.4 -$xag [expr {$yp + 0.5}] -$xag [expr {$yp + 2.0}] $xedge [expr {$yp + 2.0}]
+wire m4 0.4 -$xag [expr {$yp + 0.5}] -$xag $yip $xedge $yip
 via via3 -$xg [expr {$yp - 0.5}]
-wire m4 0.4 -$xg [expr {$yp - 0.5}] -$xg [expr {$yp + 2.8}] $xedge [expr {$yp + 2.8}]
+wire m4 0.4 -$xg [expr {$yp - 0.5}] -$xg $yin $xedge $yin
+foreach y [list $yip $yin] {
+    via via3 $xedge $y
+    wire m3 0.4 $xedge $y [expr {$xleft + 0.2}] $y
+}
 
 # level sense resistors from the lower hub down either edge
 set xrc 16.0
@@ -746,8 +755,8 @@ wire m2 0.4 [px xmrp.e] [py xmrp.e] [px xmrp.e] $yme
 tie [px xmpu.e] [lindex [ringbox xmpu] 1] [py xmpu.e]
 
 # ports, in the schematic's order
-pinlabel inp m4 [expr {$xedge + 0.2}] [expr {$yp + 2.0}] 1
-pinlabel inn m4 [expr {$xedge + 0.2}] [expr {$yp + 2.8}] 2
+pinlabel inp m3 [expr {$xleft + 0.2}] $yip 1
+pinlabel inn m3 [expr {$xleft + 0.2}] $yin 2
 pinlabel outp m2 -13.0 $yh1 3
 pinlabel outn m2 13.0 $yh2 4
 pinlabel ibias m3 $xib [expr {$ya + 2.0}] 5
