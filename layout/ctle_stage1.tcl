@@ -96,7 +96,7 @@ proc device {name cell x y args} {
 # odd strips to one above, each bar hb tall. The gate contacts are strapped in m1 at both ends of
 # the fingers and the straps joined by an m1 bar 0.5 um outside the outer strip on the gate side.
 proc mos {name model x y w l nf {guard 1} {gate left} {hb 0.4}} {
-    global pin
+    global pin thin
     device $name sky130_fd_pr__$model $x $y w $w l $l nf $nf guard $guard
     set pitch [expr {max($l + 0.29, 0.48)}]
     set lift [expr {[string match pfet* $model] ? 0.32 : 0.275}]
@@ -107,6 +107,16 @@ proc mos {name model x y w l nf {guard 1} {gate left} {hb 0.4}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x0 + $k * $pitch}]
         rect m1 [expr {$sx - 0.13}] $y0 [expr {$sx + 0.13}] $y1
+        if {[lsearch $thin $name] >= 0} {
+            if {$k % 2 == 0} {
+                rect m2 [expr {$sx - 0.13}] [expr {$y0 - 0.15 - $hb}] [expr {$sx + 0.13}] [expr {$y0 + 0.32}]
+                rect via1 [expr {$sx - 0.13}] [expr {$y0 + 0.03}] [expr {$sx + 0.13}] [expr {$y0 + 0.29}]
+            } else {
+                rect m2 [expr {$sx - 0.13}] [expr {$y1 - 0.32}] [expr {$sx + 0.13}] [expr {$y1 + 0.15 + $hb}]
+                rect via1 [expr {$sx - 0.13}] [expr {$y1 - 0.29}] [expr {$sx + 0.13}] [expr {$y1 - 0.03}]
+            }
+            continue
+        }
         if {$k % 2 == 0} {
             rect m2 [expr {$sx - 0.13}] [expr {$y0 - 0.15 - $hb}] [expr {$sx + 0.13}] $y1
         } else {
@@ -225,6 +235,11 @@ proc pinlabel {name layer x y n {half 0.2}} {
     port make $n
 }
 
+
+# devices whose strips carry their current in metal 1 alone, each joined to its bar by one via at
+# its end: metal 2 over every strip adds the coupling between drain and source strips to the
+# source and follower nodes, and these strips carry under half of metal 1's limit
+set thin {xtnl xtnr xtpl xtpr xmb xfn xfp xpl xpr xpn xsn xsp xmcs0 xmcs1 xmrd0n xmrd0p xmrd1n xmrd1p}
 
 snap internal
 load ctle_stage1
