@@ -107,29 +107,55 @@ foreach code 00 15
   echo "out_cm_mv_c$code = $&outcm"
   echo "stage1_cm_mv_c$code = $&midcm"
 
-* lowest Vds - Vdsat of each stage 1 group over the settled part of both runs
-* samples outside the windows are lifted by 10 V so that vecmin skips them
+* lowest Vds - Vdsat of each stage 1 group over the settled part of both runs, each device on its
+* own; samples outside the windows are lifted by 10 V so that vecmin skips them, and a group
+* that judged no device prints 10 V
 * ngspice reports a PMOS's vds and vdsat as positive numbers, so every margin is vds - vdsat
   let window = highwindow + lowwindow
-  let first = @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmip.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.xctle.xstage1.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window)
-  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  let lowest = 10
+  foreach device xpath.xctle.xstage1.xmip xpath.xctle.xstage1.xmin
+    let margin = vecmin(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10*(1 - window))
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  let lowest = 1000*lowest
   echo "margin_pair_mv_c$code = $&lowest"
-  let first = @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmtn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  let lowest = 10
+  foreach device xpath.xctle.xstage1.xmtp xpath.xctle.xstage1.xmtn
+    let margin = vecmin(@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window))
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  let lowest = 1000*lowest
   echo "margin_tail_mv_c$code = $&lowest"
-  let first = @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmsn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  let lowest = 10
+  foreach device xpath.xctle.xstage1.xmsp xpath.xctle.xstage1.xmsn
+    let margin = vecmin(@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window))
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  let lowest = 1000*lowest
   echo "margin_follower_mv_c$code = $&lowest"
-  let first = @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfp.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.xctle.xstage1.xmfn.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window)
-  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  let lowest = 10
+  foreach device xpath.xctle.xstage1.xmfp xpath.xctle.xstage1.xmfn
+    let margin = vecmin(@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - window))
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  let lowest = 1000*lowest
   echo "margin_sink_mv_c$code = $&lowest"
-  let first = @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - window)
-  let second = @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - window)
-  let lowest = 1000*vecmin((first + second - abs(first - second))/2)
+  let lowest = 10
+  foreach device xpath.xctle.xstage1.xmlp xpath.xctle.xstage1.xmln
+    let margin = vecmin(@m.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat] + 10*(1 - window))
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  let lowest = 1000*lowest
   echo "margin_load_mv_c$code = $&lowest"
 end
 .endc

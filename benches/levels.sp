@@ -156,88 +156,88 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       end
     end
     * stage 1 pair
-    foreach device xctle.xstage1.xmip xctle.xstage1.xmin
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    foreach device xpath.xctle.xstage1.xmip xpath.xctle.xstage1.xmin
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
       if margin < lowest[0]
         let lowest[0] = margin
         let where[0] = k
       end
     end
     * stage 1 tails
-    foreach device xctle.xstage1.xmtp xctle.xstage1.xmtn
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage1.xmtp xpath.xctle.xstage1.xmtn
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[1]
         let lowest[1] = margin
         let where[1] = k
       end
     end
     * stage 1 followers
-    foreach device xctle.xstage1.xmsp xctle.xstage1.xmsn
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage1.xmsp xpath.xctle.xstage1.xmsn
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[2]
         let lowest[2] = margin
         let where[2] = k
       end
     end
     * stage 1 follower sinks
-    foreach device xctle.xstage1.xmfp xctle.xstage1.xmfn
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage1.xmfp xpath.xctle.xstage1.xmfn
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[3]
         let lowest[3] = margin
         let where[3] = k
       end
     end
     * stage 1 loads
-    foreach device xctle.xstage1.xmlp xctle.xstage1.xmln
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage1.xmlp xpath.xctle.xstage1.xmln
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
       if margin < lowest[4]
         let lowest[4] = margin
         let where[4] = k
       end
     end
     * stage 2 pair
-    foreach device xctle.xstage2.xmip xctle.xstage2.xmin
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    foreach device xpath.xctle.xstage2.xmip xpath.xctle.xstage2.xmin
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
       if margin < lowest[5]
         let lowest[5] = margin
         let where[5] = k
       end
     end
     * stage 2 tails
-    foreach device xctle.xstage2.xmtp xctle.xstage2.xmtn
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage2.xmtp xpath.xctle.xstage2.xmtn
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[6]
         let lowest[6] = margin
         let where[6] = k
       end
     end
     * stage 2 level loop tails
-    foreach device xctle.xstage2.xmta xctle.xstage2.xmtb
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xctle.xstage2.xmta xpath.xctle.xstage2.xmtb
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[7]
         let lowest[7] = margin
         let where[7] = k
       end
     end
     * summer pair
-    foreach device xsume.xmip xsume.xmin
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    foreach device xpath.xsume.xmip xpath.xsume.xmin
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
       if margin < lowest[8]
         let lowest[8] = margin
         let where[8] = k
       end
     end
     * summer tails
-    foreach device xsume.xmtp xsume.xmtn
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xsume.xmtp xpath.xsume.xmtn
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[9]
         let lowest[9] = margin
         let where[9] = k
       end
     end
     * summer level loop tails
-    foreach device xsume.xmta xsume.xmtb
-      let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    foreach device xpath.xsume.xmta xpath.xsume.xmtb
+      let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < lowest[10]
         let lowest[10] = margin
         let where[10] = k
@@ -245,45 +245,55 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     end
     * each side's rd string: the share of the switches that are on, and the switches' capacitance on
     * the string's inner nodes against the load's cgg; the follower source, a low-impedance node, is left out
-    foreach side p n
-      let r0 = @r.xpath.xctle.xstage1.xrd{$side}0.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}0.rhead[resistance]
-      let r1 = @r.xpath.xctle.xstage1.xrd{$side}1.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}1.rhead[resistance]
-      let fixed = @r.xpath.xctle.xstage1.xrd{$side}.rbody[resistance] + @r.xpath.xctle.xstage1.xrd{$side}.rhead[resistance]
-      let switches = on0 / @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[gds] + on1 / @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[gds]
-      let share = 100 * switches / (fixed + (1 - on0) * r0 + (1 - on1) * r1 + switches)
-      if share > sharemax[rd]
-        let sharemax[rd] = share
-      end
-      let inner = abs(@m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrd{$side}0.msky130_fd_pr__nfet_01v8[cgso]
-      let inner = inner + abs(@m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cdd]) + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[capbd] + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cgdo]
-      let inner = inner + abs(@m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrd{$side}1.msky130_fd_pr__nfet_01v8[cgso]
-      if 1e15 * inner > capacitancemax[rd]
-        let capacitancemax[rd] = 1e15 * inner
-      end
-      let cgg = @m.xpath.xctle.xstage1.xml{$side}.msky130_fd_pr__pfet_01v8[cgg]
-      if cgg < cggmin[0]
-        let cggmin[0] = cgg
-      end
+    let r0 = @r.xpath.xctle.xstage1.xrdp0.rbody[resistance] + @r.xpath.xctle.xstage1.xrdp0.rhead[resistance]
+    let r1 = @r.xpath.xctle.xstage1.xrdp1.rbody[resistance] + @r.xpath.xctle.xstage1.xrdp1.rhead[resistance]
+    let fixed = @r.xpath.xctle.xstage1.xrdp.rbody[resistance] + @r.xpath.xctle.xstage1.xrdp.rhead[resistance]
+    let switches = on0 / @m.xpath.xctle.xstage1.xmrdp0.msky130_fd_pr__nfet_01v8[gds] + on1 / @m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[gds]
+    let sharep = 100 * switches / (fixed + (1 - on0) * r0 + (1 - on1) * r1 + switches)
+    let r0 = @r.xpath.xctle.xstage1.xrdn0.rbody[resistance] + @r.xpath.xctle.xstage1.xrdn0.rhead[resistance]
+    let r1 = @r.xpath.xctle.xstage1.xrdn1.rbody[resistance] + @r.xpath.xctle.xstage1.xrdn1.rhead[resistance]
+    let fixed = @r.xpath.xctle.xstage1.xrdn.rbody[resistance] + @r.xpath.xctle.xstage1.xrdn.rhead[resistance]
+    let switches = on0 / @m.xpath.xctle.xstage1.xmrdn0.msky130_fd_pr__nfet_01v8[gds] + on1 / @m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[gds]
+    let sharen = 100 * switches / (fixed + (1 - on0) * r0 + (1 - on1) * r1 + switches)
+    let share = (sharep + sharen + abs(sharep - sharen)) / 2
+    if share > sharemax[rd]
+      let sharemax[rd] = share
+    end
+    let innerp = abs(@m.xpath.xctle.xstage1.xmrdp0.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrdp0.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrdp0.msky130_fd_pr__nfet_01v8[cgso]
+    let innerp = innerp + abs(@m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[cdd]) + @m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[capbd] + @m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[cgdo]
+    let innerp = innerp + abs(@m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrdp1.msky130_fd_pr__nfet_01v8[cgso]
+    let innern = abs(@m.xpath.xctle.xstage1.xmrdn0.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrdn0.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrdn0.msky130_fd_pr__nfet_01v8[cgso]
+    let innern = innern + abs(@m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[cdd]) + @m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[capbd] + @m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[cgdo]
+    let innern = innern + abs(@m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[css]) + @m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[capbs] + @m.xpath.xctle.xstage1.xmrdn1.msky130_fd_pr__nfet_01v8[cgso]
+    let inner = (innerp + innern + abs(innerp - innern)) / 2
+    if 1e15 * inner > capacitancemax[rd]
+      let capacitancemax[rd] = 1e15 * inner
+    end
+    let cggp = @m.xpath.xctle.xstage1.xmlp.msky130_fd_pr__pfet_01v8[cgg]
+    let cggn = @m.xpath.xctle.xstage1.xmln.msky130_fd_pr__pfet_01v8[cgg]
+    let cgg = (cggp + cggn - abs(cggp - cggn)) / 2
+    if cgg < cggmin[0]
+      let cggmin[0] = cgg
     end
     * peaking tails of peak0 and the switches under them, or their dummies when it is low
     if bit0 > 0.5
       * peak0 tails
-      foreach device xctle.xstage2.xmkp0 xctle.xstage2.xmkn0
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      foreach device xpath.xctle.xstage2.xmkp0 xpath.xctle.xstage2.xmkn0
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         if margin < lowest[11]
           let lowest[11] = margin
           let where[11] = k
         end
       end
-      foreach device xctle.xstage2.xmxp0 xctle.xstage2.xmxn0
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      foreach device xpath.xctle.xstage2.xmxp0 xpath.xctle.xstage2.xmxn0
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
         if margin < lowest[13]
           let lowest[13] = margin
           let where[13] = k
         end
       end
-      foreach device xctle.xstage2.xmwp0 xctle.xstage2.xmwn0
-        let across = 1000 * @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds]
+      foreach device xpath.xctle.xstage2.xmwp0 xpath.xctle.xstage2.xmwn0
+        let across = 1000 * @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
         if across > largestdrop[0]
           let largestdrop[0] = across
           let dropwhere[0] = k
@@ -291,15 +301,15 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       end
     else
       * peak0 dummies
-      foreach device xctle.xstage2.xmdp0 xctle.xstage2.xmdn0
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      foreach device xpath.xctle.xstage2.xmdp0 xpath.xctle.xstage2.xmdn0
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         if margin < lowest[12]
           let lowest[12] = margin
           let where[12] = k
         end
       end
-      foreach device xctle.xstage2.xmvp0 xctle.xstage2.xmvn0
-        let across = 1000 * @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds]
+      foreach device xpath.xctle.xstage2.xmvp0 xpath.xctle.xstage2.xmvn0
+        let across = 1000 * @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
         if across > largestdrop[0]
           let largestdrop[0] = across
           let dropwhere[0] = k
@@ -309,22 +319,22 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     * peaking tails of peak1 and the switches under them, or their dummies when it is low
     if bit1 > 0.5
       * peak1 tails
-      foreach device xctle.xstage2.xmkp1 xctle.xstage2.xmkn1
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      foreach device xpath.xctle.xstage2.xmkp1 xpath.xctle.xstage2.xmkn1
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         if margin < lowest[11]
           let lowest[11] = margin
           let where[11] = k
         end
       end
-      foreach device xctle.xstage2.xmxp1 xctle.xstage2.xmxn1
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      foreach device xpath.xctle.xstage2.xmxp1 xpath.xctle.xstage2.xmxn1
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
         if margin < lowest[13]
           let lowest[13] = margin
           let where[13] = k
         end
       end
-      foreach device xctle.xstage2.xmwp1 xctle.xstage2.xmwn1
-        let across = 1000 * @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds]
+      foreach device xpath.xctle.xstage2.xmwp1 xpath.xctle.xstage2.xmwn1
+        let across = 1000 * @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
         if across > largestdrop[0]
           let largestdrop[0] = across
           let dropwhere[0] = k
@@ -332,15 +342,15 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       end
     else
       * peak1 dummies
-      foreach device xctle.xstage2.xmdp1 xctle.xstage2.xmdn1
-        let margin = 1000 * (@m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      foreach device xpath.xctle.xstage2.xmdp1 xpath.xctle.xstage2.xmdn1
+        let margin = 1000 * (@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         if margin < lowest[12]
           let lowest[12] = margin
           let where[12] = k
         end
       end
-      foreach device xctle.xstage2.xmvp1 xctle.xstage2.xmvn1
-        let across = 1000 * @m.xpath.{$device}.msky130_fd_pr__nfet_01v8[vds]
+      foreach device xpath.xctle.xstage2.xmvp1 xpath.xctle.xstage2.xmvn1
+        let across = 1000 * @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
         if across > largestdrop[0]
           let largestdrop[0] = across
           let dropwhere[0] = k
