@@ -20,11 +20,11 @@ vrxn rxn_open 0 {2 * vdd / 3 - 0.05}
 rrxp rxp_open rxp 50
 rrxn rxn_open rxn 50
 
-* boost banks at rs 6, cs 2, rd 0, peak 3, a mid-range setting that is no row of the code table, tap and trims at 0
+* boost code 8 of spice/ctle_codes.csv, rs 6, cs 1, rd 0 and peak 2, with the tap and trims at 0
 vhigh high 0 {vdd}
 vlow low 0 0
 xlane rxp rxn ckp ckn pd rst charge
-+ low high high low low high low low high high
++ low high high low high low low low low high
 + low low low low low low
 + low low low low low low low
 + low low low low low low low

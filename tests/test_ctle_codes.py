@@ -68,3 +68,34 @@ def test_a_garbled_table_fails(tmp_path):
     garbled.write_text("code,rs,cs,rd,peak\n0,0,0,0,0\n2,1,0,1,0\n")
     with pytest.raises(ValueError):
         code_table(garbled)
+
+
+def lane_wake_banks(path):
+    """The code that the wake bench names in its comment and the bank levels it drives."""
+    text = path.read_text()
+    named = re.search(r"^\* boost code (\d+) of spice/ctle_codes\.csv", text, re.M)
+    levels = re.search(r"^xlane .*\n\+ ((?:(?:low|high) ){9}(?:low|high))$", text, re.M)
+    if not named or not levels:
+        raise ValueError(f"{path} names no code or drives no banks")
+    bits = [word == "high" for word in levels.group(1).split()]
+    value = lambda first, count: sum(bit << k for k, bit in enumerate(bits[first:first + count]))
+    return int(named.group(1)), {"rs": value(0, 4), "cs": value(4, 2), "rd": value(6, 2), "peak": value(8, 2)}
+
+
+def test_lane_wake_drives_the_row_it_names():
+    code, banks = lane_wake_banks(ROOT / "benches" / "lane_wake.sp")
+    table = code_table(ROOT / "spice" / "ctle_codes.csv")
+    assert banks == {bank: values[code] for bank, values in table.items()}
+
+
+def test_a_wake_bench_on_another_row_is_seen(tmp_path):
+    text = (ROOT / "benches" / "lane_wake.sp").read_text()
+    code, _ = lane_wake_banks(ROOT / "benches" / "lane_wake.sp")
+    other = tmp_path / "lane_wake.sp"
+    other.write_text(text.replace(f"boost code {code} of", f"boost code {(code + 1) % 16} of"))
+    named, banks = lane_wake_banks(other)
+    table = code_table(ROOT / "spice" / "ctle_codes.csv")
+    assert banks != {bank: values[named] for bank, values in table.items()}
+    other.write_text("title\n")
+    with pytest.raises(ValueError):
+        lane_wake_banks(other)
