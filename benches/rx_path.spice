@@ -60,4 +60,7 @@ cibeo ib_eo vss 20f
 .nodeset v(ib_ctle1)=0.76 v(ib_ctle2)=0.76 v(ib_sume)=0.78 v(ib_sumo)=0.78
 .nodeset v(ib_de)=0.76 v(ib_do)=0.76 v(ib_ee)=0.76 v(ib_eo)=0.76
 .nodeset v(xctle.xstage2.sensefoot)=0 v(xsume.sensefoot)=0 v(xsumo.sensefoot)=0
+* The drawn stage 2 has its level sense resistor in two segments, whose middle has no guess of
+* its own; without one at sense, every operating point at ss -40 C falls back to gmin stepping.
+.nodeset v(xctle.xstage2.sense)=0.78
 .ends rx_path
