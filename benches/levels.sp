@@ -50,10 +50,10 @@ set num_threads=1
 option klu
 
 * spice/ctle_codes.csv is the source of this table; a test checks that these rows agree
-compose rstable values 0 0 0 1 1 1 2 4 6 8 10 13 15 15 12 15
+compose rstable values 0 0 0 1 1 1 2 4 6 8 10 13 15 15 15 15
 compose cstable values 0 0 0 1 1 0 1 1 1 1 1 1 1 2 3 3
 compose rdtable values 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0
-compose peaktable values 0 1 2 0 1 1 2 2 2 2 2 2 2 1 1 1
+compose peaktable values 0 1 2 0 1 1 2 2 2 2 2 2 2 1 0 1
 
 * made before any analysis, in the const plot, so that every later plot sees them
 let lowest = vector(14)
