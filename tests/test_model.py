@@ -117,7 +117,7 @@ def test_model_reads_leading_comments_and_refuses_a_later_one(executable, tmp_pa
 
 def test_boost_banks_outside_the_table_are_counted(executable, tmp_path):
     path = write(tmp_path / "point.txt")
-    text = model.run(executable, plusargs(path, tmp_path, bits=50) | {"rs": 15, "cs": 3, "rd": 0, "peak": 0}, tmp_path)
+    text = model.run(executable, plusargs(path, tmp_path, bits=50) | {"rs": 15, "cs": 3, "rd": 3, "peak": 3}, tmp_path)
     assert model.printed(text, "assertion_failures") >= 1
 
 
