@@ -315,8 +315,13 @@ def bench(deck_path, header, netlist_path, folder, root=ROOT):
     netlist = Netlist(Path(netlist_path).read_text(), [body, *(path.read_text() for path in includes)],
                       lambda cell: (root / SCHEMATIC.format(cell=cell)).read_text())
     body = expand(body, netlist)
+    if not netlist.fingers:
+        raise DeviceError(f"{deck_path} names no device")
     (Path(folder) / "cells.spice").write_text(netlist.oriented())
-    return judged(run("\n".join([title, f".include {header}", ".include cells.spice", body]), folder, name="run"))
+    figures = judged(run("\n".join([title, f".include {header}", ".include cells.spice", body]), folder, name="run"))
+    figures["devices_named"] = len(netlist.fingers)
+    figures["devices_found"] = sum(len(fingers) for fingers in netlist.fingers.values())
+    return figures
 
 
 def main(argv=None):

@@ -192,6 +192,8 @@ def test_a_swapped_finger_reads_as_the_schematic_does(tmp_path):
         (folder / "netlist.spice").write_text(text)
         results.append(bench(tmp_path / "deck.sp", tmp_path / "header.spice", folder / "netlist.spice", folder, root=tmp_path))
     schematic, extracted = results
+    assert (schematic["devices_named"], schematic["devices_found"]) == (1, 1)
+    assert (extracted["devices_named"], extracted["devices_found"]) == (1, 2)
     assert 200 < schematic["pair_margin_mv"] < 900
     # the two netlists give the fingers other junction areas; a finger read the wrong way round
     # gives about -1 V
@@ -199,3 +201,11 @@ def test_a_swapped_finger_reads_as_the_schematic_does(tmp_path):
     # gds adds up over the two fingers, one of which alone gives about half; separate fingers of
     # 2 um and one device of two fingers fall in different bins of the kit's model
     assert extracted["pair_gds_us"] == pytest.approx(schematic["pair_gds_us"], rel=0.25)
+
+
+def test_a_deck_that_names_no_device_fails(tmp_path):
+    (tmp_path / "above.spice").write_text(ABOVE)
+    (tmp_path / "deck.sp").write_text("no devices\n.include above.spice\nxtop a b g bias 0 top\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "netlist.spice").write_text(EXTRACTED)
+    with pytest.raises(DeviceError, match="names no device"):
+        bench(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, root=tmp_path)

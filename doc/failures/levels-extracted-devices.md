@@ -9,7 +9,7 @@ Both benches now run through `mesorx.device_deck`, a command bench that reads th
 | find | the devices of the cell's subcircuit with the schematic device's model, gate and bulk, its drain and source in either order and, for a transistor, the schematic's width in total. None, a width short by more than 1 %, two matches for a resistor, or another schematic device of the same model and nets fails the bench. |
 | orient | writes the simulated netlist with every finger's drain and source in the schematic's order, with their areas and perimeters, which is the same circuit |
 | expand | a `foreach device` list gets every finger's path, a `.save` saves each finger's parameter, and any other reference becomes the sum over the fingers, which only a parameter that adds up (gds, cgg, the junction and overlap capacitances, a resistance) allows |
-| judge | every figure printed must be a number, every worst margin below the 10 V it starts at and every worst code 0 or more |
+| judge | every figure printed must be a number, every worst margin below the 10 V it starts at and every worst code 0 or more. The bench adds devices_named and devices_found, 52 and 122 for levels on the extracted stages, and a deck that names no device fails. |
 
 With `--schematic` each device finds itself. The tests in `tests/test_device_deck.py` cover a device found as two fingers with one turned round, one found in either order of its fingers, a device that is not there, a missing finger, two schematic devices alike, six garbled netlists, the expansion, the orientation, and one ngspice run in which a turned finger reads as the schematic does (about −1 V without the orientation).
 
