@@ -12,7 +12,7 @@ set rs_switch_w 6 ; set rs_switch_nf {8 4 2 1}
 set inv_l 0.15 ; set invn_w 0.5 ; set invp_w 1
 set clf_w 15.56 ; set clf_l 15.56
 set cs_w 7 ; set cs_l 7 ; set cs_switch_w 4
-set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w {2 4.5}
+set rd_seg {{0p69 5.21} {0p69 20.38}} ; set rd_fixed {1p41 1.15} ; set rd_switch_w {2 3} ; set rd_switch_nf {1 2}
 
 # drawing, in um
 proc um {v} { return [expr {int(round($v * 200.0))}] }
@@ -96,7 +96,7 @@ proc device {name cell x y args} {
 # odd strips to one above, each bar hb tall. The gate contacts are strapped in m1 at both ends of
 # the fingers and the straps joined by an m1 bar 0.5 um outside the outer strip on the gate side.
 proc mos {name model x y w l nf {guard 1} {gate left} {hb 0.4}} {
-    global pin
+    global pin thin
     device $name sky130_fd_pr__$model $x $y w $w l $l nf $nf guard $guard
     set pitch [expr {max($l + 0.29, 0.48)}]
     set lift [expr {[string match pfet* $model] ? 0.32 : 0.275}]
@@ -107,6 +107,16 @@ proc mos {name model x y w l nf {guard 1} {gate left} {hb 0.4}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x0 + $k * $pitch}]
         rect m1 [expr {$sx - 0.13}] $y0 [expr {$sx + 0.13}] $y1
+        if {[lsearch $thin $name] >= 0} {
+            if {$k % 2 == 0} {
+                rect m2 [expr {$sx - 0.13}] [expr {$y0 - 0.15 - $hb}] [expr {$sx + 0.13}] [expr {$y0 + 0.32}]
+                rect via1 [expr {$sx - 0.13}] [expr {$y0 + 0.03}] [expr {$sx + 0.13}] [expr {$y0 + 0.29}]
+            } else {
+                rect m2 [expr {$sx - 0.13}] [expr {$y1 - 0.32}] [expr {$sx + 0.13}] [expr {$y1 + 0.15 + $hb}]
+                rect via1 [expr {$sx - 0.13}] [expr {$y1 - 0.29}] [expr {$sx + 0.13}] [expr {$y1 - 0.03}]
+            }
+            continue
+        }
         if {$k % 2 == 0} {
             rect m2 [expr {$sx - 0.13}] [expr {$y0 - 0.15 - $hb}] [expr {$sx + 0.13}] $y1
         } else {
@@ -225,6 +235,11 @@ proc pinlabel {name layer x y n {half 0.2}} {
     port make $n
 }
 
+
+# devices whose strips carry their current in metal 1 alone, each joined to its bar by one via at
+# its end: metal 2 over every strip adds the coupling between drain and source strips to the
+# source and follower nodes, and these strips carry under half of metal 1's limit
+set thin {xtnl xtnr xtpl xtpr xmb xfn xfp xpl xpr xpn xsn xsp xmcs0 xmcs1 xmrd0n xmrd0p xmrd1n xmrd1p}
 
 snap internal
 load ctle_stage1
@@ -541,21 +556,22 @@ set rdx {}
 set edge [expr {$pair_ring + 0.6}]
 foreach k {0 1 2} {
     set w [lindex $rd_switch_w [expr {min($k, 1)}]]
-    set hw [expr {$k < 2 ? 0.44 / 2.0 + 0.57 : 1.41 / 2.0 + 0.565}]
+    set nf [lindex $rd_switch_nf [expr {min($k, 1)}]]
+    set hw [expr {$k < 2 ? $nf * ($nf > 1 ? 0.48 : 0.44) / 2.0 + 0.57 : 1.41 / 2.0 + 0.565}]
     set xn [expr {$edge + $hw}]
-    lappend rdx [list $xn [expr {$xn + $hw + 0.6}] [expr {$yfb - 0.5 - $w / 2.0}] $w]
+    lappend rdx [list $xn [expr {$xn + $hw + 0.6}] [expr {$yfb - 0.5 - $w / 2.0}] $w $nf]
     set edge [expr {$xn + $hw + 1.2}]
 }
 set yrd0 [expr {$yfb - 0.5 + 0.785 + 0.8}]
 foreach s {-1 1} n {n p} inner {right left} {
     foreach k {0 1 2} {
-        lassign [lindex $rdx $k] xn xg ytg w
+        lassign [lindex $rdx $k] xn xg ytg w nf
         lassign [expr {$k < 2 ? [lindex $rd_seg $k] : $rd_fixed}] code l
         set reach [expr {($l - 0.16) / 2.0}]
         set xr [expr {$s * $xn}]
         res xrd$k$n $code $xr [expr {$yrd0 + $reach + 2.725}] $l
         if {$k < 2} {
-            mos xmrd$k$n nfet_01v8 $xr $ytg $w 0.15 1 1 $inner
+            mos xmrd$k$n nfet_01v8 $xr $ytg $w 0.15 $nf 1 $inner
             wire m2 0.4 $xr [py xmrd$k$n.o] $xr [py xrd$k$n.b]
             set xrise [expr {$s * $xg}]
             via via2 [px xmrd$k$n.e] [py xmrd$k$n.e]
@@ -638,6 +654,21 @@ wire m2 0.4 5.6 $yrv $xvdd $yrv
 foreach k {0 1 2 3} { tie [px xmprs$k.o] [lindex [ringbox xmprs$k] 3] $yrv }
 foreach k {0 1} { tie [px xmprd$k.e] [lindex [ringbox xmprd$k] 1] $yvdd }
 
+# outputs out to the right edge, where stage 2 abuts with its inputs at the same heights: in m4
+# over the right RD string between the sink and load gate lines, and under the vdd trunk in m3.
+# They end 0.2 um beyond the frame's implant, half the implant spacing, so that the implants of
+# the abutted stages keep their distance.
+set yop [expr {$yfb + 2.0}]
+set yon [expr {$yop + 1.0}]
+set xright [expr {24.6 + 0.085 + 0.125 + 0.2}]
+set xdrop [expr {$xvdd - 1.2}]
+foreach x [list $xout -$xout] y [list $yop $yon] {
+    via via3 $x $y
+    wire m4 0.4 $x $y $xdrop $y
+    via via3 $xdrop $y
+    wire m3 0.4 $xdrop $y [expr {$xright - 0.2}] $y
+}
+
 # frame: a substrate ring round the stage, tied to the bias row, the RS complements, the CS switches
 # and the RD complements; the other rings reach it through li bridges
 set yfb0 [expr {$ycr2 - 1.3}]
@@ -690,8 +721,8 @@ foreach s {-1 1} n {n p} {
 # ports, in the schematic's order
 pinlabel inp m3 [expr {$xedge + 0.2}] $yinp 1
 pinlabel inn m3 [expr {$xedge + 0.2}] $yinn 2
-pinlabel outp m3 [lindex $pin(xsp.g) 0] [expr {$yc1 + 1.4}] 3
-pinlabel outn m3 [lindex $pin(xsn.gr) 0] [expr {$yc1 + 1.4}] 4
+pinlabel outp m3 [expr {$xright - 0.2}] $yop 3
+pinlabel outn m3 [expr {$xright - 0.2}] $yon 4
 pinlabel ibias m1 [expr {-$xo - 2 * $tpitch - 0.42}] [lindex $pin(xtpr.gy) 1] 5 0.1
 foreach k {0 1 2 3} { pinlabel rs$k m1 [lindex $pin(xmnrs$k.g) 0] [expr {$yin + 1.5}] [expr {6 + $k}] }
 foreach k {0 1} { pinlabel cs$k m1 [lindex $pin(xmcs$k.gr) 0] $ycs [expr {10 + $k}] }
