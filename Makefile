@@ -69,23 +69,23 @@ layout: netlist gds
 	signoff run signoff/ctle.toml --only drc,lvs,pex
 	klayout -zz -r layout/plot.py -rd out=doc/plots/ctle_layout.png
 
-lane: setup netlist models
+lane: setup netlist gds models
 	signoff sim signoff/mesorx.toml lane --corner $(CORNER)
 
-slicer-tap: netlist
+slicer-tap: netlist gds
 	signoff sim signoff/mesorx.toml slicer_tap --corner ss
 
-slicer-dac: netlist
+slicer-dac: netlist gds
 	signoff sim signoff/mesorx.toml slicer_dac_step --corner $(CORNER)
 
 # the 20 mismatch samples of the slicer_offset row, two at a time
-slicer-trim: netlist
+slicer-trim: netlist gds
 	signoff sim -j 2 signoff/mesorx.toml slicer_trim --corner tt
 
 # with CODE, the boost at that code on the model's temperature grid, outside CI
 TEMPERATURES := -40,-10,27,95,125
 
-ctle-ac: netlist
+ctle-ac: netlist gds
 ifdef CODE
 	signoff sim signoff/mesorx.toml ctle_ac --corner $(CORNER) --at temp=$(TEMPERATURES) >build/ctle_ac.log
 	$(PYTHON) -m mesorx.boost_temperature --code $(CODE) --corner $(CORNER)
@@ -94,21 +94,21 @@ else
 endif
 
 # one bench at the crossed corners, outside CI
-crossed: netlist
+crossed: netlist gds
 	$(PYTHON) -m mesorx.crossed $(BENCH)
 
 # characterise the model at the corner's own temperature and supply and run it open loop, outside CI
-model: netlist models
+model: netlist gds models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_open --corner $(CORNER)
 
 # the model bench at one corner: characterisation of both ends of the wake step, phase sweep,
 # training and the wake case, outside CI
-wake: netlist models
+wake: netlist gds models
 	signoff sim signoff/mesorx.toml model --corner $(CORNER)
 
 # the model's summer eye against a short transistor run of the same bits
-agreement: netlist models
+agreement: netlist gds models
 	$(PYTHON) -m mesorx.model configure
 	signoff sim build/model/mesorx.toml model_agreement --corner $(CORNER)
 
@@ -136,7 +136,7 @@ reset-test: $(BOOST_TABLE)
 	grep -q '^reset_unknown_outputs = 0$$' build/rtl/reset_test.log
 
 # the self-checking logic bench, closed around the model characterised at tt, and the reset test
-logic-bench: netlist models
+logic-bench: netlist gds models
 	signoff sim signoff/mesorx.toml logic --corner tt
 
 logic-tests: $(BOOST_TABLE) build/rtl/prbs7.txt build/rtl/prbs31.txt

@@ -140,6 +140,8 @@ def configuration(temperature=None, vdd=None):
     listed = ", ".join(f'"{cell}"' for cell in cells)
     lines = ['include = "signoff/mesorx.limits.toml"', "", "[library]", f"cells = [{listed}]",
              f'schematic = "{project["library"]["schematic"]}"', ""]
+    for cell in project.get("cell", []):
+        lines += ["[[cell]]", *(f'{key} = "{value}"' for key, value in cell.items()), ""]
     point = "python3 -m mesorx.characterise" + (f" --temp {temperature:g}" if temperature is not None else "") \
         + (f" --vdd {vdd:g}" if vdd is not None else "")
     for name, command, minutes in (("model_open", "python3 -m mesorx.model bench", 30),

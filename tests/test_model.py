@@ -137,3 +137,13 @@ def test_word_clock_stops_in_idle_and_restarts_after_its_release_count(executabl
     after = rises[rises > sleep_at + sleep_for]
     assert after[0] == pytest.approx(PHASE + (wake_edge + 16) * period + 700e-12, abs=1e-15)
     assert np.diff(after) == pytest.approx(np.full(after.size - 1, 4 * period), abs=1e-15)
+
+
+def test_configuration_carries_the_drawn_cells():
+    import tomllib
+    from mesorx import model
+    project = tomllib.loads((model.ROOT / "signoff" / "mesorx.toml").read_text())
+    written = tomllib.loads(model.configuration().read_text())
+    drawn = [cell for cell in project.get("cell", []) if cell.get("layout")]
+    assert drawn, "the project lists no drawn cell"
+    assert written.get("cell") == project["cell"]
