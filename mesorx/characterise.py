@@ -42,6 +42,12 @@ PD_EDGE = 100e-12
 SLICER_INPUT = 0.05
 CLOCK_SKIP = 3e-9
 
+# The slicers' effective sampling instant after their clock's crossing of half the supply
+# follows the slicer delay. A line through the instants measured at the trained error codes at
+# tt, ss and ff (slicer manual, Effective sampling instant) misses each by under 0.1 ps.
+INSTANT_SLOPE = 0.516
+INSTANT_OFFSET = -46.0e-12
+
 # The AC deck keeps the default solver, because its noise analyses print no figure under KLU.
 KLU_NOTE = "* KLU gave the default solver's outputs to within 10 nV at tt, ss and ff"
 OPERATING_KLU_NOTE = ("* KLU gave the default solver's node voltages to within 60 uV at tt, ss and ff, except the error"
@@ -558,6 +564,15 @@ def analyse_clock(folder, vdd):
     }
 
 
+def sampling_instant(slicer_delay):
+    """The slicers' effective sampling instant after their clock's crossing of half the supply,
+    from the slicer delay measured at the same point."""
+    instant = INSTANT_OFFSET + INSTANT_SLOPE * slicer_delay
+    if not np.isfinite(slicer_delay) or not 0 <= instant < slicer_delay < CLOCK_PERIOD / 2:
+        raise measure.MeasurementError(f"a slicer delay of {slicer_delay * 1e12:.4g} ps gives no sampling instant")
+    return float(instant)
+
+
 WAKE_PORTS = ["rxp", "rxn", "pd", "charge", *BANKS, *TAPS, "do_q", "do_qb", "de_q", "de_qb", "vdda", "vss"]
 
 
@@ -700,8 +715,9 @@ def characterise(header, netlist, folder, temperature, vdd):
         "noise_even": ac["noise"],
         "noise_odd": ac["noise"],
         "jitter": clock_jitter(temperature, clock["clock_slew"]),
-        **{name: clock[name] for name in ("clock_delay_even", "clock_delay_odd", "slicer_delay", "word_edges",
-                                          "word_rise_delay", "word_fall_delay")},
+        **{name: clock[name] for name in ("clock_delay_even", "clock_delay_odd", "slicer_delay")},
+        "sampling_instant": sampling_instant(clock["slicer_delay"]),
+        **{name: clock[name] for name in ("word_edges", "word_rise_delay", "word_fall_delay")},
         "turn_on": turn_on,
         "data_delay": data_delay,
     }
@@ -731,6 +747,7 @@ def report(values, summary, prefix="model"):
         f"{prefix}_jitter_ps = {values['jitter'] * 1e12:.4f}",
         f"{prefix}_clock_delay_ps = {values['clock_delay_even'] * 1e12:.1f}",
         f"{prefix}_slicer_delay_ps = {values['slicer_delay'] * 1e12:.1f}",
+        f"{prefix}_sampling_instant_ps = {values['sampling_instant'] * 1e12:.1f}",
         f"{prefix}_word_first_ns = {summary['word_first_ns']:.2f}",
         f"{prefix}_turn_on_ns = {values['turn_on'] * 1e9:.1f}",
     ]

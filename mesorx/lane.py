@@ -46,13 +46,6 @@ HALVES = (("even", "ee"), ("odd", "eo"))
 EOUT_SIGMAS = 3
 EOUT_MINIMUM = 8
 KICK_MINIMUM = 4
-
-# The error slicers' effective sampling instant after their clock's crossing of half the supply
-# follows the characterised slicer delay. A line through the instants measured at the trained
-# error codes at tt, ss and ff (slicer manual, Effective sampling instant) misses each by under
-# 0.1 ps.
-INSTANT_SLOPE = 0.516
-INSTANT_OFFSET = -46.0e-12
 EYE_MINIMUM = 16
 
 
@@ -79,18 +72,22 @@ def lane_codes(trained, calibration):
     return codes
 
 
+def decision_delay(point):
+    """The mean delay from a bench clock edge to the slicers' effective sampling instants."""
+    return (point["clock_delay_even"] + point["clock_delay_odd"]) / 2 + point["sampling_instant"]
+
+
 def lane_phase(model_phase, model_point, lane_point, boost):
     """The lane's bench clock delay that samples the summers' eye where the model's phase does,
     and the correction in it.
 
     The lane's transmitter starts after IDLE. Between two characterised points the eye moves by
     the change of data_delay at the boost code, and the sampling instants by the change of the
-    mean clock delay, so the phase moves by the difference (Phase convention of the model manual).
+    mean clock delay and of the slicers' effective sampling instant after the clock edge, so the
+    phase moves by the difference (Phase convention of the model manual).
     """
     data = lane_point["data_delay"][boost] - model_point["data_delay"][boost]
-    clock = (lane_point["clock_delay_even"] + lane_point["clock_delay_odd"]
-             - model_point["clock_delay_even"] - model_point["clock_delay_odd"]) / 2
-    correction = float(data - clock)
+    correction = float(data - (decision_delay(lane_point) - decision_delay(model_point)))
     return float(np.mod(model_phase + IDLE + correction, CLOCK_PERIOD)), correction
 
 
@@ -214,14 +211,6 @@ def error_slicers(values, codes):
             raise measure.MeasurementError(f"the model states no noise of the {half} half at boost code {codes['boost']}")
         slicers.append((threshold, EOUT_SIGMAS * float(noise[codes["boost"]])))
     return slicers
-
-
-def sampling_instant(slicer_delay):
-    """The error slicers' effective sampling instant after their clock edge, from the slicer delay
-    that the characterisation measured at the same point."""
-    if not np.isfinite(slicer_delay) or not 0 < slicer_delay < CLOCK_PERIOD / 2:
-        raise measure.MeasurementError(f"a slicer delay of {slicer_delay * 1e12:.4g} ps gives no sampling instant")
-    return INSTANT_OFFSET + INSTANT_SLOPE * slicer_delay
 
 
 def steady_kick(time, wave, instants, index, sent, instant):
@@ -492,7 +481,7 @@ def bench(options):
 
     # transistor lane on the trained codes
     slicers = error_slicers(values, codes)
-    instant = sampling_instant(float(np.ravel(values["slicer_delay"])[0]))
+    instant = float(np.ravel(values["sampling_instant"])[0])
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
     path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 FORMAT = "mesorx_model"
-VERSION = 1
+VERSION = 2
 CODES = 16
 SECTIONS = 3
 TAP_CODES = 32
@@ -40,6 +40,7 @@ RECORDS = [
     ("clock_delay_even", 1),
     ("clock_delay_odd", 1),
     ("slicer_delay", 1),
+    ("sampling_instant", 1),
     ("word_edges", 1),
     ("word_rise_delay", 1),
     ("word_fall_delay", 1),

@@ -56,6 +56,7 @@ module rx_lane_model (
   real jitter [2];
   real clock_delay [2][2];
   real slicer_delay [2];
+  real sampling_instant [2];
   int  word_edges [2];
   real word_rise_delay [2];
   real word_fall_delay [2];
@@ -77,6 +78,7 @@ module rx_lane_model (
   real jitter_now;
   real clock_delay_now [2];
   real slicer_delay_now;
+  real sampling_instant_now;
   real turn_on_now;
   int  word_edges_now;
   real word_rise_now;
@@ -169,8 +171,8 @@ module rx_lane_model (
     fd = $fopen(path, "r");
     if (fd == 0) fail(path, "cannot be opened");
     skip_comments(fd);
-    if ($fscanf(fd, "%s %d", word, version) != 2 || word != "mesorx_model" || version != 1)
-      fail(path, "does not start with 'mesorx_model 1'");
+    if ($fscanf(fd, "%s %d", word, version) != 2 || word != "mesorx_model" || version != 2)
+      fail(path, "does not start with 'mesorx_model 2'");
     record(fd, path, "unit_interval", 1, v); unit_interval[p] = v[0] * PICO;
     record(fd, path, "samples_per_ui", 1, v); samples[p] = int'(v[0]);
     if (samples[p] < 2 || samples[p] > MAX_SAMPLES || samples[p] % 2 != 0) fail(path, "samples_per_ui out of range");
@@ -227,6 +229,8 @@ module rx_lane_model (
     record(fd, path, "clock_delay_even", 1, v); clock_delay[p][0] = v[0] * PICO;
     record(fd, path, "clock_delay_odd", 1, v); clock_delay[p][1] = v[0] * PICO;
     record(fd, path, "slicer_delay", 1, v); slicer_delay[p] = v[0] * PICO;
+    record(fd, path, "sampling_instant", 1, v); sampling_instant[p] = v[0] * PICO;
+    if (!(sampling_instant[p] >= 0.0 && sampling_instant[p] < slicer_delay[p])) fail(path, "sampling_instant lies outside 0 to slicer_delay");
     record(fd, path, "word_edges", 1, v); word_edges[p] = int'(v[0]);
     record(fd, path, "word_rise_delay", 1, v); word_rise_delay[p] = v[0] * PICO;
     record(fd, path, "word_fall_delay", 1, v); word_fall_delay[p] = v[0] * PICO;
@@ -366,6 +370,7 @@ module rx_lane_model (
     end
     jitter_now = noise_on ? mix(jitter[0], jitter[1]) : 0.0;
     slicer_delay_now = mix(slicer_delay[0], slicer_delay[1]);
+    sampling_instant_now = mix(sampling_instant[0], sampling_instant[1]);
     turn_on_now = mix(turn_on[0], turn_on[1]);
     word_edges_now = int'(mix(real'(word_edges[0]), real'(word_edges[1])));
     word_rise_now = mix(word_rise_delay[0], word_rise_delay[1]);
@@ -406,11 +411,13 @@ module rx_lane_model (
     return value;
   endfunction
 
-  // one decision of half h at instant t, between samples at previous_time and now
+  // one decision of half h at instant t, sampling_instant after its clock edge at the slicers,
+  // between samples at previous_time and now
   task automatic decide(input int h, input real t, input longint number, input real now, input real output_now [2]);
-    real when, fraction, value, sampled;
+    real clock_edge, when, fraction, value, sampled;
     bit data, error;
     int slot;
+    clock_edge = t - sampling_instant_now;
     when = t + (jitter_now > 0 ? jitter_now * normal() : 0.0);
     fraction = (when - previous_time) / (now - previous_time);
     value = previous_output[h] + fraction * (output_now[h] - previous_output[h]);
@@ -429,9 +436,9 @@ module rx_lane_model (
     pair_data[slot][h] = data;
     pair_error[slot][h] = error;
     pair_done[slot][h] = 1;
-    if (h == 1) pair_time[slot] = t;
+    if (h == 1) pair_time[slot] = clock_edge;
     pending_decision[1 - h] = data;
-    pending_time[1 - h] = t + slicer_delay_now;
+    pending_time[1 - h] = clock_edge + slicer_delay_now;
     if (decision_file != 0 && t >= record_from && t <= record_to) $fwrite(decision_file, "%.3f %0d %.9e %0d %0d\n", t, h, value, data, error);
   endtask
 
@@ -581,9 +588,9 @@ module rx_lane_model (
       next = phase + period * ($floor((now - phase) / period + 1.0e-9) + 1.0);
       #(next - now);
       if (clock_stop) continue;
-      even_instant.push_back(next + clock_delay_now[0]);
+      even_instant.push_back(next + clock_delay_now[0] + sampling_instant_now);
       even_edge.push_back(edge_number);
-      odd_instant.push_back(next + period / 2 + clock_delay_now[1]);
+      odd_instant.push_back(next + period / 2 + clock_delay_now[1] + sampling_instant_now);
       odd_edge.push_back(edge_number);
       pair_done[edge_number & (PAIRS - 1)] = '{0, 0};
       edge_number++;
@@ -636,7 +643,7 @@ module rx_lane_model (
     join_none
   endtask
 
-  // the word of the last four whole pairs sampled before the word clock's last rise, bit 0 the oldest
+  // the word of the last four whole pairs whose odd clock edge came before the word clock's last rise, bit 0 the oldest
   task automatic launch(input real latest);
     longint newest;
     newest = -1;

@@ -20,7 +20,7 @@ def code_table():
     return {f"bank_{bank}": [row[bank] for row in banks] for bank in ("rs", "cs", "rd", "peak")}
 
 
-def point(amplitude=0.1, start=2, length=2, clock_delay=100e-12, sections=None):
+def point(amplitude=0.1, start=2, length=2, clock_delay=100e-12, sections=None, instant=0.0, tap=None):
     """A synthetic parameter set: a rectangular pulse of one unit interval, no filtering, no noise."""
     pulse = np.zeros(length * SAMPLES)
     pulse[:SAMPLES] = amplitude
@@ -38,8 +38,8 @@ def point(amplitude=0.1, start=2, length=2, clock_delay=100e-12, sections=None):
         "sections_even": np.tile(identity, 16),
         "sections_odd": np.tile(identity if sections is None else np.ravel(sections), 16),
         "compression": np.zeros(16),
-        "tap_positive": np.zeros(32),
-        "tap_negative": np.zeros(32),
+        "tap_positive": np.zeros(32) if tap is None else tap,
+        "tap_negative": np.zeros(32) if tap is None else -np.asarray(tap),
         "dac_points": len(DAC_CODES),
         "dac_codes": DAC_CODES,
         **{f"dac_{slicer}": dac_curve(DAC_CODES) for slicer in ("de", "do", "ee", "eo")},
@@ -49,6 +49,7 @@ def point(amplitude=0.1, start=2, length=2, clock_delay=100e-12, sections=None):
         "clock_delay_even": clock_delay,
         "clock_delay_odd": clock_delay,
         "slicer_delay": 150e-12,
+        "sampling_instant": instant,
         "word_edges": 17,
         "word_rise_delay": 700e-12,
         "word_fall_delay": 720e-12,

@@ -109,3 +109,14 @@ def test_point_header_overrides_the_corners_temperature_and_supply(tmp_path):
     assert characterise.printed(log, "current") == pytest.approx(1.71 / (1000 * (1 + 0.01 * 30)), rel=1e-5)
     with pytest.raises(SimulationError, match="not 27"):
         characterise.simulate(deck, tmp_path / "again", "check", 27.0)
+
+
+@pytest.mark.parametrize("delay, instant", [(164.3e-12, 38.8e-12), (209.4e-12, 62.1e-12), (123.1e-12, 17.5e-12)])
+def test_sampling_instant_follows_the_slicer_delay_as_measured(delay, instant):
+    assert characterise.sampling_instant(delay) == pytest.approx(instant, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("delay", [float("nan"), 0.0, -100e-12, 80e-12, 700e-12])
+def test_a_slicer_delay_that_gives_no_instant_fails(delay):
+    with pytest.raises(measure.MeasurementError):
+        characterise.sampling_instant(delay)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mesorx import executables, lane, measure, model, parameters
+from mesorx import characterise, executables, lane, measure, model, parameters
 from mesorx.spice import SimulationError
 from model_point import write
 
@@ -65,8 +65,8 @@ def test_tap_and_trim_ports_carry_magnitude_and_sign():
     assert [levels[f"rs{i}"] for i in range(4)] == [1, 0, 0, 1]
 
 
-def point(data_delay=300e-12, even=400e-12, odd=410e-12):
-    return {"data_delay": [data_delay] * 16, "clock_delay_even": even, "clock_delay_odd": odd}
+def point(data_delay=300e-12, even=400e-12, odd=410e-12, instant=40e-12):
+    return {"data_delay": [data_delay] * 16, "clock_delay_even": even, "clock_delay_odd": odd, "sampling_instant": instant}
 
 
 def test_phase_at_the_same_point_adds_only_the_idle():
@@ -81,6 +81,14 @@ def test_phase_follows_a_later_eye_and_leads_a_later_clock():
     later_clock, correction = lane.lane_phase(500e-12, point(), point(even=420e-12, odd=430e-12), 15)
     assert correction == pytest.approx(-20e-12)
     assert later_eye - later_clock == pytest.approx(50e-12)
+
+
+def test_phase_leads_a_later_sampling_instant_as_it_leads_a_later_clock():
+    later_instant, correction = lane.lane_phase(500e-12, point(), point(instant=62e-12), 15)
+    assert correction == pytest.approx(-22e-12)
+    earlier_instant, correction = lane.lane_phase(500e-12, point(instant=62e-12), point(), 15)
+    assert correction == pytest.approx(22e-12)
+    assert earlier_instant - later_instant == pytest.approx(44e-12)
 
 
 def test_phase_takes_the_data_delay_of_the_code_in_use():
@@ -194,24 +202,13 @@ def one_level(sent, spread, rng):
     return np.where(sent == 1, THRESHOLD + rng.uniform(-spread, spread, sent.size), THRESHOLD - 0.2)
 
 
-INSTANT = lane.sampling_instant(164.3e-12)
+INSTANT = characterise.sampling_instant(164.3e-12)
 
 
 def eout_figures(levels, sent, errors, halves=None):
     slicers = [(THRESHOLD, lane.EOUT_SIGMAS * NOISE)] * 2
     results, kicks = lane.error_check(halves or level_halves(levels), np.asarray(errors), 0, sent, slicers, INSTANT)
     return lane.error_figures(results, slicers, kicks, INSTANT)
-
-
-@pytest.mark.parametrize("delay, instant", [(164.3e-12, 38.8e-12), (209.4e-12, 62.1e-12), (123.1e-12, 17.5e-12)])
-def test_sampling_instant_follows_the_slicer_delay_as_measured(delay, instant):
-    assert lane.sampling_instant(delay) == pytest.approx(instant, abs=0.2e-12)
-
-
-@pytest.mark.parametrize("delay", [float("nan"), 0.0, -100e-12, 700e-12])
-def test_a_slicer_delay_that_gives_no_instant_fails(delay):
-    with pytest.raises(measure.MeasurementError):
-        lane.sampling_instant(delay)
 
 
 def test_error_bits_that_follow_the_threshold_pass():
@@ -378,3 +375,4 @@ def test_sent_words_end_by_the_last_bit_sent():
     assert lane.sent_words(-30, 160) == 16
     with pytest.raises(measure.MeasurementError):
         lane.sent_words(-160, 160)
+

@@ -54,15 +54,31 @@ def test_files_are_written_only_inside_the_record_window(executable, tmp_path):
     assert decisions["time"].min() >= 100e-9 and decisions["time"].max() <= 150e-9 and decisions["time"].size >= 78
 
 
-def test_instants_follow_the_clock_delay(executable, tmp_path):
-    path = write(tmp_path / "point.txt", clock_delay=250e-12)
+@pytest.mark.parametrize("instant", [0.0, 40e-12])
+def test_instants_follow_the_clock_delay_and_the_sampling_instant(executable, tmp_path, instant):
+    path = write(tmp_path / "point.txt", clock_delay=250e-12, instant=instant)
     model.run(executable, plusargs(path, tmp_path), tmp_path)
     decisions = model.read_decisions(tmp_path / "decisions.txt")
     even = decisions["time"][decisions["half"] == 0]
     odd = decisions["time"][decisions["half"] == 1]
     for instants, offset in ((even, 0.0), (odd, UNIT_INTERVAL)):
-        error = np.mod(instants - PHASE - 250e-12 - offset + UNIT_INTERVAL, 2 * UNIT_INTERVAL) - UNIT_INTERVAL
+        error = np.mod(instants - PHASE - 250e-12 - instant - offset + UNIT_INTERVAL, 2 * UNIT_INTERVAL) - UNIT_INTERVAL
         assert np.max(np.abs(error)) < 1e-15
+
+
+def test_the_tap_changes_a_slicer_delay_after_the_clock_edge_and_not_after_the_instant(executable, tmp_path):
+    path = write(tmp_path / "point.txt", clock_delay=250e-12, instant=60e-12, tap=np.full(32, 0.01))
+    model.run(executable, plusargs(path, tmp_path) | {"tap": 5}, tmp_path)
+    times, even, odd = model.read_summers(tmp_path / "summers.txt")
+    pad = expected_pad(times)
+    step = UNIT_INTERVAL / SAMPLES
+    for wave, offset in ((even, UNIT_INTERVAL), (odd, 0.0)):
+        term = wave - pad
+        assert np.all(np.isclose(np.abs(term), 0.01, atol=1e-9))
+        changes = times[1:][np.sign(term[1:]) != np.sign(term[:-1])]
+        assert changes.size > 100
+        late = np.mod(changes - PHASE - 250e-12 - offset - 150e-12, 2 * UNIT_INTERVAL)
+        assert np.all((late >= -1e-15) & (late < step))
 
 
 def test_blend_mixes_the_two_points(executable, tmp_path):
@@ -94,6 +110,9 @@ def test_model_refuses_a_missing_parameter_file(executable, tmp_path):
     lambda text: text.replace("compression 16", "compression 15"),
     lambda text: text.replace("tap_negative", "tap_minus"),
     lambda text: text.replace("jitter 1 0.000000000e+00", "jitter 1 x"),
+    lambda text: text.replace("sampling_instant 1 0.000000000e+00", "sampling_instant 1 1.600000000e-10"),
+    lambda text: text.replace("sampling_instant 1 0.000000000e+00", "sampling_instant 1 -1.000000000e-12"),
+    lambda text: text.replace("mesorx_model 2", "mesorx_model 1"),
     lambda text: text[:len(text) // 2],
     lambda text: text.replace("sections_odd 240 1.000000000e+00 0.000000000e+00 0.000000000e+00 0.000000000e+00 0.000000000e+00",
                               "sections_odd 240 1.000000000e+00 0.000000000e+00 0.000000000e+00 -2.500000000e+00 1.200000000e+00"),

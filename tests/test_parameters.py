@@ -25,7 +25,8 @@ def test_missing_file_is_refused(tmp_path):
     lambda text: text.replace("jitter 1 0.000000000e+00", "jitter 1 x"),
     lambda text: text[:len(text) // 2],
     lambda text: text + "extra 1 0\n",
-    lambda text: text.replace("mesorx_model 1", "mesorx_model 2"),
+    lambda text: text.replace("mesorx_model 2", "mesorx_model 1"),
+    lambda text: text.replace("sampling_instant 1", "sampling_delay 1"),
 ])
 def test_garbled_file_is_refused(tmp_path, damage):
     path = write(tmp_path / "point.txt")
@@ -44,7 +45,7 @@ def test_writer_refuses_a_record_of_the_wrong_length(tmp_path):
 def test_leading_comments_are_skipped_and_a_later_one_is_refused(tmp_path):
     path = tmp_path / "point.txt"
     parameters.write(path, point(), comments=["generated for a test", "second line"])
-    assert path.read_text().startswith("# generated for a test\n# second line\nmesorx_model 1\n")
+    assert path.read_text().startswith("# generated for a test\n# second line\nmesorx_model 2\n")
     assert parameters.read(path)["dac_ee"] == pytest.approx(point()["dac_ee"])
     path.write_text(path.read_text().replace("jitter 1", "# late\njitter 1"))
     with pytest.raises(parameters.ParameterError):
