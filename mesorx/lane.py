@@ -166,10 +166,11 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
 
 
 def summer_halves(time, value, vdd, bits, start, stop):
-    """Each summer's differential wave, its sampling instants, and the sent bit due at each.
+    """Each summer's differential wave, its slicers' clock edges (the crossings of half the
+    supply), and the sent bit due at each.
 
     The delay from the transmitter to the summers is found in whole bits, as the one at which
-    the signs of both summers at their instants agree best with the bits sent.
+    the signs of both summers at the edges agree best with the bits sent.
     """
     halves = []
     for summer, clock in (("sume", "xlane.ck0"), ("sumo", "xlane.ck180")):
@@ -190,6 +191,11 @@ def summer_halves(time, value, vdd, bits, start, stop):
         known = (index - delay >= SETTLE_BITS) & (index - delay < bits.size)
         result.append((time, wave, instants[known], index[known] - delay))
     return result, delay
+
+
+def at_instant(halves, instant):
+    """The halves with each clock edge moved on to the slicers' effective sampling instant after it."""
+    return [(time, wave, edges + instant, index) for time, wave, edges, index in halves]
 
 
 def error_slicers(values, codes):
@@ -302,9 +308,10 @@ def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     errors_out = measure.words_to_stream(error_words)
     comparison = measure.compare_bits(bits, received, range(-bits.size, received.size), first_bit, MINIMUM_BITS)
 
-    # eye at the summers
+    # eye at the summers, about the slicers' effective sampling instants as the model's
     halves, summer_delay = summer_halves(time, value, vdd, bits, IDLE, stop)
-    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
+    sampled = at_instant(halves, instant)
+    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in sampled]
     opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
@@ -314,7 +321,7 @@ def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
     return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked, "kicks": kicks,
-            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
+            "sampled": sampled, "data_words": data_words.T, "error_words": error_words.T, "error_stream": errors_out,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
@@ -401,7 +408,8 @@ def model_idle(turn_on):
 
 def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     """The model's summer eye on the lane's bits, codes and phase, noise off, over the window that
-    the comparison takes."""
+    the comparison takes, and the index of the sent bit and the error bit of each of its decisions
+    in that window."""
     sent = prbs(7, BITS + MODEL_TAIL_BITS, SEED)
     trims = {slicer: codes[f"trim_{slicer}"] for slicer in TRIMS}
     idle = model_idle(turn_on)
@@ -412,7 +420,30 @@ def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     index, _ = model.align(decisions, sent, idle, SETTLE_BITS)
     halves = [(time, wave, decisions["time"][decisions["half"] == half], index[decisions["half"] == half])
               for half, wave in ((0, even), (1, odd))]
-    return window_eye(halves, sent, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+    inside = (index >= SETTLE_BITS) & (index < BITS - COMPARED_TAIL_BITS)
+    return window_eye(halves, sent, SETTLE_BITS, BITS - COMPARED_TAIL_BITS), (index[inside], decisions["error"][inside])
+
+
+def error_agreement(index, model_errors, sent, eout, latency):
+    """The fraction of the sent ones whose error bit the model gives as one, the count of bits
+    whose error bits differ between the model and the transistors, and the count compared.
+
+    index holds the sent bit of each model decision and model_errors its error bit, and eout the
+    transistors' error bits, which hold sent bit k at k plus latency. An error bit at no logic
+    level differs from the model's."""
+    index, model_errors, eout = np.asarray(index, int), np.asarray(model_errors, int), np.asarray(eout, int)
+    if index.ndim != 1 or index.shape != model_errors.shape or not np.all((model_errors == 0) | (model_errors == 1)):
+        raise measure.MeasurementError("the model needs an error bit of 0 or 1 for each sent bit")
+    if not np.all(np.isin(eout, (-1, 0, 1))):
+        raise measure.MeasurementError("the transistors' error bits must be 0, 1 or -1 for an unknown level")
+    position = index + latency
+    inside = (index >= 0) & (index < len(sent)) & (position >= 0) & (position < eout.size)
+    ones = np.asarray(sent)[index[inside]] == 1
+    if np.count_nonzero(ones) < EYE_MINIMUM or np.count_nonzero(~ones) < EYE_MINIMUM:
+        raise measure.MeasurementError(f"the model's and the transistors' error bits share {np.count_nonzero(ones)} ones and "
+                                       f"{np.count_nonzero(~ones)} zeros, fewer than {EYE_MINIMUM} of each")
+    differ = int(np.count_nonzero(model_errors[inside] != eout[position[inside]]))
+    return float(np.mean(model_errors[inside][ones])), differ, int(np.count_nonzero(inside))
 
 
 def eye_error_pct(model_height, transistor_height):
@@ -500,13 +531,19 @@ def bench(options):
 
     # model eye on the same bits, codes and phase
     if options.trained is None:
-        modelled = model_eye(open_executable, folder / "model_eye", parameter_path, codes, model_phase, values["turn_on"])
-        compared = window_eye(result["halves"], bits, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+        modelled, (model_index, model_errors) = model_eye(open_executable, folder / "model_eye", parameter_path, codes, model_phase,
+                                                          values["turn_on"])
+        fraction, differ, shared = error_agreement(model_index, model_errors, bits, result["error_stream"], comparison.latency)
+        compared = window_eye(result["sampled"], bits, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
         signed, size = eye_error_pct(modelled.height, compared.height)
         figures |= {"model_eye_height_mv": f"{modelled.height * 1e3:.2f}",
                     "compared_eye_height_mv": f"{compared.height * 1e3:.2f}",
                     "model_eye_width_ui": f"{modelled.width:.3f}", "compared_eye_width_ui": f"{compared.width:.3f}",
-                    "model_eye_difference_pct": f"{signed:.2f}", "model_eye_error_pct": f"{size:.2f}"}
+                    "model_eye_at_instant_mv": f"{modelled.opening_at_sample * 1e3:.2f}",
+                    "compared_eye_at_instant_mv": f"{compared.opening_at_sample * 1e3:.2f}",
+                    "model_eye_difference_pct": f"{signed:.2f}", "model_eye_error_pct": f"{size:.2f}",
+                    "model_eout_ones_above_fraction": f"{fraction:.3f}", "eout_model_differences": differ,
+                    "eout_model_compared": shared}
         spent["model_eye"] = cpu_seconds()
 
     figures |= {"lane_trim_ee": codes["trim_ee"], "lane_trim_eo": codes["trim_eo"],

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-from . import closed_loop, lane, measure
+from . import closed_loop, lane, measure, parameters
 from .channel import END_CAPACITANCE, IMPEDANCE, NYQUIST, Stripline
 from .prbs import prbs
 from .spice import read_wrdata
@@ -53,14 +53,17 @@ def eye(folder):
     time = waves["clk_word"][0]
     value = {name: waves[name][1] for name in names}
     halves, _ = lane.summer_halves(time, value, 1.8, bits, lane.IDLE, time[-1])
-    opening = measure.eye([(t, wave, instants, bits[index]) for t, wave, instants, index in halves], lane.UNIT_INTERVAL)
+    instant = float(parameters.read(Path(folder) / "parameters.txt")["sampling_instant"][0])
+    sampled = lane.at_instant(halves, instant)
+    opening = measure.eye([(t, wave, instants, bits[index]) for t, wave, instants, index in sampled], lane.UNIT_INTERVAL)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     offsets = np.linspace(-lane.UNIT_INTERVAL, lane.UNIT_INTERVAL, 400)
-    for t, wave, instants, index in halves:
-        for instant in instants:
-            axis.plot(offsets * 1e12, np.interp(instant + offsets, t, wave) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
+    for t, wave, edges, index in halves:
+        for edge in edges:
+            axis.plot(offsets * 1e12, np.interp(edge + offsets, t, wave) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
     axis.axvline(0, color="grey", linewidth=0.8)
-    axis.set_xlabel("time from the sampling clock (ps)")
+    axis.axvline(instant * 1e12, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("time from the slicers' clock edge (ps), sampling instant dashed")
     axis.set_ylabel("summer output (mV)")
     axis.set_title(f"typical corner: {opening.height * 1e3:.0f} mV, {opening.width:.2f} UI", fontsize=9)
     axis.grid(True, linewidth=0.3)

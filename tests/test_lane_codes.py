@@ -134,6 +134,19 @@ def test_window_eye_of_a_known_wave_and_only_its_window():
     assert lane.window_eye([(time, spoiled, instants, index)], sent, 1, 60).height < 0
 
 
+def test_eye_is_read_about_the_instant_after_each_edge():
+    # Edges in the middle of each bit put the eye's centre on them, and an instant 100 ps after
+    # them puts it 100 ps before the instant, with the same height and bits.
+    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
+    edges = square_halves(sent, 0.12, -0.05)
+    sampled = lane.at_instant(edges, 100e-12)
+    assert np.array_equal(sampled[0][2], edges[0][2] + 100e-12) and np.array_equal(sampled[0][3], edges[0][3])
+    at_edges, at_instant = lane.window_eye(edges, sent, 1, 60), lane.window_eye(sampled, sent, 1, 60)
+    assert at_edges.centre == pytest.approx(0.0, abs=1e-12)
+    assert at_instant.centre == pytest.approx(-100e-12, abs=1e-12)
+    assert at_instant.height == at_edges.height == pytest.approx(0.17)
+
+
 def test_eye_error_in_both_directions():
     assert lane.eye_error_pct(0.11, 0.1) == pytest.approx((10.0, 10.0))
     assert lane.eye_error_pct(0.09, 0.1) == pytest.approx((-10.0, 10.0))
@@ -376,3 +389,29 @@ def test_sent_words_end_by_the_last_bit_sent():
     with pytest.raises(measure.MeasurementError):
         lane.sent_words(-160, 160)
 
+
+def test_error_agreement_counts_the_model_against_the_transistors_at_their_latency():
+    sent = np.tile([1, 0, 1, 1, 0, 0, 1, 0], 8)
+    index = np.arange(4, 60)
+    model_errors = (sent[index] == 1) & (index % 3 == 0)
+    eout = np.zeros(70, int)
+    eout[index + 5] = model_errors
+    eout[index[[0, 7]] + 5] = 1 - eout[index[[0, 7]] + 5]
+    eout[index[9] + 5] = -1
+    fraction, differ, compared = lane.error_agreement(index, model_errors.astype(int), sent, eout, 5)
+    assert fraction == pytest.approx(np.mean(model_errors[sent[index] == 1]))
+    assert (differ, compared) == (3, index.size)
+    assert lane.error_agreement(index, model_errors.astype(int), sent, np.roll(eout, 1), 6)[1:] == (3, index.size)
+    assert lane.error_agreement(index, model_errors.astype(int), sent, eout, 4)[1] > 3
+
+
+@pytest.mark.parametrize("index, errors, eout", [
+    (np.arange(4, 10), np.zeros(6, int), np.zeros(70, int)),
+    (np.arange(4, 60), np.full(56, 2), np.zeros(70, int)),
+    (np.arange(4, 60), np.zeros(56, int), np.full(70, 3)),
+    (np.arange(4, 60), np.zeros(50, int), np.zeros(70, int)),
+])
+def test_error_agreement_refuses_too_few_or_garbled_bits(index, errors, eout):
+    sent = np.tile([1, 0, 1, 1, 0, 0, 1, 0], 8)
+    with pytest.raises(measure.MeasurementError):
+        lane.error_agreement(index, errors, sent, eout, 5)
