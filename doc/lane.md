@@ -30,7 +30,7 @@ The bench checks that each trim is the one that `rx_core` drove at the end of th
 
 ## Phase
 
-The lane's bench clock delay is the trained phase plus the 4 ns of idle ahead of the lane's transmitter, plus a correction, modulo the 1.25 ns clock period (see Phase convention in the model manual). The correction is the change of data_delay at the trained boost code less the change of the mean clock delay, from the model's characterised point to the lane's. Both are the corner's own point here, so the correction is zero and the bench prints it as `phase_correction_ps`. As a check of the convention the bench measures the lane's own delay from each bench clock edge to ck0 and prints it beside the model's `clock_delay_even`.
+The lane's bench clock delay is the trained phase plus the 4 ns of idle ahead of the lane's transmitter, plus a correction, modulo the 1.25 ns clock period (see Phase convention in the model manual). The correction is the change of data_delay at the trained boost code less the change of the mean clock delay and of the sampling instant, from the model's characterised point to the lane's. Both are the corner's own point here, so the correction is zero and the bench prints it as `phase_correction_ps`. As a check of the convention the bench measures the lane's own delay from each bench clock edge to ck0 and prints it beside the model's `clock_delay_even`.
 
 ## Judging the bits
 
@@ -47,12 +47,12 @@ The eout check compares each error bit with the summer output of its half, at th
 | Quantity | Source |
 |---|---|
 | Summer output | the differential at the error slicers' effective sampling instant after each rising edge of the slicer's clock (the crossing of half the supply), less the kick of that half's clock edge |
-| Instant | 0.516 times the slicer delay that the characterisation measured at the point, less 46.0 ps, printed as `eout_instant_ps` |
+| Instant | the sampling instant that the characterisation gives the model at the point, 0.516 times the slicer delay measured there less 46.0 ps, printed as `eout_instant_ps` |
 | Kick | the mean change of the half's summer output from 30 ps before the edge to the instant, over the sent ones whose neighbours are ones, which hold still at the summer. At least 4 are needed in each half, or the bench fails |
 | Threshold | the DAC curve that the characterisation measured at the corner's own point (`dac_ee`, `dac_eo`), read at the slicer's trim code, its calibration code plus its half's dLev, by the monotonic cubic curve that the model interpolates with |
 | Margin | three times the rms noise that the model states at the summer output for the trained boost code (`noise_even`, `noise_odd`), which both slicers of a half see. It is the summer's integrated output noise from 10 MHz to 20 GHz in the characterisation's .noise run, and leaves out the slicers' own noise, which the model does not state. |
 
-The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_instant` measures (slicer manual, Effective sampling instant). There the kick of the slicers' own clock edge moves the summer output by several millivolts within some 20 ps. The characterisation measures the DAC curve on a steady input read 30 ps before the edge, before the kick starts, so the curve already holds the kick's effect on the decision, and the check takes the kick out of the summer output it reads at the instant. The instant moves with the corner, from 17.5 ps at ff to 62.0 ps at ss, and follows the slicer's delay from its clock edge to its output, which the characterisation measures at every point (model manual, Characterisation). The line of the Instant row passes within 0.1 ps of the instants measured at the error codes that the lane trained at each corner (slicer manual, Effective sampling instant), and gives 38.8 ps at tt, 62.0 ps at ss and 17.5 ps at ff. At tt the instants at codes 16 and 32 lay within 1.9 ps of it.
+The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_instant` measures (slicer manual, Effective sampling instant). There the kick of the slicers' own clock edge moves the summer output by several millivolts within some 20 ps. The characterisation measures the DAC curve on a steady input read 30 ps before the edge, before the kick starts, so the curve already holds the kick's effect on the decision, and the check takes the kick out of the summer output it reads at the instant. The instant moves with the corner, from 17.5 ps at ff to 62.0 ps at ss, and follows the slicer's delay from its clock edge to its output, which the characterisation measures at every point (model manual, Characterisation). The model decides at the same instant, from the same record of the parameter file. The line of the Instant row passes within 0.1 ps of the instants measured at the error codes that the lane trained at each corner (slicer manual, Effective sampling instant), and gives 38.8 ps at tt, 62.0 ps at ss and 17.5 ps at ff. At tt the instants at codes 16 and 32 lay within 1.9 ps of it.
 
 A summer output further than the margin above the threshold needs an error bit of one, and one further below needs a zero. Outputs within the margin are not compared. An error bit at no logic level counts as a mismatch wherever it lies. `eout_mismatches` counts the error bits that disagree, and the project row lane_eout holds it at zero.
 
@@ -60,7 +60,9 @@ The trained dLev sits near the median of the one level, so most ones lie within 
 
 ## Model eye
 
-The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and trims at the trained phase, with noise and jitter off. Its idle before the bits lasts whole clock periods and outlasts the characterised turn-on time by 20 ns, because the model draws random decisions during the turn-on time and the tap would carry them into the summers. Both eyes are taken over the sent bits 24 to 155, each at its own sampling instants, pooled over both halves, by the same measurement as `eye_height_mv`.
+The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and trims at the trained phase, with noise and jitter off. Its idle before the bits lasts whole clock periods and outlasts the characterised turn-on time by 20 ns, because the model draws random decisions during the turn-on time and the tap would carry them into the summers. Both eyes are taken over the sent bits 24 to 155, pooled over both halves, by the same measurement as `eye_height_mv`, about the slicers' effective sampling instants. Those of the transistors are each clock edge at the slicers (ck0 or ck180 crossing half the supply) plus the characterised sampling instant, and those of the model are its decisions, which lie the same instant after its clock edges. The transistors' summer output holds the kick of the slicers' clock edges, which the model leaves out, and the kick depends on the bit. In the tt run on this change, from 30 ps before the edge, the steady ones moved by −4.1 mV at the edge and +1.4 to +1.6 mV at the instant, and the steady zeros by +1.6 mV and −3.9 mV, so the kick narrows the transistors' opening by about 5.7 mV at the edge and widens it by about 5.4 mV at the instant. The eye height is read at the centre of the open range on both sides, 19 ps after the instant in that run.
+
+The bench also compares the error bits. The model's error bits on the same bits are taken at the transistors' latency, and `eout_model_differences` counts those that differ from the transistors'. `model_eout_ones_above_fraction` is the model's own fraction of the sent ones whose error bit is one, beside the transistors' `eout_ones_above_fraction`. Fewer than 16 ones or 16 zeros compared fail the bench.
 
 `model_eye_error_pct` is the size of the difference of the model's eye height from the transistors', as a percentage of the transistors'. Its sign is in `model_eye_difference_pct`.
 
@@ -70,18 +72,22 @@ The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and t
 |---|---|
 | errors, bits | direct comparison of dout with the bits sent |
 | checker_errors, checker_bits, checker_lock, checker_lock_drops | rx_prbs_check after the gearbox |
-| eye_height_mv, eye_width_ui | summers' eye at the lane's sampling instants over the compared bits, over offsets of one unit interval about the instants, or two where the eye is still open at an end of one, from at least 16 ones and 16 zeros |
+| eye_height_mv, eye_width_ui | summers' eye over the compared bits, over offsets of one unit interval about the slicers' effective sampling instants, or two where the eye is still open at an end of one, from at least 16 ones and 16 zeros. The height is taken at the centre of the open range |
+| eye_centre_ps | that centre from the sampling instants |
 | eout_mismatches | error bits that disagree with the summer output, both halves |
 | eout_ones_compared, eout_zeros_compared | ones and zeros compared, both halves |
 | eout_fewest_ones_compared, eout_fewest_zeros_compared | the same in the half with fewest |
 | eout_ones_above_fraction | sent ones whose error bit is one, over all sent ones in the window |
 | eout_threshold_even_mv, eout_threshold_odd_mv, eout_margin_even_mv, eout_margin_odd_mv | each error slicer's threshold and margin at the summer output |
 | eout_kick_even_mv, eout_kick_odd_mv, eout_steady_ones_even, eout_steady_ones_odd | each half's kick at the instant and the steady ones that gave it |
-| eout_instant_ps | the instant after the clock edge at which the summer output is read, from the slicer delay |
+| eout_instant_ps | the sampling instant after the clock edge at which the summer output is read, from the parameter file |
 | eye_bits | summer instants that the eye pools, both halves |
 | energy_pj_per_bit | energy a bit from all supplies from 20 ns after the idle to the end |
 | model_eye_height_mv, compared_eye_height_mv | the model's and the transistors' eye over bits 24 to 155 |
 | model_eye_error_pct, model_eye_difference_pct | their difference, size and sign |
+| model_eye_at_instant_mv, compared_eye_at_instant_mv | the opening of each eye at the sampling instants themselves |
+| model_eout_ones_above_fraction | the model's sent ones whose error bit is one, over bits 24 to 155 |
+| eout_model_differences, eout_model_compared | error bits that differ between the model and the transistors, and the bits compared |
 | trained_*, calibration_*, lane_trim_ee, lane_trim_eo | trained codes and the error trims driven into the lane |
 | model_phase_ps, phase_correction_ps, clock_phase_ps | trained phase, its correction and the lane's bench clock delay |
 | clock_delay_ps, model_clock_delay_ps | bench clock edge to ck0, in the lane and in the model |
@@ -125,6 +131,35 @@ At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the 
 
 ## Results
 
+The runs below are `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, with the model deciding at the slicers' effective sampling instant. The ss and ff runs are at the commit that added the comparison of the model's error bits, and the tt run at the commit before it, whose model and transistor steps were the same. Its three figures of that comparison come from a script outside CI on its run folder, marked (script). The same runs on the main branch before the change, and the reason for it, are in the design failure note on the model's slicers deciding at their clock edge. Every lane row was met at all three corners.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Error-free phases of the sweep | 11 of 12 | 10 of 12 | 8 of 12 |
+| Trained phase on the model, lane bench clock delay | 572.9 ps, 822.917 ps | 494.8 ps, 744.792 ps | 78.1 ps, 328.125 ps |
+| Bench clock to ck0, lane and model | 380.2 and 380.9 ps | 482.6 and 482.9 ps | 300.9 and 301.9 ps |
+| Sampling instant after the clock edge | 38.8 ps | 62.0 ps | 17.5 ps |
+| Trained boost, tap, dLev even and odd | 11, 7, 24, 24 | 9, 2, 28, 28 | 12, 8, 16, 16 |
+| Calibration codes de, do, ee and eo | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| Errors and bits compared | 0 of 136 | 0 of 136 | 0 of 136 |
+| Checker errors, bits and lock | 0 of 80, locked | 0 of 80, locked | 0 of 80, locked |
+| Eye height and width at the summers | 172.02 mV, 0.966 UI | 236.29 mV, 0.976 UI | 124.82 mV, 0.958 UI |
+| Eye centre from the instant | 19.0 ps | −0.5 ps | −12.5 ps |
+| Model's eye height and width | 177.49 mV, 0.952 UI | 227.23 mV, 0.979 UI | 133.06 mV, 0.952 UI |
+| model_eye_error_pct | 3.18 % (model higher) | 3.83 % (model lower) | 6.61 % (model higher) |
+| Openings at the instant, model and transistors | 178.29 and 180.10 mV | 226.01 and 235.90 mV | 132.70 and 133.88 mV |
+| eout_mismatches | 0 | 0 | 0 |
+| Ones and zeros compared, fewest in a half | 22 and 69, 9 and 34 | 22 and 69, 11 and 34 | 39 and 69, 18 and 34 |
+| eout_ones_above_fraction, the model's own | 0.254, 0.154 (script) | 0.701, 0.723 | 0.806, 0.908 |
+| Error bits that differ from the model's | 8 of 132 (script) | 7 of 132 | 8 of 132 |
+| Threshold and margin | 103.18 mV, 5.84 mV | 116.77 mV, 6.37 mV | 70.51 mV, 4.82 mV |
+| Kick at the instant, even and odd | 1.59 and 1.44 mV | 0.69 and 1.29 mV | −0.53 and −0.30 mV |
+| Receive energy | 12.64 pJ/bit | 9.91 pJ/bit | 16.74 pJ/bit |
+| CPU of the bench | 384 s | 311 s | 504 s |
+| of which characterisation, training and transistors | 133, 15 and 236 s | 130, 14 and 166 s | 136, 14 and 354 s |
+
+The share of ones above dLev lies near one half at no corner, and within 0.02 to 0.10 of the model's own share on the same bits at each. In the training dLev steps between two neighbouring codes through TRACK, and one code either side moves the share by 0.4 or more (design failure note on the model's slicers deciding at their clock edge). The model's summer output on the ones lay 0.8 to 2.4 mV below the transistors' at the instant, less the kick, on average over each half's ones in the three runs (script).
+
 The table below compares three runs of `signoff sim signoff/mesorx.toml lane --corner tt` on the schematic netlist. The first is on the checks of commit df3d6ac, whose eout check fitted a threshold to the error bits. The second is on the check that read the summer output 30 ps before the edge, with the lane and the DAC search at ngspice's truncation error tolerance (commit d19286e). It missed lane_eout and lane_eout_ones, for the reasons in the design failure note on the error bits of ones near the error slicers' threshold. The third is on the checks described above, with both at trtol 2 (commit 0460942). The first two trained the same codes and phase and gave the same transistor waveforms. The third characterised another DAC curve, 103.71 mV at code 24 against 100.18 mV, and the logic trained other codes on it. The second's eye figures moved from the first's because the eye is now measured over two unit intervals where it is still open at an end of one. At one unit interval the summers' eye touched the window's end by a picosecond, and the model's eye lay 5.5 ps off centre. The model's eye now also takes the last three bits of the window, which its record had cut off.
 
 | Figure | df3d6ac | d19286e | 0460942 |
@@ -148,7 +183,7 @@ The runs shared the machine with different loads, which accounts for most of the
 
 The check of commit ff1c204, which takes the instant from the slicer delay, gives the third run's waveforms the same figures at 38.8 ps, with kicks of 1.88 and 1.76 mV. `signoff sim signoff/mesorx.toml lane --corner ss` on that commit met every lane row, with 10 and 17 ones and 34 and 35 zeros compared at 62.0 ps and no mismatch. At ff the check of commit 0460942 at 39 ps found 9 mismatches, and that of ff1c204 at 17.5 ps finds 1 on the same waveforms, a steady one at the margin's edge (design failure note on the error bits of ones near the error slicers' threshold).
 
-In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The ones' median summer output at the instant less the kick lay at 104.97 and 104.81 mV, 6.2 and 6.0 mV above the threshold, and at ck0's and ck180's crossings of half the supply, kick included, at 99.89 and 99.45 mV. The model samples its summer output, which has no kick, at the bench clock edge plus its clock delay, that is at those crossings, while the transistor slicers decide 38.8 ps after them at tt (model manual, Phase convention).
+In the third run 28 of the even half's 33 ones and 31 of the odd half's 34 read one at the error slicer, where the LMS equilibrium of dLev on the model puts about half. The ones' median summer output at the instant less the kick lay at 104.97 and 104.81 mV, 6.2 and 6.0 mV above the threshold, and at ck0's and ck180's crossings of half the supply, kick included, at 99.89 and 99.45 mV. The model sampled its summer output, which has no kick, at the bench clock edge plus its clock delay, that is at those crossings, while the transistor slicers decide 38.8 ps after them at tt (model manual, Phase convention). The model now decides at the instant too, as in the runs at the top of these results.
 
 The run below, on the schematic netlist with the CTLE's low-frequency shelf and the measured DAC curve in the characterisation, met every lane row at tt. The README gives the figures of the last whole sign-off run at every corner.
 

@@ -56,3 +56,7 @@ The margin stays at three times the stated noise and the count of ones at 8 a ha
 At tt the thresholds were 98.78 mV with kicks of 1.88 and 1.76 mV, at ss 121.13 mV with 1.18 and 1.33 mV, and at ff 74.33 mV with −0.67 and −0.45 mV, from 8 steady ones in each half. The tt and ss runs met every lane row.
 
 The mismatch left at ff is a one of the even half between two ones, 4.0 mV above the curve's 74.33 mV at code 17 before the edge and 4.5 mV at the instant less the kick, against a margin of 4.46 mV, whose error bit read zero. Code 17 lies between the curve's measured codes 16 and 24, and searches of ee at code 17 on the slicer deck gave 74.22 and 76.82 mV from two starting levels at boost code 0 and tap 0, and 79.92 mV at the lane's boost code 12 and tap 7. The threshold at a trained code in the lane therefore lies up to about 5 mV from the curve, by the curve's interpolation between measured codes, by the lane's operating point and by the search's own repeatability, none of which the margin holds. lane_eout at ff is on the pending list with this figure.
+
+## Later runs
+
+The share of ones above dLev in these runs, 0.881 at tt, 0.657 at ss and 0.627 at ff, came in part from the model, which decided at its clock edge while the transistor slicers decide at the instant above. The design failure note on the model's slicers deciding at their clock edge records it and its fix. The ff lane runs on the main branch at commit 9dc7d0a and on that fix compared 25 and 39 ones and 69 zeros with no mismatch, at dLev 18 and 16, thresholds of 81.09 and 70.51 mV and a margin of 4.48 and 4.82 mV, so lane_eout left the pending list. The spread of a threshold at a trained code about the curve, up to about 5 mV, remains, and a run whose ones fall within it of the margin's edge can miss the row again.
