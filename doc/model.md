@@ -34,15 +34,15 @@ The lane's digital ports are those of `spice/rx_lane.spice`. The bench-side port
 | +dump_dac=FILE | writes each slicer's interpolated threshold at every trim code |
 | +record_from_ns=T, +record_to_ns=T | write the summer and decision files only between these times (default the whole run) |
 
-A parameter file with a second-order section whose poles are not inside the unit circle is refused when it is read. At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
+A parameter file with a second-order section whose poles are not inside the unit circle, or with a sampling_instant outside 0 to slicer_delay, is refused when it is read. At the end of a run the model prints `assertion_failures = N`, the count of failed checks. It checks that the boost banks are a row of the code table, that no code input is unknown, that blend lies from 0 to 1, that each symbol is -1, 0 or 1 and that the clock phase is a finite number. It prints the noise, jitter and turn-on time that it assumes at the start.
 
 ## Signal path
 
-The pad voltage is the sum of each symbol times the pulse response at the pad for the boost code in use. Each summer output is the pad voltage through that summer's three second-order sections, then through tanh(c x) / c, plus the tap term. The tap term is the tap weight of the code and sign in use, positive when the other half's last data decision was a one and negative when it was a zero, and it changes the slicer delay after that decision's instant.
+The pad voltage is the sum of each symbol times the pulse response at the pad for the boost code in use. Each summer output is the pad voltage through that summer's three second-order sections, then through tanh(c x) / c, plus the tap term. The tap term is the tap weight of the code and sign in use, positive when the other half's last data decision was a one and negative when it was a zero, and it changes the slicer delay after that decision's clock edge.
 
-Even bits are sampled at each bench clock edge plus clock_delay_even, odd bits half a clock period later plus clock_delay_odd. Each instant is moved by a normal draw of the jitter. The summer output there, found by linear interpolation between samples, gets one normal draw of the noise, which both slicers of that half see. A slicer decides one when that value exceeds its DAC threshold at its trim code plus its offset. The thresholds between the measured codes are interpolated by piecewise cubic Hermite polynomials with Fritsch-Carlson slopes, so that the curve stays monotonic and passes through every measured point.
+Even bits are sampled at each bench clock edge plus clock_delay_even plus sampling_instant, odd bits half a clock period later plus clock_delay_odd plus sampling_instant. The clock delays bring the edge to the slicers, and sampling_instant is the time after it at which a StrongARM slicer's decision follows its input (slicer manual, Effective sampling instant). Data and error slicers decide at the same instant. Each instant is moved by a normal draw of the jitter. The summer output there, found by linear interpolation between samples, gets one normal draw of the noise, which both slicers of that half see. A slicer decides one when that value exceeds its DAC threshold at its trim code plus its offset. The thresholds between the measured codes are interpolated by piecewise cubic Hermite polynomials with Fritsch-Carlson slopes, so that the curve stays monotonic and passes through every measured point.
 
-The word clock follows clk_buf. After pd and rst fall, the model counts bench clock edges. At edge word_edges it raises clk_word word_rise_delay later, lowers it two edges on after word_fall_delay, and repeats every four edges. At each falling edge, dout and eout take the last four whole pairs of even and odd decisions whose odd instant lies before the word clock's last rise. The word framing and latency are therefore not those of the transistor deserialiser to the bit, but the order within a word is.
+The word clock follows clk_buf. After pd and rst fall, the model counts bench clock edges. At edge word_edges it raises clk_word word_rise_delay later, lowers it two edges on after word_fall_delay, and repeats every four edges. At each falling edge, dout and eout take the last four whole pairs of even and odd decisions whose odd clock edge at the slicers lies before the word clock's last rise. The word framing and latency are therefore not those of the transistor deserialiser to the bit, but the order within a word is.
 
 For turn_on after pd falls, and after time zero, each decision is a random bit. While pd is asserted the summer outputs are zero and every decision is zero. A stopped bench clock gives no sampling instants and no word clock edges.
 
@@ -50,7 +50,7 @@ Blend interpolates every parameter linearly between the points. The pulse respon
 
 ## Parameters
 
-Times are in seconds and voltages in volts at the summer output or slicer input, unless stated.
+The file starts with `mesorx_model 2` and holds the records below in order, each as its name, its count and its values. Version 1 had no sampling_instant, and both readers refuse it. Times are in seconds and voltages in volts at the summer output or slicer input, unless stated.
 
 | Record | Count | Description | Source |
 |---|---|---|---|
@@ -68,6 +68,7 @@ Times are in seconds and voltages in volts at the summer output or slicer input,
 | jitter | 1 | rms jitter of the sampling instants | clock (estimate) |
 | clock_delay_even, clock_delay_odd | 1 each | bench clock edge to ck0 and ck180 at the slicers | clock |
 | slicer_delay | 1 | ck0 to the data slicer's latch output | clock |
+| sampling_instant | 1 | the slicers' effective sampling instant after their clock edge at half the supply | clock, through slicer_delay |
 | word_edges, word_rise_delay, word_fall_delay | 1 each | word clock release count and delays | clock |
 | turn_on | 1 | pd falling to settled summers | wake |
 | data_delay | 16 | peak of the pulse response at the even summer output after the symbol starts | ac |
@@ -96,6 +97,8 @@ The characterisation also reports the boost of each code from the pad to each su
 
 The noise is the summer's integrated output noise from 10 MHz to 20 GHz in a .noise run at each code, taken at the even summer and used for both. The slicers' own noise is not included. The jitter cannot come from a .noise run because the clock path switches, so it is stated as an estimate, the kT/C noise of the lane's ck0 wire divided by the slew of the ck0 edge, which is a lower bound.
 
+The sampling instant is 0.516 times the slicer delay less 46.0 ps (`sampling_instant` in `mesorx/characterise.py`, the one place that holds the line). The line passes within 0.1 ps of the error slicers' instants that `mesorx.slicer_instant` measured at the lane's trained codes at tt, ss and ff, 38.8, 62.0 and 17.5 ps, where the slicer delay was 164.3, 209.4 and 123.1 ps. Measuring the instant at each point would cost one threshold search and one transient of about 40 trials, 65 to 100 CPU seconds a point, while the slicer delay is measured anyway. The characterisation refuses a slicer delay that gives an instant below zero or beyond the delay itself.
+
 The turn-on time is the time from pd falling until both summers' differential outputs stay within 5 mV of their final values and their common modes within 50 mV. The differential settles in about 28 ns at the typical corner, and the common mode still creeps by a few millivolts after 100 ns. The word clock is measured from pd falling while the bench clock runs.
 
 The slicer DAC is measured by the search of the slicer_dac_step bench, described in the slicer bench manual, on the even data slicer at a truncation error tolerance of 2, and its curve is given to all four slicers. At that tolerance the odd data slicer's curve, searched the same way, lay within 1.4 mV of it from code −24 to +24 at tt, ss and ff, and its differences at larger codes lay within the search's own repeatability there (design failure note on the error bits of ones near the error slicers' threshold). It runs beside the other benches in the same pool of two, so it adds to the CPU time and little to the wall time. `signoff sim build/model/mesorx.toml model_point --corner tt` (27 °C, 1.8 V, schematic netlist) printed characterise_cpu_s = 649 and took 456 s of wall time, against 207 to 213 CPU seconds for the characterisations of the model bench at tt with the nominal curve. The search took 93 clock periods, and the threshold at code 0 came out at −0.06 mV, at +63 at 359.3 mV and at −63 at −362.4 mV.
@@ -104,9 +107,9 @@ The slicer DAC is measured by the search of the slicer_dac_step bench, described
 
 The bench clock phase is the time at which the bench clock source begins its rising edge (the delay of the `pulse` source on ckp, 0.7 to 1.1 V with 50 ps edges, as in the lane bench), counted from the start of the transmitter's symbol 0, which is the centre of that symbol's leading edge. The model's symbol k starts at k unit intervals.
 
-The summers carry symbol k's main cursor near k unit intervals plus data_delay. The even slicers sample at the bench clock edges plus clock_delay_even. The point within the eye at which the model samples is therefore the phase plus the clock delay less the data delay, modulo a unit interval. A phase one unit interval later samples the same point with the halves exchanged.
+The summers carry symbol k's main cursor near k unit intervals plus data_delay. The even slicers sample at the bench clock edges plus clock_delay_even plus sampling_instant. The point within the eye at which the model samples is therefore the phase plus the clock delay and the sampling instant less the data delay, modulo a unit interval. A phase one unit interval later samples the same point with the halves exchanged.
 
-The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is the bench clock delay that the lane bench uses (see the lane manual, Phase). To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay, as in silicon (DR19).
+The lane bench starts its transmitter after `IDLE` (4 ns) of electrical idle. A transistor lane at the same corner point as the model's characterisation samples the same point of the eye with its bench clock at the model's phase plus `IDLE`, modulo the 1.25 ns clock period, which is the bench clock delay that the lane bench uses (see the lane manual, Phase). To keep the same point of the eye at another characterised point (for the lane at its own corner, or across a wake step when the phase is not held), move the phase by the change of data_delay at the code in use less the change of the mean clock delay and of the sampling instant. At a fixed source phase, as across a wake step, the model's own sampling point moves by the change of the clock delay and of the sampling instant, as in silicon (DR19).
 
 ## Running
 
@@ -286,7 +289,29 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist with the DAC curve measured by the characterisation, the path offsets above, and the logic whose loops settle on the nearer code and hold through a loss of signal. The runs were made one after another on a machine that other work shared.
+The figures below are from the model deciding at the slicers' effective sampling instant, from `signoff sim -j 1 signoff/mesorx.toml model --corner tt,ss,ff` on the schematic netlist, with the path offsets above. The last column is the same bench at tt on the main branch at commit 9dc7d0a, before the model decided at the instant, run on the same machine.
+
+| Figure | tt | ss | ff | tt at 9dc7d0a |
+|---|---|---|---|---|
+| Sampling instant, first and second point | 38.8, 46.2 ps | 60.0, 62.0 ps | 23.8, 17.5 ps | |
+| Clean phases of the sweep | 11 of 12 | 11 of 12 | 9 of 12 | 11 of 12 |
+| Trained phase | 572.9 ps | 520.8 ps | 52.1 ps | 0.0 ps |
+| Trained boost, tap, dLev even and odd | 11, 6, 23, 22 | 9, 2, 29, 27 | 13, 6, 20, 18 | 11, 6, 23, 22 |
+| Trained trims de, do, ee, eo | −3, −6, 21, 31 | −1, 3, 31, 44 | −15, 18, 17, 22 | −3, −6, 21, 31 |
+| Codes applied 50 µs after wake | 12, 5, 23, 23 | 9, 1, 30, 27 | 13, 8, 18, 16 | 11, 4, 24, 23 |
+| Their means over the 10.24 µs before | 11.08, 5.00, 23.00, 23.00 | 9.00, 1.00, 30.00, 27.00 | 13.00, 7.75, 18.00, 16.00 | 11.00, 4.00, 24.00, 23.00 |
+| Fresh training's centre | 11.00, 4.75, 24.75, 23.25 | 8.75, 0.50, 29.75, 26.50 | 13.00, 8.00, 18.25, 16.00 | 11.00, 4.25, 24.75, 23.25 |
+| trim_ee applied after wake and the fresh centre | 21, 21.75 | 32, 31.75 | 15, 15.25 | 22, 21.75 |
+| wake_code_steps | 1.75 (dLev even) | 0.50 | 1.00 (trim_de and trim_do) | 0.75 (dLev even) |
+| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 | 0.47, 0 |
+| assertion_failures | 0 | 0 | 0 | 0 |
+| margin_1e12_mv (estimate) | 70.39 | 98.28 | 51.50 | 71.01 |
+| CPU of the bench | 309 s | 284 s | 315 s | 340 s |
+| of which the two characterisations | 140 s, 146 s | 132 s, 127 s | 131 s, 162 s | 167 s, 149 s |
+
+wake_codes is missed at tt (design failure note on dLev after wake at the typical corner). The woken lane holds the even error slicer's calibration code of the first point, −2, where the fresh training calibrates it to −3, so the woken dLev sits one code lower for the same threshold, and trim_ee lay 0.75 codes from the fresh centre. dLev even then stepped between 23 and 24 after wake in both tt runs, and the instant 50 µs after the idle pin fell found it at 23 on the sampling instant and at 24 on the main branch.
+
+The earlier figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist with the DAC curve measured by the characterisation, the path offsets above, and the logic whose loops settle on the nearer code and hold through a loss of signal. The runs were made one after another on a machine that other work shared.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -356,6 +381,7 @@ The plot (`make plots`, from the tt run at 9001e1d) shows the codes from reset t
 
 - The slicers' clock-dependent input load and kickback. The benches hold the slicers in reset.
 - The slicers' own input noise, their aperture and metastability, and the dependence of the slicer delay on input size (it is measured with 50 mV at the input).
+- The data slicers' later instant. At code 0 the even data slicer decided 45.0, 70.8 and 24.1 ps after its clock edge at tt, ss and ff, 6.2 to 8.8 ps after the error slicers' instant at their trained codes that the model gives both (slicer manual, Effective sampling instant). That is under 1.5 % of a unit interval at the eye's centre.
 - Offsets of the CTLE and summers, which a bench puts at the slicers with the offset plusargs. The model bench draws them, and the logic bench sets them by case.
 - The shape of the tap term's transition, which is a step.
 - The transmitter's coupling capacitors, supply noise and crosstalk.
