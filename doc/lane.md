@@ -1,6 +1,6 @@
 # Lane bench
 
-The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the transistor lane on the codes and clock phase that the logic trains on the model at the corner being run. It characterises the model at that corner's own temperature and supply, trains the real logic on it under Verilator, sends PRBS7 through the channel and the transistor lane on the trained codes, and judges dout twice, against the bits sent and through the RTL gearbox and checker. It also compares the model's summer eye with the transistors' on the same bits, codes and phase. `make lane CORNER=tt` runs it at one corner.
+The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the transistor lane on the codes and clock phase that the logic trains on the model at the corner being run. It characterises the model at that corner's own temperature and supply, trains the real logic on it under Verilator, sends PRBS7 through the channel and the transistor lane on the trained codes, and judges dout twice, against the bits sent and through the RTL gearbox and checker. It also compares the model's summer eye and error bits with the transistors' on the same bits, codes and phase. `make lane CORNER=tt` runs it at one corner.
 
 ## Steps
 
@@ -10,7 +10,7 @@ The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the tr
 4. Transistor run of 160 bits of PRBS7 (seed 1) after 4 ns of electrical idle, on the trained codes and the lane's phase below, under KLU. The run stops 20 ns and one word after the last bit.
 5. Direct comparison of dout with the bits sent, the summers' eye, the eout check and the energy, as below.
 6. The sampled words through `rx_gearbox` and `rx_prbs_check` in Icarus.
-7. The model's open-loop run on the lane's bits, codes and phase, and the comparison of the eyes.
+7. The model's open-loop run on the lane's bits, codes and phase, and the comparison of the eyes and the error bits.
 
 Every run has seed 1, every ngspice deck one thread, and at most two processes run at once.
 
@@ -131,7 +131,7 @@ At 25 ps the eye height moved by up to 2.6 %, and at 20 ps by under 1 %, so the 
 
 ## Results
 
-The runs below are `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, with the model deciding at the slicers' effective sampling instant. The ss and ff runs are at the commit that added the comparison of the model's error bits, and the tt run at the commit before it, whose model and transistor steps were the same. Its three figures of that comparison come from a script outside CI on its run folder, marked (script). The same runs on the main branch before the change, and the reason for it, are in the design failure note on the model's slicers deciding at their clock edge. Every lane row was met at all three corners.
+The runs below are `signoff sim signoff/mesorx.toml lane --corner X` on the schematic netlist, with the model deciding at the slicers' effective sampling instant. All three are at commit ce85c83. A tt run at the commit before it gave the same figures in 384 CPU seconds. The same runs on the main branch before the change, and the reason for it, are in the design failure note on the model's slicers deciding at their clock edge. Every lane row was met at all three corners.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -150,15 +150,15 @@ The runs below are `signoff sim signoff/mesorx.toml lane --corner X` on the sche
 | Openings at the instant, model and transistors | 178.29 and 180.10 mV | 226.01 and 235.90 mV | 132.70 and 133.88 mV |
 | eout_mismatches | 0 | 0 | 0 |
 | Ones and zeros compared, fewest in a half | 22 and 69, 9 and 34 | 22 and 69, 11 and 34 | 39 and 69, 18 and 34 |
-| eout_ones_above_fraction, the model's own | 0.254, 0.154 (script) | 0.701, 0.723 | 0.806, 0.908 |
-| Error bits that differ from the model's | 8 of 132 (script) | 7 of 132 | 8 of 132 |
+| eout_ones_above_fraction, the model's own | 0.254, 0.154 | 0.701, 0.723 | 0.806, 0.908 |
+| Error bits that differ from the model's | 8 of 132 | 7 of 132 | 8 of 132 |
 | Threshold and margin | 103.18 mV, 5.84 mV | 116.77 mV, 6.37 mV | 70.51 mV, 4.82 mV |
 | Kick at the instant, even and odd | 1.59 and 1.44 mV | 0.69 and 1.29 mV | −0.53 and −0.30 mV |
 | Receive energy | 12.64 pJ/bit | 9.91 pJ/bit | 16.74 pJ/bit |
-| CPU of the bench | 384 s | 311 s | 504 s |
-| of which characterisation, training and transistors | 133, 15 and 236 s | 130, 14 and 166 s | 136, 14 and 354 s |
+| CPU of the bench | 487 s | 311 s | 504 s |
+| of which characterisation, training and transistors | 147, 15 and 325 s | 130, 14 and 166 s | 136, 14 and 354 s |
 
-The share of ones above dLev lies near one half at no corner, and within 0.02 to 0.10 of the model's own share on the same bits at each. In the training dLev steps between two neighbouring codes through TRACK, and one code either side moves the share by 0.4 or more (design failure note on the model's slicers deciding at their clock edge). The model's summer output on the ones lay 0.8 to 2.4 mV below the transistors' at the instant, less the kick, on average over each half's ones in the three runs (script).
+The share of ones above dLev lies near one half at no corner, and within 0.02 to 0.10 of the model's own share on the same bits at each. In the training dLev steps between two neighbouring codes through TRACK, and one code either side moves the share by 0.4 or more (design failure note on the model's slicers deciding at their clock edge). The model's summer output on the ones lay 0.8 to 2.4 mV below the transistors' at the instant, less the kick, on average over each half's ones in the three runs, from a script on the run folders outside CI.
 
 The table below compares three runs of `signoff sim signoff/mesorx.toml lane --corner tt` on the schematic netlist. The first is on the checks of commit df3d6ac, whose eout check fitted a threshold to the error bits. The second is on the check that read the summer output 30 ps before the edge, with the lane and the DAC search at ngspice's truncation error tolerance (commit d19286e). It missed lane_eout and lane_eout_ones, for the reasons in the design failure note on the error bits of ones near the error slicers' threshold. The third is on the checks described above, with both at trtol 2 (commit 0460942). The first two trained the same codes and phase and gave the same transistor waveforms. The third characterised another DAC curve, 103.71 mV at code 24 against 100.18 mV, and the logic trained other codes on it. The second's eye figures moved from the first's because the eye is now measured over two unit intervals where it is still open at an end of one. At one unit interval the summers' eye touched the window's end by a picosecond, and the model's eye lay 5.5 ps off centre. The model's eye now also takes the last three bits of the window, which its record had cut off.
 
