@@ -56,11 +56,11 @@ The StrongARM decides after its clock edge, at the instant that `mesorx.slicer_i
 
 A summer output further than the margin above the threshold needs an error bit of one, and one further below needs a zero. Outputs within the margin are not compared. An error bit at no logic level counts as a mismatch wherever it lies. `eout_mismatches` counts the error bits that disagree, and the project row lane_eout holds it at zero.
 
-The trained dLev sits near the median of the one level, so most ones lie within a few millivolts of the threshold and only those beyond the margin are compared. The bench prints the ones and zeros it compared in both halves and in the half with fewest, and fails when either half compares fewer than 8 ones or 8 zeros, the rows lane_eout_ones and lane_eout_zeros. With n ones compared in a half, error bits drawn at random among them all agree with a chance of 2^−n, so 8 a half let random bits in one half pass 1 time in 256 and in both halves 1 time in 65,536. The count is set by that chance alone and not by what a run compares. It also prints the fraction of the sent ones whose error bit is one, which the LMS equilibrium of dLev puts near one half on the model.
+The trained dLev sits near the median of the one level, so most ones lie within a few millivolts of the threshold and only those beyond the margin are compared. The bench prints the ones and zeros it compared in both halves and in the half with fewest, and fails when either half compares fewer than 8 ones or 8 zeros, the rows lane_eout_ones and lane_eout_zeros. With n ones compared in a half, error bits drawn at random among them all agree with a chance of 2^−n, so 8 a half let random bits in one half pass 1 time in 256 and in both halves 1 time in 65,536. The count is set by that chance alone and not by what a run compares. It also prints the fraction of the sent ones whose error bit is one, which the LMS equilibrium of dLev would put near one half. dLev steps between two neighbouring codes in training, and the fraction follows the code that the training ends on, as the model's own fraction on the same bits does (Results).
 
 ## Model eye
 
-The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and trims at the trained phase, with noise and jitter off. Its idle before the bits lasts whole clock periods and outlasts the characterised turn-on time by 20 ns, because the model draws random decisions during the turn-on time and the tap would carry them into the summers. Both eyes are taken over the sent bits 24 to 155, pooled over both halves, by the same measurement as `eye_height_mv`, about the slicers' effective sampling instants. Those of the transistors are each clock edge at the slicers (ck0 or ck180 crossing half the supply) plus the characterised sampling instant, and those of the model are its decisions, which lie the same instant after its clock edges. The transistors' summer output holds the kick of the slicers' clock edges, which the model leaves out, and the kick depends on the bit. In the tt run on this change, from 30 ps before the edge, the steady ones moved by −4.1 mV at the edge and +1.4 to +1.6 mV at the instant, and the steady zeros by +1.6 mV and −3.9 mV, so the kick narrows the transistors' opening by about 5.7 mV at the edge and widens it by about 5.4 mV at the instant. The eye height is read at the centre of the open range on both sides, 19 ps after the instant in that run.
+The open-loop model runs the lane's PRBS7 bits with the trained boost, tap and trims at the trained phase, with noise and jitter off. Its idle before the bits lasts whole clock periods and outlasts the characterised turn-on time by 20 ns, because the model draws random decisions during the turn-on time and the tap would carry them into the summers. Both eyes are taken over the sent bits 24 to 155, pooled over both halves, by the same measurement as `eye_height_mv`, about the slicers' effective sampling instants. Those of the transistors are each clock edge at the slicers (ck0 or ck180 crossing half the supply) plus the characterised sampling instant, and those of the model are its decisions, which lie the same instant after its clock edges. The transistors' summer output holds the kick of the slicers' clock edges, which the model leaves out, and the kick depends on the bit. In the tt run at commit ce85c83, from 30 ps before the edge, the steady ones moved by −4.1 mV at the edge and +1.4 to +1.6 mV at the instant, and the steady zeros by +1.6 mV and −3.9 mV, so the kick narrows the transistors' opening by about 5.7 mV at the edge and widens it by about 5.4 mV at the instant. The eye height is read at the centre of the open range on both sides, 19 ps after the instant in that run.
 
 The bench also compares the error bits. The model's error bits on the same bits are taken at the transistors' latency, and `eout_model_differences` counts those that differ from the transistors'. `model_eout_ones_above_fraction` is the model's own fraction of the sent ones whose error bit is one, beside the transistors' `eout_ones_above_fraction`. Fewer than 16 ones or 16 zeros compared fail the bench.
 

@@ -73,7 +73,7 @@ These runs were made on the schematic netlist of the lane bench, at tt and ff wi
 | eo, 17, ff | 76.85 mV | 22.3 ps | 13.3 ps | 17.8 ps | −0.28 mV | 88 s |
 | de, 0, ff | −1.03 mV | 20.9 ps | 27.3 ps | 24.1 ps | −0.02 mV | 97 s |
 
-The rows without a corner are at tt. The ss run of ee took offsets from −24 to +52 ps in steps of 4 ps and the ff runs of ee and eo from −30 to +10 ps in steps of 2 ps, so that each held its instant. The runs of de at ss and ff took −24 to +60 ps in steps of 4 ps and −30 to +16 ps in steps of 2 ps, on the main branch's netlist with the same headers. One step lay on the wrong side in the runs of ee at code 32 and of eo at ff, none in the others. Each corner's error codes are at or next to those that the lane trains there. Their instants, 38.9 ps at tt (the mean of ee and eo), 62.0 ps at ss and 17.5 ps at ff, lie within 0.1 ps of a line in the slicer delay that the characterisation measures at the same point (164.3, 209.4 and 123.1 ps), 0.516 times the delay less 46.0 ps. The characterisation gives the model that line's instant, at which its data and error slicers decide, and the lane's eout check reads the summer output there (model manual, Characterisation, and lane manual, Error bits). The data slicer at code 0 decides 6.2, 8.8 and 6.6 ps later than the line at tt, ss and ff. On the unseen trials of ee at code 24 the kick of the clock edge moved the summer output by −0.1 mV at −20 ps, −4.4 mV at the edge, −7.3 mV at +10 ps, 0.0 mV at +30 ps and +2.1 mV at +40 ps, against its value 30 ps before the edge.
+The rows without a corner are at tt. The ss run of ee took offsets from −24 to +52 ps in steps of 4 ps and the ff runs of ee and eo from −30 to +10 ps in steps of 2 ps, so that each held its instant. The runs of de at ss and ff took −24 to +60 ps in steps of 4 ps and −30 to +16 ps in steps of 2 ps, on the schematic netlist of commit 9dc7d0a with the headers of lane bench runs at those corners. One step lay on the wrong side in the runs of ee at code 32 and of eo at ff, none in the others. Each corner's error codes are at or next to those that the lane trains there. Their instants, 38.9 ps at tt (the mean of ee and eo), 62.0 ps at ss and 17.5 ps at ff, lie within 0.1 ps of a line in the slicer delay that the characterisation measures at the same point (164.3, 209.4 and 123.1 ps), 0.516 times the delay less 46.0 ps. The characterisation gives the model that line's instant, at which its data and error slicers decide, and the lane's eout check reads the summer output there (model manual, Characterisation, and lane manual, Error bits). The data slicer at code 0 decides 6.2, 8.8 and 6.6 ps later than the line at tt, ss and ff. On the unseen trials of ee at code 24 the kick of the clock edge moved the summer output by −0.1 mV at −20 ps, −4.4 mV at the edge, −7.3 mV at +10 ps, 0.0 mV at +30 ps and +2.1 mV at +40 ps, against its value 30 ps before the edge.
 
 ## slicer_trim
 
