@@ -1,4 +1,4 @@
-# Boost stepped once after the transmitter stopped
+# Boost stepping once after the transmitter stopped
 
 ## Failure
 
