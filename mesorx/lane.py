@@ -46,13 +46,6 @@ HALVES = (("even", "ee"), ("odd", "eo"))
 EOUT_SIGMAS = 3
 EOUT_MINIMUM = 8
 KICK_MINIMUM = 4
-
-# The error slicers' effective sampling instant after their clock's crossing of half the supply
-# follows the characterised slicer delay. A line through the instants measured at the trained
-# error codes at tt, ss and ff (slicer manual, Effective sampling instant) misses each by under
-# 0.1 ps.
-INSTANT_SLOPE = 0.516
-INSTANT_OFFSET = -46.0e-12
 EYE_MINIMUM = 16
 
 
@@ -79,18 +72,22 @@ def lane_codes(trained, calibration):
     return codes
 
 
+def decision_delay(point):
+    """The mean delay from a bench clock edge to the slicers' effective sampling instants."""
+    return (point["clock_delay_even"] + point["clock_delay_odd"]) / 2 + point["sampling_instant"]
+
+
 def lane_phase(model_phase, model_point, lane_point, boost):
     """The lane's bench clock delay that samples the summers' eye where the model's phase does,
     and the correction in it.
 
     The lane's transmitter starts after IDLE. Between two characterised points the eye moves by
     the change of data_delay at the boost code, and the sampling instants by the change of the
-    mean clock delay, so the phase moves by the difference (Phase convention of the model manual).
+    mean clock delay and of the slicers' effective sampling instant after the clock edge, so the
+    phase moves by the difference (Phase convention of the model manual).
     """
     data = lane_point["data_delay"][boost] - model_point["data_delay"][boost]
-    clock = (lane_point["clock_delay_even"] + lane_point["clock_delay_odd"]
-             - model_point["clock_delay_even"] - model_point["clock_delay_odd"]) / 2
-    correction = float(data - clock)
+    correction = float(data - (decision_delay(lane_point) - decision_delay(model_point)))
     return float(np.mod(model_phase + IDLE + correction, CLOCK_PERIOD)), correction
 
 
@@ -169,10 +166,11 @@ def deck(header, cells, ctle, bits, phase, codes, banks, stop, folder, name, sol
 
 
 def summer_halves(time, value, vdd, bits, start, stop):
-    """Each summer's differential wave, its sampling instants, and the sent bit due at each.
+    """Each summer's differential wave, its slicers' clock edges (the crossings of half the
+    supply), and the sent bit due at each.
 
     The delay from the transmitter to the summers is found in whole bits, as the one at which
-    the signs of both summers at their instants agree best with the bits sent.
+    the signs of both summers at the edges agree best with the bits sent.
     """
     halves = []
     for summer, clock in (("sume", "xlane.ck0"), ("sumo", "xlane.ck180")):
@@ -195,6 +193,11 @@ def summer_halves(time, value, vdd, bits, start, stop):
     return result, delay
 
 
+def at_instant(halves, instant):
+    """The halves with each clock edge moved on to the slicers' effective sampling instant after it."""
+    return [(time, wave, edges + instant, index) for time, wave, edges, index in halves]
+
+
 def error_slicers(values, codes):
     """Each error slicer's threshold and margin, even then odd.
 
@@ -214,14 +217,6 @@ def error_slicers(values, codes):
             raise measure.MeasurementError(f"the model states no noise of the {half} half at boost code {codes['boost']}")
         slicers.append((threshold, EOUT_SIGMAS * float(noise[codes["boost"]])))
     return slicers
-
-
-def sampling_instant(slicer_delay):
-    """The error slicers' effective sampling instant after their clock edge, from the slicer delay
-    that the characterisation measured at the same point."""
-    if not np.isfinite(slicer_delay) or not 0 < slicer_delay < CLOCK_PERIOD / 2:
-        raise measure.MeasurementError(f"a slicer delay of {slicer_delay * 1e12:.4g} ps gives no sampling instant")
-    return INSTANT_OFFSET + INSTANT_SLOPE * slicer_delay
 
 
 def steady_kick(time, wave, instants, index, sent, instant):
@@ -313,9 +308,10 @@ def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     errors_out = measure.words_to_stream(error_words)
     comparison = measure.compare_bits(bits, received, range(-bits.size, received.size), first_bit, MINIMUM_BITS)
 
-    # eye at the summers
+    # eye at the summers, about the slicers' effective sampling instants as the model's
     halves, summer_delay = summer_halves(time, value, vdd, bits, IDLE, stop)
-    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in halves]
+    sampled = at_instant(halves, instant)
+    pooled = [(t, wave, instants, bits[index]) for t, wave, instants, index in sampled]
     opening = measure.eye(pooled, UNIT_INTERVAL, minimum=EYE_MINIMUM)
 
     # error bits against the summers, same latency as the data
@@ -325,7 +321,7 @@ def analyse(path, bits, vdd, phase, slicers, instant, first_bit=SETTLE_BITS):
     supplies = [(vdd, -value[f"i_{name}"]) for name in SUPPLIES]
     energy = measure.energy_per_bit(time, supplies, IDLE + 20e-9, stop, BIT_RATE)
     return {"comparison": comparison, "eye": opening, "energy": energy, "summer_delay": summer_delay, "eout": checked, "kicks": kicks,
-            "halves": halves, "data_words": data_words.T, "error_words": error_words.T,
+            "sampled": sampled, "data_words": data_words.T, "error_words": error_words.T, "error_stream": errors_out,
             "clock_delay": clock_delay(time, value["xlane.ck0"], vdd, phase, IDLE + CHANNEL_ALLOWANCE)}
 
 
@@ -412,7 +408,8 @@ def model_idle(turn_on):
 
 def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     """The model's summer eye on the lane's bits, codes and phase, noise off, over the window that
-    the comparison takes."""
+    the comparison takes, and the index of the sent bit and the error bit of each of its decisions
+    in that window."""
     sent = prbs(7, BITS + MODEL_TAIL_BITS, SEED)
     trims = {slicer: codes[f"trim_{slicer}"] for slicer in TRIMS}
     idle = model_idle(turn_on)
@@ -423,7 +420,30 @@ def model_eye(executable, folder, parameter_path, codes, phase, turn_on):
     index, _ = model.align(decisions, sent, idle, SETTLE_BITS)
     halves = [(time, wave, decisions["time"][decisions["half"] == half], index[decisions["half"] == half])
               for half, wave in ((0, even), (1, odd))]
-    return window_eye(halves, sent, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+    inside = (index >= SETTLE_BITS) & (index < BITS - COMPARED_TAIL_BITS)
+    return window_eye(halves, sent, SETTLE_BITS, BITS - COMPARED_TAIL_BITS), (index[inside], decisions["error"][inside])
+
+
+def error_agreement(index, model_errors, sent, eout, latency):
+    """The fraction of the sent ones whose error bit the model gives as one, the count of bits
+    whose error bits differ between the model and the transistors, and the count compared.
+
+    index holds the sent bit of each model decision and model_errors its error bit, and eout the
+    transistors' error bits, which hold sent bit k at k plus latency. An error bit at no logic
+    level differs from the model's."""
+    index, model_errors, eout = np.asarray(index, int), np.asarray(model_errors, int), np.asarray(eout, int)
+    if index.ndim != 1 or index.shape != model_errors.shape or not np.all((model_errors == 0) | (model_errors == 1)):
+        raise measure.MeasurementError("the model needs an error bit of 0 or 1 for each sent bit")
+    if not np.all(np.isin(eout, (-1, 0, 1))):
+        raise measure.MeasurementError("the transistors' error bits must be 0, 1 or -1 for an unknown level")
+    position = index + latency
+    inside = (index >= 0) & (index < len(sent)) & (position >= 0) & (position < eout.size)
+    ones = np.asarray(sent)[index[inside]] == 1
+    if np.count_nonzero(ones) < EYE_MINIMUM or np.count_nonzero(~ones) < EYE_MINIMUM:
+        raise measure.MeasurementError(f"the model's and the transistors' error bits share {np.count_nonzero(ones)} ones and "
+                                       f"{np.count_nonzero(~ones)} zeros, fewer than {EYE_MINIMUM} of each")
+    differ = int(np.count_nonzero(model_errors[inside] != eout[position[inside]]))
+    return float(np.mean(model_errors[inside][ones])), differ, int(np.count_nonzero(inside))
 
 
 def eye_error_pct(model_height, transistor_height):
@@ -492,7 +512,7 @@ def bench(options):
 
     # transistor lane on the trained codes
     slicers = error_slicers(values, codes)
-    instant = sampling_instant(float(np.ravel(values["slicer_delay"])[0]))
+    instant = float(np.ravel(values["sampling_instant"])[0])
     bits = prbs(7, BITS, SEED)
     stop = IDLE + (BITS + TAIL_WORDS * WORD_BITS) * UNIT_INTERVAL + CHANNEL_ALLOWANCE
     path = simulate(header, netlist, ctle, bits, phase, codes, vdd, folder, "lane", stop, options.solver)
@@ -511,13 +531,19 @@ def bench(options):
 
     # model eye on the same bits, codes and phase
     if options.trained is None:
-        modelled = model_eye(open_executable, folder / "model_eye", parameter_path, codes, model_phase, values["turn_on"])
-        compared = window_eye(result["halves"], bits, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
+        modelled, (model_index, model_errors) = model_eye(open_executable, folder / "model_eye", parameter_path, codes, model_phase,
+                                                          values["turn_on"])
+        fraction, differ, shared = error_agreement(model_index, model_errors, bits, result["error_stream"], comparison.latency)
+        compared = window_eye(result["sampled"], bits, SETTLE_BITS, BITS - COMPARED_TAIL_BITS)
         signed, size = eye_error_pct(modelled.height, compared.height)
         figures |= {"model_eye_height_mv": f"{modelled.height * 1e3:.2f}",
                     "compared_eye_height_mv": f"{compared.height * 1e3:.2f}",
                     "model_eye_width_ui": f"{modelled.width:.3f}", "compared_eye_width_ui": f"{compared.width:.3f}",
-                    "model_eye_difference_pct": f"{signed:.2f}", "model_eye_error_pct": f"{size:.2f}"}
+                    "model_eye_at_instant_mv": f"{modelled.opening_at_sample * 1e3:.2f}",
+                    "compared_eye_at_instant_mv": f"{compared.opening_at_sample * 1e3:.2f}",
+                    "model_eye_difference_pct": f"{signed:.2f}", "model_eye_error_pct": f"{size:.2f}",
+                    "model_eout_ones_above_fraction": f"{fraction:.3f}", "eout_model_differences": differ,
+                    "eout_model_compared": shared}
         spent["model_eye"] = cpu_seconds()
 
     figures |= {"lane_trim_ee": codes["trim_ee"], "lane_trim_eo": codes["trim_eo"],

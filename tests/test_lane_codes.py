@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mesorx import executables, lane, measure, model, parameters
+from mesorx import characterise, executables, lane, measure, model, parameters
 from mesorx.spice import SimulationError
 from model_point import write
 
@@ -65,8 +65,8 @@ def test_tap_and_trim_ports_carry_magnitude_and_sign():
     assert [levels[f"rs{i}"] for i in range(4)] == [1, 0, 0, 1]
 
 
-def point(data_delay=300e-12, even=400e-12, odd=410e-12):
-    return {"data_delay": [data_delay] * 16, "clock_delay_even": even, "clock_delay_odd": odd}
+def point(data_delay=300e-12, even=400e-12, odd=410e-12, instant=40e-12):
+    return {"data_delay": [data_delay] * 16, "clock_delay_even": even, "clock_delay_odd": odd, "sampling_instant": instant}
 
 
 def test_phase_at_the_same_point_adds_only_the_idle():
@@ -81,6 +81,14 @@ def test_phase_follows_a_later_eye_and_leads_a_later_clock():
     later_clock, correction = lane.lane_phase(500e-12, point(), point(even=420e-12, odd=430e-12), 15)
     assert correction == pytest.approx(-20e-12)
     assert later_eye - later_clock == pytest.approx(50e-12)
+
+
+def test_phase_leads_a_later_sampling_instant_as_it_leads_a_later_clock():
+    later_instant, correction = lane.lane_phase(500e-12, point(), point(instant=62e-12), 15)
+    assert correction == pytest.approx(-22e-12)
+    earlier_instant, correction = lane.lane_phase(500e-12, point(instant=62e-12), point(), 15)
+    assert correction == pytest.approx(22e-12)
+    assert earlier_instant - later_instant == pytest.approx(44e-12)
 
 
 def test_phase_takes_the_data_delay_of_the_code_in_use():
@@ -124,6 +132,19 @@ def test_window_eye_of_a_known_wave_and_only_its_window():
     eye = lane.window_eye([(time, spoiled, instants, index)], sent, 8, 60)
     assert eye.height == pytest.approx(0.17)
     assert lane.window_eye([(time, spoiled, instants, index)], sent, 1, 60).height < 0
+
+
+def test_eye_is_read_about_the_instant_after_each_edge():
+    # Edges in the middle of each bit put the eye's centre on them, and an instant 100 ps after
+    # them puts it 100 ps before the instant, with the same height and bits.
+    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1], 8)
+    edges = square_halves(sent, 0.12, -0.05)
+    sampled = lane.at_instant(edges, 100e-12)
+    assert np.array_equal(sampled[0][2], edges[0][2] + 100e-12) and np.array_equal(sampled[0][3], edges[0][3])
+    at_edges, at_instant = lane.window_eye(edges, sent, 1, 60), lane.window_eye(sampled, sent, 1, 60)
+    assert at_edges.centre == pytest.approx(0.0, abs=1e-12)
+    assert at_instant.centre == pytest.approx(-100e-12, abs=1e-12)
+    assert at_instant.height == at_edges.height == pytest.approx(0.17)
 
 
 def test_eye_error_in_both_directions():
@@ -194,24 +215,13 @@ def one_level(sent, spread, rng):
     return np.where(sent == 1, THRESHOLD + rng.uniform(-spread, spread, sent.size), THRESHOLD - 0.2)
 
 
-INSTANT = lane.sampling_instant(164.3e-12)
+INSTANT = characterise.sampling_instant(164.3e-12)
 
 
 def eout_figures(levels, sent, errors, halves=None):
     slicers = [(THRESHOLD, lane.EOUT_SIGMAS * NOISE)] * 2
     results, kicks = lane.error_check(halves or level_halves(levels), np.asarray(errors), 0, sent, slicers, INSTANT)
     return lane.error_figures(results, slicers, kicks, INSTANT)
-
-
-@pytest.mark.parametrize("delay, instant", [(164.3e-12, 38.8e-12), (209.4e-12, 62.1e-12), (123.1e-12, 17.5e-12)])
-def test_sampling_instant_follows_the_slicer_delay_as_measured(delay, instant):
-    assert lane.sampling_instant(delay) == pytest.approx(instant, abs=0.2e-12)
-
-
-@pytest.mark.parametrize("delay", [float("nan"), 0.0, -100e-12, 700e-12])
-def test_a_slicer_delay_that_gives_no_instant_fails(delay):
-    with pytest.raises(measure.MeasurementError):
-        lane.sampling_instant(delay)
 
 
 def test_error_bits_that_follow_the_threshold_pass():
@@ -378,3 +388,30 @@ def test_sent_words_end_by_the_last_bit_sent():
     assert lane.sent_words(-30, 160) == 16
     with pytest.raises(measure.MeasurementError):
         lane.sent_words(-160, 160)
+
+
+def test_error_agreement_counts_the_model_against_the_transistors_at_their_latency():
+    sent = np.tile([1, 0, 1, 1, 0, 0, 1, 0], 8)
+    index = np.arange(4, 60)
+    model_errors = (sent[index] == 1) & (index % 3 == 0)
+    eout = np.zeros(70, int)
+    eout[index + 5] = model_errors
+    eout[index[[0, 7]] + 5] = 1 - eout[index[[0, 7]] + 5]
+    eout[index[9] + 5] = -1
+    fraction, differ, compared = lane.error_agreement(index, model_errors.astype(int), sent, eout, 5)
+    assert fraction == pytest.approx(np.mean(model_errors[sent[index] == 1]))
+    assert (differ, compared) == (3, index.size)
+    assert lane.error_agreement(index, model_errors.astype(int), sent, np.roll(eout, 1), 6)[1:] == (3, index.size)
+    assert lane.error_agreement(index, model_errors.astype(int), sent, eout, 4)[1] > 3
+
+
+@pytest.mark.parametrize("index, errors, eout", [
+    (np.arange(4, 10), np.zeros(6, int), np.zeros(70, int)),
+    (np.arange(4, 60), np.full(56, 2), np.zeros(70, int)),
+    (np.arange(4, 60), np.zeros(56, int), np.full(70, 3)),
+    (np.arange(4, 60), np.zeros(50, int), np.zeros(70, int)),
+])
+def test_error_agreement_refuses_too_few_or_garbled_bits(index, errors, eout):
+    sent = np.tile([1, 0, 1, 1, 0, 0, 1, 0], 8)
+    with pytest.raises(measure.MeasurementError):
+        lane.error_agreement(index, errors, sent, eout, 5)
