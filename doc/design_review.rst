@@ -355,3 +355,182 @@ plan was changed as the fix column says.
      - The fresh training for wake_codes keeps the wake's held source phase.
      - wake_codes row at every corner.
      - Run in CI.
+
+Review of the trained lane
+--------------------------
+
+The lane trained by the logic on the model was reviewed once it held its rows at tt, ss and ff
+on schematics, in three areas: the analog cells and benches, the logic and the model, and the
+measurements, tests and documents. Rows DR46 to DR51 came from a reading of the plan as changed
+by DR33 to DR45, and each amends the row it names. The plan was changed as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run yet
+   * - DR33
+     - levels and ctle_tran took the stage 1 load PMOS margin as vdsat − vds, but ngspice reports
+       a PMOS's vds and vdsat as positive, so the printed figure was the negative of the better
+       side's margin. The load is in triode at ss 125 °C with long runs.
+     - serious
+     - Every margin is vds − vdsat as ngspice reports it, the worst over both sides, both
+       polarities of the long runs and both temperature ends. The earlier attempts on stage 1
+       were judged again on the corrected figure.
+     - pmos_margin, a deck of one saturated and one triode PMOS with a row on each sign; levels
+       at every corner and both temperature ends.
+     - Run in CI. The load keeps −75 mV at tt 125 °C and −72 mV at ss 125 °C on the extracted
+       stages, so ctle_load is pending with three recorded attempts.
+   * - DR34
+     - No bench judged stage 2's cross-coupled peaking tails, and levels ran at code 0 only,
+       where they carry no current.
+     - serious
+     - The levels margins include the peaking tails (see DR47). Stage 2's cross pairs became
+       lvt devices so that the tails keep their headroom hot at the most peaking current.
+     - levels at every corner and both temperature ends.
+     - Run in CI. stage2_peak_tail_headroom is met.
+   * - DR35
+     - The RD bank was never used, and the lowest RD was set mostly by a minimum switch whose
+       resistance moved with corner and signal.
+     - serious
+     - Amended by DR46.
+     - As DR46.
+     - As DR46.
+   * - DR36
+     - lane_eout excluded every summer value within 10 mV of the fitted error threshold, so it
+       compared no ones at tt and ss, and random error bits among the ones passed it.
+     - serious
+     - Each error bit is compared with the threshold that the characterised DAC curve gives at
+       the trained code, at the slicers' effective sampling instant less their clock kick,
+       beyond three times the stated noise. The bench prints the ones and zeros compared in each
+       half and the share of ones above dLev. The DAC search and the lane run at a truncation
+       tolerance at which a slicer's threshold no longer moves with the phase of its clock, and
+       the model decides at the same instant.
+     - A measurement test with a ±6 mV one level and random error bits, which must fail; lane
+       bench at every corner, rows lane_eout, lane_eout_ones and lane_eout_zeros.
+     - Run in CI.
+   * - DR37
+     - A calibration after a restart ran with the trained tap on, so each data slicer was trimmed
+       to cancel its offset plus the tap weight.
+     - serious
+     - The lane's tap is driven to 0 while calibration runs, and the trained tap comes back with
+       adaptation.
+     - Logic bench case restarted_calibration; rx_core's RTL test.
+     - Run in CI.
+   * - DR38
+     - The freeze on a silent partner discarded only constant or alternating windows, so in
+       electrical idle with a small tap dLev stepped down in every window.
+     - serious
+     - Adaptation holds on a loss of signal judged from the error slicers, not the tap, while
+       dLev may still follow a real fall of the one level for a few windows and is then
+       restored.
+     - Logic bench case transmitter_stops with the tap written to 0 and its loop off; rx_adapt's
+       RTL test with a silent partner and a fall of the one level.
+     - Run in CI.
+   * - DR39
+     - The circuit fault summer_tap_sign named a schematic row, so no fault moved a row of the
+       model, and its patch claimed a result from an older set-up.
+     - serious
+     - The fault names the logic bench's logic_failures, which runs on the model characterised
+       from the patched summer, and its header gives the figures of a run on a patched copy.
+     - The fault run in sign-off.
+     - Run in CI.
+   * - DR40
+     - wake_code_steps compared means of four updates, so no dither could show in it.
+     - moderate
+     - The figure is the code applied 50 µs after wake against the fresh training's centre, and
+       the mean against the mean is printed beside it. Amended by DR49.
+     - wake_codes at every corner.
+     - Run in CI.
+   * - DR41
+     - The model bench's wake case ran with zero slicer offsets, so the held trims never met the
+       DAC's change across the step.
+     - moderate
+     - Amended by DR51.
+     - As DR51.
+     - As DR51.
+   * - DR42
+     - The model's code-range assertions were the registers' own ranges and could never fire.
+     - moderate
+     - Amended by DR50.
+     - As DR50.
+     - As DR50.
+   * - DR43
+     - The stated clock jitter was the kT/C noise of one wire, and the slicers' own noise was
+       left out, so the estimated margin at 1e-12 rested on no budget.
+     - moderate
+     - The budget states the clock path's jitter stage by stage, the source's jitter as an
+       assumption, and the StrongARM's noise from a seeded transient-noise run.
+     - Budget script; margin_1e12.
+     - Not built; budget_script is pending.
+   * - DR44
+     - The README gave no set-up step, make plots read another folder than make lane wrote, the
+       idle power was missing from the results table and the CTLE figures were stale.
+     - minor
+     - ``make lane`` and ``make test`` check the tools and install the Python packages of one
+       list. make plots reads the folder that make lane writes. Every figure of the README
+       names the run that made it.
+     - A fresh clone with an empty home folder, run as a new user would.
+     - Run once outside CI with ``make test``; CI runs the same list.
+   * - DR45
+     - The plan gave the active inductor's condition as gm < 1/RD.
+     - minor
+     - The plan states RD above 1/gm.
+     - ctle_ac.
+     - Run in CI.
+   * - DR46
+     - Each RD switch under a tenth of the resistor it shorts still left the lowest RD 72 %
+       switch, and a switch wide enough put several times the load's cgg on its gate.
+     - serious
+     - The switched segments sit at the follower end with the fixed resistor next to the gate,
+       as single nmos switches, since the string sits at 0.3 to 0.6 V where a pmos half never
+       conducts. Each setting's switch share and capacitance is printed, and the code table uses
+       RD.
+     - levels rows rd_settings_used, rd_switch_share and rd_switch_capacitance; ctle_ac.
+     - Run in CI. The lowest setting is 56 to 70 % switch and the capacitance 1.4 to 1.75 of
+       cgg, so both rows are pending with their analysis.
+   * - DR47
+     - Peak 3 and the level rows were judged at one code only, their best case.
+     - serious
+     - levels steps through every row of the code table, at rest and with both polarities of the
+       long runs, and prints the worst of each device group and level with its code.
+     - levels at every corner and both temperature ends.
+     - Run in CI.
+   * - DR48
+     - The drawn stages could not be symmetric and pass LVS, since netgen does not permute a MIM
+       capacitor's terminals and CLF and the RS chain had no mirrored drawing.
+     - serious
+     - Both sides' CS capacitors face alike, CLF and stage 2's capacitors between the sides are
+       split into halves of opposite orientation, and each RS segment into mirrored halves about
+       a centre node with a switch each.
+     - LVS of the drawn stages in signoff/ctle.toml; ctle_ac on the extracted stages.
+     - Run in CI.
+   * - DR49
+     - One boost code moved h1 by 3 to 4 tap steps, and a dead band that held boost still made
+       its code depend on the side it came from.
+     - serious
+     - Boost settles on the same code from either side and waits for the tap after each step.
+       The code table is finer around the h2 crossing, and boost_equilibrium_h1_step is held at
+       1.5 mV.
+     - Logic bench case boost_above; wake_codes at every corner; ctle_ac.
+     - Run in CI.
+   * - DR50
+     - DR42's ranges still equalled the register ranges.
+     - moderate
+     - The model asserts on the unsaturated sum of each error slicer's calibration code and
+       dLev, and on dLev, boost and the tap at a rail while tracking.
+     - A model run on a parameter file whose DAC reach is scaled down, which must fire
+       (tests/cases/small_dac.txt); model_assertions.
+     - Run in CI.
+   * - DR51
+     - Offsets drawn at the slicers' own sigma would be about 3.5 times too small.
+     - moderate
+     - The wake case draws the slicer path offsets at 29 mV from fixed seeds and prints the
+       sigma it used.
+     - wake rows at every corner.
+     - Run in CI.
