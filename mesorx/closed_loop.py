@@ -289,6 +289,35 @@ def clean(point):
     return point["errors"] == 0 and point["tracked"] and not railed(point)
 
 
+def inside(points):
+    """Whether each point of a sweep lies inside the eye, which is where it is clean. With the loops
+    closed the DFE may keep the eye open at every phase, and the eye is then the phases at which the
+    one level trained highest, the smaller dLev of the two halves at its largest."""
+    try:
+        flags = [clean(point) for point in points]
+        levels = [min(int(point["level_even"]), int(point["level_odd"])) for point in points]
+    except (KeyError, TypeError, ValueError):
+        raise ClosedLoopError("a point of the sweep lacks its errors or a trained code") from None
+    if len(flags) < 3 or not all(flags):
+        return flags
+    highest = max(levels)
+    if levels.count(highest) == len(levels):
+        raise ClosedLoopError("every phase of the sweep was error-free with the same dLev, so the sweep found no edge")
+    return [level == highest for level in levels]
+
+
+def describe(point):
+    """One line of a sweep point for a bench's log."""
+    rails = ", ".join(railed(point))
+    return (f"sweep {point['phase'] * PICO:6.1f} ps: errors {point['errors']}, boost {point['boost']}, tap {point['tap']}, "
+            f"dLev {point['level_even']} and {point['level_odd']}" + (f", at a rail: {rails}" if rails else ""))
+
+
+def sweep_centre(points):
+    """The phase at the centre of the eye that a sweep found."""
+    return centre([point["phase"] for point in points], inside(points))
+
+
 def point_errors(figures, label, bits):
     """Errors of one trained point, all its bits when it never reached TRACK or never synchronised."""
     if figures[f"{label}_track_met"] != 1 or figures[f"{label}_count_synced"] != 1:
@@ -376,7 +405,7 @@ def train(executable, folder, parameters, phases=SWEEP_PHASES, bits=SWEEP_BITS, 
     """Sweep the phase over one unit interval, take the centre of the error-free range, and train there from reset."""
     folder = Path(folder)
     points, cpu, _ = sweep(executable, folder / "sweep", parameters, phases, bits, workers, **options)
-    phase = centre([point["phase"] for point in points], [clean(point) for point in points])
+    phase = sweep_centre(points)
     final = train_at(executable, folder / "final", parameters, phase, bits, **options)
     final.sweep = points
     final.run.cpu_seconds += cpu
@@ -405,7 +434,7 @@ def main(argv=None):
     training = train(executable, options.folder, options.parameters, options.phases, options.bits,
                      order=options.prbs, seed=options.seed)
     for point in training.sweep:
-        print(f"sweep {point['phase'] * PICO:7.1f} ps: errors {point['errors']}, tap {point['tap']}, boost {point['boost']}")
+        print(describe(point))
     report(training)
     return 0
 

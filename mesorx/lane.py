@@ -381,12 +381,12 @@ class Training:
 
 
 def train(executable, folder, parameter_path):
-    """Sweep the clock phase with the loops closed, take the centre of the error-free phases, and
-    train from reset there, reading the four calibration codes at the end."""
+    """Sweep the clock phase with the loops closed, take the centre of the eye that the sweep
+    found, and train from reset there, reading the four calibration codes at the end."""
     points, _, parts = closed_loop.sweep(executable, folder / "sweep", parameter_path, SWEEP_PHASES, SWEEP_BITS,
                                          workers=2, seed=SEED)
     clean = [closed_loop.clean(point) for point in points]
-    phase = closed_loop.centre([point["phase"] for point in points], clean)
+    phase = closed_loop.sweep_centre(points)
     script = closed_loop.training_script(phase, SWEEP_BITS)
     for slicer in TRIMS:
         script.read(f"calibration_{slicer}", f"CAL_{slicer.upper()}")

@@ -725,10 +725,8 @@ def main():
 
     points, sweep_cpu, _ = closed_loop.sweep(executable, folder / "sweep", nominal, SWEEP_PHASES, SWEEP_BITS)
     for point in points:
-        rails = ", ".join(closed_loop.railed(point))
-        print(f"sweep {point['phase'] * 1e12:6.1f} ps: errors {point['errors']}, boost {point['boost']}, tap {point['tap']}"
-              + (f", at a rail: {rails}" if rails else ""))
-    phase = closed_loop.centre([point["phase"] for point in points], [closed_loop.clean(point) for point in points])
+        print(closed_loop.describe(point))
+    phase = closed_loop.sweep_centre(points)
     print(f"phase_ps = {phase * 1e12:.1f}")
     print(f"sweep_cpu_s = {sweep_cpu:.0f}")
 

@@ -206,12 +206,10 @@ def bench(sweep_phases=SWEEP_PHASES):
     sweep, _, parts = closed_loop.sweep(executable, folder / "sweep", first, sweep_phases, SWEEP_BITS, seed=SEED,
                                         offsets=offsets)
     spent["sweep"] = cpu_seconds()
-    phase = closed_loop.centre([point["phase"] for point in sweep], [closed_loop.clean(point) for point in sweep])
-    model_failures = sum(int(part.figures["assertion_failures"]) for part in parts)
     for point in sweep:
-        rails = ", ".join(closed_loop.railed(point))
-        print(f"sweep {point['phase'] * PICO:6.1f} ps: errors {point['errors']}, boost {point['boost']}, tap {point['tap']}"
-              + (f", at a rail: {rails}" if rails else ""))
+        print(closed_loop.describe(point))
+    phase = closed_loop.sweep_centre(sweep)
+    model_failures = sum(int(part.figures["assertion_failures"]) for part in parts)
 
     # wake
     run = closed_loop.run(executable, folder / "wake", wake_script(phase), first, second, phase=phase, seed=SEED,

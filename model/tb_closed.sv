@@ -324,6 +324,19 @@ module tb_closed;
     $display("%s_odd_above = %0d", label, above[1]);
   endtask
 
+  // Each adaptation window's four sums as the decision reads them, dLev even and odd, the tap and
+  // boost, for setting the thresholds. The sum is the signed count, not the biased one of rx_window_sum.
+  int sum_file = 0;
+  always @(posedge clk_core)
+    if (sum_file != 0 && core.adapt.decide)
+      $fwrite(sum_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime / 1000.0, core.state,
+              core.adapt.decide_bad, core.adapt.agreed[1:0] == 2'b00 || core.adapt.quiet,
+              $signed(core.adapt.sums[0].up.sum) + int'(core.adapt.level_threshold) + 1,
+              $signed(core.adapt.sums[1].up.sum) + int'(core.adapt.level_threshold) + 1,
+              $signed(core.adapt.sums[2].up.sum) + int'(core.adapt.equaliser_threshold) + 1,
+              $signed(core.adapt.sums[3].up.sum) + int'(core.adapt.equaliser_threshold) + 1,
+              core.level_even, core.level_odd, signed_tap(tap), core.boost);
+
   // transmitter stopped and started at set times
   initial begin
     real stop_at, start_at;
@@ -388,6 +401,7 @@ module tb_closed;
     blend = 0.0;
     if ($value$plusargs("blend=%f", number)) blend = number;
     if ($value$plusargs("trace=%s", path)) trace_file = $fopen(path, "w");
+    if ($value$plusargs("sum_file=%s", path)) sum_file = $fopen(path, "w");
     if (!$value$plusargs("script=%s", path)) $fatal(1, "no +script=FILE");
     script = $fopen(path, "r");
     if (script == 0) $fatal(1, "script %s cannot be opened", path);

@@ -42,6 +42,12 @@ module rx_adapt #(
     localparam logic [6:0] LOSS_STEPS = 7'd4;
     localparam logic [5:0] LOSS_HOLD  = 6'd32;
 
+    // A window that holds QUIET_WORDS words in a row in which neither error slicer fires on a data
+    // one is silent too, although the error slicers fired elsewhere in it. A partner that stops
+    // partway through a window would otherwise leave the loops products taken mostly in idle.
+    // At the trained dLev about half the ones fire, so 64 quiet words never occur on data.
+    localparam int QUIET_WORDS = 64;
+
     localparam logic [15:0] EVEN = 16'h5555;
     localparam logic [15:0] ODD  = 16'haaaa;
 
@@ -72,6 +78,8 @@ module rx_adapt #(
     logic              window_end;
     logic              window_bad_next;
     logic [3:0]        agreed;
+    logic [6:0]        quiet_words;
+    logic              quiet;
     logic [3:0]        differed;
     logic              decide;
     logic              decide_bad;
@@ -177,6 +185,8 @@ module rx_adapt #(
             window_bad    <= 1'b0;
             agreed        <= '0;
             differed      <= '0;
+            quiet_words   <= '0;
+            quiet         <= 1'b0;
             decide        <= 1'b0;
             decide_bad    <= 1'b0;
         end else begin
@@ -196,10 +206,15 @@ module rx_adapt #(
                 window_bad    <= 1'b0;
                 agreed        <= '0;
                 differed      <= '0;
+                quiet_words   <= '0;
+                quiet         <= 1'b0;
             end else if (valid && enable) begin
                 fresh    <= window_end;
                 agreed   <= (fresh ? 4'b0000 : agreed) | agree;
                 differed <= (fresh ? 4'b0000 : differed) | differ;
+                quiet    <= (fresh ? 1'b0 : quiet) || (agree[1:0] == 2'b00 && quiet_words >= 7'(QUIET_WORDS - 1));
+                if (agree[1:0] != 2'b00)               quiet_words <= '0;
+                else if (quiet_words < 7'(QUIET_WORDS)) quiet_words <= quiet_words + 7'd1;
                 if (!pattern)                               pattern_words <= '0;
                 else if (pattern_words < 3'(FREEZE_WORDS)) pattern_words <= pattern_words + 3'd1;
                 if (window_end) begin
@@ -258,7 +273,7 @@ module rx_adapt #(
         end else begin
             apply     <= decide && !decide_bad && enable;
             discarded <= decide && decide_bad && enable;
-            silent    <= agreed[1:0] == 2'b00;
+            silent    <= agreed[1:0] == 2'b00 || quiet;
             for (int loop = 0; loop < 4; loop++) begin
                 rise[loop]  <= above_up[loop] && (!falling[loop] || !differed[loop]
                                                   || $signed(total_up[loop]) > $signed(limit[loop]));

@@ -109,6 +109,47 @@ def test_centre_refuses_a_sweep_it_cannot_decide(clean):
         closed_loop.centre(phases(len(clean)), clean)
 
 
+def sweep_points(levels, errors=None):
+    """Sweep points at evenly spread phases with the given smaller dLev, clean unless errors says otherwise."""
+    errors = errors or [0] * len(levels)
+    return [{"phase": phase, "errors": error, "tracked": True, "boost": 10, "tap": 5, "level_even": level + 1,
+             "level_odd": level} for phase, level, error in zip(phases(len(levels)), levels, errors)]
+
+
+def test_sweep_centre_keeps_the_error_free_range_when_a_phase_errs():
+    points = sweep_points([22, 21, 9, 20, 22, 23, 22, 22], errors=[0, 0, 0, 0, 0, 0, 12, 0])
+    assert closed_loop.inside(points) == [True] * 6 + [False, True]
+    assert closed_loop.sweep_centre(points) == pytest.approx(2 * UNIT_INTERVAL / 8)
+
+
+def test_an_open_sweep_takes_the_highest_one_level_in_either_order():
+    points = sweep_points([20, 21, 22, 22, 22, 21, 9, 20])
+    assert closed_loop.inside(points) == [False, False, True, True, True, False, False, False]
+    assert closed_loop.sweep_centre(points) == pytest.approx(3 * UNIT_INTERVAL / 8)
+    points = sweep_points([20, 9, 21, 22, 22, 22, 21, 20])
+    assert closed_loop.sweep_centre(points) == pytest.approx(4 * UNIT_INTERVAL / 8)
+
+
+def test_an_open_sweep_runs_round_the_unit_interval():
+    points = sweep_points([23, 23, 21, 9, 15, 20, 22, 23])
+    assert closed_loop.sweep_centre(points) == pytest.approx(0.0)
+
+
+def test_an_open_sweep_reads_the_lower_half():
+    points = sweep_points([20, 21, 22, 22, 22, 21, 9, 20])
+    points[3]["level_odd"] = 8
+    assert closed_loop.inside(points) == [False, False, True, False, True, False, False, False]
+
+
+def test_an_open_sweep_without_an_edge_or_a_level_fails():
+    with pytest.raises(ClosedLoopError):
+        closed_loop.inside(sweep_points([20] * 8))
+    points = sweep_points([22, 21, 9, 20, 22, 23, 22, 22])
+    del points[3]["level_odd"]
+    with pytest.raises(ClosedLoopError):
+        closed_loop.inside(points)
+
+
 @pytest.fixture(scope="module")
 def executable():
     return executables.built("tb_closed")

@@ -41,7 +41,7 @@ module rx_adapt_test;
     localparam real H0_EVEN = 100.0;
     localparam real H0_ODD  = 80.0;
 
-    typedef enum int {NORMAL, ALTERNATE, CONSTANT, SILENT} pattern_t;
+    typedef enum int {NORMAL, ALTERNATE, CONSTANT, SILENT, STOPPED} pattern_t;
 
     real         h1 = 0.0;
     real         h2 = 0.0;
@@ -53,6 +53,7 @@ module rx_adapt_test;
     real         a1 = 1.0;
     real         a2 = -1.0;
     real         d1 = 1.0;
+    real         d2 = -1.0;
     int          updates = 0;
     int          discards = 0;
     int          level_steps = 0;
@@ -87,11 +88,16 @@ module rx_adapt_test;
             y = gain * ((i % 2 == 0) ? H0_EVEN : H0_ODD) * a + h1 * a1 + (h2 - 2.0 * (real'(boost) - 8.0)) * a2
                 - 2.0 * real'(tap) * d1 + noise();
             if (pattern == SILENT) y = noise();
+
+            // A stopped partner whose data slicers follow their own decisions two bits back,
+            // which biases the boost products while the error slicers are silent.
+            if (pattern == STOPPED) y = noise() + 2.0 * d2;
             level = 4.0 * real'((i % 2 == 0) ? level_even : level_odd);
             data_word[i]  <= y > 0.0;
             error_word[i] <= force_error || y > level;
             a2 = a1;
             a1 = a;
+            d2 = d1;
             d1 = y > 0.0 ? 1.0 : -1.0;
         end
     end
@@ -223,6 +229,23 @@ module rx_adapt_test;
         gain = 1.0;
         windows(20);
         check(near(level_even, 25) && near(level_odd, 20), "dLev did not follow the one level back");
+
+        // A partner that stops a quarter of the way into a window leaves the error slicers silent
+        // for the rest of it, and that window is silent although they fired in its first quarter.
+        @(posedge update);
+        @(negedge clk);
+        held_codes  = {level_even, level_odd, tap, boost};
+        repeat (PERIOD / 4) @(negedge clk);
+        boost_steps = 0;
+        pattern     = STOPPED;
+        windows(2);
+        check({tap, boost} == held_codes[9:0] && boost_steps == 0,
+              $sformatf("tap or boost stepped with %0d boost steps after the partner stopped partway through a window",
+                        boost_steps));
+        pattern = NORMAL;
+        windows(20);
+        check(near(level_even, 25) && near(level_odd, 20) && {tap, boost} == held_codes[9:0],
+              "codes lost after the partner came back");
         h2 = 10.0;
 
         // alternating and constant bits freeze every loop

@@ -6,7 +6,7 @@ The bench `lane` of `signoff/mesorx.toml` (`python3 -m mesorx.lane`) runs the tr
 
 1. Characterisation of the model at `SIGNOFF_TEMP` and `SIGNOFF_VDD`, with the benches of the model manual (Characterisation), and at that point only.
 2. The closed-loop testbench with `rx_core` and the open-loop testbench, as `make models` built them. The bench checks that each is newer than its sources before it characterises.
-3. Phase sweep with the loops closed (`mesorx.closed_loop.sweep`). At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared, in two processes. The phase is the centre of the longest run of error-free phases. The logic then trains from reset once more at that phase, 20,000 bits are compared, and the bench reads CAL_DE, CAL_DO, CAL_EE and CAL_EO.
+3. Phase sweep with the loops closed (`mesorx.closed_loop.sweep`). At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared, in two processes. The phase is the centre of the longest run of error-free phases, or of the phases with the highest dLev where every phase is error-free (model manual, Training). The logic then trains from reset once more at that phase, 20,000 bits are compared, and the bench reads CAL_DE, CAL_DO, CAL_EE and CAL_EO.
 4. Transistor run of 160 bits of PRBS7 (seed 1) after 4 ns of electrical idle, on the trained codes and the lane's phase below, under KLU. The run stops 20 ns and one word after the last bit.
 5. Direct comparison of dout with the bits sent, the summers' eye, the eout check and the energy, as below.
 6. The sampled words through `rx_gearbox` and `rx_prbs_check` in Icarus.

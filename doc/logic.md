@@ -79,7 +79,7 @@ The products of a word are counted in one cycle and added in the next. Each loop
 
 A window is discarded, with no step and its sums dumped, when it holds 64 bits in a row that are constant or alternating, or when its last 16-bit word is constant or alternating. PRBS7 and PRBS31 never hold such a stretch, but a lane whose partner has stopped driving does, and its decisions would otherwise raise the tap and lower the boost. Each discarded window counts in DISCARDED_WINDOWS.
 
-A partner in electrical idle with a small tap leaves decisions that are noise, which no pattern reveals, but the error slicers then never fire. A window in which neither error slicer fires on a data one is silent. The tap and boost hold through a silent window. dLev may step down in up to four silent windows in a row, which follows a real fall of the one level below dLev. If the error slicers are still silent after that walk, the partner has stopped driving: both dLevs go back to their values after the last window that was not silent, every loop holds, and STATUS bit 10 is set. After 32 more silent windows dLev walks again, each time twice as deep, up to 64 steps, so that a one level that fell further than the walk is still found. A window that is not silent clears the hold and the walk's depth.
+A partner in electrical idle with a small tap leaves decisions that are noise, which no pattern reveals, but the error slicers then never fire. A window in which neither error slicer fires on a data one is silent. So is a window that holds 64 words in a row in which neither fires, although they fired elsewhere in it, because a partner that stops partway through a window would otherwise leave the loops a window of products taken mostly in idle. At the trained dLev about half the ones fire, so 64 quiet words do not occur on data. The tap and boost hold through a silent window. dLev may step down in up to four silent windows in a row, which follows a real fall of the one level below dLev. If the error slicers are still silent after that walk, the partner has stopped driving: both dLevs go back to their values after the last window that was not silent, every loop holds, and STATUS bit 10 is set. After 32 more silent windows dLev walks again, each time twice as deep, up to 64 steps, so that a one level that fell further than the walk is still found. A window that is not silent clears the hold and the walk's depth.
 
 A loop that is held at its rail while tracking (in LOCK or TRACK) sets its bit in ALARMS. Held means that the sum asked for a step beyond the rail, so a code that rests exactly on its rail with no push sets no alarm. The tap's rail is a magnitude of 31.
 
@@ -225,14 +225,14 @@ These tests were run in this form, and each is a make target. Only the logic ben
 | rx_gearbox_test | bit order with bit 0 the oldest, eout in the order of dout, capture on the rising edge (the data is unknown for 1 ns around each falling edge), clk_core at half clk_word |
 | rx_prbs_check_test | PRBS7 and PRBS31 from the bench's generator lock within 7 words with no error, one wrong bit gives three errors and clears lock, zero runs after lock are counted and keep lock clear, a dead lane never locks, the wrong order, reversed words and all ones never lock, counter hold |
 | rx_offset_cal_test | comparators with offsets of +20.3, −37.6, +0.5 and +62.8 codes give 20, −38, 1 and 63 with no rail, −62.6, +70, −70 and −0.5 give −63, 63 (rail), −63 (rail) and 0, order de, do, ee, eo with one slicer at a time, a restart during do starts again from de, a low enable stops the search |
-| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, boost settles on 13 from 15 and from 11 for an optimum of 13.3 with no step in its last 20 windows, a silent partner lets dLev walk at most five steps and restores every code within one step and flags the hold, a fall of the one level by 30 % is followed and so is its return, a window biased over its whole length steps dLev, a code at its rail is held and flagged, written codes are clamped |
+| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, boost settles on 13 from 15 and from 11 for an optimum of 13.3 with no step in its last 20 windows, a silent partner lets dLev walk at most five steps and restores every code within one step and flags the hold, a partner that stops a quarter of the way into a window with decisions that follow their own value two bits back steps neither the tap nor boost, a fall of the one level by 30 % is followed and so is its return, a window biased over its whole length steps dLev, a code at its rail is held and flagged, written codes are clamped |
 | rx_core_test | charge high for 80 µs after reset and low after, calibration then training to TRACK with lock, trims and dLev from the slicers' offsets, trim_ee and trim_eo equal to cal + dLev, every code written and read, all 16 boost codes against the CTLE code table, codes frozen in idle with the clock running, pd cleared by the pin with the clock stopped, no code enabled within 64 clk_word cycles of wake, wake from held codes, a restart that calibrates with the lane's tap at 0 and keeps the tap code, which the lane gets back in LEVEL, idle during calibration restarting from de, idle at reset release, calibration time-out to HALT, a slicer out of range flagged |
 
 The timing at 100 MHz was only estimated, with commands run by hand that are not part of the repository. Yosys mapped rx_core to `sky130_fd_sc_hd__ss_100C_1v60` with ABC sizing and buffering (60,224 µm² of cells), and OpenSTA timed it with ideal clocks, no placement and no wires. clk_word met its 5 ns with 1.5 ns to spare, with the data and error inputs 0.5 ns after the falling edge. clk_core missed its 10 ns by 3.6 ns. On that path the first 5.6 ns are one flag of rx_adapt, which drives 130 flops through an inverter and two buffers, and the logic after it takes 7.7 ns. That leaves 2.0 ns for the flag's net once the flow has buffered it. This is not the flow's result, and the flow's slack rows stay open until it runs. The estimate was made before rx_adapt compared each loop's sums with those of its last step and gained the hold on a loss of signal, and it was not repeated.
 
 ### Logic bench
 
-The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, takes the testbench that `make models` built, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the range of clean phases (see the model manual, Training), each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
+The logic bench is the sign-off bench `logic`, a command bench (`python3 -m mesorx.logic_bench`) that closes every loop of rx_core around the real-number model in the closed-loop testbench described in the model manual. It runs once, with the header that signoff gives a bench with no corners, which is the typical corner's, and it stops with an error if it is given another. It characterises the model at 27 °C and 1.8 V through that header and the cells' netlist, takes the testbench that `make models` built, and sweeps the bench clock phase over 12 points of one unit interval, training from reset at each and counting errors over 4,000 PRBS31 bits. Every case then runs from reset at the centre of the eye that the sweep found (see the model manual, Training), each with its own noise seed, and ends with the testbench's own comparison of the received bits with those sent. Last, it compiles the Icarus reset test in its run folder, runs it, and prints `reset_unknown_outputs`.
 
 Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and −12 mV (de, do, ee, eo), about one sigma of the path offset that the design review estimates, with both signs, so every calibration has a whole path's offset to trim out (DR4). A register write shortens the charge to two units except in the charge case, and a case that does not depend on them shortens the LEVEL, TRAIN and LOCK time-outs to 100 units. Each case checks its own expectations and counts one failure when it misses any of them. A case that cannot run or cannot be decided, or in which the model's assertions fail or a register access finds no clock, counts as a failure too. calibration_fail and all_zero break the lane on purpose, so they run without the assertions on loops at their rails while tracking. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 

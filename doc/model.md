@@ -201,6 +201,7 @@ A count that finds no match within 8,192 received bits, for a lane that is dead 
 | +phase=PS, +blend=VALUE | clock phase and blend at the start |
 | +limit_ns=NS | simulated time after which the run stops |
 | +rail_checks=0 | turns off the assertions on loops at their rails while tracking |
+| +sum_file=FILE | writes, at the end of each adaptation window, the time in ns, the state, whether the window was discarded or silent, the four signed sums (dLev even and odd, tap, boost) and the four codes they were taken at, for setting the thresholds |
 
 The model's own plusargs (+model_a, +model_b, +seed, +noise, +offset_de and the others) pass through.
 
@@ -219,7 +220,7 @@ The trace holds one row each time a code, the sequencer state or a flag changes,
 
 `train_at(executable, folder, parameters, phase, bits)` trains from reset at one clock phase and counts errors over `bits` PRBS bits once the sequencer reaches TRACK. Only the charge is shortened, to two units, because no loop depends on it. The write waits 200 ns after rst_n rises, because the register block leaves reset two clk_core cycles after clk_word starts and an earlier write is lost. `power_up(script)` adds the same steps to a script of its own. A point that does not reach TRACK within 2.5 ms, or whose count does not synchronise, counts all its bits as errors.
 
-`train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of clean phases, and trains again from reset at that phase. A clean phase reached TRACK, counted no error and ended with no loop at a rail. The sweep runs without the rail assertions, because a phase near the eye's edge can train a loop to its rail, and counts such a phase as not clean instead. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no clean phase, or with every phase clean, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
+`train(executable, folder, parameters, phases=24, bits=20000)` does so at `phases` clock phases spread evenly over one unit interval, in two processes at once, takes the centre of the longest circular run of clean phases, and trains again from reset at that phase. With the loops closed the tap can keep the eye open at every phase, which happens at tt. The eye is then the run of phases at which the smaller dLev of the two halves trained highest, since dLev follows the one level, which falls towards the crossing. A clean phase reached TRACK, counted no error and ended with no loop at a rail. The sweep runs without the rail assertions, because a phase near the eye's edge can train a loop to its rail, and counts such a phase as not clean instead. It returns the phase, the trained codes, the errors and bits of the last training, and every point of the sweep. A sweep with no clean phase, or with every phase clean at the same dLev, fails because it has no centre. `python3 -m mesorx.closed_loop FILE` runs it on a parameter file and prints the sweep and the result.
 
 At tt the flow gave the result below, from `python3 -m mesorx.closed_loop` on the parameter file of the model bench's first point at tt (27 °C, 1.8 V, schematic netlist, the nominal DAC curve), with the code table of the low-frequency shelf, 24 phases of 20,000 PRBS31 bits and no slicer offsets. Errors were found at 234 to 286 ps only. The runs took 71 CPU seconds, the build not counted.
 
@@ -247,7 +248,7 @@ The bench `model` of `signoff/mesorx.toml` (`python3 -m mesorx.model_bench`) run
 
 ### Steps
 
-1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of clean phases.
+1. Phase sweep at the first point with `mesorx.closed_loop.sweep`. At 12 bench clock phases spread over one unit interval the logic trains from reset and 20,000 PRBS31 bits are compared. The phase is the centre of the longest run of clean phases, or of the phases with the highest dLev where every phase is clean.
 2. Wake case, one run with the first point as point a and the second as point b. The logic trains from reset at the first point, 20,000 bits are compared, and idle is asserted. Once the sequencer is in IDLE the bench clock stops and the blend moves from 0 to 1 in 20 steps of 1 µs, which is the temperature and supply step. The idle pin is then released and the clock restarts at the same source phase. The bench waits for lock, clears the checker's counters and compares 10^6 bits with those sent, then holds the counters and reads ERROR_COUNT, BIT_COUNT, ALARMS, STATUS and CALIBRATION_FAIL.
 3. Fresh training from reset at the second point alone, at the same phase, which ends when the sequencer reaches TRACK.
 4. Margin run, the training of the wake case repeated with the loops stopped once it tracks, and the summer outputs and decisions written over 10 µs.
