@@ -431,7 +431,9 @@ by DR33 to DR45, and each amends the row it names. The plan was changed as the f
        restored.
      - Logic bench case transmitter_stops with the tap written to 0 and its loop off; rx_adapt's
        RTL test with a silent partner and a fall of the one level.
-     - Run in CI.
+     - Run in CI. A window that holds 64 quiet words in a row counts as silent too, since the
+       window that held the transmitter's stop had stepped boost (design failure note on boost
+       stepping once after the transmitter stopped).
    * - DR39
      - The circuit fault summer_tap_sign named a schematic row, so no fault moved a row of the
        model, and its patch claimed a result from an older set-up.
@@ -439,14 +441,17 @@ by DR33 to DR45, and each amends the row it names. The plan was changed as the f
      - The fault names the logic bench's logic_failures, which runs on the model characterised
        from the patched summer, and its header gives the figures of a run on a patched copy.
      - The fault run in sign-off.
-     - Run in CI.
+     - Run in CI. While boost_above fails, logic_failures fails without the fault too, so the
+       fault is pending with that row.
    * - DR40
      - wake_code_steps compared means of four updates, so no dither could show in it.
      - moderate
      - The figure is the code applied 50 µs after wake against the fresh training's centre, and
        the mean against the mean is printed beside it. Amended by DR49.
      - wake_codes at every corner.
-     - Run in CI.
+     - Run in CI. Met at tt and ss with 1.00. At ff the odd data slicer's held trim lies two
+       codes from the fresh one, so wake_codes is pending (design failure note on held codes
+       after wake against a fresh training).
    * - DR41
      - The model bench's wake case ran with zero slicer offsets, so the held trims never met the
        DAC's change across the step.
@@ -518,7 +523,10 @@ by DR33 to DR45, and each amends the row it names. The plan was changed as the f
        The code table is finer around the h2 crossing, and boost_equilibrium_h1_step is held at
        1.5 mV.
      - Logic bench case boost_above; wake_codes at every corner; ctle_ac.
-     - Run in CI.
+     - Run in CI. With the code table chosen on the extracted stages one boost code is worth
+       less than twice the threshold, and boost_above fails, so logic_failures is pending with
+       three recorded attempts (design failure note on boost stopping on different codes from
+       either side).
    * - DR50
      - DR42's ranges still equalled the register ranges.
      - moderate

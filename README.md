@@ -67,6 +67,33 @@ margin at 1e-12 is an estimate from the noise and jitter that the model manual s
 figures come from `signoff sim signoff/mesorx.toml ctle_ac --corner tt,ss,ff --at temp=-40,125`.
 The crossed corners are in `doc/crossed_corners.md`.
 
+## Drawn CTLE
+
+The two CTLE stages are drawn in Magic from the scripts in `layout/` and signed off on their own
+by `signoff run signoff/ctle.toml`, which judges DRC, LVS, the capacitance-only extraction and the
+row ctle_boost_high on the extracted stages. The lane's benches simulate the same extraction. The
+figures below come from `doc/ctle_layout.md`, which gives the runs in full. The area and wiring
+capacitance come from `signoff run -j 2 signoff/ctle.toml` at commit a3f9ab1, and the boost from
+`signoff sim -j 2 signoff/mesorx.toml ctle_ac --corner CORNER` at the same commit, on the extracted
+stages and with `--schematic`.
+
+| Figure | ctle_stage1 | ctle_stage2 |
+|---|---|---|
+| Area | 5946.0 µm² | 3907.2 µm² |
+| Wiring capacitance | 501.5 fF | 405.7 fF |
+
+| Boost, dB | Source | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C |
+|---|---|---|---|---|---|---|---|
+| code 0 | extracted layout | 2.94 | 3.73 | 4.06 | 4.74 | 2.02 | 3.15 |
+| code 0 | schematic | 2.57 | 3.27 | 3.63 | 4.26 | 1.73 | 2.73 |
+| code 15 | extracted layout | 15.53 | 15.24 | 17.35 | 16.90 | 13.59 | 13.38 |
+| code 15 | schematic | 15.03 | 14.81 | 17.08 | 16.72 | 12.96 | 12.79 |
+| largest step | extracted layout | 1.12 | 1.04 | 1.40 | 1.06 | 1.12 | 0.88 |
+| largest step | schematic | 2.21 | 2.23 | 2.39 | 2.44 | 1.87 | 1.81 |
+
+The code table was chosen on the extracted stages, so the boost rows are judged there. On the
+schematic alone the same table steps by up to 2.44 dB and falls between neighbouring codes.
+
 ## Running
 
 The project needs the `signoff` command (the project's sign-off, see `signoff help`), ngspice,

@@ -251,7 +251,9 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 
 `tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update. Sign-off catches it with `make logic-tests`, whose rx_adapt test reports that the tap did not reach its code. On a patched copy that test trained the tap to −31 where it expects +12 for an h1 of 24 mV, in 19 CPU seconds. Sign-off caught it with the logic bench before, at about 15 CPU minutes a run, most of it the characterisation.
 
-The last run of the bench, `signoff sim signoff/mesorx.toml logic` (tt, 27 °C, 1.8 V, schematic netlist, the measured DAC curve, the CTLE with its low-frequency shelf), passed every case and printed failures = 0, cases = 10 and reset_unknown_outputs = 0. The sweep found errors at 312.5 ps only, and the cases ran at 0.0 ps. The bench took 148 CPU seconds, of which the characterisation took 117 s, the sweep 15 s and the cases 15 s. A run of the bench before this version, on the same machine and characterisation, took 159 CPU seconds, 131 s of it the characterisation and 11 s its eight cases.
+The last run of the bench, `signoff sim -j 1 signoff/mesorx.toml logic --corner tt` at commit 14148e6 (tt, 27 °C, 1.8 V, the extracted CTLE stages and the other cells' schematics, the measured DAC curve), printed failures = 1, cases = 10 and reset_unknown_outputs = 0. Every phase of the sweep was clean, and the cases ran at 0.0 ps, the centre of the phases with the highest dLev. boost_above failed with boost 10 50 µs after wake against the fresh 9 (see the design failure note on boost stopping on different codes from either side), and every other case passed. The bench took 275 CPU seconds, of which the characterisation took 245 s and the sweep 14 s. An earlier run of the same logic with the cases at 572.9 ps, half a unit interval from the phase of the lowest dLev, passed boost_above and failed negative_tap with 1 error in 20,000 bits.
+
+The run before it, on the CTLE schematics with the code table of that time, passed every case with the figures below.
 
 | Case | Result | CPU s |
 |---|---|---|
@@ -274,4 +276,4 @@ An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed e
 
 A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
 
-`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 128 CPU seconds and the build 73 (user and system). The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one.
+`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 128 CPU seconds and the build 73 (user and system). The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one. Since boost_above fails on the clean design at commit 14148e6, logic_failures fails without the fault as well, and the fault is on the pending list until that case passes. On a patched copy at that commit the model bench at tt trained the tap to 0 at 208.3 ps and gave wake_codes 4 steps and model_assertions 0, so no row of the model bench that passes on the clean design catches it.

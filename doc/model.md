@@ -290,6 +290,23 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
+The figures below are from `signoff sim -j 1 signoff/mesorx.toml model --corner CORNER` at commit 14148e6, one corner a run, three at once, on the extracted CTLE stages and the other cells' schematics, with the path offsets above. The sweep at tt was clean at every phase and trained at the centre of the phases with the highest dLev.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Clean phases of the sweep | 12 of 12 | 11 of 12 | 10 of 12 |
+| Trained phase | 26.0 ps | 520.8 ps | 78.1 ps |
+| Trained boost, tap, dLev even and odd | 9, 7, 22, 21 | 9, 5, 27, 25 | 10, 8, 19, 18 |
+| wake_code_steps, and the code that sets it | 1.00 (trim_ee) | 1.00 (boost) | 2.00 (trim_do) |
+| wake_code_mean_steps | 1.00 | 1.25 | 2.00 |
+| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 |
+| assertion_failures | 0 | 0 | 0 |
+| margin_1e12_mv (estimate) | 65.39 | 78.56 | 49.45 |
+| CPU of the bench | 487 s | 481 s | 438 s |
+| of which the two characterisations | 242 s, 221 s | 237 s, 217 s | 206 s, 208 s |
+
+wake_codes is missed at ff, where the odd data slicer's held trim lies two codes from the fresh one (design failure notes on the held data slicer trim and on held codes after wake against a fresh training).
+
 The figures below are from the model deciding at the slicers' effective sampling instant, from `signoff sim -j 1 signoff/mesorx.toml model --corner tt,ss,ff` on the schematic netlist, with the path offsets above. The last column is the same bench at tt on the main branch at commit 9dc7d0a, before the model decided at the instant, run on the same machine.
 
 | Figure | tt | ss | ff | tt at 9dc7d0a |

@@ -1,15 +1,23 @@
-# dLev after wake at the typical corner
+# Held codes after wake against a fresh training
 
 ## Failure
 
-`signoff sim -j 1 signoff/mesorx.toml model --corner tt,ss,ff` on the model that decides at the slicers' effective sampling instant missed wake_codes at tt with 1.75 steps against at most 1. The even dLev was 23 at the instant 50 µs after the idle pin fell and over the four updates before it, against the fresh training's centre of 24.75. ss gave 0.50 and ff 1.00, and every other row of the bench was met. The same bench at tt on the main branch at commit 9dc7d0a, before the model decided at the instant, gave 0.75 on the same machine, with the even dLev at 24.
+`signoff sim -j 1 signoff/mesorx.toml model --corner tt,ss,ff` on the model that decides at the slicers' effective sampling instant missed wake_codes at tt with 1.75 steps against at most 1. The even dLev was 23 at the instant 50 µs after the idle pin fell, against the fresh training's centre of 24.75. ss gave 0.50 and ff 1.00.
 
-## Cause
+At commit 14148e6 the same bench, one corner a run, met wake_codes at tt and ss with 1.00 and missed it at ff with 2.00. Every other row of the bench was met at all three.
 
-The woken lane keeps the calibration codes of the first point (27 °C, 1.80 V), and the even error slicer's is −2 there, while the fresh training at the second point (57 °C, 1.71 V) calibrates it to −3. The logic holds each error slicer at its calibration code plus dLev, so the woken dLev settles one code below the fresh one for the same threshold. Over the four updates before the instant the woken trim_ee was 21 against the fresh centre's 21.75, 0.75 codes apart, while dLev even was 1.75 apart.
+## Cause at tt
 
-dLev then stepped between 23 and 24 after wake in both runs, with the tap, and boost stepped between 10 and 11 on the main branch and between 11 and 12 on the sampling instant. On the sampling instant boost stepped to 12 at 49.2 µs after the idle pin fell and the even dLev held 23 through the window. On the main branch the window found 24, and dLev stepped to 23 at 53.1 µs. The model's instant moves the summer output at the sample by a few millivolts and with it the phase of that dither, and the row counts the calibration code's make-up in dLev as a distance of one code, so the dither decides whether the row is met.
+The woken lane keeps the calibration codes of the first point (27 °C, 1.80 V). The even error slicer's is −2 there, while the fresh training at the second point (57 °C, 1.71 V) calibrates it to −3. The logic holds each error slicer at its calibration code plus dLev, so the woken dLev settles one code below the fresh one for the same threshold, and any dither of dLev adds to that code. At commit 14148e6 the sweep was clean at every phase and the bench trained at 26.0 ps, the centre of the phases with the highest dLev, where dLev held still over the fresh training's last four updates and the row gave 1.00.
+
+## Cause at ff
+
+At ff the row is set by the odd data slicer's trim, held at 18 from the first point against 16 in the fresh training, as the design failure note on the held data slicer trim describes. In this run's characterisation the DAC gave 62.4 and 71.6 mV at codes 16 and 18 at the first point (−10 °C, 1.80 V), about 4.6 mV a code, and 71.4 and 81.9 mV at the second (−40 °C, 1.89 V), about 5.3 mV a code, so the drawn path offset of −74.1 mV needs about 18.5 codes at the first point and 16.5 at the second.
+
+## What bounds the distance
+
+A held trim is off at the second point by the offset times the change in the DAC's codes per volt across the step, plus up to one code of rounding at each calibration. At ff that change is about 14 %, so an offset above about 35 mV, 1.2 sigma of the path, can leave a held data trim two codes from a fresh one. The logic can't see a data slicer's offset with data flowing, since the ones' density at a data slicer is one half for any threshold inside the eye, so it has no way to move a held data trim after wake. The error slicers' trims follow through dLev, which moves by the same change.
 
 ## Status
 
-Not mended. The hold of the calibration codes across the wake step and the dither of dLev after wake belong to the logic, which this change does not touch, and wake_codes at tt is on the pending list with 1.75 steps.
+Not mended. wake_codes at ff is on the pending list with 2.00. The distance is set by the DAC's gain across the wake step, which a change in the slicer's DAC reference would address, and not by the logic.
