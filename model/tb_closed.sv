@@ -334,7 +334,7 @@ module tb_closed;
               $signed(core.adapt.sums[0].up.sum) + int'(core.adapt.level_threshold) + 1,
               $signed(core.adapt.sums[1].up.sum) + int'(core.adapt.level_threshold) + 1,
               $signed(core.adapt.sums[2].up.sum) + int'(core.adapt.equaliser_threshold) + 1,
-              $signed(core.adapt.sums[3].up.sum) + int'(core.adapt.equaliser_threshold) + 1,
+              $signed(core.adapt.sums[3].up.sum) + int'(core.adapt.boost_threshold) + 1,
               core.level_even, core.level_odd, signed_tap(tap), core.boost);
 
   // transmitter stopped and started at set times

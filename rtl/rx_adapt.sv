@@ -48,6 +48,11 @@ module rx_adapt #(
     // At the trained dLev about half the ones fire, so 64 quiet words never occur on data.
     localparam int QUIET_WORDS = 64;
 
+    // One boost code moves h2 at the summer by a few millivolts, so boost sums two windows before
+    // it decides, against twice the equaliser threshold. Its sum starts again after a discarded or
+    // silent window and while boost waits for the tap.
+    localparam logic BOOST_LAST = 1'b1;
+
     localparam logic [15:0] EVEN = 16'h5555;
     localparam logic [15:0] ODD  = 16'haaaa;
 
@@ -110,6 +115,15 @@ module rx_adapt #(
     logic [5:0]        anchor_even;
     logic [5:0]        anchor_odd;
     logic              boost_wait;
+    logic              boost_windows;
+    logic              boost_start;
+    logic              boost_again;
+    logic              boost_fresh;
+    logic              boost_due;
+    logic              boost_search;
+    logic              boost_positive;
+    logic              boost_negative;
+    logic [15:0]       boost_threshold;
     logic              tap_rose;
     logic              tap_fell;
 
@@ -228,16 +242,46 @@ module rx_adapt #(
         end
     end
 
+    // boost windows
+    assign boost_again     = decide && (decide_bad || agreed[1:0] == 2'b00 || quiet || boost_wait
+                                        || boost_windows == BOOST_LAST);
+    assign boost_fresh     = fresh && (boost_start || boost_again);
+    assign boost_threshold = {equaliser_threshold[14:0], 1'b0};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            boost_windows <= 1'b0;
+            boost_start   <= 1'b1;
+            boost_due     <= 1'b0;
+        end else begin
+            if (decide) begin
+                boost_due     <= boost_windows == BOOST_LAST;
+                boost_windows <= boost_again ? 1'b0 : boost_windows + 1'b1;
+            end
+            if (restart || retuned || load[3]) begin
+                boost_start   <= 1'b1;
+                boost_windows <= 1'b0;
+                boost_due     <= 1'b0;
+            end else if (valid && enable && fresh) begin
+                boost_start <= 1'b0;
+            end else if (boost_again) begin
+                boost_start <= 1'b1;
+            end
+        end
+    end
+
     // Each loop keeps two sums, one against +threshold and one against -threshold.
     for (genvar loop = 0; loop < 4; loop++) begin : sums
         logic [15:0] threshold;
-        assign threshold = loop < 2 ? level_threshold : equaliser_threshold;
+        logic        restart_sum;
+        assign threshold   = loop < 2 ? level_threshold : loop == 2 ? equaliser_threshold : boost_threshold;
+        assign restart_sum = loop == 3 ? boost_fresh : fresh;
 
         rx_window_sum up (
             .clk       (clk),
             .rst_n     (rst_n),
             .add       (valid && enable),
-            .fresh     (fresh),
+            .fresh     (restart_sum),
             .threshold (threshold),
             .value     (value[loop]),
             .above     (above_up[loop]),
@@ -248,7 +292,7 @@ module rx_adapt #(
             .clk       (clk),
             .rst_n     (rst_n),
             .add       (valid && enable),
-            .fresh     (fresh),
+            .fresh     (restart_sum),
             .threshold (threshold),
             .value     (negated[loop]),
             .above     (above_down[loop]),
@@ -262,6 +306,9 @@ module rx_adapt #(
     // nearer of the two codes either side of its optimum, from either side, and holds there
     // instead of stepping between them. The sums are compared in the cycle after the window's end
     // and applied in the next.
+    // Boost would stop anywhere in its dead band, which is wider than one code, so after it forgets
+    // it steps on the sign of its sum alone until a sum turns against its last step. It then has
+    // the sums of the codes either side of its optimum and settles on the nearer from either side.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             apply      <= 1'b0;
@@ -270,6 +317,8 @@ module rx_adapt #(
             rise       <= '0;
             fall       <= '0;
             for (int loop = 0; loop < 4; loop++) taken[loop] <= '0;
+            boost_positive <= 1'b0;
+            boost_negative <= 1'b0;
         end else begin
             apply     <= decide && !decide_bad && enable;
             discarded <= decide && decide_bad && enable;
@@ -281,11 +330,20 @@ module rx_adapt #(
                                                     || $signed(total_down[loop]) > $signed(limit[loop]));
                 taken[loop] <= above_up[loop] ? total_up[loop] : total_down[loop];
             end
+            boost_positive <= $signed(total_up[3]) >= -$signed({2'b00, boost_threshold});
+            boost_negative <= $signed(total_down[3]) >= -$signed({2'b00, boost_threshold});
+            if (boost_search) begin
+                rise[3] <= $signed(total_up[3]) >= -$signed({2'b00, boost_threshold})
+                        && (!falling[3] || !differed[3] || $signed(total_up[3]) > $signed(limit[3]));
+                fall[3] <= $signed(total_down[3]) >= -$signed({2'b00, boost_threshold})
+                        && (!rising[3] || !agreed[3] || $signed(total_down[3]) > $signed(limit[3]));
+                taken[3] <= $signed(total_up[3]) >= -$signed({2'b00, boost_threshold}) ? total_up[3] : total_down[3];
+            end
         end
     end
 
     assign walking     = !lost && walked < depth;
-    assign loop_enable = {boost_enable && !silent && !boost_wait, tap_enable && !silent,
+    assign loop_enable = {boost_enable && !silent && !boost_wait && boost_due, tap_enable && !silent,
                           {2{level_enable && (!silent || walking)}}};
     assign want_up     = {4{apply}} & loop_enable & rise;
     assign want_down   = {4{apply}} & loop_enable & fall;
@@ -294,10 +352,12 @@ module rx_adapt #(
     assign step_down = want_down & {boost != 4'd0, tap != -6'sd31, level_odd != 6'd0, level_even != 6'd0};
 
     // A loop forgets the sum that took it to its code when its code is written or restored, when
-    // the window changes, and, for dLev and the tap, when boost steps and moves their optimum. dLev
-    // also forgets the sums of silent windows, which measure no signal.
+    // the window changes, and, for the tap, when boost steps and moves its optimum by several
+    // steps. dLev keeps its sum across a boost step, which moves the one level by a small part of
+    // a dLev code, so that it does not step between two codes after each boost step. dLev forgets
+    // the sums of silent windows, which measure no signal.
     assign forget = {4{restart || retuned}} | load
-                  | {1'b0, {3{step_up[3] || step_down[3]}}}
+                  | {1'b0, step_up[3] || step_down[3], 2'b00}
                   | {2'b00, {2{clear_level || (apply && silent)}}};
 
     // code steps
@@ -324,6 +384,7 @@ module rx_adapt #(
             boost_wait        <= 1'b0;
             tap_rose          <= 1'b0;
             tap_fell          <= 1'b0;
+            boost_search      <= 1'b1;
         end else begin
             update            <= apply;
             pinned            <= (want_up & ~step_up) | (want_down & ~step_down);
@@ -353,8 +414,15 @@ module rx_adapt #(
                         falling[loop] <= 1'b0;
                     end
                 end
+                if (forget[3])
+                    boost_search <= 1'b1;
+                else if (apply && loop_enable[3] && ((rising[3] && boost_negative) || (falling[3] && boost_positive)))
+                    boost_search <= 1'b0;
                 level_ramping     <= |(((step_up & rising) | (step_down & falling)) & 4'b0011);
-                equaliser_ramping <= |(((step_up & rising) | (step_down & falling)) & 4'b1100);
+                // A boost step while boost searches counts as a ramp, so that training does not end
+                // before boost has found its code.
+                equaliser_ramping <= |(((step_up & rising) | (step_down & falling)) & 4'b1100)
+                                  || (boost_search && (step_up[3] || step_down[3]));
 
                 // loss of signal
                 remember <= apply && !silent;
@@ -385,12 +453,17 @@ module rx_adapt #(
                     end
                 end
 
-                // After a boost step, boost waits until the tap has had a window without a ramp,
-                // because one boost code moves h1 by several tap steps.
-                if (step_up[3] || step_down[3]) begin
+                // After a boost step, after boost forgets, and while the tap ramps, boost waits
+                // until the tap has had a window without a ramp, because one boost code moves h1 by
+                // several tap steps and a tap far from its code biases the boost products.
+                if (step_up[3] || step_down[3] || forget[3]) begin
                     boost_wait <= 1'b1;
                     tap_rose   <= 1'b0;
                     tap_fell   <= 1'b0;
+                end else if (apply && !silent && !boost_wait && ((step_up[2] && rising[2]) || (step_down[2] && falling[2]))) begin
+                    boost_wait <= 1'b1;
+                    tap_rose   <= step_up[2];
+                    tap_fell   <= step_down[2];
                 end else if (apply && !silent && boost_wait) begin
                     tap_rose <= step_up[2];
                     tap_fell <= step_down[2];

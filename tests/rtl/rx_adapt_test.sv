@@ -200,6 +200,21 @@ module rx_adapt_test;
                   $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows", starts[start], boost, boost_steps));
         end
 
+        // With the equaliser threshold eight times higher the dead band spans more than one code.
+        // Boost searches past its optimum after each write and still settles on 13 from either side.
+        equaliser_threshold = 16'd512;
+        foreach (starts[start]) begin
+            write(3, starts[start]);
+            windows(60);
+            boost_steps = 0;
+            windows(20);
+            check(boost == 13 && boost_steps == 0,
+                  $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows, dead band over one code",
+                            starts[start], boost, boost_steps));
+        end
+        equaliser_threshold = 16'd64;
+        windows(20);
+
         // A partner that stops driving leaves the error slicers silent. dLev walks down a few steps,
         // comes back, and every code holds.
         @(posedge update);
@@ -298,11 +313,14 @@ module rx_adapt_test;
         h1 = 120.0;
         windows(4);
         check(tap == 31 && pinned_tap >= 3, $sformatf("tap left its rail or was not flagged (%0d)", pinned_tap));
+        // The tap loop is off here, since boost waits while the tap ramps.
+        tap_enable = 1'b0;
         write(3, 15);
         h1 = 60.0;
         h2 = 90.0;
-        windows(4);
+        windows(10);
         check(boost == 15 && pinned_boost >= 3, $sformatf("boost left its rail or was not flagged (%0d)", pinned_boost));
+        tap_enable = 1'b1;
 
         // written codes are clamped to their ranges
         write(2, -40);
