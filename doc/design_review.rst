@@ -441,8 +441,8 @@ by DR33 to DR45, and each amends the row it names. The plan was changed as the f
      - The fault names the logic bench's logic_failures, which runs on the model characterised
        from the patched summer, and its header gives the figures of a run on a patched copy.
      - The fault run in sign-off.
-     - Run in CI. While boost_above fails, logic_failures fails without the fault too, so the
-       fault is pending with that row.
+     - Run in CI. On a patched copy of commit 1e2e442 the logic bench failed negative_tap and
+       restarted_calibration.
    * - DR40
      - wake_code_steps compared means of four updates, so no dither could show in it.
      - moderate
@@ -523,10 +523,10 @@ by DR33 to DR45, and each amends the row it names. The plan was changed as the f
        The code table is finer around the h2 crossing, and boost_equilibrium_h1_step is held at
        1.5 mV.
      - Logic bench case boost_above; wake_codes at every corner; ctle_ac.
-     - Run in CI. With the code table chosen on the extracted stages one boost code is worth
-       less than twice the threshold, and boost_above fails, so logic_failures is pending with
-       three recorded attempts (design failure note on boost stopping on different codes from
-       either side).
+     - Run in CI. With the code table chosen on the extracted stages one boost code was worth
+       less than twice the threshold, so boost sums two windows and, after it forgets, searches
+       past its optimum before it settles on the nearer code (design failure note on boost
+       stopping on different codes from either side). boost_above passes.
    * - DR50
      - DR42's ranges still equalled the register ranges.
      - moderate

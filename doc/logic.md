@@ -69,11 +69,11 @@ rx_adapt uses only the samples whose data bit d[k] is 1. The sign s is +1 when t
 | tap | s · d[k−1] | tap ± 1, within −31 to +31 |
 | boost | s · d[k−2] | boost ± 1, within 0 to 15 |
 
-A window is TRAIN_PERIOD or TRACK_PERIOD words long, one word a clk_core cycle. At its end each enabled loop steps by one when its sum is above its threshold or below its negative, and every sum is dumped. The thresholds are absolute counts with one register for each period, because a window four times as long holds four times the samples. A positive tap cancels a positive h1, and a positive residual h2 raises the boost code.
+A window is TRAIN_PERIOD or TRACK_PERIOD words long, one word a clk_core cycle. At its end each enabled loop steps by one when its sum is above its threshold or below its negative, and every sum is dumped. Boost sums two windows before it decides, against twice the equaliser threshold, because one boost code moves h2 by only a few millivolts and its products carry the least signal against their noise. The thresholds are absolute counts with one register for each period, because a window four times as long holds four times the samples. A positive tap cancels a positive h1, and a positive residual h2 raises the boost code.
 
-A step back toward the code that a loop came from is taken only when the window's sum also passes the sum that took the loop away from that code, or when every product of the window agrees. A loop whose optimum lies between two codes therefore settles on the nearer of them, from either side, and holds there instead of stepping between them. A loop forgets the sum of its last step when its code is written, when the window or its thresholds change, which happens on entry to LOCK, and at the start of LEVEL and WAKE_LEVEL. dLev and the tap also forget it when boost steps, because one boost code moves h1 by several tap steps and moves the one level, and dLev forgets it in a silent window (below). The sums are compared in the cycle after the window ends, and the steps are applied in the next.
+A step back toward the code that a loop came from is taken only when the window's sum also passes the sum that took the loop away from that code, or when every product of the window agrees. A loop whose optimum lies between two codes therefore settles on the nearer of them, from either side, and holds there instead of stepping between them. A loop forgets the sum of its last step when its code is written, when the window or its thresholds change, which happens on entry to LOCK, and at the start of LEVEL and WAKE_LEVEL. The tap also forgets it when boost steps, because one boost code moves h1 by several tap steps. dLev keeps it across a boost step, which moves the one level by a small part of a dLev code, so that dLev does not step between two codes after each boost step. dLev forgets it in a silent window (below). The sums are compared in the cycle after the window ends, and the steps are applied in the next.
 
-After each boost step, boost makes no decision until the tap has had a window in which it did not step or stepped back, so that boost always decides on a settled tap. The reset thresholds leave the boost loop a dead band under half of one code's effect on h2. In scratch runs of the closed-loop testbench on the model characterised at the first point of each corner's wake step, which held boost at each code for 60 µs with the other loops running, the training-window boost sums at the two codes either side of the h2 crossing were +444 and −72 at tt (codes 10 and 11), +139 and −369 at ss (9 and 10) and +432 and −27 at ff (11 and 12), against EQUALISER_THRESHOLD_TRAIN of 128.
+Boost waits, making no decision and starting its sum again, after each of its steps, after it forgets, and while the tap ramps, until the tap has had a window in which it did not step or stepped back, so that boost decides on a settled tap. Boost's dead band is wider than one code, so a threshold alone would stop it on the first code inside the band, which depends on the side it came from. After it forgets, boost therefore steps on the sign of its sum alone until a sum turns against its last step. It then holds the sums of the two codes either side of its optimum and settles on the nearer of them, from either side. A boost step while it searches counts as a ramp for the sequencer, so training does not end before boost has found its code. In a run of the logic bench's boost_above case alone at tt with `+sum_file`, on this logic and the logic bench's characterisation, the two-window boost sums were +160 to +210 at code 9 and −130 to +10 at code 10, against a threshold of 256.
 
 The products of a word are counted in one cycle and added in the next. Each loop keeps two sums in rx_window_sum, one that starts at −(threshold + 1) and adds the word's sum, and one that starts there and subtracts it. A sum has passed its threshold when it is not negative, so the decision is a sign bit and needs no comparison. Each sum is held as five low bits and a 13-bit up and down counter above them, which keeps every carry chain short at 100 MHz.
 
@@ -214,7 +214,7 @@ These tests were run in this form, and each is a make target. Only the logic ben
 | Command | What it checks | Result |
 |---|---|---|
 | `make lint` | `verilator --lint-only -Wall` on rx_core | no warning |
-| `make synth` | Yosys with read_slang, generic gates, fails on a latch | 0 latches, 1282 flops, 8590 cells |
+| `make synth` | Yosys with read_slang, generic gates, fails on a latch | 0 latches, 1301 flops, 9000 cells |
 | `make reset-test` | Icarus, every output of rx_core in reset with no clock and after 100 clk_word cycles, pd, rst and charge in reset | reset_unknown_outputs = 0 |
 | `make logic-tests` | the five testbenches below, each self-checking | all pass |
 | `make logic-bench` | the logic bench below, closed around the model at tt, and the reset test | failures = 0, cases = 10, reset_unknown_outputs = 0 |
@@ -225,7 +225,7 @@ These tests were run in this form, and each is a make target. Only the logic ben
 | rx_gearbox_test | bit order with bit 0 the oldest, eout in the order of dout, capture on the rising edge (the data is unknown for 1 ns around each falling edge), clk_core at half clk_word |
 | rx_prbs_check_test | PRBS7 and PRBS31 from the bench's generator lock within 7 words with no error, one wrong bit gives three errors and clears lock, zero runs after lock are counted and keep lock clear, a dead lane never locks, the wrong order, reversed words and all ones never lock, counter hold |
 | rx_offset_cal_test | comparators with offsets of +20.3, −37.6, +0.5 and +62.8 codes give 20, −38, 1 and 63 with no rail, −62.6, +70, −70 and −0.5 give −63, 63 (rail), −63 (rail) and 0, order de, do, ee, eo with one slicer at a time, a restart during do starts again from de, a low enable stops the search |
-| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, boost settles on 13 from 15 and from 11 for an optimum of 13.3 with no step in its last 20 windows, a silent partner lets dLev walk at most five steps and restores every code within one step and flags the hold, a partner that stops a quarter of the way into a window with decisions that follow their own value two bits back steps neither the tap nor boost, a fall of the one level by 30 % is followed and so is its return, a window biased over its whole length steps dLev, a code at its rail is held and flagged, written codes are clamped |
+| rx_adapt_test | closed loop with residual h1 of +24 and −16 mV and h2 of −8 and +10 mV trains the tap to +12 and −8 and the boost to 4 and 13, and dLev to each half's one level (25 and 20 codes), alternating and constant bits discard every window, a window that turns alternating halfway is discarded with its sums, boost settles on 13 from 15 and from 11 for an optimum of 13.3 with no step in its last 20 windows, a silent partner lets dLev walk at most five steps and restores every code within one step and flags the hold, a partner that stops a quarter of the way into a window with decisions that follow their own value two bits back steps neither the tap nor boost, a fall of the one level by 30 % is followed and so is its return, a window biased over its whole length steps dLev, a code at its rail is held and flagged, written codes are clamped, and with an equaliser threshold eight times higher, where the dead band spans more than one code, boost still settles on 13 from 15 and from 11 |
 | rx_core_test | charge high for 80 µs after reset and low after, calibration then training to TRACK with lock, trims and dLev from the slicers' offsets, trim_ee and trim_eo equal to cal + dLev, every code written and read, all 16 boost codes against the CTLE code table, codes frozen in idle with the clock running, pd cleared by the pin with the clock stopped, no code enabled within 64 clk_word cycles of wake, wake from held codes, a restart that calibrates with the lane's tap at 0 and keeps the tap code, which the lane gets back in LEVEL, idle during calibration restarting from de, idle at reset release, calibration time-out to HALT, a slicer out of range flagged |
 
 The timing at 100 MHz was only estimated, with commands run by hand that are not part of the repository. Yosys mapped rx_core to `sky130_fd_sc_hd__ss_100C_1v60` with ABC sizing and buffering (60,224 µm² of cells), and OpenSTA timed it with ideal clocks, no placement and no wires. clk_word met its 5 ns with 1.5 ns to spare, with the data and error inputs 0.5 ns after the falling edge. clk_core missed its 10 ns by 3.6 ns. On that path the first 5.6 ns are one flag of rx_adapt, which drives 130 flops through an inverter and two buffers, and the logic after it takes 7.7 ns. That leaves 2.0 ns for the flag's net once the flow has buffered it. This is not the flow's result, and the flow's slack rows stay open until it runs. The estimate was made before rx_adapt compared each loop's sums with those of its last step and gained the hold on a loss of signal, and it was not repeated.
@@ -251,9 +251,11 @@ Unless a case says otherwise, the slicers carry offsets of +25, −31, +18 and �
 
 `tests/faults/tap_sign.patch` is the logic's fault for sign-off. It counts the tap product as agreeing when the error bit and the bit before differ, which reverses every tap update. Sign-off catches it with `make logic-tests`, whose rx_adapt test reports that the tap did not reach its code. On a patched copy that test trained the tap to −31 where it expects +12 for an h1 of 24 mV, in 19 CPU seconds. Sign-off caught it with the logic bench before, at about 15 CPU minutes a run, most of it the characterisation.
 
-The last run of the bench, `signoff sim -j 1 signoff/mesorx.toml logic --corner tt` at commit 14148e6 (tt, 27 °C, 1.8 V, the extracted CTLE stages and the other cells' schematics, the measured DAC curve), printed failures = 1, cases = 10 and reset_unknown_outputs = 0. Every phase of the sweep was clean, and the cases ran at 0.0 ps, the centre of the phases with the highest dLev. boost_above failed with boost 10 50 µs after wake against the fresh 9 (see the design failure note on boost stopping on different codes from either side), and every other case passed. The bench took 275 CPU seconds, of which the characterisation took 245 s and the sweep 14 s. An earlier run of the same logic with the cases at 572.9 ps, half a unit interval from the phase of the lowest dLev, passed boost_above and failed negative_tap with 1 error in 20,000 bits.
+The last run of the bench, `signoff sim -j 1 signoff/mesorx.toml logic --corner tt` on the logic of commit 1e2e442 (tt, 27 °C, 1.8 V, the extracted CTLE stages and the other cells' schematics, the measured DAC curve), passed every case and printed failures = 0, cases = 10 and reset_unknown_outputs = 0. Every phase of the sweep was clean, and the cases ran at 26.0 ps, the centre of the phases with the highest dLev. The bench took 244 CPU seconds, of which the characterisation took 211 s and the sweep 16 s.
 
-The run before it, on the CTLE schematics with the code table of that time, passed every case with the figures below.
+The run before it, at commit 14148e6, before boost searched past its optimum, failed boost_above with boost 10 50 µs after wake against the fresh 9 (see the design failure note on boost stopping on different codes from either side) and passed the other cases, at 0.0 ps. A run of that logic with the cases at 572.9 ps, half a unit interval from the phase of the lowest dLev, passed boost_above and failed negative_tap with 1 error in 20,000 bits.
+
+An earlier run, on the CTLE schematics with the code table of that time, passed every case with the figures below.
 
 | Case | Result | CPU s |
 |---|---|---|
@@ -276,4 +278,4 @@ An earlier run, before the CTLE's shelf and with the nominal DAC curve, passed e
 
 A scratch copy with `tests/faults/tap_sign.patch` applied failed the bench (failures = 1) in the earlier run's set-up. Its sweep chose 599 ps, and negative_tap trained the tap to +31 with 105 errors in 20,000 bits.
 
-`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 128 CPU seconds and the build 73 (user and system). The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one. Since boost_above fails on the clean design at commit 14148e6, logic_failures fails without the fault as well, and the fault is on the pending list until that case passes. On a patched copy at that commit the model bench at tt trained the tap to 0 at 208.3 ps and gave wake_codes 4 steps and model_assertions 0, so no row of the model bench that passes on the clean design catches it.
+`tests/faults/summer_tap_sign.patch` is a circuit fault, and the one that sign-off catches with a row of the model. It swaps the sign steering of the summer's tap current in the schematic, so a positive tap code adds the previous decision. The model characterised from the patched summer carries tap weights of the other sign, and sign-off catches the fault with the row logic_failures, for which it rebuilds the netlists and the model's testbenches and runs the logic bench once. On a patched copy (`make netlist models`, then `signoff sim signoff/mesorx.toml logic --corner tt`) the sweep ended with the tap at +31 at 8 of its 12 phases, the cases ran at 234.4 ps, and negative_tap, transmitter_stops, restarted_calibration and boost_above failed (failures = 4). The bench took 128 CPU seconds and the build 73 (user and system). The row summer_tap_polarity of summer_ac fails on the same copy, with a step of +54.6 mV at tap code +31 at tt against −54.6 mV on the clean one. On a patched copy of commit 1e2e442 the sweep ended with the tap at +31 at 9 of its 12 phases, the cases ran at 208.3 ps, and negative_tap and restarted_calibration failed (failures = 2) in 247 CPU seconds. On a patched copy of commit 14148e6 the model bench at tt trained the tap to 0 at 208.3 ps and gave wake_codes 4 steps and model_assertions 0, so no row of the model bench that passes on the clean design catches it, and the fault names logic_failures.

@@ -290,22 +290,22 @@ The margin run records the noise-free summer outputs at every sample and each de
 
 ### Results
 
-The figures below are from `signoff sim -j 1 signoff/mesorx.toml model --corner CORNER` at commit 14148e6, one corner a run, three at once, on the extracted CTLE stages and the other cells' schematics, with the path offsets above. The sweep at tt was clean at every phase and trained at the centre of the phases with the highest dLev.
+The figures below are from `signoff sim -j 1 signoff/mesorx.toml model --corner CORNER` on the logic of commit 1e2e442, one corner a run, three at once beside the logic bench, on the extracted CTLE stages and the other cells' schematics, with the path offsets above. The sweep at tt was clean at every phase and trained at the centre of the phases with the highest dLev. The last column is the same bench at tt at commit 14148e6, before boost searched past its optimum and before dLev kept its last step across a boost step.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Clean phases of the sweep | 12 of 12 | 11 of 12 | 10 of 12 |
-| Trained phase | 26.0 ps | 520.8 ps | 78.1 ps |
-| Trained boost, tap, dLev even and odd | 9, 7, 22, 21 | 9, 5, 27, 25 | 10, 8, 19, 18 |
-| wake_code_steps, and the code that sets it | 1.00 (trim_ee) | 1.00 (boost) | 2.00 (trim_do) |
-| wake_code_mean_steps | 1.00 | 1.25 | 2.00 |
-| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 |
-| assertion_failures | 0 | 0 | 0 |
-| margin_1e12_mv (estimate) | 65.39 | 78.56 | 49.45 |
-| CPU of the bench | 487 s | 481 s | 438 s |
-| of which the two characterisations | 242 s, 221 s | 237 s, 217 s | 206 s, 208 s |
+| Figure | tt | ss | ff | tt at 14148e6 |
+|---|---|---|---|---|
+| Clean phases of the sweep | 12 of 12 | 11 of 12 | 11 of 12 | 12 of 12 |
+| Trained phase | 26.0 ps | 520.8 ps | 52.1 ps | 26.0 ps |
+| Trained boost, tap, dLev even and odd | 9, 7, 22, 21 | 9, 5, 27, 25 | 10, 8, 19, 18 | 9, 7, 22, 21 |
+| wake_code_steps, and the code that sets it | 1.00 (dLev even) | 1.00 (dLev even) | 2.00 (trim_do) | 1.00 (trim_ee) |
+| wake_code_mean_steps | 1.00 | 1.00 | 2.00 | 1.00 |
+| wake_lock_us, wake_errors of 10^6 bits | 0.47, 0 | 0.47, 0 | 0.47, 0 | 0.47, 0 |
+| assertion_failures | 0 | 0 | 0 | 0 |
+| margin_1e12_mv (estimate) | 65.51 | 79.65 | 49.12 | 65.39 |
+| CPU of the bench | 417 s | 418 s | 380 s | 487 s |
+| of which the two characterisations | 211 s, 178 s | 209 s, 179 s | 183 s, 172 s | 242 s, 221 s |
 
-wake_codes is missed at ff, where the odd data slicer's held trim lies two codes from the fresh one (design failure notes on the held data slicer trim and on held codes after wake against a fresh training).
+At tt and ss the distance of one code is dLev even, which the woken lane adds to an error slicer calibration code held one code from the fresh one. wake_codes is missed at ff, where the odd data slicer's held trim lies two codes from the fresh one (design failure notes on the held data slicer trim and on held codes after wake against a fresh training). A run at tt on the logic between the two, with boost searching but dLev still forgetting its last step at each boost step, gave 1.75 with dLev even stepping between 23 and 24 in the fresh training.
 
 The figures below are from the model deciding at the slicers' effective sampling instant, from `signoff sim -j 1 signoff/mesorx.toml model --corner tt,ss,ff` on the schematic netlist, with the path offsets above. The last column is the same bench at tt on the main branch at commit 9dc7d0a, before the model decided at the instant, run on the same machine.
 
