@@ -23,49 +23,55 @@ by the even one.
 
 ## Results
 
-Each figure below names its source and its run. Schematic figures come from transistor
-schematics netlisted from `cells/` with the kit's models, model figures from the real-number
-model characterised from those schematics at the same point. None comes from a layout. The drawn
-CTLE stages are signed off on their own, in `doc/ctle_layout.md`. The corners are tt at 1.8 V and 27 °C, ss at 1.71 V and 125 °C with high
-resistors and capacitors, and ff at 1.89 V and −40 °C with low ones, unless a temperature is
-given. A run named `BENCH` is `signoff sim signoff/mesorx.toml BENCH --corner CORNER`. Rows not
-met or not built yet are listed in `signoff/pending`.
+Each figure below names its source and its run. The two CTLE stages are simulated from their
+extracted layout (capacitance only) in every bench of the lane, and the other cells from
+transistor schematics netlisted from `cells/` with the kit's models. Model figures come from the
+real-number model characterised from the same netlist at the same point. The corners are tt at
+1.8 V and 27 °C, ss at 1.71 V and 125 °C with high resistors and capacitors, and ff at 1.89 V and
+−40 °C with low ones, unless a temperature is given. Rows not met or not built yet are listed in
+`signoff/pending`.
 
-| Figure | tt | ss | ff | Limit | Source | Run |
+| Figure | tt | ss | ff | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | schematic | lane |
-| Eye height at the summer outputs | 190.3 mV | 224.1 mV | 138.1 mV | 40 mV at ss | schematic | lane |
-| Eye width at the summer outputs | 0.997 UI | 0.957 UI | 0.974 UI | 0.35 UI at ss | schematic | lane |
-| Receive energy, all supplies | 12.65 pJ/bit | 9.84 pJ/bit | 16.76 pJ/bit | 30 pJ/bit at tt | schematic | lane |
-| Error bits against the summer output | 0 of 69 wrong | 0 of 69 wrong | 0 of 77 wrong | 0 | schematic | lane |
-| Model eye height against the transistors | 0.9 % | 4.6 % | 0.6 % | 20 % | model and schematic | lane |
-| Trained boost, tap, dLev even and odd | 10, 5, 25, 24 | 9, 2, 31, 31 | 12, 7, 16, 17 | | model | lane |
-| CTLE boost at code 0, −40 and 125 °C | 1.70, 2.25 dB | 2.75, 3.25 dB | 0.89, 1.64 dB | 5 dB at most | schematic | ctle_ac at −40 and 125 °C |
-| CTLE boost at code 15, −40 and 125 °C | 14.32, 14.03 dB | 16.31, 15.84 dB | 12.28, 12.09 dB | 11 dB at least | schematic | ctle_ac |
-| Largest boost step over both temperatures | 1.19 dB | 1.37 dB | 1.13 dB | 2 dB | schematic | ctle_ac |
-| Smallest boost step over both temperatures | 0.49 dB | 0.48 dB | 0.47 dB | above 0 dB | schematic | ctle_ac |
-| Boost codes either side of h2's zero at the summer | 10 to 11 | 9 | 11 to 12 | inside the table | schematic | ctle_ac |
-| h1 at that code | 5.0 to 11.9 mV | −0.55 to 6.9 mV | 7.4 to 14.0 mV | −40 to 50 mV | schematic | ctle_ac |
-| Return loss, 10 MHz to 800 MHz | 30.58 dB | 20.94 dB | 21.00 dB | 12 dB | schematic | return_loss |
-| Summer output step at tap code +31, previous decision a one | −54.6 mV | −53.6 mV | −50.1 mV | below 0 | schematic | summer_ac |
-| Slicer trim DAC reach at +63 and −63 | 343.6, 345.4 mV | 271.9, 276.2 mV | 499.8, 494.1 mV | 262 and 87 mV | schematic | slicer_dac_step |
-| Slicer trim DAC step near code 0 | 4.01 mV | 4.62 mV | 3.79 mV | 4 mV (plan) | schematic | slicer_dac_step |
-| Slicer offset after trim, worst of 20 mismatch samples | 9.76 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
+| PRBS7 errors, bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0 of at least 127 | extracted CTLE, schematic | lane |
+| Eye height at the summer outputs | 172.2 mV | 171.0 mV | 127.6 mV | 40 mV at ss | extracted CTLE, schematic | lane |
+| Eye width at the summer outputs | 0.970 UI | 0.928 UI | 0.952 UI | 0.35 UI at ss | extracted CTLE, schematic | lane |
+| Receive energy, all supplies | 12.78 pJ/bit | 9.97 pJ/bit | 16.85 pJ/bit | 30 pJ/bit at tt | extracted CTLE, schematic | lane |
+| Analog power in idle, clock stopped, 125 °C | 0.086 mW | 0.062 mW | 0.175 mW | 0.5 mW | extracted CTLE, schematic | idle |
+| Error bits against the summer output, ones and zeros compared | 0 wrong of 9 and 34 | 0 wrong of 14 and 34 | 0 wrong of 20 and 34 | 0 wrong, 8 of each | extracted CTLE, schematic | lane |
+| Model eye height against the transistors | 4.2 % | 7.5 % | 3.0 % | 20 % | model and extracted CTLE | lane |
+| Trained boost, tap, dLev even and odd | 9, 7, 23, 23 | 11, 5, 28, 27 | 10, 9, 16, 16 | | model | lane |
+| CTLE boost at code 0, −40 and 125 °C | 2.94, 3.73 dB | 4.06, 4.74 dB | 2.02, 3.15 dB | 5 dB at most | extracted CTLE | ctle_ac |
+| CTLE boost at code 15, −40 and 125 °C | 15.53, 15.24 dB | 17.35, 16.90 dB | 13.59, 13.38 dB | 11 dB at least | extracted CTLE | ctle_ac |
+| Largest boost step, −40 and 125 °C | 1.12, 1.04 dB | 1.40, 1.06 dB | 1.12, 0.88 dB | 2 dB | extracted CTLE | ctle_ac |
+| Smallest boost step, −40 and 125 °C | 0.47, 0.44 dB | 0.40, 0.43 dB | 0.41, 0.28 dB | above 0 dB | extracted CTLE | ctle_ac |
+| Boost codes either side of h2's zero at the summer, −40 and 125 °C | 9 to 10, 9 to 10 | 8, 7 | 9 to 10, 9 to 11 | inside the table | extracted CTLE | ctle_ac |
+| h1 at those codes | 7.8 to 15.8 mV | 6.1 to 13.6 mV | 8.9 to 16.2 mV | −40 to 50 mV | extracted CTLE | ctle_ac |
+| Return loss, 10 MHz to 800 MHz | 30.12 dB | 20.84 dB | 20.98 dB | 12 dB | extracted CTLE, schematic | return_loss |
+| Summer output step at tap code +31, previous decision a one | −54.6 mV | −53.6 mV | −50.1 mV | below 0 | extracted CTLE, schematic | summer_ac |
+| Slicer trim DAC reach at +63 and −63 | 338.0, 339.0 mV | 281.0, 286.8 mV | 501.6, 501.3 mV | 262 and 87 mV | schematic | slicer_dac_step |
+| Slicer trim DAC step near code 0 | 4.09 mV | 4.45 mV | 3.77 mV | 4 mV (plan) | schematic | slicer_dac_step |
+| Slicer offset after trim, worst of 20 mismatch samples | 10.09 mV | | | 15 mV | schematic | slicer_trim, 20 samples |
 | Wake to lock after 20 µs idle and the wake step | 0.47 µs | 0.47 µs | 0.47 µs | 2 µs | model | model |
 | Errors after wake lock, bits checked | 0 of 10^6 | 0 of 10^6 | 0 of 10^6 | 0 of at least 10^6 | model | model |
-| Largest distance of the codes' means from a fresh training | 0.17 | 0.58 | 0.00 | 1 | model | model |
+| Largest distance of the codes applied 50 µs after wake from a fresh training | 1.00 | 1.00 | 2.00 (pending) | 1 | model | model |
 | Model assertion failures | 0 | 0 | 0 | 0 | model | model |
-| Estimated margin at 1e-12 | 78.2 mV | 102.8 mV | 56.4 mV | above 0 (stretch) | model, stated noise and jitter | model |
-| Logic bench failures, cases, unknown outputs after reset | 0, 8, 0 | | | 0, at least 6, 0 | model and RTL | logic |
+| Estimated margin at 1e-12 | 65.5 mV | 79.7 mV | 49.1 mV | above 0 (stretch) | model, stated noise and jitter | model |
+| Logic bench failures, cases, unknown outputs after reset | 0, 10, 0 | | | 0, at least 6, 0 | model and RTL | logic |
 
-The lane, model, slicer_dac_step, slicer_trim, logic, return loss and summer_ac figures come
-from `signoff run signoff/mesorx.toml` in `.ci/run` on a clean clone of this design (commit
-9001e1d). That run took 2,038 s of wall time and 190 CPU minutes on eight cores. The lane manual gives earlier runs in full. The lane sends 160 bits of PRBS7 and
-compares 136 of them, so its 0 errors show that the eye is open and the bit order is right, and
-say nothing about a low error rate. The 10^6 bits of the wake rows are a model count, and the
-margin at 1e-12 is an estimate from the noise and jitter that the model manual states. The CTLE
-figures come from `signoff sim signoff/mesorx.toml ctle_ac --corner tt,ss,ff --at temp=-40,125`.
-The crossed corners are in `doc/crossed_corners.md`.
+Every figure of the table comes from `signoff run signoff/mesorx.toml` in `.ci/run` on a clean
+clone of this design at commit fa83cf4, with an empty home folder. That run ended in SIGNOFF OPEN,
+with every failed row on the pending list, and `signoff run signoff/ctle.toml` in the same run
+ended in SIGNOFF PASS. The whole CI run took 1,249 s of wall time and 114 CPU minutes on eight
+cores. The lane sends 160 bits of PRBS7 and compares 136 of them, so its 0 errors show that the
+eye is open and the bit order is right, and say nothing about a low error rate. The 10^6 bits of
+the wake rows are a model count, and the margin at 1e-12 is an estimate from the noise and jitter
+that the model manual states. wake_codes at ff is set by a held data slicer trim two codes from a
+fresh calibration, as the design failure note on the held data slicer trim describes. The crossed
+corners are in `doc/crossed_corners.md`, and the plot of the eye below comes from the tt lane run
+of the same sign-off.
+
+![summer eye at tt](doc/plots/eye_tt.png)
 
 ## Drawn CTLE
 
@@ -169,5 +175,6 @@ writes from the stages' GDS. The channel loss comes from the channel
 model, the eye from the schematic waveforms that the last `make lane CORNER=tt` left in
 `build/signoff/mesorx.sim.lane/spec/lane/tt`, and the training trace from the last
 `make wake CORNER=tt` in `build/signoff/mesorx.sim.model/spec/model/tt`. `make plots` stops with
-a message when either run is missing. The sign-off run writes its own folders under
+a message when either run is missing. The committed eye and training plots come from the tt runs of the CI sign-off at commit fa83cf4,
+with `make plots LANE_RUN=build/signoff/mesorx/spec/lane/tt MODEL_RUN=build/signoff/mesorx/spec/model/tt` in its clone. The sign-off run writes its own folders under
 `build/signoff/mesorx`, which the plots do not read.
