@@ -329,7 +329,7 @@ The figures below are from the model deciding at the slicers' effective sampling
 
 The same bench at ss and ff on the main branch at 9dc7d0a, run on the same machine, trained at 572.9 and 52.1 ps and gave wake_code_steps 0.50 and 1.00 (trim_de and trim_do at ff), margin_1e12_mv 98.82 and 51.25 and every other wake row met, in 288 and 271 CPU seconds.
 
-wake_codes is missed at tt (design failure note on dLev after wake at the typical corner). The woken lane holds the even error slicer's calibration code of the first point, −2, where the fresh training calibrates it to −3, so the woken dLev sits one code lower for the same threshold, and trim_ee lay 0.75 codes from the fresh centre. dLev even then stepped between 23 and 24 after wake in both tt runs, and the instant 50 µs after the idle pin fell found it at 23 on the sampling instant and at 24 on the main branch.
+In that run wake_codes was missed at tt (design failure note on held codes after wake against a fresh training). The woken lane holds the even error slicer's calibration code of the first point, −2, where the fresh training calibrates it to −3, so the woken dLev sits one code lower for the same threshold, and trim_ee lay 0.75 codes from the fresh centre. dLev even then stepped between 23 and 24 after wake in both tt runs, and the instant 50 µs after the idle pin fell found it at 23 on the sampling instant and at 24 on the main branch.
 
 The earlier figures below are from the model, each from one run of `signoff sim signoff/mesorx.toml model --corner X` on the schematic netlist with the DAC curve measured by the characterisation, the path offsets above, and the logic whose loops settle on the nearer code and hold through a loss of signal. The runs were made one after another on a machine that other work shared.
 
