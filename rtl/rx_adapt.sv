@@ -246,7 +246,8 @@ module rx_adapt #(
     assign boost_again     = decide && (decide_bad || agreed[1:0] == 2'b00 || quiet || boost_wait
                                         || boost_windows == BOOST_LAST);
     assign boost_fresh     = fresh && (boost_start || boost_again);
-    assign boost_threshold = {equaliser_threshold[14:0], 1'b0};
+    // twice the equaliser threshold, held at the largest count where doubling would wrap
+    assign boost_threshold = equaliser_threshold[15] ? 16'hffff : {equaliser_threshold[14:0], 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

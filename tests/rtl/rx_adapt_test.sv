@@ -144,6 +144,18 @@ module rx_adapt_test;
         inside_gap = 4.0 * real'(level) >= inner - 8.0 && 4.0 * real'(level) <= 2.0 * main - inner + 8.0;
     endfunction
 
+    // boost written to each start, then no step in its last 20 windows and at 13
+    task automatic settle_from_both_sides(input int settle, input string label);
+        foreach (starts[start]) begin
+            write(3, starts[start]);
+            windows(settle);
+            boost_steps = 0;
+            windows(20);
+            check(boost == 13 && boost_steps == 0, $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows%s",
+                                                             starts[start], boost, boost_steps, label));
+        end
+    endtask
+
     task automatic train(input real residual_h1, input real residual_h2, input int expected_tap,
                          input int expected_boost);
         h1 = residual_h1;
@@ -191,27 +203,12 @@ module rx_adapt_test;
         // With h2 at +10.6 mV the optimum lies at boost 13.3. Boost settles on 13 from above and
         // from below and holds there.
         h2 = 10.6;
-        foreach (starts[start]) begin
-            write(3, starts[start]);
-            windows(40);
-            boost_steps = 0;
-            windows(20);
-            check(boost == 13 && boost_steps == 0,
-                  $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows", starts[start], boost, boost_steps));
-        end
+        settle_from_both_sides(40, "");
 
         // With the equaliser threshold eight times higher the dead band spans more than one code.
         // Boost searches past its optimum after each write and still settles on 13 from either side.
         equaliser_threshold = 16'd512;
-        foreach (starts[start]) begin
-            write(3, starts[start]);
-            windows(60);
-            boost_steps = 0;
-            windows(20);
-            check(boost == 13 && boost_steps == 0,
-                  $sformatf("boost from %0d ended at %0d with %0d steps in its last 20 windows, dead band over one code",
-                            starts[start], boost, boost_steps));
-        end
+        settle_from_both_sides(60, ", dead band over one code");
         equaliser_threshold = 16'd64;
         windows(20);
 

@@ -81,7 +81,8 @@ row ctle_boost_high on the extracted stages. The lane's benches simulate the sam
 figures below come from `doc/ctle_layout.md`, which gives the runs in full. The area and wiring
 capacitance come from `signoff run -j 2 signoff/ctle.toml` at commit a3f9ab1, and the boost from
 `signoff sim -j 2 signoff/mesorx.toml ctle_ac --corner CORNER` at the same commit, on the extracted
-stages and with `--schematic`.
+stages and with `--schematic`. The CI sign-off named under Results gave the same area, wiring
+capacitance and extracted boost.
 
 | Figure | ctle_stage1 | ctle_stage2 |
 |---|---|---|
