@@ -69,7 +69,7 @@ rx_adapt uses only the samples whose data bit d[k] is 1. The sign s is +1 when t
 | tap | s · d[k−1] | tap ± 1, within −31 to +31 |
 | boost | s · d[k−2] | boost ± 1, within 0 to 15 |
 
-A window is TRAIN_PERIOD or TRACK_PERIOD words long, one word a clk_core cycle. At its end each enabled loop steps by one when its sum is above its threshold or below its negative, and every sum is dumped. Boost sums two windows before it decides, against twice the equaliser threshold, because one boost code moves h2 by only a few millivolts and its products carry the least signal against their noise. The thresholds are absolute counts with one register for each period, because a window four times as long holds four times the samples. A positive tap cancels a positive h1, and a positive residual h2 raises the boost code.
+A window is TRAIN_PERIOD or TRACK_PERIOD words long, one word a clk_core cycle. At its end each enabled loop steps by one when its sum is above its threshold or below its negative, and every sum is dumped. Boost sums two windows before it decides, against twice the equaliser threshold (65,535 for a threshold of 32,768 or more), because one boost code moves h2 by only a few millivolts and its products carry the least signal against their noise. The thresholds are absolute counts with one register for each period, because a window four times as long holds four times the samples. A positive tap cancels a positive h1, and a positive residual h2 raises the boost code.
 
 A step back toward the code that a loop came from is taken only when the window's sum also passes the sum that took the loop away from that code, or when every product of the window agrees. A loop whose optimum lies between two codes therefore settles on the nearer of them, from either side, and holds there instead of stepping between them. A loop forgets the sum of its last step when its code is written, when the window or its thresholds change, which happens on entry to LOCK, and at the start of LEVEL and WAKE_LEVEL. The tap also forgets it when boost steps, because one boost code moves h1 by several tap steps. dLev keeps it across a boost step, which moves the one level by a small part of a dLev code, so that dLev does not step between two codes after each boost step. dLev forgets it in a silent window (below). The sums are compared in the cycle after the window ends, and the steps are applied in the next.
 
