@@ -60,10 +60,11 @@ real-number model characterised from the same netlist at the same point. The cor
 | Logic bench failures, cases, unknown outputs after reset | 0, 10, 0 | | | 0, at least 6, 0 | model and RTL | logic |
 
 Every figure of the table comes from `signoff run signoff/mesorx.toml` in `.ci/run` on a clean
-clone of this design at commit fa83cf4, with an empty home folder. That run ended in SIGNOFF OPEN,
+clone of this design at commit caf6b8d, with an empty home folder. That run ended in SIGNOFF OPEN,
 with every failed row on the pending list, and `signoff run signoff/ctle.toml` in the same run
-ended in SIGNOFF PASS. The whole CI run took 1,249 s of wall time and 114 CPU minutes on eight
-cores. The lane sends 160 bits of PRBS7 and compares 136 of them, so its 0 errors show that the
+ended in SIGNOFF PASS. The whole CI run took 1,114 s of wall time and 98 CPU minutes on eight
+cores. An earlier run at commit fa83cf4, before boost's doubled threshold was held at its ceiling,
+gave the same figures. The lane sends 160 bits of PRBS7 and compares 136 of them, so its 0 errors show that the
 eye is open and the bit order is right, and say nothing about a low error rate. The 10^6 bits of
 the wake rows are a model count, and the margin at 1e-12 is an estimate from the noise and jitter
 that the model manual states. wake_codes at ff is set by a held data slicer trim two codes from a
@@ -176,6 +177,6 @@ writes from the stages' GDS. The channel loss comes from the channel
 model, the eye from the schematic waveforms that the last `make lane CORNER=tt` left in
 `build/signoff/mesorx.sim.lane/spec/lane/tt`, and the training trace from the last
 `make wake CORNER=tt` in `build/signoff/mesorx.sim.model/spec/model/tt`. `make plots` stops with
-a message when either run is missing. The committed eye and training plots come from the tt runs of the CI sign-off at commit fa83cf4,
+a message when either run is missing. The committed eye and training plots come from the tt runs of the CI sign-off at commit caf6b8d,
 with `make plots LANE_RUN=build/signoff/mesorx/spec/lane/tt MODEL_RUN=build/signoff/mesorx/spec/model/tt` in its clone. The sign-off run writes its own folders under
 `build/signoff/mesorx`, which the plots do not read.

@@ -395,7 +395,7 @@ The run before it, at c47220d, compared the codes at single instants and failed 
 
 ![training and wake at tt](plots/training_tt.png)
 
-The plot (`make plots`, from the tt model run of the CI sign-off at commit fa83cf4) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops. After the step boost searches one code up and back, and the tap follows it by one or two steps.
+The plot (`make plots`, from the tt model run of the CI sign-off at commit caf6b8d) shows the codes from reset through calibration (the trims of de and do), the dLev ramp and training to TRACK, and the wake case with its idle, where the clock stops. After the step boost searches one code up and back, and the tap follows it by one or two steps.
 
 ## What the model leaves out
 
