@@ -18,7 +18,7 @@ A case that the configuration can express, a locked corner at another temperatur
 | bias_op | bias_gen output current | 17.64 µA | 36.74 µA | 36.84 µA | 17.87 µA | |
 | bias_compliance | output change from 0 to 0.8 V | −0.04 % | −0.17 % | −0.32 % | −0.01 % | |
 | bias_wake | start-up, wake settling | 10.4 µs, 10.2 ns | 9.2 µs, 8.7 ns | 9.6 µs, 9.5 ns | 9.2 µs, 30.8 ns | |
-| vcm_settle | pad common mode settled after power-up | 58.6 µs | 44.2 µs | 46.7 µs | 55.6 µs | 75 µs |
+| vcm_settle | pad common mode settled after power-up, 10 nF coupling a side | 58.6 µs | 44.2 µs | 46.7 µs | 55.6 µs | 75 µs |
 | return_loss | differential return loss to 800 MHz | 24.3 dB | 24.3 dB | 23.9 dB | 24.4 dB | 12 dB |
 | idle | lane power in idle | 0.108 mW | 0.125 mW | 0.085 mW | 0.129 mW | 0.5 mW |
 | summer_ac | summer gain, output level | 1.18, 1.42 V | 0.99, 1.33 V | 0.98, 1.41 V | 1.22, 1.34 V | 1.3 to 1.45 V (plan) |
