@@ -145,7 +145,7 @@ A write takes effect on the rising edge of clk_core with reg_we high. A written 
 | 0x0b | BOOST | read and write | 8 | boost code, 0 to 15 |
 | 0x0c | TRIM_EE | read | 0 | code applied to ee, CAL_EE + LEVEL_EVEN saturated |
 | 0x0d | TRIM_EO | read | 0 | code applied to eo, CAL_EO + LEVEL_ODD saturated |
-| 0x10 | CHARGE_TIME | read and write | 500 | length of CHARGE in units of 160 ns (80 µs), which charges coupling capacitors of 10 nF a side. Larger capacitors charge more slowly in proportion and leave the pads low when calibration starts, unless CHARGE_TIME is raised with them. No bench runs the lane with larger capacitors. |
+| 0x10 | CHARGE_TIME | read and write | 500 | length of CHARGE in units of 160 ns (80 µs), which charges coupling capacitors of 10 nF a side. Larger capacitors charge more slowly in proportion and leave the pads low when calibration starts, unless CHARGE_TIME is raised with them. With 100 nF a side and the reset value, the lane makes errors at the slow corner. |
 | 0x11 | CALIBRATION_TIMEOUT | read and write | 4096 | time-out of CALIBRATE in units (655 µs) |
 | 0x12 | LEVEL_TIMEOUT | read and write | 2048 | time-out of LEVEL and WAKE_LEVEL in units (328 µs) |
 | 0x13 | TRAIN_TIMEOUT | read and write | 8192 | time-out of TRAIN in units (1.31 ms) |
